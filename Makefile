@@ -1,0 +1,54 @@
+# pacebias build steps
+
+VENV ?= .venv
+PYTHON := $(VENV)/bin/python
+PACEBIAS := $(VENV)/bin/pacebias
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+CELLS := ptat_core
+
+.PHONY: all check test views netlist sizes layout signoff lock clean
+
+all: views signoff
+
+check: test views signoff
+
+# Python environment
+$(VENV)/done: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+test: $(VENV)/done
+	$(PYTHON) -m pytest -q tests
+
+# Views from the sizes files
+views: netlist layout
+
+netlist: $(CELLS:%=build/netlist/%.spice)
+
+build/netlist/%.spice: design/%.toml $(VENV)/done pacebias/netlist.py pacebias/sizes.py
+	$(PACEBIAS) netlist $< --out $@
+
+sizes: $(CELLS:%=build/sizes/%.json)
+
+build/sizes/%.json: design/%.toml $(VENV)/done pacebias/sizes.py
+	$(PACEBIAS) sizes $< --json $@
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl build/sizes/%.json
+	@mkdir -p build/log
+	SIZES=build/sizes/$*.json MAG_DIR=build/mag GDS_DIR=build/gds \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/log/$*.magic.log 2>&1
+	@grep -q "^$*: wrote" build/log/$*.magic.log || { tail -20 build/log/$*.magic.log; exit 1; }
+
+# Sign-off
+signoff: views
+	signoff run signoff/bias_ref.toml
+
+# Copy the locked specification; never run in CI
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+clean:
+	rm -rf build

@@ -1,0 +1,565 @@
+# PTAT core layout
+
+package require json
+
+# Read sizes
+set sizes_file $::env(SIZES)
+set handle [open $sizes_file]
+set sizes [json::json2dict [read $handle]]
+close $handle
+set mag_dir $::env(MAG_DIR)
+set gds_dir $::env(GDS_DIR)
+
+proc size {device key} {
+    return [dict get $::sizes mos $device $key]
+}
+
+proc u {x} {
+    return [expr {int(round($x * 200.0))}]
+}
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+# Vias
+
+proc via1 {x y} {
+    paint_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    paint_rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    paint_rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    paint_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    paint_rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    paint_rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+}
+
+# Guard ring
+
+proc ring_side {diff contact x1 y1 x2 y2 horizontal} {
+    paint_rect $diff $x1 $y1 $x2 $y2
+    if {$horizontal} {
+        set yc [expr {($y1 + $y2) / 2.0}]
+        paint_rect li $x1 [expr {$yc - 0.165}] $x2 [expr {$yc + 0.165}]
+        paint_rect m1 $x1 [expr {$yc - 0.145}] $x2 [expr {$yc + 0.145}]
+        paint_rect $contact [expr {$x1 + 0.4}] [expr {$yc - 0.085}] [expr {$x2 - 0.4}] [expr {$yc + 0.085}]
+        paint_rect viali [expr {$x1 + 0.4}] [expr {$yc - 0.085}] [expr {$x2 - 0.4}] [expr {$yc + 0.085}]
+    } else {
+        set xc [expr {($x1 + $x2) / 2.0}]
+        paint_rect li [expr {$xc - 0.165}] $y1 [expr {$xc + 0.165}] $y2
+        paint_rect m1 [expr {$xc - 0.145}] $y1 [expr {$xc + 0.145}] $y2
+        paint_rect $contact [expr {$xc - 0.085}] [expr {$y1 + 0.9}] [expr {$xc + 0.085}] [expr {$y2 - 0.9}]
+        paint_rect viali [expr {$xc - 0.085}] [expr {$y1 + 0.9}] [expr {$xc + 0.085}] [expr {$y2 - 0.9}]
+    }
+}
+
+proc ring {diff contact x1 y1 x2 y2} {
+    set t 0.5
+    ring_side $diff $contact $x1 $y1 $x2 [expr {$y1 + $t}] 1
+    ring_side $diff $contact $x1 [expr {$y2 - $t}] $x2 $y2 1
+    ring_side $diff $contact $x1 $y1 [expr {$x1 + $t}] $y2 0
+    ring_side $diff $contact [expr {$x2 - $t}] $y1 $x2 $y2 0
+}
+
+# Device placement
+
+# Record each terminal of a placed device as a box in um: s and d are the
+# source and drain strips on metal1, g the gate contact on metal1.
+proc place {name kind w l x y {gate top}} {
+    global terminal
+    set top [expr {$gate eq "top"}]
+    set key "$kind $w $l $gate"
+    if {![info exists ::made($key)]} {
+        set ::made($key) [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_g5v0d10v5 \
+            w $w l $l nf 1 guard 0 topc $top botc [expr {!$top}]]
+    }
+    box values [u $x] [u $y] [u $x] [u $y]
+    getcell $::made($key) child 0 0 parent [u $x] [u $y]
+    identify $name
+
+    # Place terminals from the generator's geometry
+    if {$kind eq "nfet"} {
+        set shift 0.155
+        set gap 0.16
+        set reach 0.39
+    } else {
+        set shift 0.18
+        set gap 0.205
+        set reach 0.435
+    }
+    set half [expr {$l / 2.0}]
+    if {$top} {
+        set bottom [expr {$y - $w / 2.0 - $shift}]
+        set upper [expr {$bottom + $w}]
+        set gate_box [list [expr {$x - $half + 0.02}] [expr {$upper + $gap}] [expr {$x + $half - 0.02}] [expr {$upper + $reach}]]
+    } else {
+        set bottom [expr {$y - $w / 2.0 + $shift}]
+        set upper [expr {$bottom + $w}]
+        set gate_box [list [expr {$x - $half + 0.02}] [expr {$bottom - $reach}] [expr {$x + $half - 0.02}] [expr {$bottom - $gap}]]
+    }
+    set terminal($name,s) [list [expr {$x - $half - 0.26}] $bottom [expr {$x - $half - 0.03}] $upper]
+    set terminal($name,d) [list [expr {$x + $half + 0.03}] $bottom [expr {$x + $half + 0.26}] $upper]
+    set terminal($name,g) $gate_box
+}
+
+proc centre_x {box} {
+    return [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
+}
+
+# Routing
+
+# Each net has one vertical metal3 line in the spine and metal2 tracks in the
+# channels; reach records how far each track and spine line must run.
+proc reach_track {net y x} {
+    global track
+    if {[info exists track($net,$y)]} {
+        lassign $track($net,$y) low high
+        set track($net,$y) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        set track($net,$y) [list $x $x]
+    }
+}
+
+# Drop a strip of a device onto a track, with metal1 and a via
+proc drop {name pin net y} {
+    global terminal
+    lassign $terminal($name,$pin) x1 y1 x2 y2
+    set xc [expr {($x1 + $x2) / 2.0}]
+    if {$y < $y1} {
+        paint_rect m1 $x1 [expr {$y - 0.1}] $x2 $y2
+    } elseif {$y > $y2} {
+        paint_rect m1 $x1 $y1 $x2 [expr {$y + 0.1}]
+    }
+    via1 $xc $y
+    reach_track $net $y $xc
+}
+
+# Lift a gate contact onto a track at the given x
+proc lift {name net y {x ""}} {
+    global terminal
+    lassign $terminal($name,g) x1 y1 x2 y2
+    if {$x eq ""} {
+        set x [expr {($x1 + $x2) / 2.0}]
+    }
+    if {$y > $y2} {
+        paint_rect m1 [expr {$x - 0.13}] $y1 [expr {$x + 0.13}] [expr {$y + 0.1}]
+    } else {
+        paint_rect m1 [expr {$x - 0.13}] [expr {$y - 0.1}] [expr {$x + 0.13}] $y2
+    }
+    via1 $x $y
+    reach_track $net $y $x
+}
+
+proc draw_tracks {} {
+    global track spine_x
+    foreach key [array names track] {
+        lassign [split $key ,] net y
+        lassign $track($key) low high
+        if {[info exists spine_x($net)]} {
+            set low [expr {min($low, $spine_x($net))}]
+            set high [expr {max($high, $spine_x($net))}]
+            via2 $spine_x($net) $y
+            lappend ::spine_y($net) $y
+        }
+        paint_rect m2 [expr {$low - 0.16}] [expr {$y - 0.13}] [expr {$high + 0.16}] [expr {$y + 0.13}]
+    }
+    foreach net [array names ::spine_y] {
+        set ys [lsort -real $::spine_y($net)]
+        paint_rect m3 [expr {$spine_x($net) - 0.17}] [expr {[lindex $ys 0] - 0.17}] \
+            [expr {$spine_x($net) + 0.17}] [expr {[lindex $ys end] + 0.17}]
+    }
+}
+
+proc port_label {name layer x y index} {
+    box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
+    label $name c $layer
+    if {$index > 0} {
+        port make $index
+    }
+}
+
+load ptat_core -silent
+tech unlock *
+
+# Sizes of the matched rows
+set pair_w [size mn1 w]
+set pair_l [size mn1 l]
+set pair_pitch [expr {$pair_l + 2.0}]
+set mirror_w [size mp1 w]
+set mirror_l [size mp1 l]
+set mirror_pitch [expr {$mirror_l + 2.0}]
+set pair_dummies [dict get $sizes layout pair_dummies]
+set mirror_dummies [dict get $sizes layout mirror_dummies]
+set k [size mn2 units]
+if {$k % 2 != 0 || [size mn1 units] != 1} {
+    error "the pair row needs an even count of MN2 units and one MN1 unit"
+}
+set rb_w [dict get $sizes res rb w]
+set rb_l [dict get $sizes res rb l]
+set rb_segments [dict get $sizes res rb segments]
+set rb_dummies [dict get $sizes res rb dummies]
+if {$rb_segments % 2 != 0} {
+    error "RB needs an even count of segments, so that both of its ends lie at the top"
+}
+
+# Floorplan
+set rb_pitch [expr {$rb_w + 0.85}]
+set rb_height [expr {$rb_l + 4.16}]
+set rb_x0 1.5
+set rb_count [expr {$rb_segments + $rb_dummies}]
+set spine_nets {rb d1 d2 ng nc su pg pc a1 a2}
+set spine_x0 [expr {$rb_x0 + ($rb_count - 1) * $rb_pitch + 1.3}]
+set index 0
+foreach net $spine_nets {
+    set spine_x($net) [expr {$spine_x0 + 0.7 * $index}]
+    incr index
+}
+set rows_x0 [expr {$spine_x0 + 0.7 * [llength $spine_nets] + 1.0}]
+
+# Place the pair row
+set pair_units {}
+for {set i 0} {$i < $pair_dummies} {incr i} { lappend pair_units dummy }
+for {set i 0} {$i < $k / 2} {incr i} { lappend pair_units mn2 }
+lappend pair_units mn1
+for {set i 0} {$i < $k / 2} {incr i} { lappend pair_units mn2 }
+for {set i 0} {$i < $pair_dummies} {incr i} { lappend pair_units dummy }
+set pair_y [expr {1.3 + $pair_w / 2.0 + 0.285}]
+set x [expr {$rows_x0 + $pair_l / 2.0 + 0.3}]
+set index 0
+foreach unit $pair_units {
+    place xpair$index nfet $pair_w $pair_l $x $pair_y
+    set pair_role($index) $unit
+    set x [expr {$x + $pair_pitch}]
+    incr index
+}
+set pair_count $index
+
+# Wire the pair row
+set pair_bottom [expr {$pair_y - $pair_w / 2.0 - 0.155}]
+set y_vss [expr {$pair_bottom + 0.35}]
+set y_rb [expr {$y_vss + 0.7}]
+set y_d2 [expr {$y_rb + 0.7}]
+set y_d1 [expr {$y_d2 + 0.7}]
+if {$y_d1 + 0.35 > $pair_bottom + $pair_w} {
+    error "the pair devices are too narrow for four tracks"
+}
+set first_active ""
+for {set i 0} {$i < $pair_count} {incr i} {
+    switch $pair_role($i) {
+        dummy {
+            drop xpair$i s vss $y_vss
+            drop xpair$i d vss $y_vss
+            lassign $terminal(xpair$i,g) gx1 gy1 gx2 gy2
+            lassign $terminal(xpair$i,s) sx1 sy1 sx2 sy2
+            lassign $terminal(xpair$i,d) dx1 dy1 dx2 dy2
+            paint_rect m1 $sx1 $sy2 $dx2 $gy2
+        }
+        mn1 {
+            drop xpair$i s vss $y_vss
+            drop xpair$i d d1 $y_d1
+        }
+        mn2 {
+            drop xpair$i s rb $y_rb
+            drop xpair$i d d2 $y_d2
+        }
+    }
+    if {$pair_role($i) ne "dummy"} {
+        if {$first_active eq ""} { set first_active $i }
+        set last_active $i
+    }
+}
+lassign $terminal(xpair$first_active,g) gx1 gy1
+lassign $terminal(xpair$last_active,g) - - gx2 gy2
+paint_rect m1 $gx1 $gy1 $gx2 $gy2
+set y_ng [expr {($gy1 + $gy2) / 2.0}]
+via1 [expr {$gx1 + 0.2}] $y_ng
+reach_track ng $y_ng [expr {$gx1 + 0.2}]
+
+# Channel above the pair row
+set y_c1_ng [expr {$y_ng + 0.6}]
+set y_c1_vss [expr {$y_c1_ng + 0.6}]
+set y_c1_d1 [expr {$y_c1_vss + 0.6}]
+set y_c1_d2 [expr {$y_c1_d1 + 0.6}]
+set y_c1_pg [expr {$y_c1_d2 + 0.6}]
+set y_c1_su [expr {$y_c1_pg + 0.6}]
+set y_c1_nc [expr {$y_c1_su + 0.6}]
+
+# Place the cascode and start-up row
+set row2_bottom [expr {$y_c1_nc + 0.55}]
+set cascode_w [size mnc1 w]
+set cascode_l [size mnc1 l]
+set x [expr {$rows_x0 + $cascode_l / 2.0 + 0.3}]
+set cascode_y [expr {$row2_bottom + $cascode_w / 2.0 + 0.155}]
+place xmnc1 nfet $cascode_w $cascode_l $x $cascode_y
+set x [expr {$x + $cascode_l + 1.6}]
+place xmnc2 nfet [size mnc2 w] [size mnc2 l] $x $cascode_y
+set x [expr {$x + $cascode_l / 2.0 + [size mni l] / 2.0 + 1.6}]
+place xmni nfet [size mni w] [size mni l] $x [expr {$row2_bottom + [size mni w] / 2.0 + 0.155}]
+set x [expr {$x + [size mni l] / 2.0 + [size mns l] / 2.0 + 1.6}]
+place xmns nfet [size mns w] [size mns l] $x [expr {$row2_bottom + [size mns w] / 2.0 + 0.155}]
+set start_y [expr {$row2_bottom + [size mns w] / 2.0 + 0.155}]
+
+# Place the bias stacks, MN3 above MNB with its gate turned down
+set bias_l [size mnb l]
+set bias_w [size mnb w]
+set x [expr {$x + [size mns l] / 2.0 + $bias_l / 2.0 + 2.0}]
+set mnb_y [expr {$row2_bottom + $bias_w / 2.0 + 0.155}]
+place xmnb1 nfet $bias_w $bias_l $x $mnb_y
+place xmnb2 nfet $bias_w $bias_l [expr {$x + $bias_l + 1.8}] $mnb_y
+set mnb_x $x
+set mn3_y [expr {$mnb_y + $bias_w + 1.2}]
+place xmn31 nfet [size mn3 w] [size mn3 l] [expr {$x + 1.0}] $mn3_y bottom
+place xmn32 nfet [size mn3 w] [size mn3 l] [expr {$x + 1.0 + $bias_l + 1.8}] $mn3_y bottom
+
+# Wire the cascode and start-up row
+drop xmnc1 s d1 $y_c1_d1
+drop xmnc1 d ng $y_c1_ng
+drop xmnc2 s d2 $y_c1_d2
+drop xmnc2 d pg $y_c1_pg
+drop xmni s vss $y_c1_vss
+drop xmni d pg $y_c1_pg
+drop xmns s vss $y_c1_vss
+drop xmns d su $y_c1_su
+drop xmnb1 s nc $y_c1_nc
+drop xmnb2 d vss $y_c1_vss
+reach_track vss $y_c1_vss [expr {[lindex $terminal(xmnb2,d) 2] + 1.0}]
+
+# Join the stacks
+foreach {upper lower} {xmnb1 xmnb2 xmn31 xmn32} {
+    lassign $terminal($upper,d) x1 y1
+    lassign $terminal($lower,s) - - x2 y2
+    paint_rect m1 $x1 $y1 $x2 $y2
+    lassign $terminal($upper,g) x1 y1
+    lassign $terminal($lower,g) - - x2 y2
+    paint_rect m1 $x1 $y1 $x2 $y2
+}
+
+# Tie the MNB diode and the MN3 gate
+lassign $terminal(xmnb1,s) sx1 sy1 sx2 sy2
+lassign $terminal(xmnb1,g) gx1 gy1 gx2 gy2
+paint_rect m1 $sx1 $sy1 [expr {$gx1 + 0.3}] $gy2
+lassign $terminal(xmn31,g) hx1 hy1 hx2 hy2
+paint_rect m1 $gx1 $gy1 [expr {$gx1 + 0.3}] $hy2
+paint_rect m1 $gx1 $hy1 [expr {$hx1 + 0.3}] $hy2
+
+# Channel above the cascode row
+set row2_top [expr {$cascode_y + $cascode_w / 2.0 - 0.155 + 0.39}]
+set mn3_top [expr {$mn3_y + [size mn3 w] / 2.0 + 0.155}]
+set y_c2_nc [expr {max($row2_top, $mn3_top) + 0.6}]
+set y_c2_su [expr {$y_c2_nc + 0.6}]
+set y_c2_ng [expr {$y_c2_su + 0.6}]
+set y_c2_pc [expr {$y_c2_ng + 0.6}]
+set y_c2_vss [expr {$y_c2_pc + 0.6}]
+lift xmnc1 nc $y_c2_nc
+lift xmnc2 nc $y_c2_nc
+lift xmni su $y_c2_su
+lift xmns ng $y_c2_ng
+drop xmn31 s pc $y_c2_pc
+drop xmn32 d vss $y_c2_vss
+
+# Place RB
+set nmos_top [expr {$y_c2_vss + 0.8}]
+set rb_y [expr {$nmos_top - 0.6 - $rb_height / 2.0}]
+if {$rb_y - $rb_height / 2.0 < 1.2} {
+    set shift [expr {1.2 - ($rb_y - $rb_height / 2.0)}]
+    set rb_y [expr {$rb_y + $shift}]
+    set nmos_top [expr {$nmos_top + $shift}]
+}
+set rb_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $rb_w]] \
+    w $rb_w l $rb_l nx 1 guard 0]
+set pad_top [expr {$rb_y + $rb_l / 2.0 + 0.08 + 2.0}]
+set pad_bottom [expr {$rb_y - $rb_l / 2.0 - 0.08 - 2.0}]
+for {set i 0} {$i < $rb_count} {incr i} {
+    set x [expr {$rb_x0 + $i * $rb_pitch}]
+    box values [u $x] [u $rb_y] [u $x] [u $rb_y]
+    getcell $rb_cell child 0 0 parent [u $x] [u $rb_y]
+    identify xrb$i
+    set rb_x($i) $x
+}
+
+# Wire RB as a serpentine
+set first [expr {$rb_dummies / 2}]
+set last [expr {$first + $rb_segments - 1}]
+for {set i $first} {$i < $last} {incr i} {
+    if {($i - $first) % 2 == 0} {
+        set y1 $pad_bottom
+        set y2 [expr {$pad_bottom + 0.5}]
+    } else {
+        set y1 [expr {$pad_top - 0.5}]
+        set y2 $pad_top
+    }
+    paint_rect m1 [expr {$rb_x($i) - 0.125}] $y1 [expr {$rb_x([expr {$i + 1}]) + 0.125}] $y2
+}
+via1 $rb_x($first) [expr {$pad_top - 0.3}]
+set y_rb_top [expr {$pad_top - 0.3}]
+reach_track rb $y_rb_top $rb_x($first)
+
+# Tie the dummies and the far end of RB to the ring
+set ring_inner_top [expr {$nmos_top}]
+for {set i 0} {$i < $rb_count} {incr i} {
+    if {$i < $first || $i > $last} {
+        paint_rect m1 [expr {$rb_x($i) - 0.125}] 0.25 [expr {$rb_x($i) + 0.125}] [expr {$ring_inner_top + 0.25}]
+    }
+}
+paint_rect m1 [expr {$rb_x($last) - 0.125}] [expr {$pad_top - 0.5}] [expr {$rb_x($last) + 0.125}] [expr {$ring_inner_top + 0.25}]
+
+# Close the NMOS region with its ring
+set right_edge [expr {max([lindex $terminal(xpair[expr {$pair_count - 1}],d) 2], [lindex $terminal(xmnb2,d) 2], [lindex $terminal(xmn32,d) 2]) + 1.2}]
+ring mvpsd mvpsc 0 0 $right_edge [expr {$nmos_top + 0.5}]
+foreach y [list $y_vss $y_c1_vss $y_c2_vss] {
+    reach_track vss $y [expr {$right_edge - 0.25}]
+    via1 [expr {$right_edge - 0.25}] $y
+}
+
+# PMOS region
+set nwell_bottom [expr {$nmos_top + 0.5 + 1.6}]
+set pring_bottom [expr {$nwell_bottom + 0.4}]
+set y_p_vdd [expr {$pring_bottom + 1.3}]
+set y_p_a1 [expr {$y_p_vdd + 0.6}]
+set y_p_a2 [expr {$y_p_a1 + 0.6}]
+set y_p_ng [expr {$y_p_a2 + 0.6}]
+set y_p_pg [expr {$y_p_ng + 0.6}]
+set y_p_pc [expr {$y_p_pg + 0.6}]
+set prow2_bottom [expr {$y_p_pc + 0.55}]
+
+# Place the PMOS cascodes, the start-up capacitor and MPB
+set pc_w [size mpc1 w]
+set pc_l [size mpc1 l]
+set pc_y [expr {$prow2_bottom + $pc_w / 2.0 + 0.18}]
+set x [expr {$rows_x0 + $pc_l / 2.0 + 0.3}]
+place xmpc1 pfet $pc_w $pc_l $x $pc_y
+set x [expr {$x + $pc_l + 1.6}]
+place xmpc2 pfet [size mpc2 w] [size mpc2 l] $x $pc_y
+set x [expr {$x + $pc_l / 2.0 + [size mcs l] / 2.0 + 1.6}]
+place xmcs pfet [size mcs w] [size mcs l] $x [expr {$prow2_bottom + [size mcs w] / 2.0 + 0.18}]
+set x [expr {$x + [size mcs l] / 2.0 + [size mpb l] / 2.0 + 2.0}]
+set mpb_y [expr {$prow2_bottom + [size mpb w] / 2.0 + 0.18}]
+place xmpb1 pfet [size mpb w] [size mpb l] $x $mpb_y
+place xmpb2 pfet [size mpb w] [size mpb l] [expr {$x + [size mpb l] + 1.8}] $mpb_y
+
+# Wire the PMOS cascode row
+drop xmpc1 s a1 $y_p_a1
+drop xmpc1 d ng $y_p_ng
+drop xmpc2 s a2 $y_p_a2
+drop xmpc2 d pg $y_p_pg
+drop xmcs s vdd $y_p_vdd
+drop xmcs d vdd $y_p_vdd
+drop xmpb1 s pc $y_p_pc
+drop xmpb2 d vdd $y_p_vdd
+lassign $terminal(xmpb1,d) x1 y1
+lassign $terminal(xmpb2,s) - - x2 y2
+paint_rect m1 $x1 $y1 $x2 $y2
+lassign $terminal(xmpb1,g) x1 y1
+lassign $terminal(xmpb2,g) - - x2 y2
+paint_rect m1 $x1 $y1 $x2 $y2
+lassign $terminal(xmpb1,s) sx1 sy1 sx2 sy2
+lassign $terminal(xmpb1,g) gx1 gy1 gx2 gy2
+paint_rect m1 $sx1 $sy1 [expr {$gx1 + 0.3}] $gy2
+
+# Channel above the PMOS cascode row
+set prow2_top [expr {$pc_y + $pc_w / 2.0 - 0.18 + 0.435}]
+set y_p2_pc [expr {$prow2_top + 0.6}]
+set y_p2_su [expr {$y_p2_pc + 0.6}]
+lift xmpc1 pc $y_p2_pc
+lift xmpc2 pc $y_p2_pc
+lift xmcs su $y_p2_su
+
+# Place the mirror row
+set mirror_units {}
+for {set i 0} {$i < $mirror_dummies} {incr i} { lappend mirror_units dummy }
+foreach unit {mp1 mp2 mp3 mp2 mp1} { lappend mirror_units $unit }
+for {set i 0} {$i < $mirror_dummies} {incr i} { lappend mirror_units dummy }
+if {[size mp1 units] != 2 || [size mp2 units] != 2 || [size mp3 units] != 1} {
+    error "the mirror row is drawn for two units of MP1 and MP2 and one of MP3"
+}
+set mirror_bottom [expr {$y_p2_su + 0.55}]
+set mirror_y [expr {$mirror_bottom + $mirror_w / 2.0 + 0.18}]
+set x [expr {$rows_x0 + $mirror_l / 2.0 + 0.3}]
+set index 0
+foreach unit $mirror_units {
+    place xmirror$index pfet $mirror_w $mirror_l $x $mirror_y
+    set mirror_role($index) $unit
+    set x [expr {$x + $mirror_pitch}]
+    incr index
+}
+set mirror_count $index
+
+# Wire the mirror row
+set y_m_vdd [expr {$mirror_bottom + 0.2}]
+set y_m_a1 [expr {$y_m_vdd + 0.5}]
+set y_m_a2 [expr {$y_m_a1 + 0.5}]
+set y_m_nc [expr {$y_m_a2 + 0.5}]
+if {$y_m_nc + 0.2 > $mirror_bottom + $mirror_w} {
+    error "the mirror devices are too narrow for four tracks"
+}
+set first_active ""
+for {set i 0} {$i < $mirror_count} {incr i} {
+    drop xmirror$i s vdd $y_m_vdd
+    switch $mirror_role($i) {
+        dummy {
+            drop xmirror$i d vdd $y_m_vdd
+            lassign $terminal(xmirror$i,g) gx1 gy1 gx2 gy2
+            lassign $terminal(xmirror$i,s) sx1 sy1 sx2 sy2
+            lassign $terminal(xmirror$i,d) dx1 dy1 dx2 dy2
+            paint_rect m1 $sx1 $sy2 $dx2 $gy2
+        }
+        mp1 { drop xmirror$i d a1 $y_m_a1 }
+        mp2 { drop xmirror$i d a2 $y_m_a2 }
+        mp3 { drop xmirror$i d nc $y_m_nc }
+    }
+    if {$mirror_role($i) ne "dummy"} {
+        if {$first_active eq ""} { set first_active $i }
+        set last_active $i
+    }
+}
+lassign $terminal(xmirror$first_active,g) gx1 gy1
+lassign $terminal(xmirror$last_active,g) - - gx2 gy2
+paint_rect m1 $gx1 $gy1 $gx2 $gy2
+set y_pg [expr {($gy1 + $gy2) / 2.0}]
+via1 [expr {$gx1 + 0.2}] $y_pg
+reach_track pg $y_pg [expr {$gx1 + 0.2}]
+
+# Close the PMOS region with its ring and well
+set pmos_right [expr {max($right_edge, [lindex $terminal(xmirror[expr {$mirror_count - 1}],d) 2] + 1.2, [lindex $terminal(xmpb2,d) 2] + 1.2)}]
+set pring_top [expr {$gy2 + 1.0}]
+ring mvnsd mvnsc 0.4 $pring_bottom [expr {$pmos_right - 0.4}] $pring_top
+paint_rect nwell 0 $nwell_bottom $pmos_right [expr {$pring_top + 0.4}]
+foreach y [list $y_p_vdd $y_m_vdd] {
+    reach_track vdd $y 0.65
+    reach_track vdd $y [expr {$pmos_right - 0.65}]
+    via1 0.65 $y
+    via1 [expr {$pmos_right - 0.65}] $y
+}
+
+# Draw tracks and spine
+draw_tracks
+
+# Label ports and the nets of RB
+set top_y [expr {$pring_top + 0.4}]
+port_label vdd m1 0.65 [expr {$pring_top - 0.25}] 1
+port_label vss m1 0.25 0.25 2
+set index 3
+foreach net {pg pc nc ng} {
+    set ys [lsort -real $spine_y($net)]
+    port_label $net m3 $spine_x($net) [lindex $ys end] $index
+    incr index
+}
+set ys [lsort -real $spine_y(rb)]
+port_label rb m3 $spine_x(rb) [lindex $ys end] 0
+
+# Write views
+select top cell
+file mkdir $mag_dir $gds_dir
+gds write $gds_dir/ptat_core.gds
+save $mag_dir/ptat_core
+foreach cell [cellname list allcells] {
+    if {[string match sky130_fd_pr__* $cell]} {
+        load $cell
+        save $mag_dir/$cell
+    }
+}
+puts "ptat_core: wrote $mag_dir/ptat_core.mag and $gds_dir/ptat_core.gds"
+quit -noprompt

@@ -1,0 +1,5 @@
+"""Command line entry"""
+
+from pacebias.cli import main
+
+raise SystemExit(main())
