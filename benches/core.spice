@@ -13,12 +13,20 @@ vload c2 0 1.0
 
 .control
 
+* Integrate with Gear's method, because the trapezoidal rule rings on the load current of the copy
+option method=gear
+
 * Operating point at the corner
 op
 let ip_na = i(vload) * 1e9
 let icore_na = (-i(vvdd) - i(vcopy)) * 1e9
 let vdd_corner = v(vdd)
 print ip_na icore_na
+
+* Void the run unless the loop runs at the operating point
+if ip_na lt 30
+  echo "Error: IP is under 30 nA at the operating point, so the loop rests at zero"
+end
 set supply = "$&vdd_corner"
 set ip_corner = "$&ip_na"
 

@@ -173,6 +173,47 @@ proc draw_tracks {} {
     }
 }
 
+# Matched rows
+
+# Place a row of equal units, one role a unit, with a pitch of the length plus 2 um
+proc place_row {prefix kind w l x y roles} {
+    set index 0
+    foreach role $roles {
+        place $prefix$index $kind $w $l $x $y
+        set x [expr {$x + $l + 2.0}]
+        incr index
+    }
+}
+
+proc row_roles {dummies inner} {
+    set ends [lrepeat $dummies dummy]
+    return [concat $ends $inner $ends]
+}
+
+# Tie the gate, source and drain of a dummy to its supply track
+proc tie_dummy {name net y} {
+    global terminal
+    drop $name s $net $y
+    drop $name d $net $y
+    lassign $terminal($name,g) - - - gate_top
+    lassign $terminal($name,s) left - - strip_top
+    lassign $terminal($name,d) - - right
+    paint_rect m1 $left $strip_top $right $gate_top
+}
+
+# Join the gates of the active units with a metal1 bus, and take it onto a track
+proc gate_bus {prefix roles net} {
+    global terminal
+    set active [lsearch -all -not -exact $roles dummy]
+    lassign $terminal($prefix[lindex $active 0],g) x1 y1
+    lassign $terminal($prefix[lindex $active end],g) - - x2 y2
+    paint_rect m1 $x1 $y1 $x2 $y2
+    set y [expr {($y1 + $y2) / 2.0}]
+    via1 [expr {$x1 + 0.2}] $y
+    reach_track $net $y [expr {$x1 + 0.2}]
+    return [list $y $y2]
+}
+
 proc port_label {name layer x y index} {
     box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
     label $name c $layer
@@ -187,10 +228,8 @@ tech unlock *
 # Sizes of the matched rows
 set pair_w [size mn1 w]
 set pair_l [size mn1 l]
-set pair_pitch [expr {$pair_l + 2.0}]
 set mirror_w [size mp1 w]
 set mirror_l [size mp1 l]
-set mirror_pitch [expr {$mirror_l + 2.0}]
 set pair_dummies [dict get $sizes layout pair_dummies]
 set mirror_dummies [dict get $sizes layout mirror_dummies]
 set k [size mn2 units]
@@ -220,22 +259,12 @@ foreach net $spine_nets {
 set rows_x0 [expr {$spine_x0 + 0.7 * [llength $spine_nets] + 1.0}]
 
 # Place the pair row
-set pair_units {}
-for {set i 0} {$i < $pair_dummies} {incr i} { lappend pair_units dummy }
-for {set i 0} {$i < $k / 2} {incr i} { lappend pair_units mn2 }
-lappend pair_units mn1
-for {set i 0} {$i < $k / 2} {incr i} { lappend pair_units mn2 }
-for {set i 0} {$i < $pair_dummies} {incr i} { lappend pair_units dummy }
+puts "ptat_core: placing the pair row"
+set half [lrepeat [expr {$k / 2}] mn2]
+set pair_roles [row_roles $pair_dummies [concat $half mn1 $half]]
 set pair_y [expr {1.3 + $pair_w / 2.0 + 0.285}]
-set x [expr {$rows_x0 + $pair_l / 2.0 + 0.3}]
-set index 0
-foreach unit $pair_units {
-    place xpair$index nfet $pair_w $pair_l $x $pair_y
-    set pair_role($index) $unit
-    set x [expr {$x + $pair_pitch}]
-    incr index
-}
-set pair_count $index
+place_row xpair nfet $pair_w $pair_l [expr {$rows_x0 + $pair_l / 2.0 + 0.3}] $pair_y $pair_roles
+set pair_count [llength $pair_roles]
 
 # Wire the pair row
 set pair_bottom [expr {$pair_y - $pair_w / 2.0 - 0.155}]
@@ -246,37 +275,22 @@ set y_d1 [expr {$y_d2 + 0.7}]
 if {$y_d1 + 0.35 > $pair_bottom + $pair_w} {
     error "the pair devices are too narrow for four tracks"
 }
-set first_active ""
-for {set i 0} {$i < $pair_count} {incr i} {
-    switch $pair_role($i) {
-        dummy {
-            drop xpair$i s vss $y_vss
-            drop xpair$i d vss $y_vss
-            lassign $terminal(xpair$i,g) gx1 gy1 gx2 gy2
-            lassign $terminal(xpair$i,s) sx1 sy1 sx2 sy2
-            lassign $terminal(xpair$i,d) dx1 dy1 dx2 dy2
-            paint_rect m1 $sx1 $sy2 $dx2 $gy2
-        }
+set index 0
+foreach role $pair_roles {
+    switch $role {
+        dummy { tie_dummy xpair$index vss $y_vss }
         mn1 {
-            drop xpair$i s vss $y_vss
-            drop xpair$i d d1 $y_d1
+            drop xpair$index s vss $y_vss
+            drop xpair$index d d1 $y_d1
         }
         mn2 {
-            drop xpair$i s rb $y_rb
-            drop xpair$i d d2 $y_d2
+            drop xpair$index s rb $y_rb
+            drop xpair$index d d2 $y_d2
         }
     }
-    if {$pair_role($i) ne "dummy"} {
-        if {$first_active eq ""} { set first_active $i }
-        set last_active $i
-    }
+    incr index
 }
-lassign $terminal(xpair$first_active,g) gx1 gy1
-lassign $terminal(xpair$last_active,g) - - gx2 gy2
-paint_rect m1 $gx1 $gy1 $gx2 $gy2
-set y_ng [expr {($gy1 + $gy2) / 2.0}]
-via1 [expr {$gx1 + 0.2}] $y_ng
-reach_track ng $y_ng [expr {$gx1 + 0.2}]
+lassign [gate_bus xpair $pair_roles ng] y_ng
 
 # Channel above the pair row
 set y_c1_ng [expr {$y_ng + 0.6}]
@@ -288,6 +302,7 @@ set y_c1_su [expr {$y_c1_pg + 0.6}]
 set y_c1_nc [expr {$y_c1_su + 0.6}]
 
 # Place the cascode and start-up row
+puts "ptat_core: placing the cascode, bias and start-up rows"
 set row2_bottom [expr {$y_c1_nc + 0.55}]
 set cascode_w [size mnc1 w]
 set cascode_l [size mnc1 l]
@@ -361,6 +376,7 @@ drop xmn31 s pc $y_c2_pc
 drop xmn32 d vss $y_c2_vss
 
 # Place RB
+puts "ptat_core: placing RB"
 set nmos_top [expr {$y_c2_vss + 0.8}]
 set rb_y [expr {$nmos_top - 0.6 - $rb_height / 2.0}]
 if {$rb_y - $rb_height / 2.0 < 1.2} {
@@ -415,6 +431,7 @@ foreach y [list $y_vss $y_c1_vss $y_c2_vss] {
 }
 
 # PMOS region
+puts "ptat_core: placing the PMOS rows"
 set nwell_bottom [expr {$nmos_top + 0.5 + 1.6}]
 set pring_bottom [expr {$nwell_bottom + 0.4}]
 set y_p_vdd [expr {$pring_bottom + 1.3}]
@@ -468,24 +485,14 @@ lift xmpc2 pc $y_p2_pc
 lift xmcs su $y_p2_su
 
 # Place the mirror row
-set mirror_units {}
-for {set i 0} {$i < $mirror_dummies} {incr i} { lappend mirror_units dummy }
-foreach unit {mp1 mp2 mp3 mp2 mp1} { lappend mirror_units $unit }
-for {set i 0} {$i < $mirror_dummies} {incr i} { lappend mirror_units dummy }
 if {[size mp1 units] != 2 || [size mp2 units] != 2 || [size mp3 units] != 1} {
     error "the mirror row is drawn for two units of MP1 and MP2 and one of MP3"
 }
+set mirror_roles [row_roles $mirror_dummies {mp1 mp2 mp3 mp2 mp1}]
 set mirror_bottom [expr {$y_p2_su + 0.55}]
 set mirror_y [expr {$mirror_bottom + $mirror_w / 2.0 + 0.18}]
-set x [expr {$rows_x0 + $mirror_l / 2.0 + 0.3}]
-set index 0
-foreach unit $mirror_units {
-    place xmirror$index pfet $mirror_w $mirror_l $x $mirror_y
-    set mirror_role($index) $unit
-    set x [expr {$x + $mirror_pitch}]
-    incr index
-}
-set mirror_count $index
+place_row xmirror pfet $mirror_w $mirror_l [expr {$rows_x0 + $mirror_l / 2.0 + 0.3}] $mirror_y $mirror_roles
+set mirror_count [llength $mirror_roles]
 
 # Wire the mirror row
 set y_m_vdd [expr {$mirror_bottom + 0.2}]
@@ -495,32 +502,26 @@ set y_m_nc [expr {$y_m_a2 + 0.5}]
 if {$y_m_nc + 0.2 > $mirror_bottom + $mirror_w} {
     error "the mirror devices are too narrow for four tracks"
 }
-set first_active ""
-for {set i 0} {$i < $mirror_count} {incr i} {
-    drop xmirror$i s vdd $y_m_vdd
-    switch $mirror_role($i) {
-        dummy {
-            drop xmirror$i d vdd $y_m_vdd
-            lassign $terminal(xmirror$i,g) gx1 gy1 gx2 gy2
-            lassign $terminal(xmirror$i,s) sx1 sy1 sx2 sy2
-            lassign $terminal(xmirror$i,d) dx1 dy1 dx2 dy2
-            paint_rect m1 $sx1 $sy2 $dx2 $gy2
+set index 0
+foreach role $mirror_roles {
+    switch $role {
+        dummy { tie_dummy xmirror$index vdd $y_m_vdd }
+        mp1 {
+            drop xmirror$index s vdd $y_m_vdd
+            drop xmirror$index d a1 $y_m_a1
         }
-        mp1 { drop xmirror$i d a1 $y_m_a1 }
-        mp2 { drop xmirror$i d a2 $y_m_a2 }
-        mp3 { drop xmirror$i d nc $y_m_nc }
+        mp2 {
+            drop xmirror$index s vdd $y_m_vdd
+            drop xmirror$index d a2 $y_m_a2
+        }
+        mp3 {
+            drop xmirror$index s vdd $y_m_vdd
+            drop xmirror$index d nc $y_m_nc
+        }
     }
-    if {$mirror_role($i) ne "dummy"} {
-        if {$first_active eq ""} { set first_active $i }
-        set last_active $i
-    }
+    incr index
 }
-lassign $terminal(xmirror$first_active,g) gx1 gy1
-lassign $terminal(xmirror$last_active,g) - - gx2 gy2
-paint_rect m1 $gx1 $gy1 $gx2 $gy2
-set y_pg [expr {($gy1 + $gy2) / 2.0}]
-via1 [expr {$gx1 + 0.2}] $y_pg
-reach_track pg $y_pg [expr {$gx1 + 0.2}]
+lassign [gate_bus xmirror $mirror_roles pg] y_pg gy2
 
 # Close the PMOS region with its ring and well
 set pmos_right [expr {max($right_edge, [lindex $terminal(xmirror[expr {$mirror_count - 1}],d) 2] + 1.2, [lindex $terminal(xmpb2,d) 2] + 1.2)}]
@@ -535,6 +536,7 @@ foreach y [list $y_p_vdd $y_m_vdd] {
 }
 
 # Draw tracks and spine
+puts "ptat_core: drawing tracks and spine"
 draw_tracks
 
 # Label ports and the nets of RB

@@ -1,0 +1,75 @@
+Review findings
+===============
+
+This table follows the findings R1 to R9 of the design review of the bias reference, and the cases of the second review of the plan that held, through the project. A finding stays open until the issue that covers it has landed and the named test or run passes. Each row says what fails without the fix, how serious that is, what the plan does about it, and what shows that it works.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 30 20 8
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+     - Status
+   * - R1
+     - With cascodes on its own devices, the CTAT loop needs VGS5 plus a body-affected VGS6 plus two PMOS saturation voltages, which does not fit in 2.6 V at ss and -40 C with low resistors.
+     - serious
+     - The CTAT loop's own devices are not cascoded, the copy of IC into MD is, and the tool checks headroom with each device's VSB at ss_cold and ss_cold_res_low. For the PTAT loop the same check was worked from the bench core_op at both corners, and every saturated device keeps at least 0.159 V of margin.
+     - Unit test of the headroom check at both corners (not written yet); rows line and tempco at ss_cold_res_low; the headroom table in the PTAT core design note.
+     - open
+   * - R2
+     - ngspice applies no temperature coefficient to res_xhigh_po, so a share of IP near one half looks flat while the same block drifts by about -17 % and +31 % in silicon.
+     - serious
+     - The row tempco_rtc holds the drift with the documented coefficients, and the tool treats both drifts as constraints at every corner. Where their common window closes, the CTAT loop is made steeper.
+     - Rows tempco and tempco_rtc; a test of the temp_rtc command's resistance at 125 C against R(25) * (1 + tc1 * 100 + tc2 * 100^2).
+     - open
+   * - R3
+     - A shorted output cascode moves line and mismatch by too little for either row to fail.
+     - serious
+     - The row rout holds an output resistance of at least 10 Gohm, and the fault cascode_shorted aims at it.
+     - The fault cascode_shorted; the row rout.
+     - open
+   * - R4
+     - With the PTAT injection removed, the CTAT loop still starts, so a DC point at the CTAT share alone can become the reference and a start-up measurement passes a stuck block.
+     - serious
+     - The start-up bench anchors its DC point with nodesets, voids a run in which RB or RC carries less than half its predicted current, and prints the whole transient length when an output never settles. The RB and RC nets are labelled. The PTAT core now carries the label rb, and its bench core voids a run whose IP is under 30 nA at the operating point. A new finding limits the planned fault: the PTAT loop starts without its injection device during ramps from 1 us to 1 ms, so a ramp from zero cannot show that the start-up device is missing.
+     - The fault startup_removed (not written yet); the tests of the bench core on a loop that never starts and on a loop resting at zero; the listed miss test_core_without_injection_stays_stuck.
+     - open
+   * - R5
+     - With MD at 100 nA and wide sinks, the gate line of the distribution mirror charges in 82 us, which fails the start-up row.
+     - serious
+     - MD carries the full 200 nA 1:1 with the sinks, and the tool holds Cgg(line) * VGS(MD) / I(MD) under 20 us at ss_cold.
+     - Unit test of that budget; the row startup at ss_cold with the 1 us ramp.
+     - open
+   * - R6
+     - ss_cold and ss_cold_res_low differ only in the resistors, so one prediction for both misses one of them.
+     - serious
+     - The predict command reads the corner's resistor setting from the limits file and fails on a corner that the file does not name.
+     - The row predict at both corners; a test that runs the command for the corner nokit and expects an error.
+     - open
+   * - R7
+     - A prediction 5 % high passes its budget yet puts the output out of its window, and a prediction without VSB reads IP about 35 % high.
+     - serious
+     - The tables carry VSB, the lookups interpolate in it, the tool trims RB and RC from one ngspice run at tt, and the budget is 2 % at tt.
+     - A test of one table point at VSB = 0.3 V against a direct operating point; rows iout and predict.
+     - open
+   * - R8
+     - The CI time had no run count behind it.
+     - serious
+     - The plan carries the run count, and .ci/run prints the time of every run.
+     - The time that .ci/run prints, held under 60 minutes for the whole reference.
+     - open
+   * - R9
+     - Sizing reads tables at -40 C and 125 C that CI did not build.
+     - minor
+     - CI builds the ten tables that sizing and prediction read, and a missing table is an error that names it.
+     - A test that asks for an absent table and expects that error.
+     - open
+   * - C1
+     - At ff, 125 C and 3.8 V the row icore passes on the resistor values of 27 C, while the documented coefficients lower every res_xhigh_po by about 20 % and raise the core current above 1 uA in silicon. A run of the PTAT core alone at ff_hot with RB shortened to its documented value at 125 C raised the core current from 472 nA to 595 nA, so the case holds for the plan.
+     - serious
+     - The bench temp_rtc also prints the core current from its rewritten netlist, the project's row icore_rtc holds it under 1000 nA at ff_hot and 3.8 V, and the tool's budget of the core current applies the same coefficients.
+     - The row icore_rtc in the project's configuration, pending until the bench temp_rtc exists.
+     - open

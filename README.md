@@ -1,0 +1,58 @@
+# pacebias
+
+pacebias sizes the bias circuits of wireless implant ASICs. It is proved on one block, a bias reference on SkyWater sky130 that gives eight matched outputs of 200 nA each and runs directly from a rectified 13.56 MHz carrier whose rail moves between 2.6 V and 3.8 V.
+
+## The design
+
+The reference sums two self-biased loops, so that its outputs stay flat over temperature. The PTAT loop is a cascoded beta multiplier whose current follows absolute temperature. The CTAT loop holds a gate-source voltage across a resistor, so its current falls with temperature. A summing stage copies a share of each into the diode of a distribution mirror, which drives eight cascoded sinks. Every device is a 5 V transistor or a res_xhigh_po resistor of the kit, and no ideal element is part of the block.
+
+The first cell is built. The PTAT core, `ptat_core`, is the cascoded beta multiplier with its cascode bias and start-up, sized for 100 nA at tt and 27 C, laid out in Magic and run through sign-off. Its design note, `doc/ptat_core.md`, gives the hand sizing, the headroom at the slow, cold corners and the measured figures. The CTAT loop, the summing stage, the distribution mirror and the top cell `bias_ref` are not built yet.
+
+| Cell | State |
+|---|---|
+| ptat_core | drawn, clean in DRC, LVS and extraction, measured by the bench core at every corner |
+| bias_ref | not built; its rows are open in `signoff/pending` |
+
+## Setting up and running
+
+You need a machine with the sky130A PDK in `$PDK_ROOT`, Magic, Netgen, ngspice, KLayout, Python 3.11 and the `signoff` command on the path. The Tcl scripts of the layout read JSON with tcllib, which Debian packages as `tcllib`. Two commands do the rest:
+
+    make          # builds the schematic and layout from the sizes and runs sign-off
+    make check    # also runs the tests first; this is what CI runs
+
+Both create a virtual environment in `.venv` and install pacebias into it, with pytest from PyPI for the tests. `.ci/run` installs the system packages, creates the folder that xschem needs in your home folder, runs `make check`, and prints the open items and the time that the run took. It passes with an empty home folder.
+
+## The tool
+
+The command line is `pacebias`. For now it reads a sizes file and writes the views that the rest of the flow needs.
+
+| Command | Reads | Writes |
+|---|---|---|
+| `pacebias netlist design/ptat_core.toml --out FILE` | sizes file | SPICE subcircuit of the cell, for LVS and benches |
+| `pacebias sizes design/ptat_core.toml --json FILE` | sizes file | the sizes as JSON, for the Magic layout script |
+
+The sizes file holds every device's width, length, parallel units and series stack, and every resistor's width, segment length, segment count and dummies. The reader refuses a missing key, an unknown key, a garbled file and any value outside the kit's limits, and names the file and the key. Later releases add the gm/ID tables, the sizing equations, the prediction and the xschem views.
+
+## Files
+
+| Path | Contents |
+|---|---|
+| `design/` | sizes files, one per cell |
+| `schematic/` | SPICE subcircuits written by `pacebias netlist`; the build compares them with fresh ones |
+| `layout/` | Magic Tcl scripts that draw each cell from its sizes |
+| `benches/` | ngspice decks that signoff runs on the extracted netlists |
+| `signoff/` | the sign-off configuration, the locked specification and the open items |
+| `doc/` | design notes and the table of review findings |
+| `tests/` | pytest tests, with their own inputs in `tests/cases/` and planted faults in `tests/faults/` |
+
+`make lock` copies the locked specification into `signoff/`. It is never run in CI, and `signoff run` compares the copy with the locked one.
+
+## Sign-off
+
+The project needs the `signoff` command, which runs the kit's DRC, Netgen LVS, extraction and the benches on the extracted netlists, and judges them against the specification in `signoff/bias_ref.limits.toml`. Run it with `make signoff`, or directly:
+
+    signoff run signoff/bias_ref.toml
+
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item in `signoff/pending`, and each of those rows says why it is still open. While the top cell is not built, every run ends in SIGNOFF OPEN.
+
+To see what a bench prints while you work, use `signoff sim`, for example `signoff sim signoff/bias_ref.toml core` for the PTAT core at every corner on the extracted netlist.
