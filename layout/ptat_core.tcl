@@ -201,6 +201,31 @@ proc tie_dummy {name net y} {
     paint_rect m1 $left $strip_top $right $gate_top
 }
 
+# Give each net of a list a track, from the first y upwards
+proc track_ys {y step nets} {
+    set tracks {}
+    foreach net $nets {
+        dict set tracks $net $y
+        set y [expr {$y + $step}]
+    }
+    return $tracks
+}
+
+# Drop the source and drain of each unit onto the tracks of the nets that its role names
+proc wire_row {prefix roles nets tracks} {
+    set index 0
+    foreach role $roles {
+        lassign [dict get $nets $role] source drain
+        if {$role eq "dummy"} {
+            tie_dummy $prefix$index $source [dict get $tracks $source]
+        } else {
+            drop $prefix$index s $source [dict get $tracks $source]
+            drop $prefix$index d $drain [dict get $tracks $drain]
+        }
+        incr index
+    }
+}
+
 # Join the gates of the active units with a metal1 bus, and take it onto a track
 proc gate_bus {prefix roles net} {
     global terminal
@@ -268,28 +293,12 @@ set pair_count [llength $pair_roles]
 
 # Wire the pair row
 set pair_bottom [expr {$pair_y - $pair_w / 2.0 - 0.155}]
-set y_vss [expr {$pair_bottom + 0.35}]
-set y_rb [expr {$y_vss + 0.7}]
-set y_d2 [expr {$y_rb + 0.7}]
-set y_d1 [expr {$y_d2 + 0.7}]
-if {$y_d1 + 0.35 > $pair_bottom + $pair_w} {
+set pair_tracks [track_ys [expr {$pair_bottom + 0.35}] 0.7 {vss rb d2 d1}]
+if {[dict get $pair_tracks d1] + 0.35 > $pair_bottom + $pair_w} {
     error "the pair devices are too narrow for four tracks"
 }
-set index 0
-foreach role $pair_roles {
-    switch $role {
-        dummy { tie_dummy xpair$index vss $y_vss }
-        mn1 {
-            drop xpair$index s vss $y_vss
-            drop xpair$index d d1 $y_d1
-        }
-        mn2 {
-            drop xpair$index s rb $y_rb
-            drop xpair$index d d2 $y_d2
-        }
-    }
-    incr index
-}
+wire_row xpair $pair_roles {dummy {vss vss} mn1 {vss d1} mn2 {rb d2}} $pair_tracks
+set y_vss [dict get $pair_tracks vss]
 lassign [gate_bus xpair $pair_roles ng] y_ng
 
 # Channel above the pair row
@@ -495,32 +504,12 @@ place_row xmirror pfet $mirror_w $mirror_l [expr {$rows_x0 + $mirror_l / 2.0 + 0
 set mirror_count [llength $mirror_roles]
 
 # Wire the mirror row
-set y_m_vdd [expr {$mirror_bottom + 0.2}]
-set y_m_a1 [expr {$y_m_vdd + 0.5}]
-set y_m_a2 [expr {$y_m_a1 + 0.5}]
-set y_m_nc [expr {$y_m_a2 + 0.5}]
-if {$y_m_nc + 0.2 > $mirror_bottom + $mirror_w} {
+set mirror_tracks [track_ys [expr {$mirror_bottom + 0.2}] 0.5 {vdd a1 a2 nc}]
+if {[dict get $mirror_tracks nc] + 0.2 > $mirror_bottom + $mirror_w} {
     error "the mirror devices are too narrow for four tracks"
 }
-set index 0
-foreach role $mirror_roles {
-    switch $role {
-        dummy { tie_dummy xmirror$index vdd $y_m_vdd }
-        mp1 {
-            drop xmirror$index s vdd $y_m_vdd
-            drop xmirror$index d a1 $y_m_a1
-        }
-        mp2 {
-            drop xmirror$index s vdd $y_m_vdd
-            drop xmirror$index d a2 $y_m_a2
-        }
-        mp3 {
-            drop xmirror$index s vdd $y_m_vdd
-            drop xmirror$index d nc $y_m_nc
-        }
-    }
-    incr index
-}
+wire_row xmirror $mirror_roles {dummy {vdd vdd} mp1 {vdd a1} mp2 {vdd a2} mp3 {vdd nc}} $mirror_tracks
+set y_m_vdd [dict get $mirror_tracks vdd]
 lassign [gate_bus xmirror $mirror_roles pg] y_pg gy2
 
 # Close the PMOS region with its ring and well
