@@ -31,7 +31,7 @@ The command line is `pacebias`. For now it reads a sizes file and writes the vie
 | `pacebias netlist design/ptat_core.toml --out FILE` | sizes file | SPICE subcircuit of the cell, for LVS and benches |
 | `pacebias sizes design/ptat_core.toml --json FILE` | sizes file | the sizes as JSON, for the Magic layout script |
 
-The sizes file holds every device's width, length, parallel units and series stack, and every resistor's width, segment length, segment count and dummies. The reader refuses a missing key, an unknown key, a garbled file and any value outside the kit's limits, and names the file and the key. Later releases add the gm/ID tables, the sizing equations, the prediction and the xschem views.
+The sizes file holds every device's width, length, parallel units and series stack, and every resistor's width, segment length, segment count and dummies. The reader refuses a missing key, an unknown key, a garbled file and any value outside the project's device limits, such as a drawn length over 20 um, and names the file and the key. Later releases add the gm/ID tables, the sizing equations, the prediction and the xschem views.
 
 ## Files
 
