@@ -13,7 +13,8 @@ vload c2 0 1.0
 
 .control
 
-* Integrate with Gear's method, because the trapezoidal rule rings on the load current of the copy
+* Integrate with Gear's method. With the trapezoidal rule the load current of the copy rang from point
+* to point in a test with an ideal stand-in for the cell.
 option method=gear
 
 * Operating point at the corner

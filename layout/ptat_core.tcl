@@ -201,6 +201,27 @@ proc tie_dummy {name net y} {
     paint_rect m1 $left $strip_top $right $gate_top
 }
 
+# Stacks
+
+# Join two series devices, the drain strip of the upper one to the source strip of the lower one, and their gates
+proc join_stack {upper lower} {
+    global terminal
+    lassign $terminal($upper,d) x1 y1
+    lassign $terminal($lower,s) - - x2 y2
+    paint_rect m1 $x1 $y1 $x2 $y2
+    lassign $terminal($upper,g) x1 y1
+    lassign $terminal($lower,g) - - x2 y2
+    paint_rect m1 $x1 $y1 $x2 $y2
+}
+
+# Tie the source strip of a device to its gate contact, which makes the top of a stack a diode
+proc tie_diode {name} {
+    global terminal
+    lassign $terminal($name,s) left bottom
+    lassign $terminal($name,g) gate_left - - gate_top
+    paint_rect m1 $left $bottom [expr {$gate_left + 0.3}] $gate_top
+}
+
 # Give each net of a list a track, from the first y upwards
 proc track_ys {y step nets} {
     set tracks {}
@@ -351,21 +372,14 @@ drop xmnb1 s nc $y_c1_nc
 drop xmnb2 d vss $y_c1_vss
 reach_track vss $y_c1_vss [expr {[lindex $terminal(xmnb2,d) 2] + 1.0}]
 
-# Join the stacks
-foreach {upper lower} {xmnb1 xmnb2 xmn31 xmn32} {
-    lassign $terminal($upper,d) x1 y1
-    lassign $terminal($lower,s) - - x2 y2
-    paint_rect m1 $x1 $y1 $x2 $y2
-    lassign $terminal($upper,g) x1 y1
-    lassign $terminal($lower,g) - - x2 y2
-    paint_rect m1 $x1 $y1 $x2 $y2
-}
+# Join the stacks and tie the MNB diode
+join_stack xmnb1 xmnb2
+join_stack xmn31 xmn32
+tie_diode xmnb1
 
-# Tie the MNB diode and the MN3 gate
-lassign $terminal(xmnb1,s) sx1 sy1 sx2 sy2
-lassign $terminal(xmnb1,g) gx1 gy1 gx2 gy2
-paint_rect m1 $sx1 $sy1 [expr {$gx1 + 0.3}] $gy2
-lassign $terminal(xmn31,g) hx1 hy1 hx2 hy2
+# Take the MN3 gate down to the MNB gate
+lassign $terminal(xmnb1,g) gx1 gy1
+lassign $terminal(xmn31,g) hx1 hy1 - hy2
 paint_rect m1 $gx1 $gy1 [expr {$gx1 + 0.3}] $hy2
 paint_rect m1 $gx1 $hy1 [expr {$hx1 + 0.3}] $hy2
 
@@ -475,15 +489,8 @@ drop xmcs s vdd $y_p_vdd
 drop xmcs d vdd $y_p_vdd
 drop xmpb1 s pc $y_p_pc
 drop xmpb2 d vdd $y_p_vdd
-lassign $terminal(xmpb1,d) x1 y1
-lassign $terminal(xmpb2,s) - - x2 y2
-paint_rect m1 $x1 $y1 $x2 $y2
-lassign $terminal(xmpb1,g) x1 y1
-lassign $terminal(xmpb2,g) - - x2 y2
-paint_rect m1 $x1 $y1 $x2 $y2
-lassign $terminal(xmpb1,s) sx1 sy1 sx2 sy2
-lassign $terminal(xmpb1,g) gx1 gy1 gx2 gy2
-paint_rect m1 $sx1 $sy1 [expr {$gx1 + 0.3}] $gy2
+join_stack xmpb1 xmpb2
+tie_diode xmpb1
 
 # Channel above the PMOS cascode row
 set prow2_top [expr {$pc_y + $pc_w / 2.0 - 0.18 + 0.435}]
@@ -510,11 +517,11 @@ if {[dict get $mirror_tracks nc] + 0.2 > $mirror_bottom + $mirror_w} {
 }
 wire_row xmirror $mirror_roles {dummy {vdd vdd} mp1 {vdd a1} mp2 {vdd a2} mp3 {vdd nc}} $mirror_tracks
 set y_m_vdd [dict get $mirror_tracks vdd]
-lassign [gate_bus xmirror $mirror_roles pg] y_pg gy2
+lassign [gate_bus xmirror $mirror_roles pg] - mirror_gate_top
 
 # Close the PMOS region with its ring and well
 set pmos_right [expr {max($right_edge, [lindex $terminal(xmirror[expr {$mirror_count - 1}],d) 2] + 1.2, [lindex $terminal(xmpb2,d) 2] + 1.2)}]
-set pring_top [expr {$gy2 + 1.0}]
+set pring_top [expr {$mirror_gate_top + 1.0}]
 ring mvnsd mvnsc 0.4 $pring_bottom [expr {$pmos_right - 0.4}] $pring_top
 paint_rect nwell 0 $nwell_bottom $pmos_right [expr {$pring_top + 0.4}]
 foreach y [list $y_p_vdd $y_m_vdd] {

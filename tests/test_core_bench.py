@@ -151,5 +151,5 @@ def test_loop_resting_at_zero_voids_the_run(tmp_path):
 
 def test_missing_cell_fails(tmp_path):
     figures, log = run_bench(tmp_path, CASES / "core_fake_missing.spice")
-    assert ERROR.search(log) or "ip_na" not in figures
-    assert "t90_us" not in figures
+    assert ERROR.search(log)
+    assert figures == {}
