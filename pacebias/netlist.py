@@ -84,11 +84,12 @@ PTAT_CORE = Topology(
             MosInstance("mn3", "pc", "nc", "vss", "vss", "n"),
             MosInstance("mpb", "pc", "pc", "vdd", "vdd", "p"),
         )),
-        # The gate of mcs is a capacitor from su to vdd that pulls su up at power-up.
+        # mpl is off, with its gate on vdd; its leakage is the always-on current that
+        # holds su high and mni on while mns, a copy of MN1, carries no current.
         Group("Start-up", (
             MosInstance("mns", "su", "ng", "vss", "vss", "n"),
+            MosInstance("mpl", "su", "vdd", "vdd", "vdd", "p"),
             MosInstance("mni", "pg", "su", "vss", "vss", "n"),
-            MosInstance("mcs", "vdd", "su", "vdd", "vdd", "p"),
         )),
         Group("Dummies", (
             MosDummy("dmn", "mn1", "vss", "pair_dummies"),

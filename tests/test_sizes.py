@@ -50,7 +50,7 @@ def test_design_file():
     assert sizes.cell.ip_na > 0
     assert sorted(sizes.mos) == sorted([
         "mn1", "mn2", "mp1", "mp2", "mp3", "mnc1", "mnc2", "mpc1", "mpc2",
-        "mnb", "mn3", "mpb", "mns", "mni", "mcs",
+        "mnb", "mn3", "mpb", "mns", "mpl", "mni",
     ])
     assert list(sizes.resistors) == ["rb"]
     assert sizes.mos["mnc1"].units == 1

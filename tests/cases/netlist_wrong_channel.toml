@@ -19,7 +19,7 @@ mn3 = { device = "nfet_g5v0d10v5", w = 0.42, l = 20.0 }
 mpb = { device = "pfet_g5v0d10v5", w = 0.42, l = 20.0 }
 mns = { device = "nfet_g5v0d10v5", w = 0.42, l = 4.0 }
 mni = { device = "nfet_g5v0d10v5", w = 0.42, l = 1.0 }
-mcs = { device = "pfet_g5v0d10v5", w = 4.0, l = 4.0 }
+mpl = { device = "pfet_g5v0d10v5", w = 4.0, l = 0.5 }
 
 [res]
 rb = { device = "res_xhigh_po", w = 1.41, l = 12.5, segments = 12, dummies = 0 }
