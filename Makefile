@@ -2,7 +2,9 @@
 
 VENV ?= .venv
 PYTHON := $(VENV)/bin/python
-PACEBIAS := $(VENV)/bin/pacebias
+# Run the package from this folder's sources, so that a copy of the project, as for a planted
+# fault, builds from its own files and not from the checkout that the editable install names.
+PACEBIAS := $(PYTHON) -m pacebias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ptat_core
 

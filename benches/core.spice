@@ -1,7 +1,7 @@
 * Core bench: IP of the PTAT core through a cascoded PMOS copy
 
 * Supply, cell and copy
-vvdd vdd 0 dc {vdd} pwl(0 0 1u {vdd})
+vvdd vdd 0 dc {vdd} ac 1 pwl(0 {vdd} 1u {vdd})
 vcopy vdd copy 0
 xdut vdd 0 pg pc nc ng ptat_core
 xcopy1 c1 pg copy vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=2
@@ -21,14 +21,12 @@ option method=gear
 op
 let ip_na = i(vload) * 1e9
 let icore_na = (-i(vvdd) - i(vcopy)) * 1e9
-let vdd_corner = v(vdd)
 print ip_na icore_na
 
 * Void the run unless the loop runs at the operating point
 if ip_na lt 30
   echo "Error: IP is under 30 nA at the operating point, so the loop rests at zero"
 end
-set supply = "$&vdd_corner"
 set ip_corner = "$&ip_na"
 
 * Line, 2.6 V to 3.8 V in 50 mV steps
@@ -53,16 +51,35 @@ let falling = vecmin(step)
 let rising_wins = abs(rising) ge abs(falling)
 let slope_pct_per_v = rising_wins * rising + (1 - rising_wins) * falling
 print ip_low_na ip_mid_na ip_high_na slope_pct_per_v
+set ip_low = "$&ip_low_na"
+set ip_high = "$&ip_high_na"
 
-* Start-up after a 1 us ramp from an all-zero state
-alter @vvdd[pwl] = [ 0 0 1u $supply ]
-tran 10n 51u uic
-let io = i(vload)
-let threshold = 0.9 * $ip_corner * 1e-9
-let below = time * (io lt threshold)
-let after_ramp = (vecmax(below) - 1e-6) * 1e6
-let t90_us = (after_ramp + abs(after_ramp)) / 2
-print t90_us
+* Supply transfer to IP at 10 Hz and 100 kHz
+ac lin 1 10 10
+let transfer_10hz_pct_per_v = abs(i(vload)) / ($ip_corner * 1e-9) * 100
+print transfer_10hz_pct_per_v
+ac lin 1 100k 100k
+let transfer_100khz_pct_per_v = abs(i(vload)) / ($ip_corner * 1e-9) * 100
+print transfer_100khz_pct_per_v
+
+* Rail step from 2.6 V to 3.8 V in 1 us at 5 us, and back at 55 us
+* Each excursion is taken against IP of the line ramp at the level that the step ends on.
+alter @vvdd[pwl] = [ 0 2.6 5u 2.6 6u 3.8 55u 3.8 56u 2.6 ]
+tran 10n 105u
+let io = i(vload) * 1e9
+let up = (time ge 5u) * (time lt 55u)
+let down = time ge 55u
+let error_up = up * (io / $ip_high - 1) * 100
+let error_down = down * (io / $ip_low - 1) * 100
+let up_wins = abs(vecmax(error_up)) ge abs(vecmin(error_up))
+let step_up_pct = up_wins * vecmax(error_up) + (1 - up_wins) * vecmin(error_up)
+let down_wins = abs(vecmax(error_down)) ge abs(vecmin(error_down))
+let step_down_pct = down_wins * vecmax(error_down) + (1 - down_wins) * vecmin(error_down)
+let outside_up = (vecmax(time * up * (abs(error_up) gt 2)) - 5u) * 1e6
+let outside_down = (vecmax(time * down * (abs(error_down) gt 2)) - 55u) * 1e6
+let step_up_settle_us = (outside_up + abs(outside_up)) / 2
+let step_down_settle_us = (outside_down + abs(outside_down)) / 2
+print step_up_pct step_up_settle_us step_down_pct step_down_settle_us
 
 * Temperature at the process and supply of the corner
 option temp=27

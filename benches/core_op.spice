@@ -4,11 +4,23 @@
 vvdd vdd 0 {vdd}
 xdut vdd 0 pg pc nc ng ptat_core
 
+* Replicas of the sense device MNS, with its gate on ng and on vss, and of the leaker MPL
+* Each drain sits at half the rail on its own source, which reads the current that the device
+* of the cell could carry. The sizes are those of design/ptat_core.toml, which a test compares.
+vsense sense 0 {vdd / 2}
+xsense sense ng 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 m=1
+vsense_off sense_off 0 {vdd / 2}
+xsense_off sense_off 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 m=1
+vleak leak 0 {vdd / 2}
+xleak leak vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 m=1
+
 * The loop also rests at zero current, so the operating point starts from the running state
 .nodeset v(ng)=0.8 v(nc)=1.05
 
 .control
 op
+let ip_na = abs(@m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e9
+print ip_na
 
 * Node voltages
 let ng_v = v(ng)
@@ -61,8 +73,27 @@ let mpb2_margin_v = abs(@m.xdut.xmpb2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(
 let mpb2_vsb_v = abs(@m.xdut.xmpb2.msky130_fd_pr__pfet_g5v0d10v5[vbs])
 print mp1_margin_v mp1_vsb_v mp2_margin_v mp2_vsb_v mp3_margin_v mp3_vsb_v mpc1_margin_v mpc1_vsb_v mpc2_margin_v mpc2_vsb_v mpb1_margin_v mpb1_vsb_v mpb2_margin_v mpb2_vsb_v
 
-* Current of the start-up injection device, which must be off
-let mni_leak_pa = @m.xdut.xmni.msky130_fd_pr__nfet_g5v0d10v5[id] * 1e12
-print mni_leak_pa
+* Currents of the start-up in operation
+let mni_leak_pa = abs(@m.xdut.xmni.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e12
+let mpl_leak_pa = abs(@m.xdut.xmpl.msky130_fd_pr__pfet_g5v0d10v5[id]) * 1e12
+let startup_static_na = (mni_leak_pa + mpl_leak_pa) / 1000
+print mni_leak_pa mpl_leak_pa startup_static_na
+
+* Sense current against the always-on current, running and in the zero state
+let sense_na = abs(i(vsense)) * 1e9
+let sense_off_pa = abs(i(vsense_off)) * 1e12
+let always_on_pa = abs(i(vleak)) * 1e12
+let running_margin = sense_na * 1000 / always_on_pa
+let zero_margin = always_on_pa / sense_off_pa
+print sense_na sense_off_pa always_on_pa running_margin zero_margin
+
+* Repeat the off-state currents with a junction conductance floor of 1 fS
+* ngspice puts 1 pS across every junction by default, which outweighs these currents when cold.
+option gmin=1e-15
+op
+let sense_off_fs_pa = abs(i(vsense_off)) * 1e12
+let always_on_fs_pa = abs(i(vleak)) * 1e12
+let zero_margin_fs = always_on_fs_pa / sense_off_fs_pa
+print sense_off_fs_pa always_on_fs_pa zero_margin_fs
 .endc
 .end

@@ -1,7 +1,7 @@
 Review findings
 ===============
 
-This table follows the findings R1 to R9 of the design review of the bias reference, and the cases of the second review of the plan that held, through the project. A finding stays open until the issue that covers it has landed and the named test or run passes. Each row says what fails without the fix, how serious that is, what the plan does about it, and what shows that it works.
+This table follows the findings R1 to R9 of the design review of the bias reference, R10 to R13 of the review of the PTAT core after it landed, and the cases of the second review of the plan that held, through the project. A finding stays open until the issue that covers it has landed and the named test or run passes. Each row says what fails without the fix, how serious that is, what the plan does about it, and what shows that it works.
 
 .. list-table::
    :header-rows: 1
@@ -35,7 +35,7 @@ This table follows the findings R1 to R9 of the design review of the bias refere
      - With the PTAT injection removed, the CTAT loop still starts, so a DC point at the CTAT share alone can become the reference and a start-up measurement passes a stuck block.
      - serious
      - The start-up bench anchors its DC point with nodesets, voids a run in which RB or RC carries less than half its predicted current, and prints the whole transient length when an output never settles. The RB and RC nets are labelled. The PTAT core now carries the label rb, and its bench core voids a run whose IP is under 30 nA at the operating point. A new finding limits the planned fault: the PTAT loop starts without its injection device during ramps from 1 us to 1 ms, so a ramp from zero cannot show that the start-up device is missing.
-     - The fault startup_removed (not written yet); the tests of the bench core on a loop that never starts and on a loop resting at zero; the listed miss test_core_without_injection_stays_stuck.
+     - The fault startup_removed, which aims at the row core_release of the PTAT core until the whole reference is built; the tests of the ramp and release benches on a loop that never starts and on a loop resting at zero; the listed miss test_core_without_injection_stays_stuck.
      - open
    * - R5
      - With MD at 100 nA and wide sinks, the gate line of the distribution mirror charges in 82 us, which fails the start-up row.
@@ -73,3 +73,27 @@ This table follows the findings R1 to R9 of the design review of the bias refere
      - The bench temp_rtc also prints the core current from its rewritten netlist, the project's row icore_rtc holds it under 1000 nA at ff_hot and 3.8 V, and the tool's budget of the core current applies the same coefficients.
      - The row icore_rtc in the project's configuration, pending until the bench temp_rtc exists.
      - open
+   * - R10
+     - The start-up capacitor of the PTAT core couples su to vdd only while the rail rises. With pg held at vdd and ng at vss until 1 us at a steady rail and then released, IP stays near 2 pA for 100 us at every corner, with the injection device in place or taken out.
+     - serious
+     - A static start-up. The leaker MPL, a pfet_g5v0d10v5 with its gate on vdd, holds su high and the injection device MNI on while the sense device MNS, a copy of MN1, carries no current. Once the loop runs, MNS pulls su to vss. The capacitor is gone.
+     - The row core_release at every corner with vdd at 2.6 V and 3.8 V; the fault startup_removed, caught by that row; the test test_core_without_injection_stays_in_its_zero_state.
+     - closed
+   * - R11
+     - The supply transfer of IP at 100 kHz is 3.1 %/V in the schematic and 18.6 %/V in the extracted netlist at tt, because PMOS-side and NMOS-side tracks ran side by side with 15.3 fF between them.
+     - moderate
+     - The tracks and the metal3 spine are ordered so that a supply track lies between every PMOS-side net and every NMOS-side net.
+     - The figure transfer_100khz_pct_per_v of the bench core at every corner, schematic against extracted, in the PTAT core design note.
+     - closed
+   * - R12
+     - With 200 mV of carrier ripple on the rail, the copy of IP ripples by 10 to 13 % peak to peak, against the 5 % of the stretch row ripple.
+     - moderate
+     - The gate line of MD or the summing stage filters the carrier by at least three times.
+     - The stretch rows ripple and ripple_shift of the whole reference (not built yet).
+     - open
+   * - R13
+     - The start-up capacitor fires on every fast rising step of the rail. At ss_cold a step from 2.6 V to 3.8 V in 1 us drives IP 80 % over its value.
+     - moderate
+     - The static start-up keeps MNI off while the loop runs, because MNS holds su at vss.
+     - The figures step_up_pct and step_down_pct of the bench core, before and after the change, in the PTAT core design note.
+     - closed

@@ -176,10 +176,10 @@ proc draw_tracks {} {
 # Matched rows
 
 # Place a row of equal units, one role a unit, with a pitch of the length plus 2 um
-proc place_row {prefix kind w l x y roles} {
+proc place_row {prefix kind w l x y roles {gate top}} {
     set index 0
     foreach role $roles {
-        place $prefix$index $kind $w $l $x $y
+        place $prefix$index $kind $w $l $x $y $gate
         set x [expr {$x + $l + 2.0}]
         incr index
     }
@@ -195,10 +195,14 @@ proc tie_dummy {name net y} {
     global terminal
     drop $name s $net $y
     drop $name d $net $y
-    lassign $terminal($name,g) - - - gate_top
-    lassign $terminal($name,s) left - - strip_top
+    lassign $terminal($name,g) - gate_bottom - gate_top
+    lassign $terminal($name,s) left strip_bottom - strip_top
     lassign $terminal($name,d) - - right
-    paint_rect m1 $left $strip_top $right $gate_top
+    if {$gate_top > $strip_top} {
+        paint_rect m1 $left $strip_top $right $gate_top
+    } else {
+        paint_rect m1 $left $gate_bottom $right $strip_bottom
+    }
 }
 
 # Stacks
@@ -214,12 +218,21 @@ proc join_stack {upper lower} {
     paint_rect m1 $x1 $y1 $x2 $y2
 }
 
-# Tie the source strip of a device to its gate contact, which makes the top of a stack a diode
+# Tie the source strip of a device to its gate contact, as for the diode at the top of a stack
 proc tie_diode {name} {
     global terminal
     lassign $terminal($name,s) left bottom
     lassign $terminal($name,g) gate_left - - gate_top
     paint_rect m1 $left $bottom [expr {$gate_left + 0.3}] $gate_top
+}
+
+# Give each net of a channel a track 0.6 um above the last, as the variable y_CHANNEL_NET
+proc channel {name y nets} {
+    foreach net $nets {
+        upvar 1 y_${name}_$net track
+        set track $y
+        set y [expr {$y + 0.6}]
+    }
 }
 
 # Give each net of a list a track, from the first y upwards
@@ -295,7 +308,9 @@ set rb_pitch [expr {$rb_w + 0.85}]
 set rb_height [expr {$rb_l + 4.16}]
 set rb_x0 1.5
 set rb_count [expr {$rb_segments + $rb_dummies}]
-set spine_nets {rb d1 d2 ng nc su pg pc a1 a2}
+# Keep a vdd line between the NMOS-side and the PMOS-side spine lines. Coupling between
+# the two groups raised the supply transfer of IP sixfold (review finding R11).
+set spine_nets {rb d1 d2 ng su nc vdd pg pc a1 a2}
 set spine_x0 [expr {$rb_x0 + ($rb_count - 1) * $rb_pitch + 1.3}]
 set index 0
 foreach net $spine_nets {
@@ -322,30 +337,26 @@ wire_row xpair $pair_roles {dummy {vss vss} mn1 {vss d1} mn2 {rb d2}} $pair_trac
 set y_vss [dict get $pair_tracks vss]
 lassign [gate_bus xpair $pair_roles ng] y_ng
 
-# Channel above the pair row
-set y_c1_ng [expr {$y_ng + 0.6}]
-set y_c1_vss [expr {$y_c1_ng + 0.6}]
-set y_c1_d1 [expr {$y_c1_vss + 0.6}]
-set y_c1_d2 [expr {$y_c1_d1 + 0.6}]
-set y_c1_pg [expr {$y_c1_d2 + 0.6}]
-set y_c1_su [expr {$y_c1_pg + 0.6}]
-set y_c1_nc [expr {$y_c1_su + 0.6}]
+# Channel above the pair row, for the gates of the cascode row
+channel c1 [expr {$y_ng + 0.6}] {ng su nc vss}
 
 # Place the cascode and start-up row
+# Turn the gates down, so that pg leaves MNC2 and MNI in the channel above, next to the
+# PMOS region. MNC2 and MNI come first, so that their pg strips cross no NMOS-side track,
+# and MNI and MNS sit level with the top of the cascodes, so that their strips stay short.
 puts "ptat_core: placing the cascode, bias and start-up rows"
-set row2_bottom [expr {$y_c1_nc + 0.55}]
+set row2_bottom [expr {$y_c1_vss + 0.55}]
 set cascode_w [size mnc1 w]
 set cascode_l [size mnc1 l]
+set cascode_y [expr {$row2_bottom + 0.39 + $cascode_w / 2.0 - 0.155}]
 set x [expr {$rows_x0 + $cascode_l / 2.0 + 0.3}]
-set cascode_y [expr {$row2_bottom + $cascode_w / 2.0 + 0.155}]
-place xmnc1 nfet $cascode_w $cascode_l $x $cascode_y
-set x [expr {$x + $cascode_l + 1.6}]
-place xmnc2 nfet [size mnc2 w] [size mnc2 l] $x $cascode_y
+place xmnc2 nfet [size mnc2 w] [size mnc2 l] $x $cascode_y bottom
 set x [expr {$x + $cascode_l / 2.0 + [size mni l] / 2.0 + 1.6}]
-place xmni nfet [size mni w] [size mni l] $x [expr {$row2_bottom + [size mni w] / 2.0 + 0.155}]
-set x [expr {$x + [size mni l] / 2.0 + [size mns l] / 2.0 + 1.6}]
-place xmns nfet [size mns w] [size mns l] $x [expr {$row2_bottom + [size mns w] / 2.0 + 0.155}]
-set start_y [expr {$row2_bottom + [size mns w] / 2.0 + 0.155}]
+place xmni nfet [size mni w] [size mni l] $x [expr {$cascode_y + ($cascode_w - [size mni w]) / 2.0}] bottom
+set x [expr {$x + [size mni l] / 2.0 + $cascode_l / 2.0 + 1.6}]
+place xmnc1 nfet $cascode_w $cascode_l $x $cascode_y bottom
+set x [expr {$x + $cascode_l / 2.0 + [size mns l] / 2.0 + 1.6}]
+place xmns nfet [size mns w] [size mns l] $x [expr {$cascode_y + ($cascode_w - [size mns w]) / 2.0}] bottom
 
 # Place the bias stacks, MN3 above MNB with its gate turned down
 set bias_l [size mnb l]
@@ -359,15 +370,11 @@ set mn3_y [expr {$mnb_y + $bias_w + 1.2}]
 place xmn31 nfet [size mn3 w] [size mn3 l] [expr {$x + 1.0}] $mn3_y bottom
 place xmn32 nfet [size mn3 w] [size mn3 l] [expr {$x + 1.0 + $bias_l + 1.8}] $mn3_y bottom
 
-# Wire the cascode and start-up row
-drop xmnc1 s d1 $y_c1_d1
-drop xmnc1 d ng $y_c1_ng
-drop xmnc2 s d2 $y_c1_d2
-drop xmnc2 d pg $y_c1_pg
-drop xmni s vss $y_c1_vss
-drop xmni d pg $y_c1_pg
-drop xmns s vss $y_c1_vss
-drop xmns d su $y_c1_su
+# Wire the gates of the cascode and start-up row, and MNB
+lift xmns ng $y_c1_ng
+lift xmnc1 nc $y_c1_nc
+lift xmnc2 nc $y_c1_nc
+lift xmni su $y_c1_su
 drop xmnb1 s nc $y_c1_nc
 drop xmnb2 d vss $y_c1_vss
 reach_track vss $y_c1_vss [expr {[lindex $terminal(xmnb2,d) 2] + 1.0}]
@@ -383,24 +390,36 @@ lassign $terminal(xmn31,g) hx1 hy1 - hy2
 paint_rect m1 $gx1 $gy1 [expr {$gx1 + 0.3}] $hy2
 paint_rect m1 $gx1 $hy1 [expr {$hx1 + 0.3}] $hy2
 
-# Channel above the cascode row
-set row2_top [expr {$cascode_y + $cascode_w / 2.0 - 0.155 + 0.39}]
+# Channel above the cascode row, pg between vdd tracks and pc at the top behind vss
+set row2_top [lindex $terminal(xmnc1,d) 3]
 set mn3_top [expr {$mn3_y + [size mn3 w] / 2.0 + 0.155}]
-set y_c2_nc [expr {max($row2_top, $mn3_top) + 0.6}]
-set y_c2_su [expr {$y_c2_nc + 0.6}]
-set y_c2_ng [expr {$y_c2_su + 0.6}]
-set y_c2_pc [expr {$y_c2_ng + 0.6}]
-set y_c2_vss [expr {$y_c2_pc + 0.6}]
-lift xmnc1 nc $y_c2_nc
-lift xmnc2 nc $y_c2_nc
-lift xmni su $y_c2_su
-lift xmns ng $y_c2_ng
+channel c2 [expr {max($row2_top, $mn3_top) + 0.6}] {vdd_low pg vdd_high d2 d1 ng su vss pc}
+
+# Wire the strips of the cascode and start-up row
+drop xmns s vss $y_c2_vss
+drop xmns d su $y_c2_su
+drop xmnc1 s d1 $y_c2_d1
+drop xmnc1 d ng $y_c2_ng
+drop xmnc2 s d2 $y_c2_d2
+drop xmnc2 d pg $y_c2_pg
 drop xmn31 s pc $y_c2_pc
 drop xmn32 d vss $y_c2_vss
 
+# Take pg from the left strip of MNI, beside MNC2, and vss from the right one
+drop xmni s pg $y_c2_pg
+drop xmni d vss $y_c2_vss
+
+# Run vdd on both sides of pg, as far as pg; the vdd spine line ties them
+lassign $track(pg,$y_c2_pg) - pg_end
+reach_track vdd $y_c2_vdd_low $pg_end
+reach_track vdd $y_c2_vdd_high $pg_end
+
+# Run vss under the whole of pc, from its spine line
+reach_track vss $y_c2_vss $spine_x(pc)
+
 # Place RB
 puts "ptat_core: placing RB"
-set nmos_top [expr {$y_c2_vss + 0.8}]
+set nmos_top [expr {$y_c2_pc + 0.8}]
 set rb_y [expr {$nmos_top - 0.6 - $rb_height / 2.0}]
 if {$rb_y - $rb_height / 2.0 < 1.2} {
     set shift [expr {1.2 - ($rb_y - $rb_height / 2.0)}]
@@ -457,74 +476,80 @@ foreach y [list $y_vss $y_c1_vss $y_c2_vss] {
 puts "ptat_core: placing the PMOS rows"
 set nwell_bottom [expr {$nmos_top + 0.5 + 1.6}]
 set pring_bottom [expr {$nwell_bottom + 0.4}]
-set y_p_vdd [expr {$pring_bottom + 1.3}]
-set y_p_a1 [expr {$y_p_vdd + 0.6}]
-set y_p_a2 [expr {$y_p_a1 + 0.6}]
-set y_p_ng [expr {$y_p_a2 + 0.6}]
-set y_p_pg [expr {$y_p_ng + 0.6}]
-set y_p_pc [expr {$y_p_pg + 0.6}]
-set prow2_bottom [expr {$y_p_pc + 0.55}]
 
-# Place the PMOS cascodes, the start-up capacitor and MPB
+# Channel below the PMOS cascode row, ng and su under vdd
+channel p [expr {$pring_bottom + 0.9}] {ng su vdd pc a1 a2 pg}
+set prow2_bottom [expr {$y_p_pg + 0.55}]
+
+# Place the PMOS cascodes, MPB and the leaker
+# MPC2 comes first, so that the ng strip of MPC1 crosses neither a2 nor pg.
 set pc_w [size mpc1 w]
 set pc_l [size mpc1 l]
 set pc_y [expr {$prow2_bottom + $pc_w / 2.0 + 0.18}]
 set x [expr {$rows_x0 + $pc_l / 2.0 + 0.3}]
-place xmpc1 pfet $pc_w $pc_l $x $pc_y
-set x [expr {$x + $pc_l + 1.6}]
 place xmpc2 pfet [size mpc2 w] [size mpc2 l] $x $pc_y
-set x [expr {$x + $pc_l / 2.0 + [size mcs l] / 2.0 + 1.6}]
-place xmcs pfet [size mcs w] [size mcs l] $x [expr {$prow2_bottom + [size mcs w] / 2.0 + 0.18}]
-set x [expr {$x + [size mcs l] / 2.0 + [size mpb l] / 2.0 + 2.0}]
+set x [expr {$x + $pc_l + 1.6}]
+place xmpc1 pfet $pc_w $pc_l $x $pc_y
+set x [expr {$x + $pc_l / 2.0 + [size mpb l] / 2.0 + 2.0}]
 set mpb_y [expr {$prow2_bottom + [size mpb w] / 2.0 + 0.18}]
 place xmpb1 pfet [size mpb w] [size mpb l] $x $mpb_y
-place xmpb2 pfet [size mpb w] [size mpb l] [expr {$x + [size mpb l] + 1.8}] $mpb_y
+set x [expr {$x + [size mpb l] + 1.8}]
+place xmpb2 pfet [size mpb w] [size mpb l] $x $mpb_y
+
+# Put MPL at the end of the row, so that its su drain faces no PMOS-side strip
+set x [expr {$x + [size mpb l] / 2.0 + [size mpl l] / 2.0 + 1.6}]
+place xmpl pfet [size mpl w] [size mpl l] $x [expr {$prow2_bottom + [size mpl w] / 2.0 + 0.18}]
 
 # Wire the PMOS cascode row
-drop xmpc1 s a1 $y_p_a1
-drop xmpc1 d ng $y_p_ng
 drop xmpc2 s a2 $y_p_a2
 drop xmpc2 d pg $y_p_pg
-drop xmcs s vdd $y_p_vdd
-drop xmcs d vdd $y_p_vdd
+drop xmpc1 s a1 $y_p_a1
+drop xmpc1 d ng $y_p_ng
 drop xmpb1 s pc $y_p_pc
 drop xmpb2 d vdd $y_p_vdd
 join_stack xmpb1 xmpb2
 tie_diode xmpb1
 
-# Channel above the PMOS cascode row
+# Wire MPL, its gate tied to its vdd source
+drop xmpl s vdd $y_p_vdd
+drop xmpl d su $y_p_su
+tie_diode xmpl
+
+# Channel above the PMOS cascode row, vdd between pc and the mirror gates
 set prow2_top [expr {$pc_y + $pc_w / 2.0 - 0.18 + 0.435}]
-set y_p2_pc [expr {$prow2_top + 0.6}]
-set y_p2_su [expr {$y_p2_pc + 0.6}]
+channel p2 [expr {$prow2_top + 0.6}] {pc vdd}
 lift xmpc1 pc $y_p2_pc
 lift xmpc2 pc $y_p2_pc
-lift xmcs su $y_p2_su
 
 # Place the mirror row
 if {[size mp1 units] != 2 || [size mp2 units] != 2 || [size mp3 units] != 1} {
     error "the mirror row is drawn for two units of MP1 and MP2 and one of MP3"
 }
 set mirror_roles [row_roles $mirror_dummies {mp1 mp2 mp3 mp2 mp1}]
-set mirror_bottom [expr {$y_p2_su + 0.55}]
-set mirror_y [expr {$mirror_bottom + $mirror_w / 2.0 + 0.18}]
-place_row xmirror pfet $mirror_w $mirror_l [expr {$rows_x0 + $mirror_l / 2.0 + 0.3}] $mirror_y $mirror_roles
+set mirror_bottom [expr {$y_p2_vdd + 0.8}]
+set mirror_y [expr {$mirror_bottom + $mirror_w / 2.0 - 0.18}]
+place_row xmirror pfet $mirror_w $mirror_l [expr {$rows_x0 + $mirror_l / 2.0 + 0.3}] $mirror_y $mirror_roles bottom
 set mirror_count [llength $mirror_roles]
 
 # Wire the mirror row
-set mirror_tracks [track_ys [expr {$mirror_bottom + 0.2}] 0.5 {vdd a1 a2 nc}]
-if {[dict get $mirror_tracks nc] + 0.2 > $mirror_bottom + $mirror_w} {
-    error "the mirror devices are too narrow for four tracks"
+# Turn the gates down and run nc above the row, clear of the gate poly. A PMOS-side
+# net at the top edge of the n-well couples to the substrate outside it.
+set mirror_tracks [track_ys [expr {$mirror_bottom + 0.35}] 0.65 {a2 a1 vdd}]
+if {[dict get $mirror_tracks vdd] + 0.2 > $mirror_bottom + $mirror_w} {
+    error "the mirror devices are too narrow for three tracks"
 }
+set y_m_nc [expr {$mirror_bottom + $mirror_w + 0.55}]
+dict set mirror_tracks nc $y_m_nc
 wire_row xmirror $mirror_roles {dummy {vdd vdd} mp1 {vdd a1} mp2 {vdd a2} mp3 {vdd nc}} $mirror_tracks
 set y_m_vdd [dict get $mirror_tracks vdd]
-lassign [gate_bus xmirror $mirror_roles pg] - mirror_gate_top
+gate_bus xmirror $mirror_roles pg
 
 # Close the PMOS region with its ring and well
 set pmos_right [expr {max($right_edge, [lindex $terminal(xmirror[expr {$mirror_count - 1}],d) 2] + 1.2, [lindex $terminal(xmpb2,d) 2] + 1.2)}]
-set pring_top [expr {$mirror_gate_top + 1.0}]
+set pring_top [expr {$y_m_nc + 0.8}]
 ring mvnsd mvnsc 0.4 $pring_bottom [expr {$pmos_right - 0.4}] $pring_top
 paint_rect nwell 0 $nwell_bottom $pmos_right [expr {$pring_top + 0.4}]
-foreach y [list $y_p_vdd $y_m_vdd] {
+foreach y [list $y_p_vdd $y_p2_vdd $y_m_vdd] {
     reach_track vdd $y 0.65
     reach_track vdd $y [expr {$pmos_right - 0.65}]
     via1 0.65 $y
@@ -535,7 +560,7 @@ foreach y [list $y_p_vdd $y_m_vdd] {
 puts "ptat_core: drawing tracks and spine"
 draw_tracks
 
-# Label ports and the nets of RB
+# Label ports, and rb and su for benches that probe them
 set top_y [expr {$pring_top + 0.4}]
 port_label vdd m1 0.65 [expr {$pring_top - 0.25}] 1
 port_label vss m1 0.25 0.25 2
@@ -545,8 +570,10 @@ foreach net {pg pc nc ng} {
     port_label $net m3 $spine_x($net) [lindex $ys end] $index
     incr index
 }
-set ys [lsort -real $spine_y(rb)]
-port_label rb m3 $spine_x(rb) [lindex $ys end] 0
+foreach net {rb su} {
+    set ys [lsort -real $spine_y($net)]
+    port_label $net m3 $spine_x($net) [lindex $ys end] 0
+}
 
 # Write views
 select top cell

@@ -84,8 +84,8 @@ PTAT_CORE = Topology(
             MosInstance("mn3", "pc", "nc", "vss", "vss", "n"),
             MosInstance("mpb", "pc", "pc", "vdd", "vdd", "p"),
         )),
-        # mpl is off, with its gate on vdd; its leakage is the always-on current that
-        # holds su high and mni on while mns, a copy of MN1, carries no current.
+        # mpl is off, with its gate on vdd. Its leakage is the always-on current that holds
+        # su high, and so mni on, while mns, a copy of MN1, carries no current.
         Group("Start-up", (
             MosInstance("mns", "su", "ng", "vss", "vss", "n"),
             MosInstance("mpl", "su", "vdd", "vdd", "vdd", "p"),

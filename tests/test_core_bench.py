@@ -1,49 +1,12 @@
-"""Core bench"""
+"""Core benches"""
 
 import math
-import os
-import re
 import subprocess
-from pathlib import Path
+import tomllib
 
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).resolve().parent / "cases"
-BENCH = ROOT / "benches" / "core.spice"
-SCHEMATIC = ROOT / "schematic" / "ptat_core.spice"
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
-ERROR = re.compile(r"^\s*(Error|ERROR)\b|error:", re.M)
-
-
-def run_bench(folder: Path, cell: Path) -> tuple[dict, str]:
-    """Run the core bench on a cell file at tt, 27 C and 3.2 V."""
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    body = BENCH.read_text().split("\n", 1)[1]
-    deck = folder / "core.sp"
-    deck.write_text(
-        f"* core bench at tt\n.lib {library} tt\n.temp 27\n.param vdd=3.2\n.include {cell}\n{body}"
-    )
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    print(f"running the core bench on {cell.name}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    figures = {}
-    for line in done.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match[1]] = float(match[2])
-    return figures, log
-
-
-def cell_without(folder: Path, instance: str) -> Path:
-    """Copy the schematic with one instance taken out."""
-    lines = SCHEMATIC.read_text().splitlines()
-    kept = [line for line in lines if not line.startswith(instance + " ")]
-    assert len(kept) == len(lines) - 1, f"{instance} is not in the schematic"
-    cell = folder / f"ptat_core_without_{instance}.spice"
-    cell.write_text("\n".join(kept) + "\n")
-    return cell
+from decks import CASES, ERROR, ROOT, SCHEMATIC, cell_without, corners, header, run_bench
 
 
 def ekv_ip(rb_ohm: float, k: int, ispec: float, ut: float) -> float:
@@ -65,10 +28,17 @@ def ekv_ip(rb_ohm: float, k: int, ispec: float, ut: float) -> float:
     return middle
 
 
+def assert_voided(figures: dict, log: str, name: str):
+    assert ERROR.search(log), log
+    assert name not in figures
+
+
 @pytest.fixture(scope="module")
 def running(tmp_path_factory):
-    return run_bench(tmp_path_factory.mktemp("running"), SCHEMATIC)
+    return run_bench(tmp_path_factory.mktemp("running"), "core", SCHEMATIC, vdd=3.2)
 
+
+# Bench core
 
 def test_running_core_meets_hand_calculation(running):
     figures, log = running
@@ -107,49 +77,264 @@ def test_running_core_slope_is_at_least_the_mean_slope(running):
     assert abs(figures["slope_pct_per_v"]) >= abs(mean) * 0.999
 
 
-def test_running_core_starts_within_the_ramp(running):
+def test_supply_transfer_agrees_with_a_transient(running, tmp_path):
     figures, _ = running
-    assert figures["t90_us"] < 1.0
+
+    # Ripple the rail by 10 mV at 100 kHz and read the ripple of IP over the last two periods
+    body = f"""* supply ripple at 100 kHz
+vvdd vdd 0 dc 3.2 sin(3.2 10m 100k)
+vcopy vdd copy 0
+xdut vdd 0 pg pc nc ng ptat_core
+xcopy1 c1 pg copy vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=2
+xcopy2 c2 pc c1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=1
+vload c2 0 1.0
+.nodeset v(ng)=0.8 v(nc)=1.05
+.control
+option method=gear
+tran 10n 60u
+meas tran ip_top max i(vload) from=40u to=60u
+meas tran ip_bottom min i(vload) from=40u to=60u
+let ripple_pct_per_v = (ip_top - ip_bottom) / 2 / 0.01 / (ip_top + ip_bottom) * 2 * 100
+print ripple_pct_per_v
+.endc
+.end
+"""
+    deck = tmp_path / "ripple.sp"
+    deck.write_text(header(corners()["tt"], 3.2, {}) + f".include {SCHEMATIC}\n" + body)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    print("running a 100 kHz ripple transient on the schematic at tt")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+    line = next(line for line in done.stdout.splitlines() if line.startswith("ripple_pct_per_v"))
+    transient = float(line.split("=")[1])
+    print(f"{figures['transfer_100khz_pct_per_v']:.3f} %/V in the AC analysis, {transient:.3f} %/V in the transient")
+    assert transient == pytest.approx(figures["transfer_100khz_pct_per_v"], rel=0.1)
+    assert figures["transfer_10hz_pct_per_v"] < figures["transfer_100khz_pct_per_v"]
 
 
-# Listed miss: the loop starts without its injection device during every ramp from 1 us to 1 ms,
-# so the ramp of this bench cannot show that the start-up works. See doc/ptat_core.md, Open findings.
-@pytest.mark.xfail(strict=True, reason="listed miss: the loop starts without its injection device")
-def test_core_without_injection_stays_stuck(tmp_path):
-    figures, log = run_bench(tmp_path, cell_without(tmp_path, "xmni"))
+def test_running_core_step_follows_the_supply_transfer(running):
+    figures, _ = running
+
+    # Take IP's transfer as rising with frequency, as a capacitive path does, so that a rail slewing
+    # at 1.2 V/us moves IP by the 100 kHz transfer times 1.2e6 / (2 pi 100e3), up on the rise
+    slew = 1.2 / 1e-6
+    hand = figures["transfer_100khz_pct_per_v"] * slew / (2 * math.pi * 100e3)
+    print(f"step {figures['step_up_pct']:.2f} % and {figures['step_down_pct']:.2f} %, hand value {hand:.2f} %")
+    assert figures["step_up_pct"] == pytest.approx(hand, rel=0.25)
+    assert figures["step_down_pct"] == pytest.approx(-hand, rel=0.25)
+    for name in ("step_up_settle_us", "step_down_settle_us"):
+        assert 1.0 <= figures[name] < 5
+
+
+def test_step_keeps_the_larger_excursion_when_the_dip_wins(tmp_path):
+    figures, log = run_bench(tmp_path, "core", CASES / "core_fake_step_dip_wins.spice", vdd=3.2)
     assert not ERROR.search(log), log
-    assert figures["t90_us"] == pytest.approx(50.0, abs=0.05)
+    assert -45 < figures["step_up_pct"] < -30
+    assert 40 < figures["step_down_pct"] < 55
+    assert figures["step_up_settle_us"] == pytest.approx(7.1, abs=0.1)
+    assert figures["step_down_settle_us"] == pytest.approx(7.1, abs=0.1)
 
 
-def test_late_start_is_timed_from_the_end_of_the_ramp(tmp_path):
-    figures, log = run_bench(tmp_path, CASES / "core_fake_late_start.spice")
+def test_step_keeps_the_larger_excursion_when_the_rise_wins(tmp_path):
+    figures, log = run_bench(tmp_path, "core", CASES / "core_fake_step_rise_wins.spice", vdd=3.2)
     assert not ERROR.search(log), log
-    assert 19.95 < figures["t90_us"] < 20.2
-
-
-def test_start_that_never_comes_reads_the_whole_transient(tmp_path):
-    figures, _ = run_bench(tmp_path, CASES / "core_fake_never_starts.spice")
-    assert figures["t90_us"] == pytest.approx(50.0, abs=0.05)
+    assert 40 < figures["step_up_pct"] < 55
+    assert -45 < figures["step_down_pct"] < -30
 
 
 def test_steep_fall_wins_over_gentle_rise(tmp_path):
-    figures, _ = run_bench(tmp_path, CASES / "core_fake_rise_then_fall.spice")
+    figures, _ = run_bench(tmp_path, "core", CASES / "core_fake_rise_then_fall.spice", vdd=3.2)
     assert figures["ip_mid_na"] > figures["ip_low_na"]
     assert figures["slope_pct_per_v"] < 0
 
 
 def test_steep_rise_wins_over_gentle_fall(tmp_path):
-    figures, _ = run_bench(tmp_path, CASES / "core_fake_fall_then_rise.spice")
+    figures, _ = run_bench(tmp_path, "core", CASES / "core_fake_fall_then_rise.spice", vdd=3.2)
     assert figures["ip_mid_na"] < figures["ip_low_na"]
     assert figures["slope_pct_per_v"] > 0
 
 
 def test_loop_resting_at_zero_voids_the_run(tmp_path):
-    figures, log = run_bench(tmp_path, CASES / "core_fake_stuck.spice")
+    figures, log = run_bench(tmp_path, "core", CASES / "core_fake_stuck.spice", vdd=3.2)
     assert ERROR.search(log)
 
 
 def test_missing_cell_fails(tmp_path):
-    figures, log = run_bench(tmp_path, CASES / "core_fake_missing.spice")
-    assert ERROR.search(log)
+    figures, log = run_bench(tmp_path, "core", CASES / "core_fake_missing.spice", vdd=3.2)
+    assert_voided(figures, log, "ip_na")
     assert figures == {}
+
+
+# Bench core_ramp
+
+def test_running_core_starts_within_the_ramp(tmp_path):
+    figures, log = run_bench(tmp_path, "core_ramp", SCHEMATIC, vdd=3.2, ramp_us=1)
+    assert not ERROR.search(log), log
+    assert figures["t90_us"] < 1.0
+
+
+def test_running_core_starts_within_the_longest_ramp(tmp_path):
+    figures, log = run_bench(tmp_path, "core_ramp", SCHEMATIC, vdd=3.2, ramp_us=1000)
+    assert not ERROR.search(log), log
+    assert figures["t90_us"] < 1.0
+
+
+# Listed miss: the loop starts without its injection device during every ramp from 1 us to 1 ms,
+# so a ramp cannot show that the start-up works. The release bench below shows it instead.
+@pytest.mark.xfail(strict=True, reason="listed miss: the loop starts without its injection device")
+def test_core_without_injection_stays_stuck(tmp_path):
+    figures, log = run_bench(tmp_path, "core_ramp", cell_without(tmp_path, "xmni"), vdd=3.2, ramp_us=1)
+    assert not ERROR.search(log), log
+    assert figures["t90_us"] == pytest.approx(50.0, abs=0.05)
+
+
+def test_late_start_is_timed_from_the_end_of_the_ramp(tmp_path):
+    figures, log = run_bench(tmp_path, "core_ramp", CASES / "core_fake_late_start.spice", vdd=3.2, ramp_us=1)
+    assert not ERROR.search(log), log
+    assert 19.95 < figures["t90_us"] < 20.2
+
+
+def test_start_just_inside_the_row_reads_under_10_us(tmp_path):
+    figures, _ = run_bench(tmp_path, "core_ramp", CASES / "core_fake_start_10p5us.spice", vdd=3.2, ramp_us=1)
+    assert 9.4 < figures["t90_us"] < 10
+
+
+def test_start_just_past_the_row_reads_over_10_us(tmp_path):
+    figures, _ = run_bench(tmp_path, "core_ramp", CASES / "core_fake_start_12us.spice", vdd=3.2, ramp_us=1)
+    assert 10.9 < figures["t90_us"] < 11.2
+
+
+def test_start_that_never_comes_reads_the_whole_transient(tmp_path):
+    figures, _ = run_bench(tmp_path, "core_ramp", CASES / "core_fake_never_starts.spice", vdd=3.2, ramp_us=1)
+    assert figures["t90_us"] == pytest.approx(50.0, abs=0.05)
+
+
+def test_ramp_bench_voids_a_loop_resting_at_zero(tmp_path):
+    figures, log = run_bench(tmp_path, "core_ramp", CASES / "core_fake_stuck.spice", vdd=3.2, ramp_us=1)
+    assert ERROR.search(log)
+
+
+def test_ramp_bench_fails_on_a_garbled_cell(tmp_path):
+    figures, log = run_bench(tmp_path, "core_ramp", CASES / "core_fake_garbled.spice", vdd=3.2, ramp_us=1)
+    assert_voided(figures, log, "t90_us")
+
+
+# Bench core_release
+
+def test_running_core_leaves_its_zero_state(tmp_path):
+    figures, log = run_bench(tmp_path, "core_release", SCHEMATIC, vdd=3.2)
+    assert not ERROR.search(log), log
+    assert figures["ip_held_pa"] < 10
+    assert figures["release_us"] < 5
+
+
+def test_core_without_injection_stays_in_its_zero_state(tmp_path):
+    figures, log = run_bench(tmp_path, "core_release", cell_without(tmp_path, "xmni"), vdd=3.2)
+    assert not ERROR.search(log), log
+    assert figures["release_us"] == pytest.approx(100.0, abs=0.05)
+
+
+def test_stuck_release_reads_the_whole_transient(tmp_path):
+    figures, _ = run_bench(tmp_path, "core_release", CASES / "core_fake_never_starts.spice", vdd=3.2)
+    assert figures["release_us"] == pytest.approx(100.0, abs=0.05)
+
+
+def test_release_reads_the_crossing(tmp_path):
+    figures, log = run_bench(tmp_path, "core_release", CASES / "core_fake_late_start.spice", vdd=3.2)
+    assert not ERROR.search(log), log
+    assert 19.95 < figures["release_us"] < 20.2
+
+
+def test_release_just_inside_the_row_reads_under_50_us(tmp_path):
+    figures, _ = run_bench(tmp_path, "core_release", CASES / "core_fake_start_50us.spice", vdd=3.2)
+    assert 48.9 < figures["release_us"] < 50
+
+
+def test_release_just_past_the_row_reads_over_50_us(tmp_path):
+    figures, _ = run_bench(tmp_path, "core_release", CASES / "core_fake_start_52us.spice", vdd=3.2)
+    assert 50.9 < figures["release_us"] < 51.2
+
+
+def test_release_bench_voids_ip_just_under_30_na(tmp_path):
+    figures, log = run_bench(tmp_path, "core_release", CASES / "core_fake_ip_29na.spice", vdd=3.2)
+    assert 25 < figures["ip_na"] < 30
+    assert ERROR.search(log)
+
+
+def test_release_bench_keeps_ip_just_over_30_na(tmp_path):
+    figures, log = run_bench(tmp_path, "core_release", CASES / "core_fake_ip_31na.spice", vdd=3.2)
+    assert 30 < figures["ip_na"] < 35
+    assert not ERROR.search(log), log
+
+
+def test_release_bench_fails_on_a_missing_cell(tmp_path):
+    figures, log = run_bench(tmp_path, "core_release", CASES / "core_fake_missing.spice", vdd=3.2)
+    assert_voided(figures, log, "release_us")
+    assert figures == {}
+
+
+def test_release_bench_fails_on_a_garbled_cell(tmp_path):
+    figures, log = run_bench(tmp_path, "core_release", CASES / "core_fake_garbled.spice", vdd=3.2)
+    assert_voided(figures, log, "release_us")
+
+
+# Bench core_op
+
+def test_replicas_have_the_sizes_of_the_cell():
+    with open(ROOT / "design" / "ptat_core.toml", "rb") as file:
+        mos = tomllib.load(file)["mos"]
+    text = (ROOT / "benches" / "core_op.spice").read_text()
+    for replica, device in (("xsense", "mns"), ("xsense_off", "mns"), ("xleak", "mpl")):
+        line = next(line for line in text.splitlines() if line.startswith(replica + " "))
+        size = mos[device]
+        assert f"_{size['device']} w={size['w']:g} l={size['l']:g} " in line + " ", line
+
+
+@pytest.mark.parametrize("corner", sorted(corners()))
+def test_startup_static_current_at_3v8(tmp_path, corner):
+    figures, log = run_bench(tmp_path, "core_op", SCHEMATIC, corner=corner, vdd=3.8)
+    assert not ERROR.search(log), log
+    print(f"start-up static current {figures['startup_static_na']:.4f} nA at {corner}")
+    assert figures["startup_static_na"] <= 20
+    assert figures["mni_leak_pa"] < 0.01 * figures["ip_na"] * 1000
+
+
+def test_startup_static_current_with_rb_at_125_c(tmp_path):
+    # Shorten RB by its documented fall at 125 C against 25 C, with the sheet resistance of
+    # the low resistor corner: tc1 = -1.47e-3 - 5e-7 * 1700, tc2 = 2.7e-6
+    tc1, tc2, rise = -1.47e-3 - 5e-7 * 1700, 2.7e-6, 100
+    factor = 1 + tc1 * rise + tc2 * rise**2
+    text = SCHEMATIC.read_text()
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("xrb"):
+            words = line.split()
+            length = float(words[-1].removeprefix("l="))
+            line = " ".join(words[:-1] + [f"l={length * factor:.4f}"])
+        lines.append(line)
+    cell = tmp_path / "ptat_core_rb_hot.spice"
+    cell.write_text("\n".join(lines) + "\n")
+    figures, log = run_bench(tmp_path, "core_op", cell, corner="ff_hot", vdd=3.8)
+    assert not ERROR.search(log), log
+    print(f"RB at {factor:.3f} of its length: IP {figures['ip_na']:.1f} nA, start-up {figures['startup_static_na']:.4f} nA")
+    assert figures["startup_static_na"] <= 20
+
+
+def test_startup_currents_agree_with_ammeters(tmp_path):
+    # Put a zero-volt source in the source lead of MPL and of MNI, and compare with the probes
+    text = SCHEMATIC.read_text()
+    text = text.replace("xmpl su vdd vdd vdd ", "vampl vdd mpl_source 0\nxmpl su vdd mpl_source vdd ")
+    text = text.replace("xmni pg su vss vss ", "vamni mni_source vss 0\nxmni pg su mni_source vss ")
+    assert "vampl" in text and "vamni" in text
+    cell = tmp_path / "ptat_core_ammeters.spice"
+    cell.write_text(text)
+    body = (ROOT / "benches" / "core_op.spice").read_text()
+    probes = "print mni_leak_pa mpl_leak_pa startup_static_na"
+    assert probes in body
+    ammeters = "let ammeter_mpl_pa = abs(i(v.xdut.vampl)) * 1e12\nlet ammeter_mni_pa = abs(i(v.xdut.vamni)) * 1e12\nprint ammeter_mpl_pa ammeter_mni_pa"
+    bench = tmp_path / "core_op_ammeters.spice"
+    bench.write_text(body.replace(probes, probes + "\n" + ammeters))
+    figures, log = run_bench(tmp_path, bench, cell, corner="ff_hot", vdd=3.8)
+    assert not ERROR.search(log), log
+    print({name: figures[name] for name in ("mpl_leak_pa", "ammeter_mpl_pa", "mni_leak_pa", "ammeter_mni_pa")})
+    assert figures["mpl_leak_pa"] == pytest.approx(figures["ammeter_mpl_pa"], rel=0.2)
+    assert figures["mni_leak_pa"] == pytest.approx(figures["ammeter_mni_pa"], rel=0.2)

@@ -6,11 +6,11 @@ pacebias sizes the bias circuits of wireless implant ASICs. It is proved on one 
 
 The reference sums two self-biased loops, so that its outputs stay flat over temperature. The PTAT loop is a cascoded beta multiplier whose current follows absolute temperature. The CTAT loop holds a gate-source voltage across a resistor, so its current falls with temperature. A summing stage copies a share of each into the diode of a distribution mirror, which drives eight cascoded sinks. Every device is a 5 V transistor or a res_xhigh_po resistor of the kit, and no ideal element is part of the block.
 
-The first cell is built. The PTAT core, `ptat_core`, is the cascoded beta multiplier with its cascode bias and start-up, sized for 100 nA at tt and 27 C, laid out in Magic and run through sign-off. Its design note, `doc/ptat_core.md`, gives the hand sizing, the headroom at the slow, cold corners and the measured figures. The CTAT loop, the summing stage, the distribution mirror and the top cell `bias_ref` are not built yet.
+The first cell is built. The PTAT core, `ptat_core`, is the cascoded beta multiplier with its cascode bias and a static start-up, sized for 100 nA at tt and 27 C, laid out in Magic and run through sign-off. Its design note, `doc/ptat_core.md`, gives the hand sizing, the headroom at the slow, cold corners, the start-up and the measured figures. The CTAT loop, the summing stage, the distribution mirror and the top cell `bias_ref` are not built yet.
 
 | Cell | State |
 |---|---|
-| ptat_core | drawn, clean in DRC, LVS and extraction, measured by the bench core at every corner |
+| ptat_core | drawn, clean in DRC, LVS and extraction, measured by the benches core, core_ramp and core_release at every corner |
 | bias_ref | not built; its rows are open in `signoff/pending` |
 
 ## Setting up and running
@@ -55,4 +55,4 @@ The project needs the `signoff` command, which runs the kit's DRC, Netgen LVS, e
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item in `signoff/pending`, and each of those rows says why it is still open. While the top cell is not built, every run ends in SIGNOFF OPEN.
 
-To see what a bench prints while you work, use `signoff sim`, for example `signoff sim signoff/bias_ref.toml core` for the PTAT core at every corner on the extracted netlist.
+To see what a bench prints while you work, use `signoff sim`, for example `signoff sim signoff/bias_ref.toml core` for the PTAT core at every corner on the extracted netlist. The benches core_ramp and core_release time the core's start-up after a supply ramp and after the release of its held zero state, and `core_op` with `--schematic` gives the headroom and the currents of the start-up.

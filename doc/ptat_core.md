@@ -1,6 +1,6 @@
 # PTAT core
 
-The PTAT core is the first cell of the bias reference. It is the cascoded beta multiplier that sets the current IP, which rises with absolute temperature. The summing stage of the reference will copy a share of IP through the PMOS gate line and its cascode bias, so the cell brings both out. This note gives the circuit, the hand sizing for IP = 100 nA at tt and 27 C, the headroom at the slow, cold corners, the start-up, the layout, and the figures that the bench core measured on the extracted netlist.
+The PTAT core is the first cell of the bias reference. It is the cascoded beta multiplier that sets the current IP, which rises with absolute temperature. The summing stage of the reference will copy a share of IP through the PMOS gate line and its cascode bias, so the cell brings both out. This note gives the circuit, the hand sizing for IP = 100 nA at tt and 27 C, the headroom at the slow, cold corners, the start-up, the layout, and the figures that the benches measured on the extracted netlist.
 
 The sizes of every device are in `design/ptat_core.toml`. The schematic `schematic/ptat_core.spice` is written from that file by `pacebias netlist`, and the layout script `layout/ptat_core.tcl` reads the same file, so a size is changed in one place only.
 
@@ -21,7 +21,7 @@ MN1 is a diode and MN2 is K = 8 units of the same device with RB in its source. 
 
 The cascode bias is a chain of two branches at IP/2. MP3, one unit of the PMOS mirror, drives the NMOS diode MNB, which gives nc. MN3, a copy of MNB, draws the same current through the PMOS diode MPB, which gives pc. MNB, MN3 and MPB are each a stack of two devices of 20 um, because the weak diodes need 40 um of length and the kit's models stop at 20 um. The issue that asked for this cell named one bias branch. A single series branch cannot hold both nc, which must follow vss, and pc, which must follow vdd, at a current copied from the loop, so the bias takes two. Driving the P side from MNB also breaks a deadlock at start-up, because pc then falls as soon as the injection pulls pg down, before MN1 conducts.
 
-The start-up has three devices. MCS is a pfet_g5v0d10v5 used as a capacitor from vdd to the node su. While the rail ramps, MCS pulls su up, and the injection device MNI pulls pg down, which turns on the PMOS mirror and starts the loop. Once ng rises, the sense device MNS pulls su to vss and MNI turns off. In operation MNS holds su at 0 V with no current flowing, so the start-up draws only the leakage of MNI.
+The start-up is static and has three devices, the sense device MNS, the leaker MPL and the injection device MNI. The section Start-up below describes it.
 
 ## Hand sizing
 
@@ -66,15 +66,87 @@ The table gives each device's drain-source voltage above saturation, |VDS| - |VD
 | MPB1 | pc bias | 1.143 | 0.104 | 1.157 | 0.119 |
 | MNI | start-up | 1.380 | 0 | 1.363 | 0 |
 
-The lower device of each bias stack (MNB2, MN32 and MPB2) works in the linear region, as the source end of one long device does, and MNS works at zero drain voltage by design, so they are not in the table. The smallest margin of a device that must be saturated is MN2's 0.159 V at ss_cold, against a saturation voltage of about four thermal voltages, 80 mV at -40 C. In the same run the loop needs VSG(MP2) + VSDSAT(MPC2) + VGS(MN1) + VDSSAT(MNC1) = 1.193 + 0.043 + 0.877 + 0.034 = 2.15 V, so 0.45 V of the 2.6 V rail is spare.
+The lower device of each bias stack (MNB2, MN32 and MPB2) works in the linear region, as the source end of one long device does. MNS works at zero drain voltage and MPL is off, both by design. None of them is in the table. The start-up change left every figure of the table as it was. The smallest margin of a device that must be saturated is MN2's 0.159 V at ss_cold, against a saturation voltage of about four thermal voltages, 80 mV at -40 C. In the same run the loop needs VSG(MP2) + VSDSAT(MPC2) + VGS(MN1) + VDSSAT(MNC1) = 1.193 + 0.043 + 0.877 + 0.034 = 2.15 V, so 0.45 V of the 2.6 V rail is spare.
 
 The nc bias also decides the margin of MNC1 at the fast, hot corners, where ng falls to 0.63 V. The run `signoff sim signoff/bias_ref.toml core_op --schematic --corner ff_hot` gives MNC1 a margin of 0.126 V, the smallest of any saturated device in any corner.
 
-## Start-up and leakage
+## Start-up
 
-The loop has a second state in which no current flows. The bench core starts every transient from an all-zero state with a 1 us ramp, and IP reaches 90 % of its operating point within 1.4 us of the end of the ramp at every corner. The bench voids its run when IP at the operating point is under 30 nA, so a loop that rests at zero there fails instead of passing.
+The loop has a second state in which no current flows, with pg at vdd and ng at vss. The start-up makes that state no DC solution of the cell, at any corner and any supply from 2.6 V to 3.8 V, so the cell leaves it whether the rail is rising or steady.
 
-The off-state current of the start-up is the leakage of MNI with its gate at 0 V and its drain on pg. The run `signoff sim signoff/bias_ref.toml core_op --schematic --corner ff_hot` gives 48.4 pA at ff, 125 C and 3.8 V, and the same run at ff_hot_res_high gives 45.1 pA at 2.6 V. Against IP of 155 nA at ff_hot this is 0.03 %, well under the 1 % that the start-up may take.
+### Circuit
+
+| Device | Size | Connection | Job |
+|---|---|---|---|
+| MNS | nfet_g5v0d10v5, 0.42 um by 4 um | drain su, gate ng, source vss | senses IP as a copy of MN1 |
+| MPL | pfet_g5v0d10v5, 4 um by 0.5 um | drain su, gate, source and body vdd | always-on current into su, its own off-state leakage |
+| MNI | nfet_g5v0d10v5, 0.42 um by 1 um | drain pg, gate su, source vss | injects into pg while su is high |
+
+In the zero state MNS has its gate at 0 V and carries less than MPL leaks, so su rises and MNI pulls pg down. That turns on the PMOS mirror and MP3, nc rises, MN3 pulls pc down, and the loop runs. Once ng has risen, MNS can carry about a tenth of IP, far more than MPL leaks, so it pulls su to within a millivolt of vss and MNI turns off. MNS then works at zero drain voltage, and the start-up draws only the leakage of MPL and MNI. The start-up capacitor of the first cell, MCS, is gone. It coupled su to vdd only while the rail rose, so a loop that lost its operating point at a steady rail stayed at 2 to 3.5 pA (review finding R10).
+
+MPL is a ratio of leakages rather than a biased current source, because no bias near threshold exists before the loop runs. A pfet_g5v0d10v5 of 0.42 um by 20 um with its gate on vss would draw 0.87 uA at ss_cold and 2.0 uA at ff_hot, a hundred times the budget of the start-up. MPL is wide and short, so that its leakage outweighs that of MNS, which is narrow and long.
+
+### Sense and always-on currents
+
+The bench `benches/core_op.spice` holds replicas of MNS and MPL beside the cell, each with its drain at half the rail on a source of its own. The replica of MNS has its gate on ng in one copy and on vss in the other, which is MNS in operation and in the zero state. The test `test_replicas_have_the_sizes_of_the_cell` holds the replica sizes to the sizes file. The figures come from `signoff sim signoff/bias_ref.toml core_op --schematic`, at the corner's own supply.
+
+| Corner | Sense current in operation | Always-on current | Margin in operation | Sense current in the zero state | Margin in the zero state | Same, 1 fS floor |
+|---|---|---|---|---|---|---|
+| tt | 12.7 nA | 1.61 pA | 7900 | 1.61 pA | 1.00 | 1.26 |
+| ss_cold | 6.32 nA | 1.31 pA | 4800 | 1.31 pA | 1.00 | 1.00 |
+| ff_hot | 23.7 nA | 27.9 pA | 850 | 3.27 pA | 8.5 | 19.0 |
+| ss_cold_res_low | 8.38 nA | 1.31 pA | 6400 | 1.31 pA | 1.00 | 1.00 |
+| ff_hot_res_high | 17.7 nA | 20.8 pA | 850 | 2.66 pA | 7.8 | 14.4 |
+
+Below 125 C both off-state currents lie under the conductance of 1 pS that ngspice puts across every junction (gmin), so the margin in the zero state reads 1. The last column repeats the off-state currents with that floor at 1 fS in the same run. At -40 C both currents stay under even that floor. In ngspice su therefore rests at half the rail in the zero state at tt and when cold, which still turns MNI on, and at the full rail when hot. The release figures below come from that behaviour. In silicon at -40 C the junctions of su decide, and the drain of MPL is about ten times as wide as that of MNS. This is an open finding.
+
+### Static current and leakage
+
+The start-up's static current is the leakage of MPL from vdd into su plus the leakage of MNI from pg. The run `signoff sim signoff/bias_ref.toml core_op --schematic --at vdd=3.8` gives it at 3.8 V, and the test `test_startup_static_current_at_3v8` holds it at 20 nA or less at every locked corner.
+
+| Corner | MPL (pA) | MNI (pA) | Static current (nA) | IP (nA) |
+|---|---|---|---|---|
+| tt | 0.012 | 0.197 | 0.0002 | 100.1 |
+| ss_cold | 0.0000003 | 0.0002 | 0.0000002 | 68.3 |
+| ff_hot | 59.4 | 48.6 | 0.108 | 154.6 |
+| ss_cold_res_low | 0.0000003 | 0.0002 | 0.0000002 | 92.1 |
+| ff_hot_res_high | 59.4 | 48.7 | 0.108 | 113.8 |
+
+The leakage of MNI, 48.6 pA at ff_hot, is 0.03 % of IP, against the 1 % that the start-up may take. With every RB segment shortened to 0.795 of its length, which is RB at 125 C with the documented coefficients and the sheet resistance of the low resistor corner, IP at ff_hot and 3.8 V rises to 195.0 nA and the static current stays at 0.108 nA (`test_startup_static_current_with_rb_at_125_c`). The start-up holds no resistor. The test `test_startup_currents_agree_with_ammeters` puts a zero-volt source in the source lead of MPL and of MNI and finds the same currents as the bench's device probes.
+
+### Release, ramps and rail steps
+
+Three benches measure the start-up on the extracted netlist, and `signoff run` judges two of them.
+
+| Bench | What it does | Row |
+|---|---|---|
+| core_release | holds pg at vdd and ng at vss through switches of 1 kohm at a steady rail, releases them at 1 us, and prints the time until IP stays above 90 % of its operating point | core_release, at most 50 us, at 2.6 V and 3.8 V |
+| core_ramp | ramps the rail from an all-zero state in 1, 10, 100 or 1000 us and prints the time from the end of the ramp until IP stays above 90 % | core_startup, at most 10 us |
+| core | steps the running cell's rail from 2.6 V to 3.8 V in 1 us and back, and prints the largest excursion of IP and the time until it is back within 2 % | reported only |
+
+The release and ramp figures come from the run `signoff run signoff/bias_ref.toml` on the extracted netlist. Held, IP is 2.0 to 4.3 pA at every corner.
+
+| Corner | Release at 2.6 V (us) | Release at 3.8 V (us) | t90, 1 us ramp (us) | t90, 10, 100 and 1000 us ramps (us) |
+|---|---|---|---|---|
+| tt | 1.70 | 2.54 | 1.65 | 0 |
+| ss_cold | 2.39 | 5.11 | 2.20 | 0 |
+| ff_hot | 1.72 | 2.22 | 0 | 0 |
+| ss_cold_res_low | 1.81 | 2.95 | 1.78 | 0 |
+| ff_hot_res_high | 2.02 | 2.75 | 0 | 0 |
+
+A t90 of 0 means that IP was above 90 % before the ramp ended. The ramp benches run at the corner's own supply. With MNI taken out of the cell, IP stays held for the whole 100 us of the release bench at every corner, which the fault startup_removed shows through the row core_release.
+
+The step figures of the new layout come from the same run, and those of the new schematic from `signoff sim signoff/bias_ref.toml core --schematic`. The old cell is the landed one with the capacitor MCS, run with `signoff sim signoff/bias_ref.toml core`, with and without `--schematic`, in a checkout of commit 151ec15 that held the new `benches/core.spice`. Each entry gives the excursion on the rising step, the excursion on the falling step, and the time until IP is back within 2 % of the rising step, counted from the start of the step.
+
+| Corner | Old schematic | Old layout | New schematic | New layout |
+|---|---|---|---|---|
+| tt | +328 %, -6.2 %, 2.0 us | +89 %, -38 %, 2.4 us | +5.7 %, -6.2 %, 1.2 us | +13.7 %, -15.8 %, 1.3 us |
+| ss_cold | +644 %, -9.9 %, 2.1 us | +80 %, -57 %, 2.6 us | +9.0 %, -9.8 %, 1.3 us | +22.2 %, -27.5 %, 2.6 us |
+| ff_hot | +111 %, -4.0 %, 1.9 us | +70 %, -24 %, 2.1 us | +3.8 %, -4.0 %, 1.1 us | +8.7 %, -9.4 %, 1.2 us |
+| ss_cold_res_low | +268 %, -7.3 %, 2.0 us | +42 %, -46 %, 2.1 us | +6.7 %, -7.3 %, 1.2 us | +16.7 %, -20.2 %, 2.1 us |
+| ff_hot_res_high | +321 %, -5.3 %, 2.1 us | +210 %, -31 %, 2.4 us | +5.0 %, -5.2 %, 1.2 us | +11.4 %, -12.5 %, 1.4 us |
+
+In the old cell the rising step coupled through MCS into su and fired MNI, which drove IP several times over its value (review finding R13). In the new cell MNS holds su at vss through the step, and the excursion is what the supply transfer of the loop gives. A capacitive path from the rail to IP, rising with frequency, moves IP by the 100 kHz transfer times 1.2 V/us divided by 2 pi times 100 kHz. That is 5.9 % at tt on the schematic against the 5.7 % measured, and 22.4 % at ss_cold on the layout against 22.2 %. The test `test_running_core_step_follows_the_supply_transfer` holds the schematic to this hand value within 25 %.
 
 ## Layout
 
@@ -83,37 +155,77 @@ The off-state current of the start-up is the leakage of MNI with its gate at 0 V
 | Group | Arrangement |
 |---|---|
 | MN1 and MN2 | one row of eleven units, four MN2 on each side of MN1 and a dummy at each end, all with the same source-to-drain direction |
-| PMOS mirror | one row of MP1, MP2, MP3, MP2, MP1 with a dummy at each end |
+| PMOS mirror | one row of MP1, MP2, MP3, MP2, MP1 with a dummy at each end, gates facing down |
 | RB | eight equal segments in a serpentine with a dummy segment at each side, so both of its ends lie at the top |
-| Cascodes, bias and start-up | one NMOS row with MN3 stacked over MNB, and one PMOS row |
+| NMOS cascodes, bias and start-up | one row of MNC2, MNI, MNC1 and MNS with their gates facing down, then MN3 stacked over MNB |
+| PMOS cascodes, bias and leaker | one row of MPC2, MPC1, MPB and MPL |
 | Wiring | metal1 at the devices, metal2 tracks in channels between the rows, and one metal3 line per net in a spine beside RB |
 
-A p-tap ring on metal1 holds the NMOS devices and RB and is the only tie of the substrate, to vss. An n-tap ring in one n-well holds all PMOS devices and is tied to vdd. Dummies have gate, source and drain on their supply. Every port is labelled on metal, and the top net of RB carries the label rb, so a bench can probe it under a layout fault. The other end of RB is vss.
+A p-tap ring on metal1 holds the NMOS devices and RB and is the only tie of the substrate, to vss. An n-tap ring in one n-well holds all PMOS devices and is tied to vdd. Dummies have gate, source and drain on their supply. Every port is labelled on metal. The top net of RB carries the label rb and the start-up node the label su, so a bench can probe both under a layout fault. The other end of RB is vss.
 
-`signoff run signoff/bias_ref.toml` passes drc (the kit's KLayout deck and Magic's full rules), lvs (29 devices and 6 ports match, with device sizes) and pex for ptat_core. The cell is 3374.8 um2, with 354 fF of extracted wiring capacitance.
+### Order of the tracks
+
+No track of a PMOS-side net (pg, pc, a1, a2) runs beside a track of an NMOS-side net (ng, nc, rb, su, d1, d2) without a supply track between them. In the first layout, nc ran beside a2 in the mirror row, and pg beside su both in a channel and in the spine, which put 15.3 fF between the two sides and raised the supply transfer of IP at 100 kHz six times (review finding R11). The tracks now run as follows, from the bottom up, and the spine from left to right.
+
+| Place | Order |
+|---|---|
+| Inside the pair row | vss, rb, d2, d1, and the ng gate bus above |
+| Channel above the pair row | ng, su, nc, vss |
+| Channel above the NMOS cascode row | vdd, pg, vdd, d2, d1, ng, su, vss, pc |
+| Channel below the PMOS cascode row | ng, su, vdd, pc, a1, a2, pg |
+| Channel above the PMOS cascode row | pc, vdd |
+| Mirror row | pg gate bus below, a2, a1 and vdd inside the row, nc above under the vdd ring |
+| Spine | rb, d1, d2, ng, su, nc, vdd, pg, pc, a1, a2 |
+
+One adjacency between device strips remains, where the ng drain of MPC1 faces the pc strip of MPB1 about 2 um away. Summed over the C lines of the extracted netlist from `signoff run signoff/bias_ref.toml`, the capacitance between the two sides fell from 15.31 fF to 2.60 fF. The largest pairs left are nc to pg at 0.59 fF and ng to pc at 0.53 fF, against a2 to nc at 3.86 fF and pg to su at 3.46 fF before.
+
+The supply transfer from vdd to IP at 100 kHz comes from the bench core. The schematic figures are from `signoff sim signoff/bias_ref.toml core --schematic`, the new layout's from `signoff run signoff/bias_ref.toml`, and the old layout's from `signoff sim signoff/bias_ref.toml core` in the checkout of commit 151ec15 with the new bench.
+
+| Corner | Schematic (%/V) | Old layout (%/V) | New layout (%/V) | New layout against schematic |
+|---|---|---|---|---|
+| tt | 3.08 | 18.57 | 7.01 | 2.28 |
+| ss_cold | 5.07 | 28.63 | 11.74 | 2.32 |
+| ff_hot | 1.96 | 11.93 | 4.30 | 2.19 |
+| ss_cold_res_low | 3.70 | 21.13 | 8.44 | 2.28 |
+| ff_hot_res_high | 2.78 | 16.25 | 6.11 | 2.20 |
+
+The aim was the extracted figure within twice the schematic's, and the layout misses it by 10 to 16 %. Part of the gap is not wiring. The schematic's devices carry no junction areas, and the extracted netlist at tt with every wiring capacitor taken out still gives 4.48 %/V, against 4.50 %/V for the old layout. That leaves 1.7 %/V for the wiring, which now adds 2.5 %/V. Removing each remaining capacitor in turn, in runs outside the project's benches on a layout one step before this one (7.04 %/V), showed pg to vss (1.0 fF, partly the mirror gates near the edge of the n-well) worth 0.93 %/V, nc to pg worth 0.56 %/V, mostly inside MNC2 and MP3, and ng and nc to vdd worth 0.37 and 0.28 %/V, from the drains of MPC1 and MP3 in the n-well. A gate capacitor of about 48 fF from pg to vdd and another from ng to vss, added to the extracted netlist in a run outside the benches, lowered the figure only from 7.01 to 6.97 %/V. At 10 Hz the extracted and schematic figures agree within 1 %, so the DC row line cannot see this.
+
+`signoff run signoff/bias_ref.toml` passes drc (the kit's KLayout deck and Magic's full rules), lvs (29 devices and 6 ports match, with device sizes) and pex for ptat_core. The cell is 92.2 um by 37.2 um, 3434.3 um2, with 368.7 fF of extracted wiring capacitance.
 
 ## Measured figures
 
-All figures come from `signoff sim signoff/bias_ref.toml core`, which runs `benches/core.spice` on the extracted netlist at every locked corner. Each corner runs at its own process, resistor corner and supply. The temperature columns keep the corner's process and supply and change only the temperature.
+These figures come from the bench `benches/core.spice` on the extracted netlist at every locked corner, in the run `signoff run signoff/bias_ref.toml`. Each corner runs at its own process, resistor corner and supply. The temperature columns keep the corner's process and supply and change only the temperature.
 
-| Corner | IP (nA) | Core current (nA) | IP at 2.6 / 3.2 / 3.8 V (nA) | Largest 50 mV slope (%/V) | IP at 27 C (nA) | -40 C against 27 C | 125 C against 27 C | t90 after the ramp (us) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 100.06 | 307.2 | 100.03 / 100.07 / 100.11 | 0.110 | 100.06 | -21.7 % | +31.4 % | 0 |
-| ss_cold | 68.20 | 209.2 | 68.20 / 68.24 / 68.28 | 0.124 | 87.08 | -21.7 % | +31.2 % | 1.36 |
-| ff_hot | 154.85 | 473.9 | 154.65 / 154.69 / 154.74 | 0.102 | 117.69 | -21.8 % | +31.5 % | 1.07 |
-| ss_cold_res_low | 92.02 | 281.2 | 92.03 / 92.07 / 92.11 | 0.098 | 117.68 | -21.8 % | +31.5 % | 0 |
-| ff_hot_res_high | 114.22 | 346.5 | 114.22 / 114.26 / 114.31 | 0.138 | 87.05 | -21.7 % | +31.2 % | 1.09 |
+| Corner | IP (nA) | Core current (nA) | IP at 2.6 / 3.2 / 3.8 V (nA) | Largest 50 mV slope (%/V) | IP at 27 C (nA) | -40 C against 27 C | 125 C against 27 C |
+|---|---|---|---|---|---|---|---|
+| tt | 100.06 | 307.2 | 100.03 / 100.07 / 100.11 | 0.110 | 100.06 | -21.7 % | +31.4 % |
+| ss_cold | 68.20 | 209.2 | 68.20 / 68.24 / 68.28 | 0.124 | 87.08 | -21.7 % | +31.2 % |
+| ff_hot | 154.85 | 474.0 | 154.65 / 154.69 / 154.74 | 0.102 | 117.71 | -21.8 % | +31.5 % |
+| ss_cold_res_low | 92.02 | 281.2 | 92.02 / 92.06 / 92.11 | 0.098 | 117.68 | -21.8 % | +31.5 % |
+| ff_hot_res_high | 114.22 | 346.6 | 114.22 / 114.26 / 114.31 | 0.138 | 87.05 | -21.7 % | +31.2 % |
 
-IP and the core current in the first columns are at the corner's own temperature and supply. The core current is the current into the cell's vdd pin, which carries IP twice and the bias at IP/2 twice, so it stays near 3.07 times IP. A t90 of 0 means that IP was above 90 % before the ramp ended.
+IP and the core current in the first columns are at the corner's own temperature and supply. The core current is the current into the cell's vdd pin, which carries IP twice and the bias at IP/2 twice, so it stays near 3.07 times IP.
 
-The project's own rows core_ip, core_line and core_startup in `signoff/bias_ref.toml` hold IP at tt within 90 to 110 nA, the slope within 1 %/V and t90 under 10 us, so `signoff run` judges this bench on every run.
+The project's own rows in `signoff/bias_ref.toml` judge these benches on every run.
 
-## How the bench measures
+| Row | Figure | Limit | Worst in the run |
+|---|---|---|---|
+| core_ip | core.ip_na at tt | 90 to 110 nA | 100.06 nA |
+| core_line | core.slope_pct_per_v | -1 to 1 %/V | 0.138 %/V at ff_hot_res_high |
+| core_startup | core_ramp.t90_us, ramps of 1, 10, 100 and 1000 us | at most 10 us | 2.20 us at ss_cold, 1 us ramp |
+| core_release | core_release.release_us at 2.6 V and 3.8 V | at most 50 us | 5.11 us at ss_cold, 3.8 V |
 
-The bench ramps the supply from 2.5 V to 3.85 V over 13.5 ms in a transient for the line figures, and samples IP at each 50 mV from 2.6 V. A DC sweep of this loop is not used, because in the extracted netlist some sweep points converge to the zero-current state, or to a false state with pg below ground, after the resistor model of res_xhigh_po overflows during Newton steps. The ramp adds a charging current of about 0.07 % of IP that is the same at every sample, so it cancels in the slope. The transients use Gear's method. With the trapezoidal rule, the load current of the copy rang from point to point in a test with an ideal stand-in for the cell, and the low points kept a settled current below the 90 % line.
+## How the benches measure
+
+The bench core ramps the supply from 2.5 V to 3.85 V over 13.5 ms in a transient for the line figures, and samples IP at each 50 mV from 2.6 V. A DC sweep of this loop is not used, because in the extracted netlist some sweep points converge to the zero-current state, or to a false state with pg below ground, after the resistor model of res_xhigh_po overflows during Newton steps. The ramp adds a charging current of about 0.07 % of IP that is the same at every sample, so it cancels in the slope. The supply transfer comes from AC analyses at 10 Hz and 100 kHz, relative to IP at the operating point. The test `test_supply_transfer_agrees_with_a_transient` ripples the rail by 10 mV at 100 kHz in a transient of the schematic and finds the same 3.08 %/V.
+
+Every bench voids its run when IP at the operating point is under 30 nA, so a loop that rests at zero there fails instead of passing. The ramp and release benches print the whole time that they follow IP, 50 us after the ramp or 100 us after the release, when IP never stays above 90 %, so a stuck cell fails on its figure. The transients use Gear's method. With the trapezoidal rule, the load current of the copy rang from point to point in a test with an ideal stand-in for the cell, and the low points kept a settled current below the 90 % line. The ramp bench takes its time step as a 5000th of the transient, so that the 1 ms ramp runs in a few seconds.
 
 ## Open findings
 
-- The loop starts without its injection device. With MNI taken out of the schematic, IP still reaches 90 % within 0.6 us of the 1 us ramp at tt. In runs of the bench deck on that schematic with the ramp lengthened to 10 us, 100 us and 1 ms, which are not committed, IP reached 90 % before each ramp ended. The likely cause is that the gate capacitance of the PMOS mirror holds pg below the rising rail, which was not simulated on its own. The bench core therefore cannot show that the start-up works, and the planned fault that removes the start-up device will not be caught by a ramp from zero alone. The test `test_core_without_injection_stays_stuck` keeps this case as a listed miss.
-- With the documented temperature coefficients applied, RB falls by about 20 % at 125 C. An ngspice run of the schematic at ff_hot with every RB segment shortened to 0.795 of its length raised IP from 154.4 nA to 195.0 nA and the core current from 472 nA to 595 nA. This was run once outside the project's benches and is recorded in `doc/design_review.rst` as case C1.
+- The loop starts without its injection device on every ramp. With MNI taken out of the schematic, IP still reaches 90 % within 0.6 us of the end of a 1 us ramp at tt, and in earlier runs outside the project's benches before the end of ramps of 10 us, 100 us and 1 ms. The likely cause is that the gate capacitance of the PMOS mirror holds pg below the rising rail, which was not simulated on its own. A ramp therefore cannot show that the start-up works. The release bench shows it instead, and the test `test_core_without_injection_stays_stuck` keeps the ramp case as a listed miss.
+- Below 125 C the zero state is decided by leakage under the simulator's floor. At tt the always-on leakage of MPL is 1.26 times that of MNS with a floor of 1 fS, and at -40 C the two are equal at the floor, so ngspice rests su at half the rail. MNI still injects there at every corner. Whether su rises as far in silicon at -40 C depends on the junction leakage of su, which the kit's model puts below the simulator's floor.
+- The supply transfer at 100 kHz of the new layout is 2.2 to 2.3 times the schematic's, against an aim of twice (see Order of the tracks).
+- With the documented temperature coefficients applied, RB falls by about 20 % at 125 C. A run of the bench core_op on the schematic at ff_hot and 3.8 V with every RB segment shortened to 0.795 of its length raises IP from 154.6 nA to 195.0 nA (`test_startup_static_current_with_rb_at_125_c`). An earlier run outside the project's benches raised the core current from 472 nA to 595 nA. This is case C1 in `doc/design_review.rst`.
 - The cell is 92 um by 37 um, and the left part of the n-well above RB holds no device.
