@@ -82,9 +82,9 @@ This table follows the findings R1 to R9 of the design review of the bias refere
    * - R11
      - The supply transfer of IP at 100 kHz is 3.1 %/V in the schematic and 18.6 %/V in the extracted netlist at tt, because PMOS-side and NMOS-side tracks ran side by side with 15.3 fF between them.
      - moderate
-     - The tracks and the metal3 spine are ordered so that a supply track lies between every PMOS-side net and every NMOS-side net.
+     - The tracks and the metal3 spine are ordered so that a supply track lies between every PMOS-side net and every NMOS-side net. The coupling between the two sides fell from 15.3 fF to 2.6 fF, and the extracted transfer from 5.6 to 6.1 times the schematic's to 2.2 to 2.3 times, against an aim of twice. The extracted junction areas of the devices alone give 1.46 times at tt.
      - The figure transfer_100khz_pct_per_v of the bench core at every corner, schematic against extracted, in the PTAT core design note.
-     - closed
+     - open
    * - R12
      - With 200 mV of carrier ripple on the rail, the copy of IP ripples by 10 to 13 % peak to peak, against the 5 % of the stretch row ripple.
      - moderate
