@@ -409,7 +409,7 @@ drop xmn32 d vss $y_c2_vss
 drop xmni s pg $y_c2_pg
 drop xmni d vss $y_c2_vss
 
-# Run vdd on both sides of pg, as far as pg; the vdd spine line ties them
+# Run vdd on both sides of pg as far as pg reaches, tied by the vdd spine line
 lassign $track(pg,$y_c2_pg) - pg_end
 reach_track vdd $y_c2_vdd_low $pg_end
 reach_track vdd $y_c2_vdd_high $pg_end
