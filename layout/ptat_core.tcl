@@ -365,7 +365,6 @@ set x [expr {$x + [size mns l] / 2.0 + $bias_l / 2.0 + 2.0}]
 set mnb_y [expr {$row2_bottom + $bias_w / 2.0 + 0.155}]
 place xmnb1 nfet $bias_w $bias_l $x $mnb_y
 place xmnb2 nfet $bias_w $bias_l [expr {$x + $bias_l + 1.8}] $mnb_y
-set mnb_x $x
 set mn3_y [expr {$mnb_y + $bias_w + 1.2}]
 place xmn31 nfet [size mn3 w] [size mn3 l] [expr {$x + 1.0}] $mn3_y bottom
 place xmn32 nfet [size mn3 w] [size mn3 l] [expr {$x + 1.0 + $bias_l + 1.8}] $mn3_y bottom
@@ -561,7 +560,6 @@ puts "ptat_core: drawing tracks and spine"
 draw_tracks
 
 # Label ports, and rb and su for benches that probe them
-set top_y [expr {$pring_top + 0.4}]
 port_label vdd m1 0.65 [expr {$pring_top - 0.25}] 1
 port_label vss m1 0.25 0.25 2
 set index 3

@@ -1,12 +1,11 @@
 """Core benches"""
 
 import math
-import subprocess
 import tomllib
 
 import pytest
 
-from decks import CASES, ERROR, ROOT, SCHEMATIC, cell_without, corners, header, run_bench
+from decks import CASES, ERROR, ROOT, SCHEMATIC, cell_without, corners, run_bench
 
 
 def ekv_ip(rb_ohm: float, k: int, ispec: float, ut: float) -> float:
@@ -81,7 +80,8 @@ def test_supply_transfer_agrees_with_a_transient(running, tmp_path):
     figures, _ = running
 
     # Ripple the rail by 10 mV at 100 kHz and read the ripple of IP over the last two periods
-    body = f"""* supply ripple at 100 kHz
+    bench = tmp_path / "ripple.spice"
+    bench.write_text("""* Supply ripple at 100 kHz
 vvdd vdd 0 dc 3.2 sin(3.2 10m 100k)
 vcopy vdd copy 0
 xdut vdd 0 pg pc nc ng ptat_core
@@ -98,14 +98,10 @@ let ripple_pct_per_v = (ip_top - ip_bottom) / 2 / 0.01 / (ip_top + ip_bottom) * 
 print ripple_pct_per_v
 .endc
 .end
-"""
-    deck = tmp_path / "ripple.sp"
-    deck.write_text(header(corners()["tt"], 3.2, {}) + f".include {SCHEMATIC}\n" + body)
-    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
-    print("running a 100 kHz ripple transient on the schematic at tt")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
-    line = next(line for line in done.stdout.splitlines() if line.startswith("ripple_pct_per_v"))
-    transient = float(line.split("=")[1])
+""")
+    ripple, log = run_bench(tmp_path, bench, SCHEMATIC, vdd=3.2)
+    assert not ERROR.search(log), log
+    transient = ripple["ripple_pct_per_v"]
     print(f"{figures['transfer_100khz_pct_per_v']:.3f} %/V in the AC analysis, {transient:.3f} %/V in the transient")
     assert transient == pytest.approx(figures["transfer_100khz_pct_per_v"], rel=0.1)
     assert figures["transfer_10hz_pct_per_v"] < figures["transfer_100khz_pct_per_v"]
