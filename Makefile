@@ -8,11 +8,11 @@ PACEBIAS := $(PYTHON) -m pacebias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ptat_core
 
-.PHONY: all check test views netlist sizes layout signoff lock clean
+.PHONY: all check test tables tables-all bench-tables figures views netlist sizes layout signoff lock clean
 
-all: views signoff
+all: tables views signoff
 
-check: test views signoff
+check: tables test views signoff
 
 # Python environment
 $(VENV)/done: pyproject.toml
@@ -20,8 +20,25 @@ $(VENV)/done: pyproject.toml
 	$(VENV)/bin/pip install --quiet -e '.[test]'
 	touch $@
 
-test: $(VENV)/done
+$(VENV)/figures: $(VENV)/done
+	$(VENV)/bin/pip install --quiet -e '.[test,figures]'
+	touch $@
+
+test: $(VENV)/done tables
 	$(PYTHON) -m pytest -q tests
+
+# gm/ID tables
+tables: $(VENV)/done
+	$(PACEBIAS) tables
+
+tables-all: $(VENV)/done
+	$(PACEBIAS) tables --all
+
+bench-tables: $(VENV)/done
+	$(PYTHON) -m pacebias.benchtables --out build/bench-tables
+
+figures: $(VENV)/figures tables
+	$(PYTHON) -m pacebias.figures --tables build/tables --out doc/figures
 
 # Views from the sizes files
 views: netlist layout

@@ -1,7 +1,7 @@
 Review findings
 ===============
 
-This table follows the findings R1 to R9 of the design review of the bias reference, R10 to R13 of the review of the PTAT core after it landed, and the cases of the second review of the plan that held, through the project. A finding stays open until the issue that covers it has landed and the named test or run passes. Each row says what fails without the fix, how serious that is, what the plan does about it, and what shows that it works.
+This table follows the findings R1 to R9 of the design review of the bias reference, R10 to R13 of the review of the PTAT core after it landed, the cases of the second review of the plan that held, and R14, found while the gm/ID tables were built, through the project. A finding stays open until the issue that covers it has landed and the named test or run passes. Each row says what fails without the fix, how serious that is, what the plan does about it, and what shows that it works.
 
 .. list-table::
    :header-rows: 1
@@ -52,8 +52,8 @@ This table follows the findings R1 to R9 of the design review of the bias refere
    * - R7
      - A prediction 5 % high passes its budget yet puts the output out of its window, and a prediction without VSB reads IP about 35 % high.
      - serious
-     - The tables carry VSB, the lookups interpolate in it, the tool trims RB and RC from one ngspice run at tt, and the budget is 2 % at tt.
-     - A test of one table point at VSB = 0.3 V against a direct operating point; rows iout and predict.
+     - The tables carry VSB from 0 to 1.2 V, the lookups interpolate in it, the tool trims RB and RC from one ngspice run at tt, and the budget is 2 % at tt. The tables and their lookups are built; the trim and the prediction are not.
+     - test_stored_point_matches_direct_operating_point, which compares a table point at VSB = 0.3 V with a direct operating point of each device and passes within 0.02 % in ID and gm; rows iout and predict (not built yet).
      - open
    * - R8
      - The CI time had no run count behind it.
@@ -65,8 +65,8 @@ This table follows the findings R1 to R9 of the design review of the bias refere
      - Sizing reads tables at -40 C and 125 C that CI did not build.
      - minor
      - CI builds the ten tables that sizing and prediction read, and a missing table is an error that names it.
-     - A test that asks for an absent table and expects that error.
-     - open
+     - make tables in make check; test_missing_table_names_it, which asks for absent ss and 125 C tables and gets errors that name them.
+     - closed
    * - C1
      - At ff, 125 C and 3.8 V the row icore passes on the resistor values of 27 C, while the documented coefficients lower every res_xhigh_po by about 20 % and raise the core current above 1 uA in silicon. A run of the PTAT core alone at ff_hot with RB shortened to its documented value at 125 C raised the core current from 472 nA to 595 nA, so the case holds for the plan.
      - serious
@@ -97,3 +97,9 @@ This table follows the findings R1 to R9 of the design review of the bias refere
      - The static start-up keeps MNI off while the loop runs, because MNS holds su at vss.
      - The figures step_up_pct and step_down_pct of the bench core, before and after the change, in the PTAT core design note.
      - closed
+   * - R14
+     - The kit labels its sf section slow N and fast P, but for the 5 V devices its parameters give a fast nfet and a slow pfet, and fs the reverse. A crossed corner chosen by its label tests the opposite crossing.
+     - moderate
+     - The tables keep the kit's section names, and the guide to the tables says what each section does. The crossings of the bias reference are chosen by the measured direction of each device, not by the label.
+     - test_kit_sf_section_gives_fast_nfet_and_slow_pfet, which finds VTH at sf 0.051 V below tt for the nfet and 0.081 V above for the pfet; the crossings run (not run yet).
+     - open

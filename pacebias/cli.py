@@ -2,10 +2,11 @@
 
 import argparse
 import json
+import os
 import sys
 from pathlib import Path
 
-from pacebias import __version__, netlist, sizes
+from pacebias import __version__, netlist, sizes, tables
 
 
 class CommandError(Exception):
@@ -17,7 +18,7 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
     try:
         message = arguments.command(arguments)
-    except (sizes.SizesError, netlist.NetlistError, CommandError) as error:
+    except (sizes.SizesError, netlist.NetlistError, tables.TableError, CommandError) as error:
         print(f"pacebias: {error}", file=sys.stderr)
         return 2
     print(message)
@@ -43,6 +44,41 @@ def _parser() -> argparse.ArgumentParser:
     command.add_argument("--out", metavar="OUT", required=True, help="SPICE file to write")
     command.set_defaults(command=_netlist)
 
+    # Add tables command
+    command = commands.add_parser(
+        "tables", help="build gm/ID tables",
+        description="Build gm/ID tables. Without options, build the ten that sizing and "
+        "prediction read. A selection builds every table that matches it.",
+    )
+    command.add_argument("--device", action="append", choices=tables.DEVICES, help="device (repeatable)")
+    command.add_argument("--process", action="append", choices=tables.PROCESSES, help="process (repeatable)")
+    command.add_argument("--temp", action="append", type=float, help="temperature in C (repeatable)")
+    command.add_argument("--all", action="store_true", help="build all thirty tables")
+    command.add_argument("--jobs", type=int, default=os.cpu_count(), help="workers (default: the cores)")
+    command.add_argument("--out", default="build/tables", help="folder of the tables")
+    command.add_argument("--kit", default="sky130A", help="kit under PDK_ROOT")
+    command.add_argument("--force", action="store_true", help="rebuild tables that are up to date")
+    command.set_defaults(command=_tables)
+
+    # Add lookup command
+    command = commands.add_parser(
+        "lookup", help="query a gm/ID table",
+        description="Print every quantity of a table at a bias point, or where gm/ID meets a target. "
+        "For the pfet, voltages are source-referred magnitudes.",
+    )
+    command.add_argument("device", choices=tables.DEVICES)
+    command.add_argument("process", choices=tables.PROCESSES)
+    command.add_argument("temp", type=float, help="temperature in C")
+    command.add_argument("--l", type=float, required=True, help="drawn length in um")
+    command.add_argument("--w", type=float, required=True, help="finger width in um")
+    command.add_argument("--vds", type=float, required=True, help="VDS in V")
+    command.add_argument("--vsb", type=float, default=0.0, help="VSB in V (default 0)")
+    target = command.add_mutually_exclusive_group(required=True)
+    target.add_argument("--vgs", type=float, help="VGS in V")
+    target.add_argument("--gm-id", type=float, help="gm/ID in 1/V")
+    command.add_argument("--tables", default="build/tables", help="folder of the tables")
+    command.set_defaults(command=_lookup)
+
     return parser
 
 
@@ -58,6 +94,46 @@ def _netlist(arguments) -> str:
     text = netlist.render(cell_sizes)
     _write(Path(arguments.out), text)
     return f"Wrote the subcircuit {cell_sizes.cell.name} to {arguments.out}"
+
+
+def _tables(arguments) -> str:
+    if arguments.jobs is None or arguments.jobs < 1:
+        raise CommandError(f"--jobs {arguments.jobs}: give at least one worker")
+    selected = arguments.device or arguments.process or arguments.temp
+    if arguments.all and selected:
+        raise CommandError("--all builds every table; leave out --device, --process and --temp")
+    if arguments.all:
+        jobs = [(d, p, t) for d in tables.DEVICES for p in tables.PROCESSES for t in tables.TEMPERATURES]
+    elif selected:
+        jobs = [
+            (d, p, t)
+            for d in arguments.device or tables.DEVICES
+            for p in arguments.process or tables.PROCESSES
+            for t in arguments.temp or tables.TEMPERATURES
+        ]
+    else:
+        jobs = list(tables.SIZING_TABLES)
+    states = tables.build_many(
+        jobs, Path(arguments.out), workers=arguments.jobs, kit=arguments.kit, force=arguments.force
+    )
+    built = sum(built.state == "built" for built in states.values())
+    return f"tables: {built} built, {len(states) - built} up to date, in {arguments.out}"
+
+
+def _lookup(arguments) -> str:
+    table = tables.load(arguments.device, arguments.process, arguments.temp, arguments.tables)
+    where = dict(l=arguments.l, w=arguments.w, vds=arguments.vds, vsb=arguments.vsb)
+    if arguments.gm_id is not None:
+        values = table.at_gm_id(arguments.gm_id, **where)
+    else:
+        values = table.point(vgs=arguments.vgs, **where)
+    lines = [f"{table.path.stem} at L = {arguments.l:g} um, W = {arguments.w:g} um, "
+             f"VDS = {arguments.vds:g} V, VSB = {arguments.vsb:g} V"]
+    for quantity in ("vgs", "id", "id_w", "gm", "gm_id", "gds", "gm_gds", "gmb", "cgg", "cgs",
+                     "cgd", "ft", "vth", "vdsat"):
+        unit = "V" if quantity == "vgs" else tables.UNITS[quantity]
+        lines.append(f"{quantity:6} = {values[quantity]:.5g} {unit}".rstrip())
+    return "\n".join(lines)
 
 
 def _write(path: Path, text: str):
