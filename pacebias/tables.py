@@ -140,6 +140,10 @@ def settings(device, process, temp, sweep: Sweep, library: Path, ngspice: str) -
         raise TableError(f"no device {device}; the tables hold {', '.join(DEVICES)}")
     if process not in PROCESSES:
         raise TableError(f"no process {process}; the kit has {', '.join(PROCESSES)}")
+    if not TEMPERATURES[0] <= temp <= TEMPERATURES[-1]:
+        raise TableError(
+            f"{temp:g} C is outside the tables' range of {TEMPERATURES[0]} to {TEMPERATURES[-1]} C"
+        )
     chosen = {
         "format": FORMAT,
         "device": device,
@@ -495,7 +499,8 @@ class Table:
         return result
 
     def gm_id_curve(self, l, w, vds, vsb) -> np.ndarray:
-        return self.curve("gm", l, w, vds, vsb) / self.curve("id", l, w, vds, vsb)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            return self.curve("gm", l, w, vds, vsb) / self.curve("id", l, w, vds, vsb)
 
     def at_gm_id(self, target, l, w, vds, vsb) -> dict:
         """Give VGS, ID/W, gm/gds, fT and the rest where gm/ID meets a target.
@@ -534,12 +539,16 @@ class Table:
 
 
 def _derived(values: dict, w: float) -> dict:
-    return {
-        "gm_id": values["gm"] / values["id"],
-        "id_w": values["id"] / w,
-        "gm_gds": values["gm"] / values["gds"],
-        "ft": values["gm"] / (2 * math.pi * values["cgg"]),
-    }
+    try:
+        return {
+            "gm_id": values["gm"] / values["id"],
+            "id_w": values["id"] / w,
+            "gm_gds": values["gm"] / values["gds"],
+            "ft": values["gm"] / (2 * math.pi * values["cgg"]),
+        }
+    except ZeroDivisionError:
+        zero = next(name for name in ("id", "gds", "cgg") if values[name] == 0)
+        raise TableError(f"{zero} is zero at this point, so the derived figures are not defined") from None
 
 
 def load(device, process, temp, folder="build/tables") -> Table:

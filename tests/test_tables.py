@@ -4,7 +4,6 @@ import math
 import os
 import re
 import subprocess
-import zipfile
 from pathlib import Path
 
 import numpy as np
@@ -31,8 +30,11 @@ def direct_op(folder: Path, device, process, temp, l, w, vgs, vds, vsb):
     """Simulate one device alone at a bias point and return terminal figures."""
     sign = 1 if device.startswith("n") else -1
     model = f"@m.xm.msky130_fd_pr__{device}"
-    steps = {"0": (0, 0, 0), "g+": (0.002, 0, 0), "g-": (-0.002, 0, 0),
-             "d+": (0, 0.02, 0), "d-": (0, -0.02, 0), "b+": (0, 0, 0.01), "b-": (0, 0, -0.01)}
+    steps = {"center": (0, 0, 0), "gate_up": (0.002, 0, 0), "gate_down": (-0.002, 0, 0),
+             "drain_up": (0, 0.02, 0), "drain_down": (0, -0.02, 0),
+             "body_up": (0, 0, 0.01), "body_down": (0, 0, -0.01)}
+
+    # Lower gmin, as its default of 1 pS across the drain junction swamps weak-inversion currents
     lines = [
         "* direct operating point",
         f".lib {LIBRARY} {process}",
@@ -50,7 +52,7 @@ def direct_op(folder: Path, device, process, temp, l, w, vgs, vds, vsb):
             f"alter vd dc = {sign * (vds + dd)}",
             f"alter vb dc = {-sign * (vsb + db)}",
             "op",
-            f"echo current{label} = $&i(vd)",
+            f"echo current_{label} = $&i(vd)",
         ]
     lines += [
         f"alter vg dc = {sign * vgs}", f"alter vd dc = {sign * vds}", f"alter vb dc = {-sign * vsb}",
@@ -66,15 +68,15 @@ def direct_op(folder: Path, device, process, temp, l, w, vgs, vds, vsb):
     values = {}
     for line in done.stdout.splitlines():
         parts = line.split("=")
-        if len(parts) == 2 and parts[0].strip().replace("+", "p").replace("-", "m").isidentifier():
+        if len(parts) == 2 and parts[0].strip().isidentifier():
             values[parts[0].strip()] = float(parts[1])
     assert "gate_current" in values, f"the direct run printed no figures:\n{done.stdout[-2000:]}{done.stderr[-2000:]}"
-    current = {label: abs(values[f"current{label}"]) for label in steps}
+    current = {label: abs(values[f"current_{label}"]) for label in steps}
     return {
-        "id": current["0"],
-        "gm": (current["g+"] - current["g-"]) / 0.004,
-        "gds": (current["d+"] - current["d-"]) / 0.04,
-        "gmb": -(current["b+"] - current["b-"]) / 0.02,
+        "id": current["center"],
+        "gm": (current["gate_up"] - current["gate_down"]) / 0.004,
+        "gds": (current["drain_up"] - current["drain_down"]) / 0.04,
+        "gmb": -(current["body_up"] - current["body_down"]) / 0.02,
         "cgg": abs(values["gate_current"]) / (2 * math.pi * 1e3),
         "vth": values["model_vth"],
         "vdsat": values["model_vdsat"],
@@ -350,6 +352,15 @@ def test_table_without_its_device_fails(tmp_path):
         tables.Table.load(path)
 
 
+def test_zero_current_makes_gm_id_an_error(tmp_path):
+    table = tables.Table.load(synthetic(tmp_path))
+    table.data["id"][0, 0] = 0.0
+    with pytest.raises(tables.TableError, match="id is zero at this point"):
+        table.point(1.0, 1.0, 0.5, 0.1, 0.0)
+    with pytest.raises(tables.TableError, match="gm/ID is not defined along VGS"):
+        table.at_gm_id(20.0, 1.0, 1.0, 0.1, 0.0)
+
+
 def test_value_below_single_precision_is_refused(tmp_path):
     table = tables.Table.load(synthetic(tmp_path))
     data = dict(table.data)
@@ -421,6 +432,13 @@ def test_kit_named_nokit_fails(capsys):
     status = cli.main(["tables", "--kit", "nokit", "--process", "tt", "--temp", "27"])
     assert status == 2
     assert "no kit nokit under PDK_ROOT" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("temp", [-40.1, 125.1])
+def test_temperature_past_the_range_fails(tmp_path, temp):
+    with pytest.raises(tables.TableError, match=f"{temp:g} C is outside the tables' range of -40 to 125 C"):
+        tables.build("nfet_g5v0d10v5", "tt", temp, tmp_path, sweep=TINY)
+    assert not any(tmp_path.iterdir())
 
 
 def test_missing_simulator_fails(tmp_path):

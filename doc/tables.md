@@ -47,7 +47,7 @@ The command behind both is `pacebias tables`:
 | `--force` | rebuild tables that are up to date |
 | `--kit NAME` | the kit under `$PDK_ROOT`; the default is sky130A |
 
-For example, `pacebias tables --process ss --temp 27` builds the ss tables of both devices at 27 C. Each worker runs ngspice with one thread in a run folder of its own, `build/tables/run/worker<N>`, which is removed once every table has been built. The command prints a line for each table as it finishes:
+For example, `pacebias tables --process ss --temp 27` builds the ss tables of both devices at 27 C. The command refuses a temperature outside -40 to 125 C. Each worker runs ngspice with one thread in a run folder of its own, `build/tables/run/worker<N>`, which is removed once every table has been built. The command prints a line for each table as it finishes:
 
     tables: [3/10] pfet_g5v0d10v5_tt_27 built, worker 7, 23.2 s, 91 MB, elapsed 23.3 s
 
