@@ -15,8 +15,9 @@ from pathlib import Path
 
 import numpy as np
 
-# Devices, processes and temperatures of the tables
-DEVICES = ("nfet_g5v0d10v5", "pfet_g5v0d10v5")
+from pacebias.sizes import MOS_DEVICES as DEVICES
+
+# Processes and temperatures of the tables
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 125)
 
@@ -65,6 +66,7 @@ LOGARITHMIC = ("id", "gm", "gds", "gmb", "cgg")
 FORMAT = 2
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+UNREADABLE = (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile)
 
 
 class TableError(ValueError):
@@ -161,10 +163,6 @@ def settings(device, process, temp, sweep: Sweep, library: Path, ngspice: str) -
 
 # Deck
 
-def _instance(length: int, width: int) -> str:
-    return f"xl{length}w{width}"
-
-
 def deck(device: str, process: str, temp: float, sweep: Sweep, library: Path) -> str:
     """Write the ngspice deck that sweeps every length and width of one table."""
     sign = 1 if device.startswith("n") else -1
@@ -179,7 +177,7 @@ def deck(device: str, process: str, temp: float, sweep: Sweep, library: Path) ->
     probes = []
     for i, length in enumerate(sweep.lengths):
         for j, width in enumerate(sweep.widths):
-            name = _instance(i, j)
+            name = f"xl{i}w{j}"
             lines.append(f"{name} d g 0 b sky130_fd_pr__{device} w={width:g} l={length:g}")
             for probe in PROBES:
                 probes.append(f"@m.{name}.msky130_fd_pr__{device}[{probe}]")
@@ -220,7 +218,7 @@ def read_raw(path: Path) -> tuple[list, np.ndarray]:
         raise TableError(f"{path}: not a readable raw file ({error})") from None
 
 
-PROBE = re.compile(r"@m\.(xl(\d+)w(\d+))\.m\w+\[(\w+)\]")
+PROBE = re.compile(r"@m\.xl(\d+)w(\d+)\.m\w+\[(\w+)\]")
 
 
 def collect(folder: Path, sweep: Sweep) -> dict:
@@ -240,9 +238,9 @@ def collect(folder: Path, sweep: Sweep) -> dict:
                 raise TableError(f"{folder}/sweep_{a}_{b}.raw: VGS points differ from the sweep")
             for column, name in enumerate(names[1:], start=1):
                 match = PROBE.search(name)
-                if not match or match[4] not in probed:
+                if not match or match[3] not in probed:
                     raise TableError(f"{folder}/sweep_{a}_{b}.raw: unexpected vector {name}")
-                probed[match[4]][int(match[2]), int(match[3]), a, b] = values[:, column]
+                probed[match[3]][int(match[1]), int(match[2]), a, b] = values[:, column]
     for probe, array in probed.items():
         if not np.all(np.isfinite(array)):
             raise TableError(f"{folder}: the run left {probe} incomplete")
@@ -402,7 +400,7 @@ def stored_settings(path) -> dict:
     try:
         with np.load(path, allow_pickle=False) as file:
             return json.loads(str(file["settings"]))
-    except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
+    except UNREADABLE as error:
         raise TableError(f"{path}: not a readable table ({error})") from None
 
 
@@ -432,7 +430,7 @@ class Table:
                 table_settings = json.loads(str(file["settings"]))
                 axes = [np.asarray(file[key], dtype=float) for key in ("lengths", "widths", "vgs", "vds", "vsb")]
                 data = {quantity: np.asarray(file[quantity], dtype=float) for quantity in QUANTITIES}
-        except (OSError, ValueError, KeyError, EOFError, zipfile.BadZipFile) as error:
+        except UNREADABLE as error:
             raise TableError(f"{path}: not a readable table ({error})") from None
         shape = tuple(len(axis) for axis in axes[:2]) + (len(axes[4]), len(axes[3]), len(axes[2]))
         for quantity, array in data.items():

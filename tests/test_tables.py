@@ -323,32 +323,19 @@ def test_truncated_table_fails(tmp_path):
         tables.Table.load(path)
 
 
-def test_table_with_a_missing_quantity_fails(tmp_path):
-    path = synthetic(tmp_path)
-    with np.load(path) as file:
-        kept = {key: file[key] for key in file.files if key != "gmb"}
-    np.savez(path, **kept)
-    with pytest.raises(tables.TableError, match="not a readable table"):
-        tables.Table.load(path)
-
-
-def test_table_with_a_wrong_shape_fails(tmp_path):
+@pytest.mark.parametrize("change, message", [
+    (lambda kept: kept.pop("gmb"), "not a readable table"),
+    (lambda kept: kept.update(gm=kept["gm"][:, :, :, :, :-1]), "gm has shape"),
+    (lambda kept: kept.update(settings=np.array('{"process": "tt", "temp": 27.0}')),
+     "the settings do not name the device"),
+])
+def test_damaged_table_content_fails(tmp_path, change, message):
     path = synthetic(tmp_path)
     with np.load(path) as file:
         kept = {key: file[key] for key in file.files}
-    kept["gm"] = kept["gm"][:, :, :, :, :-1]
+    change(kept)
     np.savez(path, **kept)
-    with pytest.raises(tables.TableError, match="gm has shape"):
-        tables.Table.load(path)
-
-
-def test_table_without_its_device_fails(tmp_path):
-    path = synthetic(tmp_path)
-    with np.load(path) as file:
-        kept = {key: file[key] for key in file.files}
-    kept["settings"] = np.array('{"process": "tt", "temp": 27.0}')
-    np.savez(path, **kept)
-    with pytest.raises(tables.TableError, match="the settings do not name the device"):
+    with pytest.raises(tables.TableError, match=message):
         tables.Table.load(path)
 
 
