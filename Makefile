@@ -8,11 +8,11 @@ PACEBIAS := $(PYTHON) -m pacebias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := ptat_core
 
-.PHONY: all check test tables tables-all bench-tables figures views netlist sizes layout signoff lock clean
+.PHONY: all check test tables tables-all bench-tables figures size views netlist sizes layout signoff lock clean
 
-all: tables views signoff
+all: tables size views signoff
 
-check: tables test views signoff
+check: tables size test views signoff
 
 # Python environment
 $(VENV)/done: pyproject.toml
@@ -24,7 +24,7 @@ $(VENV)/figures: $(VENV)/done
 	$(VENV)/bin/pip install --quiet -e '.[test,figures]'
 	touch $@
 
-test: $(VENV)/done tables
+test: $(VENV)/done tables size
 	$(PYTHON) -m pytest -q tests
 
 # gm/ID tables
@@ -40,10 +40,21 @@ bench-tables: $(VENV)/done
 figures: $(VENV)/figures tables
 	$(PYTHON) -m pacebias.figures --tables build/tables --out doc/figures
 
-# Views from the sizes files
+# Sizing of the core from the specification
+SIZING := build/sizing/bias_ref.json
+
+size: $(SIZING)
+
+$(SIZING): design/bias_ref.toml signoff/bias_ref.limits.toml $(wildcard pacebias/*.py) | tables
+	$(PACEBIAS) size $< --out $@
+
+# Views from the sizes files and the sizing
 views: netlist layout
 
-netlist: $(CELLS:%=build/netlist/%.spice)
+netlist: $(CELLS:%=build/netlist/%.spice) build/netlist/bias_core.spice
+
+build/netlist/bias_core.spice: $(SIZING) pacebias/netlist.py
+	$(PACEBIAS) netlist $< --out $@
 
 build/netlist/%.spice: design/%.toml $(VENV)/done pacebias/netlist.py pacebias/sizes.py
 	$(PACEBIAS) netlist $< --out $@

@@ -1,7 +1,7 @@
 Review findings
 ===============
 
-This table follows the findings R1 to R9 of the design review of the bias reference, R10 to R13 of the review of the PTAT core after it landed, the cases of the second review of the plan that held, and R14, found while the gm/ID tables were built, through the project. A finding stays open until the issue that covers it has landed and the named test or run passes. Each row says what fails without the fix, how serious that is, what the plan does about it, and what shows that it works.
+This table follows the findings R1 to R9 of the design review of the bias reference, R10 to R13 of the review of the PTAT core after it landed, the cases of the second review of the plan that held, R14, found while the gm/ID tables were built, and R15, found while the core was sized, through the project. A finding stays open until the issue that covers it has landed and the named test or run passes. Each row says what fails without the fix, how serious that is, what the plan does about it, and what shows that it works.
 
 .. list-table::
    :header-rows: 1
@@ -17,13 +17,13 @@ This table follows the findings R1 to R9 of the design review of the bias refere
      - With cascodes on its own devices, the CTAT loop needs VGS5 plus a body-affected VGS6 plus two PMOS saturation voltages, which does not fit in 2.6 V at ss and -40 C with low resistors.
      - serious
      - The CTAT loop's own devices are not cascoded, the copy of IC into MD is, and the tool checks headroom with each device's VSB at ss_cold and ss_cold_res_low. For the PTAT loop the same check was worked from the bench core_op at both corners, and every saturated device keeps at least 0.159 V of margin.
-     - Unit test of the headroom check at both corners (not written yet); rows line and tempco at ss_cold_res_low; the headroom table in the PTAT core design note.
+     - test_headroom_refused_at_ss_cold_res_low_for_a_sizing_that_fits_at_ss_cold and test_headroom_refused_at_ss_cold_for_a_sizing_that_fits_at_ss_cold_res_low, which refuse MD and MCO by name; rows line and tempco at ss_cold_res_low (not run yet); the headroom tables in the PTAT core and sizing design notes.
      - open
    * - R2
      - ngspice applies no temperature coefficient to res_xhigh_po, so a share of IP near one half looks flat while the same block drifts by about -17 % and +31 % in silicon.
      - serious
-     - The row tempco_rtc holds the drift with the documented coefficients, and the tool treats both drifts as constraints at every corner. Where their common window closes, the CTAT loop is made steeper.
-     - Rows tempco and tempco_rtc; a test of the temp_rtc command's resistance at 125 C against R(25) * (1 + tc1 * 100 + tc2 * 100^2).
+     - The row tempco_rtc holds the drift with the documented coefficients, and the tool treats both drifts as constraints at every corner. Where their common window closes, the CTAT loop is made steeper. The sizing finds no common window for the core's VGS/R loop (finding R15) and takes the share of 0.183 with a worst drift of 15.40 %.
+     - test_documented_drift_of_one_resistor_at_125_c, which holds the tool's resistance at 125 C to R(25) * (1 + tc1 * 100 + tc2 * 100^2) and to ngspice; test_documented_drift_matches_ngspice_at_125_c; the share chooser's tests; rows tempco and tempco_rtc; the test of the temp_rtc command (not written yet).
      - open
    * - R3
      - A shorted output cascode moves line and mismatch by too little for either row to fail.
@@ -47,13 +47,13 @@ This table follows the findings R1 to R9 of the design review of the bias refere
      - ss_cold and ss_cold_res_low differ only in the resistors, so one prediction for both misses one of them.
      - serious
      - The predict command reads the corner's resistor setting from the limits file and fails on a corner that the file does not name.
-     - The row predict at both corners; a test that runs the command for the corner nokit and expects an error.
+     - test_predict_bench_refuses_the_corner_nokit; test_prediction_takes_the_resistor_setting_by_name, which finds IC 1.37 times higher at ss_cold_res_low than at ss_cold; the row predict at both corners (not run yet).
      - open
    * - R7
      - A prediction 5 % high passes its budget yet puts the output out of its window, and a prediction without VSB reads IP about 35 % high.
      - serious
-     - The tables carry VSB from 0 to 1.2 V, the lookups interpolate in it, the tool trims RB and RC from one ngspice run at tt, and the budget is 2 % at tt. The tables and their lookups are built; the trim and the prediction are not.
-     - test_stored_point_matches_direct_operating_point, which compares a table point at VSB = 0.3 V with a direct operating point of each device and passes within 0.02 % in ID and gm; rows iout and predict (not built yet).
+     - The tables carry VSB from 0 to 1.2 V, the lookups interpolate in it, the tool trims RB and RC from one ngspice run at tt, and the budget is 2 % at tt. The tables, their lookups and the prediction are built, and the prediction uses MN2's VSB; the trim comes with the schematics.
+     - test_stored_point_matches_direct_operating_point, which compares a table point at VSB = 0.3 V with a direct operating point of each device and passes within 0.02 % in ID and gm; test_prediction_matches_ngspice_on_the_netlist, within 0.30 % at every locked corner on the tool's netlist; rows iout and predict (not run yet).
      - open
    * - R8
      - The CI time had no run count behind it.
@@ -64,7 +64,7 @@ This table follows the findings R1 to R9 of the design review of the bias refere
    * - R9
      - Sizing reads tables at -40 C and 125 C that CI did not build.
      - minor
-     - CI builds the ten tables that sizing and prediction read, and a missing table is an error that names it.
+     - CI builds the tables that sizing and prediction read, and a missing table is an error that names it. They are eighteen since the sizing checks the drift at every locked corner, which needs ss and ff at all three temperatures.
      - make tables in make check; test_missing_table_names_it, which asks for absent ss and 125 C tables and gets errors that name them.
      - closed
    * - C1
@@ -102,4 +102,10 @@ This table follows the findings R1 to R9 of the design review of the bias refere
      - moderate
      - The tables keep the kit's section names, and the guide to the tables says what each section does. The crossings of the bias reference are chosen by the measured direction of each device, not by the label.
      - test_kit_sf_section_gives_fast_nfet_and_slow_pfet, which finds VTH at sf 0.051 V below tt for the nfet and 0.081 V above for the pfet; the crossings run (not run yet).
+     - open
+   * - R15
+     - The CTAT loop holds VGS5 across RC, so IC rises faster than 1/R when the documented coefficients lower RC, and VGS5 moves with process. At 125 C with the high resistor corner the documented output is about 1.34 times the kit's, which leaves less room than the 1.5 points by which the kit's drift differs between ss and ff. No share of IP keeps both drifts within 15 % at ss_cold and ff_hot_res_high.
+     - serious
+     - None within the architecture's devices. Sizes of MN5, the CTAT copy and the PTAT pair and a PMOS VSG/R loop were tried, with worst drifts of 15.03 % to 16.09 %. A VEB/R loop with the kit's vertical PNP opens a window from 0.267 to 0.312 with a worst drift of 13.51 % in a study with an ideal amplifier. The sizing design note gives the analysis and the runs.
+     - doc/study/share_sizes.py and doc/study/ctat_window.py with their outputs; pacebias size, which prints each corner's window; rows tempco and tempco_rtc (not run yet).
      - open

@@ -77,14 +77,14 @@ def main(argv=None) -> int:
         one = time.monotonic() - start
         print(f"bench-tables: one table, {one:.1f} s")
 
-        # Time the ten tables that sizing reads
+        # Time the tables that sizing reads
         start = time.monotonic()
-        states = tables.build_many(tables.SIZING_TABLES, out / "ten", workers=arguments.jobs, force=True)
-        ten = time.monotonic() - start
-        ten_memory = largest(states)
+        states = tables.build_many(tables.SIZING_TABLES, out / "sizing", workers=arguments.jobs, force=True)
+        sizing_time = time.monotonic() - start
+        sizing_memory = largest(states)
         count = len(tables.SIZING_TABLES)
         workers = min(arguments.jobs, count)
-        ten_bound = bound(load, count, workers)
+        sizing_bound = bound(load, count, workers)
     except tables.TableError as error:
         print(f"bench-tables: {error}", file=sys.stderr)
         return 2
@@ -99,12 +99,12 @@ def main(argv=None) -> int:
         f"| ngspice loading the tt models, median of {LOAD_RUNS} | {load:.2f} s |",
         f"| One table alone ({tables.table_name(device, process, temp)}) | {one:.1f} s |",
         f"| Bound for one table | {bound(load, 1, 1):.1f} s |",
-        f"| The {count} tables of `make tables` | {ten:.1f} s |",
-        f"| Bound for the {count} tables on {workers} workers | {ten_bound:.1f} s |",
+        f"| The {count} tables of `make tables` | {sizing_time:.1f} s |",
+        f"| Bound for the {count} tables on {workers} workers | {sizing_bound:.1f} s |",
         f"| Peak memory of ngspice loading the models | {load_memory:.0f} MB |",
         f"| Peak memory of ngspice building one table alone | {alone.peak_mb:.0f} MB |",
-        f"| Peak memory of the largest ngspice run of the {count} | {ten_memory:.0f} MB |",
-        f"| Peak memory of the {count} runs together, at most | {ten_memory * workers:.0f} MB |",
+        f"| Peak memory of the largest ngspice run of the {count} | {sizing_memory:.0f} MB |",
+        f"| Peak memory of the {count} runs together, at most | {sizing_memory * workers:.0f} MB |",
         f"| Peak memory of the bench's own Python process | {own:.0f} MB |",
         f"| Size of one stored table | {size:.1f} MB |",
     ]

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from pacebias import __version__, netlist, sizes, tables
+from pacebias import __version__, core, kit, netlist, predict, sizes, sizing, spec, tables
 
 
 class CommandError(Exception):
@@ -18,7 +18,8 @@ def main(argv=None) -> int:
     arguments = parser.parse_args(argv)
     try:
         message = arguments.command(arguments)
-    except (sizes.SizesError, netlist.NetlistError, tables.TableError, CommandError) as error:
+    except (sizes.SizesError, netlist.NetlistError, tables.TableError, spec.SpecError, core.SizingError,
+            sizing.SizingFileError, kit.KitError, predict.PredictError, CommandError) as error:
         print(f"pacebias: {error}", file=sys.stderr)
         return 2
     print(message)
@@ -38,16 +39,43 @@ def _parser() -> argparse.ArgumentParser:
     command.add_argument("--json", metavar="OUT", required=True, help="JSON file to write")
     command.set_defaults(command=_sizes)
 
+    # Add size command
+    command = commands.add_parser(
+        "size", help="size the core for a specification",
+        description="Size the core of a bias reference from a specification, check it at every corner, "
+        "and write the sizing with its predicted operating points.",
+    )
+    command.add_argument("file", metavar="FILE", help="specification file (TOML)")
+    command.add_argument("--out", help="sizing file to write (default: build/sizing/NAME.json)")
+    command.add_argument("--tables", default="build/tables", help="folder of the tables")
+    command.set_defaults(command=_size)
+
+    # Add predict command
+    command = commands.add_parser(
+        "predict", help="predict the currents at a corner",
+        description="Print IP, IC, the output and the core current that the sizing predicts at a corner. "
+        "With --bench, run as the bench predict: take the corner from SIGNOFF_CORNER, SIGNOFF_VDD and "
+        "SIGNOFF_TEMP, simulate $SIGNOFF_NETLIST with $SIGNOFF_HEADER, and print the errors.",
+    )
+    command.add_argument("--corner", help="corner of the limits file, by name")
+    command.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
+    command.add_argument("--temp", type=float, help="temperature in C (default: the corner's)")
+    command.add_argument("--bench", action="store_true", help="compare with ngspice as the bench predict")
+    command.add_argument("--cell", default=sizing.CORE_CELL, help="subcircuit that the netlist holds")
+    command.add_argument("--sizing", default="build/sizing/bias_ref.json", help="sizing file")
+    command.add_argument("--tables", default="build/tables", help="folder of the tables")
+    command.set_defaults(command=_predict)
+
     # Add netlist command
     command = commands.add_parser("netlist", help="write the SPICE subcircuit of a cell")
-    command.add_argument("file", metavar="FILE", help="sizes file (TOML)")
+    command.add_argument("file", metavar="FILE", help="sizes file (TOML) or sizing file (JSON)")
     command.add_argument("--out", metavar="OUT", required=True, help="SPICE file to write")
     command.set_defaults(command=_netlist)
 
     # Add tables command
     command = commands.add_parser(
         "tables", help="build gm/ID tables",
-        description="Build gm/ID tables. Without options, build the ten that sizing and "
+        description="Build gm/ID tables. Without options, build the eighteen that sizing and "
         "prediction read. A selection builds every table that matches it.",
     )
     command.add_argument("--device", action="append", choices=tables.DEVICES, help="device (repeatable)")
@@ -89,8 +117,33 @@ def _sizes(arguments) -> str:
     return f"Wrote the sizes of {cell_sizes.cell.name} to {arguments.json}"
 
 
+def _size(arguments) -> str:
+    specification = spec.read(arguments.file)
+    out = Path(arguments.out or f"build/sizing/{specification.name}.json")
+    data = sizing.size(specification, arguments.tables)
+    try:
+        sizing.write(data, out)
+    except OSError as error:
+        raise CommandError(f"{error.filename or out}: {error.strerror or error}") from None
+    return f"Wrote the sizing of {specification.name} to {out}"
+
+
+def _predict(arguments) -> str:
+    if arguments.bench:
+        if arguments.corner or arguments.vdd is not None or arguments.temp is not None:
+            raise CommandError("--bench takes the corner, supply and temperature from SIGNOFF_*")
+        return predict.bench(arguments.sizing, arguments.cell, arguments.tables)
+    if not arguments.corner:
+        raise CommandError("give --corner, or --bench")
+    return predict.report(arguments.sizing, arguments.corner, arguments.vdd, arguments.temp, arguments.tables)
+
+
 def _netlist(arguments) -> str:
-    cell_sizes = sizes.read(arguments.file)
+    if arguments.file.endswith(".json"):
+        data, design = sizing.read(arguments.file)
+        cell_sizes = sizing.to_sizes(data, design, arguments.file)
+    else:
+        cell_sizes = sizes.read(arguments.file)
     text = netlist.render(cell_sizes)
     _write(Path(arguments.out), text)
     return f"Wrote the subcircuit {cell_sizes.cell.name} to {arguments.out}"

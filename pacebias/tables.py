@@ -1,5 +1,6 @@
 """gm/ID tables"""
 
+import bisect
 import json
 import math
 import multiprocessing
@@ -25,7 +26,8 @@ TEMPERATURES = (-40, 27, 125)
 SIZING_TABLES = tuple(
     (device, process, temp)
     for device in DEVICES
-    for process, temp in (("tt", -40), ("tt", 27), ("tt", 125), ("ss", -40), ("ff", 125))
+    for process in ("tt", "ss", "ff")
+    for temp in TEMPERATURES
 )
 
 # Stored quantities
@@ -85,7 +87,7 @@ class Sweep:
     widths: tuple = (0.42, 1.0, 2.0, 4.0)
     vgs_stop: float = 3.3
     vgs_step: float = 0.025
-    vds: tuple = (0.05, 0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 1.8, 2.5, 3.3)
+    vds: tuple = (0.05, 0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 1.8, 2.5, 3.3, 3.8)
     vsb: tuple = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
 
     def vgs(self) -> np.ndarray:
@@ -477,6 +479,12 @@ class Table:
             return np.exp(np.tensordot(weights, np.log(block), axes=([0, 1], [0, 1])))
         return np.tensordot(weights, block, axes=([0, 1], [0, 1]))
 
+    def slice(self, l, w) -> "Slice":
+        """Give the stored data of one length and width, for fast repeated lookups."""
+        i = self._index(self.lengths, l, "L", "um")
+        j = self._index(self.widths, w, "W", "um")
+        return Slice(self, l, w, {quantity: array[i, j] for quantity, array in self.data.items()})
+
     def lookup(self, quantity, l, w, vgs, vds, vsb) -> float:
         """Give a stored or derived quantity at a bias point."""
         if quantity in ("gm_id", "id_w", "gm_gds", "ft"):
@@ -534,6 +542,78 @@ class Table:
             ratio = self.lookup("gm", l, w, middle, vds, vsb) / self.lookup("id", l, w, middle, vds, vsb)
             low, high = (middle, high) if ratio >= target else (low, middle)
         return self.point(l, w, 0.5 * (low + high), vds, vsb)
+
+
+class Slice:
+    """One length and width of a table, for the sizing equations, which call it thousands of times
+
+    It holds the logarithms of the logarithmic quantities that stay positive over the whole slice,
+    such as ID, and brackets the axes with bisect. For those and for the linear quantities it gives
+    what Table.lookup gives. Where a logarithmic quantity crosses zero somewhere in the slice, it
+    interpolates that quantity linearly everywhere, while Table.lookup decides block by block.
+    """
+
+    def __init__(self, table: Table, l, w, data: dict):
+        self.table = table
+        self.name = f"{table.path.stem} at L = {l:g} um, W = {w:g} um"
+        self.vgs_axis = table.vgs
+        self.axes = {"VGS": list(table.vgs), "VDS": list(table.vds), "VSB": list(table.vsb)}
+        self.data = data
+        with np.errstate(divide="ignore"):
+            self.logs = {q: np.log(data[q]) for q in LOGARITHMIC if np.all(data[q] > 0)}
+
+    def _bracket(self, name, value):
+        axis = self.axes[name]
+        if not value >= axis[0] - 1e-9:
+            raise TableError(f"{self.name}: {name} = {value:g} V is below the table's limit of {axis[0]:g} V")
+        if not value <= axis[-1] + 1e-9:
+            raise TableError(f"{self.name}: {name} = {value:g} V is above the table's limit of {axis[-1]:g} V")
+        upper = min(max(bisect.bisect_left(axis, value), 1), len(axis) - 1)
+        fraction = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+        return upper - 1, upper, min(max(fraction, 0.0), 1.0)
+
+    def curve(self, quantity, vds, vsb) -> np.ndarray:
+        """Give a quantity along VGS at one VDS and VSB."""
+        a0, a1, fa = self._bracket("VSB", vsb)
+        b0, b1, fb = self._bracket("VDS", vds)
+        logarithmic = quantity in self.logs
+        array = self.logs[quantity] if logarithmic else self.data[quantity]
+        values = ((1 - fa) * (1 - fb) * array[a0, b0] + (1 - fa) * fb * array[a0, b1]
+                  + fa * (1 - fb) * array[a1, b0] + fa * fb * array[a1, b1])
+        return np.exp(values) if logarithmic else values
+
+    def value(self, quantity, vgs, vds, vsb) -> float:
+        """Give a stored quantity at a bias point."""
+        c0, c1, fc = self._bracket("VGS", vgs)
+        a0, a1, fa = self._bracket("VSB", vsb)
+        b0, b1, fb = self._bracket("VDS", vds)
+        logarithmic = quantity in self.logs
+        array = self.logs[quantity] if logarithmic else self.data[quantity]
+        total = 0.0
+        for a, wa in ((a0, 1 - fa), (a1, fa)):
+            for b, wb in ((b0, 1 - fb), (b1, fb)):
+                row = array[a, b]
+                total += wa * wb * ((1 - fc) * row[c0] + fc * row[c1])
+        return math.exp(total) if logarithmic else float(total)
+
+    def vgs_at(self, current, vds, vsb) -> float:
+        """Give the VGS at which ID meets a current, on the lookups' interpolation."""
+        if not current > 0:
+            raise TableError(f"{self.name}: ID = {current} A is not a positive current")
+        logs = np.log(self.curve("id", vds, vsb))
+        target = math.log(current)
+        if target < logs[0]:
+            raise TableError(f"{self.name}: ID = {current:.4g} A lies below the current at VGS = 0 "
+                             f"at VDS = {vds:g} V, VSB = {vsb:g} V")
+        if target > logs[-1]:
+            raise TableError(f"{self.name}: ID = {current:.4g} A lies above the current at the table's "
+                             f"highest VGS at VDS = {vds:g} V, VSB = {vsb:g} V")
+        # Take the highest crossing, where the kit's current is rising for good
+        upper = int(np.flatnonzero(logs < target)[-1]) + 1 if logs[0] < target else 0
+        if upper == 0:
+            return float(self.vgs_axis[0])
+        fraction = (target - logs[upper - 1]) / (logs[upper] - logs[upper - 1])
+        return float(self.vgs_axis[upper - 1] + fraction * (self.vgs_axis[upper] - self.vgs_axis[upper - 1]))
 
 
 def _derived(values: dict, w: float) -> dict:

@@ -1,10 +1,11 @@
 """Bench runs for the tests"""
 
-import os
 import re
 import subprocess
 import tomllib
 from pathlib import Path
+
+from pacebias import kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -13,8 +14,6 @@ SCHEMATIC = ROOT / "schematic" / "ptat_core.spice"
 LIMITS = ROOT / "signoff" / "bias_ref.limits.toml"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 ERROR = re.compile(r"^\s*(Error|ERROR)\b|error:", re.M)
-PARAMETERS = {"low": "low", "high": "high", None: "nom"}
-RESCAP = {"low": "low", "high": "high", None: "typical"}
 
 
 def corners() -> dict:
@@ -25,29 +24,9 @@ def corners() -> dict:
 
 def header(corner: dict, vdd: float, params: dict) -> str:
     """Load the kit's models for a corner, with its resistor setting."""
-    combined = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/combined"
-    process = corner["process"]
-    res, cap = corner.get("res"), corner.get("cap")
-    rescap = f"res_{RESCAP[res]}__cap_{RESCAP[cap]}"
-    lines = [
-        f"* bench at {corner['name']}",
-        ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
-        f".include {combined}/continuous/parameters_fet_{process}.spice",
-        f".include {combined}/continuous/parameters_res_{PARAMETERS[res]}.spice",
-        f".include {combined}/continuous/parameters_cap_{PARAMETERS[cap]}.spice",
-    ]
-    for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
-        lines.append(f".include {combined}/continuous/models_{name}.spice")
-    lines += [
-        f".include {combined}/corners/{process}.spice",
-        f".include {combined}/corners/{process}/specialized_cells.spice",
-        f".include {combined}/rescap/{rescap}.spice",
-        f".include {combined}/rescap/{rescap}__lin.spice",
-        f".temp {corner['temp']}",
-        f".param vdd={vdd}",
-    ]
-    lines += [f".param {name}={value}" for name, value in params.items()]
-    return "\n".join(lines) + "\n"
+    chosen = kit.Corner(corner["name"], corner["process"], vdd, corner["temp"], corner.get("res"), corner.get("cap"))
+    text = kit.header(chosen)
+    return text + "".join(f".param {name}={value}\n" for name, value in params.items())
 
 
 def run_bench(folder: Path, bench, cell: Path, corner="tt", vdd=None, **params):

@@ -1,0 +1,597 @@
+"""Sizing equations of the core"""
+
+import math
+from dataclasses import dataclass, field
+
+from pacebias import kit, tables
+from pacebias.sizes import RES_L_MAX, RES_L_MIN, Mos, Resistor
+
+# Temperatures of the drift, and the one it is referred to
+REFERENCE_TEMP = 27.0
+DRIFT_TEMPS = tuple(float(temp) for temp in range(-40, 126, 15))
+
+# Share of IP: grid step of the search, temperature step of the drift, passes of the sizing
+SHARE_STEP = 0.001
+DRIFT_STEP = 15.0
+SHARE_PASSES = 6
+
+# Saturation margin that every saturated device keeps, |VDS| - |VDSAT|
+MARGIN_V = 0.05
+
+# Start-up: sense current in operation over the always-on current, and the injector's leakage
+SENSE_RATIO = 10.0
+SU_OFF_V = 0.05
+LEAK_SHARE = 0.01
+
+# Bench load of an output, a diode-connected pfet_g5v0d10v5 to the rail
+LOAD = Mos("load", "pfet_g5v0d10v5", 2.0, 1.0)
+
+# Passes of the node updates per loop current, and the bisection steps of a loop current
+PASSES = 6
+BISECTIONS = 30
+
+
+class SizingError(ValueError):
+    """A sizing that the equations refuse"""
+
+
+# Devices of the core that every sizing holds; RB, RC and the share are solved
+def base_devices() -> dict[str, Mos]:
+    n, p = "nfet_g5v0d10v5", "pfet_g5v0d10v5"
+    entries = {
+        # PTAT pair
+        "mn1": (n, 4.0, 4.0, 1, 1), "mn2": (n, 4.0, 4.0, 8, 1),
+        # PMOS mirror, the copy into the cascode bias, and the loop cascodes
+        "mp1": (p, 2.0, 8.0, 2, 1), "mp2": (p, 2.0, 8.0, 2, 1), "mp3": (p, 2.0, 8.0, 1, 1),
+        "mnc1": (n, 4.0, 1.0, 1, 1), "mnc2": (n, 4.0, 1.0, 1, 1),
+        "mpc1": (p, 4.0, 1.0, 1, 1), "mpc2": (p, 4.0, 1.0, 1, 1),
+        # Cascode bias
+        "mnb": (n, 0.42, 20.0, 1, 3), "mn3": (n, 0.42, 20.0, 1, 3), "mpb": (p, 0.42, 20.0, 1, 3),
+        # PTAT start-up
+        "mns": (n, 0.42, 4.0, 1, 1), "mpl": (p, 4.0, 0.5, 1, 1), "mni": (n, 0.42, 1.0, 1, 1),
+        # CTAT loop
+        "mn5": (n, 4.0, 4.0, 2, 1), "mn6": (n, 4.0, 2.0, 4, 1),
+        "mp5": (p, 2.0, 8.0, 1, 1), "mp6": (p, 2.0, 8.0, 1, 1),
+        # CTAT start-up
+        "mnsc": (n, 0.42, 4.0, 1, 1), "mplc": (p, 4.0, 0.5, 1, 1), "mnic": (n, 0.42, 1.0, 1, 1),
+        # Summing stage
+        "mpo": (p, 2.0, 8.0, 2, 1), "mpoc": (p, 4.0, 1.0, 2, 1),
+        "mco": (p, 2.0, 8.0, 2, 1), "mcoc": (p, 4.0, 1.0, 4, 1),
+        # MD and the one cascoded output copy
+        "md": (n, 2.0, 20.0, 2, 2), "mdc": (n, 4.0, 1.0, 4, 1),
+        "mo": (n, 2.0, 20.0, 2, 2), "moc": (n, 4.0, 1.0, 4, 1),
+    }
+    return {name: Mos(name, device, w, l, units, stack) for name, (device, w, l, units, stack) in entries.items()}
+
+
+RESISTOR_WIDTH = 0.35
+RESISTOR_DUMMIES = 2
+RESISTOR_LENGTH_MIN = RES_L_MIN
+RESISTOR_LENGTH_MAX = RES_L_MAX
+RESISTOR_GRID = 0.005
+
+# Devices that must stay saturated: drain, gate, source and body nets (pfet body on vdd)
+SATURATED = {
+    "mn1": ("d1", "ng", "vss", "vss"), "mn2": ("d2", "ng", "rb", "vss"),
+    "mnc1": ("ng", "nc", "d1", "vss"), "mnc2": ("pg", "nc", "d2", "vss"),
+    "mp1": ("a1", "pg", "vdd", "vdd"), "mp2": ("a2", "pg", "vdd", "vdd"), "mp3": ("nc", "pg", "vdd", "vdd"),
+    "mpc1": ("ng", "pc", "a1", "vdd"), "mpc2": ("pg", "pc", "a2", "vdd"),
+    "mnb": ("nc", "nc", "vss", "vss"), "mn3": ("pc", "nc", "vss", "vss"), "mpb": ("pc", "pc", "vdd", "vdd"),
+    "mn5": ("cg", "rc", "vss", "vss"), "mn6": ("cp", "cg", "rc", "vss"),
+    "mp5": ("cg", "cp", "vdd", "vdd"), "mp6": ("cp", "cp", "vdd", "vdd"),
+    "mpo": ("sp", "pg", "vdd", "vdd"), "mpoc": ("sum", "pc", "sp", "vdd"),
+    "mco": ("sc", "cp", "vdd", "vdd"), "mcoc": ("sum", "pc", "sc", "vdd"),
+    "md": ("dd", "sum", "vss", "vss"), "mdc": ("sum", "nc", "dd", "vss"),
+    "mo": ("do", "sum", "vss", "vss"), "moc": ("out", "nc", "do", "vss"),
+}
+
+
+@dataclass(frozen=True)
+class Conditions:
+    """Process, temperature, supply and resistor setting of one solution"""
+    process: str
+    temp: float
+    vdd: float
+    res: str | None = None
+    documented: bool = False
+
+    def label(self) -> str:
+        model = ", documented resistor drift" if self.documented else ""
+        return f"{self.process}, {self.temp:g} C, {self.vdd:g} V, res {self.res or 'nominal'}{model}"
+
+
+class Transistor:
+    """One sized device on its table; a stack counts as one device of the summed length"""
+
+    def __init__(self, mos: Mos, data: tables.Slice):
+        self.mos = mos
+        self.data = data
+        self.scale = mos.units / mos.stack
+
+    def current(self, vgs, vds, vsb=0.0) -> float:
+        return self.scale * self.data.value("id", vgs, _vds(vds), _vsb(vsb))
+
+    def vgs(self, current, vds, vsb=0.0) -> float:
+        return self.data.vgs_at(current / self.scale, _vds(vds), _vsb(vsb))
+
+    def vdsat(self, vgs, vds, vsb=0.0) -> float:
+        return self.data.value("vdsat", vgs, _vds(vds), _vsb(vsb))
+
+
+# Keep the node updates inside the tables while a solution converges; the headroom check
+# then refuses any device whose final voltages lie outside them.
+def _vds(value):
+    return min(max(value, tables.SWEEP.vds[0]), tables.SWEEP.vds[-1])
+
+
+def _vsb(value):
+    return min(max(value, tables.SWEEP.vsb[0]), tables.SWEEP.vsb[-1])
+
+
+_TABLES: dict = {}
+
+
+def _table(device, process, temp, folder) -> tables.Table:
+    key = (device, process, float(temp), str(folder))
+    if key not in _TABLES:
+        _TABLES[key] = tables.load(device, process, temp, folder)
+    return _TABLES[key]
+
+
+class Models:
+    """Every sized device at one process and temperature"""
+
+    def __init__(self, devices: dict[str, Mos], process: str, temp: float, folder="build/tables"):
+        self.devices = {}
+        for name, mos in {**devices, "load": LOAD}.items():
+            table = _table(mos.device, process, temp, folder)
+            self.devices[name] = Transistor(mos, table.slice(mos.l, mos.w))
+
+    def __getattr__(self, name) -> Transistor:
+        try:
+            return self.__dict__["devices"][name]
+        except KeyError:
+            raise AttributeError(name) from None
+
+
+@dataclass
+class Solution:
+    conditions: Conditions
+    rb_ohm: float
+    rc_ohm: float
+    nodes: dict = field(default_factory=dict)
+    currents: dict = field(default_factory=dict)
+
+    @property
+    def ip(self):
+        return self.currents["ip"]
+
+    @property
+    def ic(self):
+        return self.currents["ic"]
+
+    @property
+    def iout(self):
+        return self.currents["iout"]
+
+    @property
+    def icore(self):
+        return self.currents["icore"]
+
+    def isum_share_p(self):
+        return self.currents["isum"] / self.currents["ip_copy"]
+
+    def isum_share_c(self):
+        return self.currents["isum"] / self.currents["ic_copy"]
+
+
+def _bisect(residual, what, low=2e-9, high=1e-5):
+    """Find the lowest root of a residual of log current that falls through zero, above zero current."""
+    step = math.log(2.0)
+    x_low = math.log(low)
+    try:
+        if residual(low) <= 0:
+            raise SizingError(f"{what} has no operating point above {low:.3g} A")
+        x_high = x_low + step
+        while residual(math.exp(x_high)) > 0:
+            x_low, x_high = x_high, x_high + step
+            if x_high > math.log(high):
+                raise SizingError(f"{what} has no operating point below {high:.3g} A")
+    except tables.TableError as error:
+        raise SizingError(f"{what} leaves the tables before its operating point: {error}") from None
+    for _ in range(BISECTIONS):
+        middle = 0.5 * (x_low + x_high)
+        if residual(math.exp(middle)) > 0:
+            x_low = middle
+        else:
+            x_high = middle
+    return math.exp(0.5 * (x_low + x_high))
+
+
+def _ptat_nodes(m: Models, ip: float, vdd: float, nodes: dict) -> dict:
+    """Update the nodes of the PTAT loop and its cascode bias for a current IP in RB."""
+    for _ in range(PASSES):
+        vsg = m.mp2.vgs(ip, vdd - nodes["a2"])
+        i1 = m.mp1.current(vsg, vdd - nodes["a1"])
+        i3 = m.mp3.current(vsg, vdd - nodes["nc"])
+        nodes["nc"] = m.mnb.vgs(i3, nodes["nc"])
+        ipc = m.mn3.current(nodes["nc"], nodes["pc"])
+        nodes["pc"] = vdd - m.mpb.vgs(ipc, vdd - nodes["pc"])
+        nodes["pg"] = vdd - vsg
+        nodes["a1"] = nodes["pc"] + m.mpc1.vgs(i1, nodes["a1"] - nodes["ng"], vdd - nodes["a1"])
+        nodes["a2"] = nodes["pc"] + m.mpc2.vgs(ip, nodes["a2"] - nodes["pg"], vdd - nodes["a2"])
+        nodes["ng"] = m.mn1.vgs(i1, nodes["d1"])
+        nodes["d1"] = nodes["nc"] - m.mnc1.vgs(i1, nodes["ng"] - nodes["d1"], nodes["d1"])
+        nodes["d2"] = nodes["nc"] - m.mnc2.vgs(ip, nodes["pg"] - nodes["d2"], nodes["d2"])
+    return {"i1": i1, "ip": ip, "i3": i3, "ipc": ipc}
+
+
+def _ptat_guess(vdd):
+    return {"nc": 1.0, "pc": vdd - 1.3, "pg": vdd - 1.0, "a1": vdd - 0.4, "a2": vdd - 0.4,
+            "ng": 0.7, "d1": 0.3, "d2": 0.3}
+
+
+def solve_ptat(m: Models, rb: float, vdd: float) -> tuple[dict, dict]:
+    """Solve ID1(VGS) = IP and ID2(VGS - IP*RB, VSB = IP*RB) = IP with the loop's own drain voltages."""
+    nodes = _ptat_guess(vdd)
+
+    def residual(ip):
+        _ptat_nodes(m, ip, vdd, nodes)
+        vs = ip * rb
+        i2 = m.mn2.current(nodes["ng"] - vs, nodes["d2"] - vs, vs) if nodes["ng"] > vs else 0.0
+        return math.log(max(i2, 1e-30) / ip)
+
+    ip = _bisect(residual, "the PTAT loop")
+    currents = _ptat_nodes(m, ip, vdd, nodes)
+    nodes["rb"] = ip * rb
+    return nodes, currents
+
+
+def rb_for(m: Models, ip: float, vdd: float) -> float:
+    """Give the RB that sets a current IP in the PTAT loop."""
+    nodes = _ptat_guess(vdd)
+    _ptat_nodes(m, ip, vdd, nodes)
+    vs = 0.0
+    for _ in range(30):
+        vgs2 = m.mn2.vgs(ip, nodes["d2"] - vs, vs)
+        vs = nodes["ng"] - vgs2
+        if vs <= 0:
+            raise SizingError(f"MN2 needs no RB for {ip * 1e9:.3g} nA; the pair is too weak")
+    return vs / ip
+
+
+def _ctat_nodes(m: Models, ic: float, vdd: float, nodes: dict) -> dict:
+    """Update the nodes of the CTAT loop for a current IC in RC."""
+    for _ in range(PASSES):
+        vsg = m.mp6.vgs(ic, vdd - nodes["cp"])
+        nodes["cp"] = vdd - vsg
+        i5 = m.mp5.current(vsg, vdd - nodes["cg"])
+        nodes["rc"] = m.mn5.vgs(i5, nodes["cg"])
+        nodes["cg"] = nodes["rc"] + m.mn6.vgs(ic, nodes["cp"] - nodes["rc"], nodes["rc"])
+    return {"ic": ic, "i5": i5}
+
+
+def _ctat_guess(vdd):
+    return {"cp": vdd - 1.0, "cg": 1.5, "rc": 0.7}
+
+
+def solve_ctat(m: Models, rc: float, vdd: float) -> tuple[dict, dict]:
+    """Solve IC = VGS5(IC) / RC, with MN6's VSB and MP5's own drain voltage."""
+    nodes = _ctat_guess(vdd)
+
+    def residual(ic):
+        _ctat_nodes(m, ic, vdd, nodes)
+        return math.log(nodes["rc"] / rc / ic)
+
+    ic = _bisect(residual, "the CTAT loop")
+    return nodes, _ctat_nodes(m, ic, vdd, nodes)
+
+
+def rc_for(m: Models, ic: float, vdd: float) -> float:
+    """Give the RC that sets a current IC in the CTAT loop."""
+    nodes = _ctat_guess(vdd)
+    _ctat_nodes(m, ic, vdd, nodes)
+    return nodes["rc"] / ic
+
+
+def _output(m: Models, vdd: float, nodes: dict) -> dict:
+    """Copy IP and IC through the cascoded summing stage into MD, and out through one cascoded copy."""
+    vsg_p, vsg_c = vdd - nodes["pg"], vdd - nodes["cp"]
+    nodes.update({"sp": vdd - 0.3, "sc": vdd - 0.3, "sum": 1.0, "dd": 0.3, "do": 0.3, "out": vdd - 1.0})
+    for _ in range(2 * PASSES):
+        ip_copy = m.mpo.current(vsg_p, vdd - nodes["sp"])
+        ic_copy = m.mco.current(vsg_c, vdd - nodes["sc"])
+        isum = ip_copy + ic_copy
+        nodes["sp"] = nodes["pc"] + m.mpoc.vgs(ip_copy, nodes["sp"] - nodes["sum"], vdd - nodes["sp"])
+        nodes["sc"] = nodes["pc"] + m.mcoc.vgs(ic_copy, nodes["sc"] - nodes["sum"], vdd - nodes["sc"])
+        nodes["sum"] = m.md.vgs(isum, nodes["dd"])
+        nodes["dd"] = nodes["nc"] - m.mdc.vgs(isum, nodes["sum"] - nodes["dd"], nodes["dd"])
+        iout = m.mo.current(nodes["sum"], nodes["do"])
+        nodes["out"] = vdd - m.load.vgs(iout, vdd - nodes["out"])
+        nodes["do"] = nodes["nc"] - m.moc.vgs(iout, nodes["out"] - nodes["do"], nodes["do"])
+    return {"ip_copy": ip_copy, "ic_copy": ic_copy, "isum": isum, "iout": iout}
+
+
+def _leakage(m: Models, vdd: float, nodes: dict) -> dict:
+    """Give the start-up's static currents while both loops run."""
+    # Sense devices hold su and suc below SU_OFF_V, so each injector leaks at that gate voltage
+    return {
+        "mpl": m.mpl.current(0.0, vdd), "mplc": m.mplc.current(0.0, vdd),
+        "mni": m.mni.current(SU_OFF_V, nodes["pg"]), "mnic": m.mnic.current(SU_OFF_V, nodes["cp"]),
+    }
+
+
+def solve(m: Models, conditions: Conditions, rb: float, rc: float) -> Solution:
+    """Solve both loops, the summing stage and the output at one set of conditions."""
+    vdd = conditions.vdd
+    ptat_nodes, ptat = solve_ptat(m, rb, vdd)
+    ctat_nodes, ctat = solve_ctat(m, rc, vdd)
+    nodes = {"vdd": vdd, "vss": 0.0, **ptat_nodes, **ctat_nodes}
+    summed = _output(m, vdd, nodes)
+    leaks = _leakage(m, vdd, nodes)
+    currents = {**ptat, **ctat, **summed, **{f"leak_{name}": value for name, value in leaks.items()}}
+    currents["icore"] = (ptat["i1"] + ptat["ip"] + ptat["i3"] + ptat["ipc"] + ctat["i5"] + ctat["ic"]
+                         + summed["isum"] + sum(leaks.values()))
+    return Solution(conditions, rb, rc, nodes, currents)
+
+
+def margins(m: Models, solution: Solution) -> dict:
+    """Give |VDS| - |VDSAT| and |VSB| of every device that must stay saturated."""
+    nodes = solution.nodes
+    found = {}
+    for name, (drain, gate, source, body) in SATURATED.items():
+        device = m.devices[name]
+        sign = -1 if device.mos.device.startswith("p") else 1
+        vgs = sign * (nodes[gate] - nodes[source])
+        vds = sign * (nodes[drain] - nodes[source])
+        vsb = sign * (nodes[source] - nodes[body])
+        outside = not (tables.SWEEP.vds[0] <= vds <= tables.SWEEP.vds[-1]) or vsb > tables.SWEEP.vsb[-1]
+        vdsat = device.data.value("vdsat", max(vgs, 0.0), _vds(vds), _vsb(vsb))
+        found[name] = {"vds": vds, "vdsat": vdsat, "margin": vds - vdsat, "vsb": vsb, "outside": outside}
+    return found
+
+
+def check_headroom(m: Models, solution: Solution, corner_name: str):
+    """Refuse a solution in which a device that must be saturated lacks margin."""
+    judge_margins(margins(m, solution), f"{corner_name} ({solution.conditions.label()})")
+
+
+def judge_margins(found: dict, where: str):
+    for name, entry in found.items():
+        if entry["outside"]:
+            raise SizingError(
+                f"{name.upper()} at {where} has VDS = {entry['vds']:.3f} V "
+                f"and VSB = {entry['vsb']:.3f} V, outside the tables"
+            )
+        if not entry["margin"] >= MARGIN_V:
+            raise SizingError(
+                f"{name.upper()} at {where} has no saturation margin: "
+                f"VDS = {entry['vds']:.3f} V, VDSAT = {entry['vdsat']:.3f} V, margin {entry['margin']:.4f} V "
+                f"against {MARGIN_V:g} V, VSB = {entry['vsb']:.3f} V"
+            )
+
+
+def least_margin(found: dict) -> str:
+    """Name the device with the least saturation margin; the first of equal ones."""
+    least = None
+    for name, entry in found.items():
+        if least is None or entry["margin"] < found[least]["margin"]:
+            least = name
+    if least is None:
+        raise SizingError("no margins to compare")
+    return least
+
+
+def startup(m: Models, solution: Solution) -> dict:
+    """Give the sense thresholds and margins of both start-up circuits at one solution."""
+    vdd = solution.nodes["vdd"]
+    found = {}
+    for loop, sense, leaker, gate in (("ptat", "mns", "mpl", "ng"), ("ctat", "mnsc", "mplc", "rc")):
+        # In the zero state su rests near half the rail, so both currents are taken there
+        always_on = m.devices[leaker].current(0.0, vdd / 2)
+        sense_device = m.devices[sense]
+        zero_state = sense_device.current(0.0, vdd / 2)
+        operating = solution.nodes[gate]
+        try:
+            threshold = sense_device.vgs(always_on, vdd / 2)
+        except tables.TableError:
+            threshold = 0.0
+        held = sense_device.current(operating, SU_OFF_V)
+        found[loop] = {
+            "threshold_v": threshold, "operating_v": operating,
+            "zero_state_ratio": always_on / zero_state,
+            "operating_ratio": held / m.devices[leaker].current(0.0, vdd),
+        }
+    return found
+
+
+def check_startup(m: Models, solution: Solution, corner_name: str) -> dict:
+    """Refuse a start-up whose sense threshold does not lie between the zero state and the operating point."""
+    found = startup(m, solution)
+    judge_startup(found, f"at {corner_name} ({solution.conditions.label()})")
+    return found
+
+
+def judge_startup(found: dict, where: str):
+    for loop, entry in found.items():
+        if not entry["zero_state_ratio"] > 1:
+            raise SizingError(
+                f"the {loop.upper()} start-up {where} leaves the zero state stable: the sense device "
+                f"leaks {1 / entry['zero_state_ratio']:.4g} times the always-on current"
+            )
+        if not entry["operating_ratio"] >= SENSE_RATIO:
+            raise SizingError(
+                f"the {loop.upper()} start-up {where} does not let go: in operation the sense device "
+                f"carries {entry['operating_ratio']:.4g} times the always-on current, "
+                f"against at least {SENSE_RATIO:g}"
+            )
+
+
+def interpolate(temps, values, temp) -> float:
+    """Give the quadratic through three solved temperatures at another temperature."""
+    (t0, t1, t2), (v0, v1, v2) = temps, values
+    return (v0 * (temp - t1) * (temp - t2) / ((t0 - t1) * (t0 - t2))
+            + v1 * (temp - t0) * (temp - t2) / ((t1 - t0) * (t1 - t2))
+            + v2 * (temp - t0) * (temp - t1) / ((t2 - t0) * (t2 - t1)))
+
+
+# Resistors of a design at a corner
+def resistance(resistor: Resistor, process: str, res: str | None) -> float:
+    line = kit.resistor_line(process, res, resistor.w)
+    return resistor.segments * line.resistance(resistor.l)
+
+
+def resistor_for(name: str, ohms: float) -> Resistor:
+    """Draw a resistance at the nominal corner as equal segments of at most the longest length."""
+    line = kit.resistor_line("tt", None, RESISTOR_WIDTH)
+    longest = line.resistance(RESISTOR_LENGTH_MAX)
+    segments = max(1, math.ceil(ohms / longest))
+    length = round(line.length(ohms / segments) / RESISTOR_GRID) * RESISTOR_GRID
+    if length < RESISTOR_LENGTH_MIN:
+        raise SizingError(f"{name.upper()} = {ohms / 1e3:.4g} kohm is shorter than one segment of "
+                          f"{RESISTOR_LENGTH_MIN:g} um")
+    return Resistor(name, "res_xhigh_po", RESISTOR_WIDTH, round(length, 3), segments, RESISTOR_DUMMIES)
+
+
+@dataclass
+class Design:
+    devices: dict
+    resistors: dict
+    share: float
+
+
+def conditions_at(corner: kit.Corner, vdd=None, temp=None, documented=False) -> Conditions:
+    return Conditions(corner.process, corner.temp if temp is None else float(temp),
+                      corner.vdd if vdd is None else float(vdd), corner.res, documented)
+
+
+def solve_design(design: Design, conditions: Conditions, folder="build/tables") -> tuple[Models, Solution]:
+    """Solve a design at a set of conditions, with the resistors as ngspice runs them or as documented."""
+    m = Models(design.devices, conditions.process, conditions.temp, folder)
+    rb = resistance(design.resistors["rb"], conditions.process, conditions.res)
+    rc = resistance(design.resistors["rc"], conditions.process, conditions.res)
+    if conditions.documented:
+        factor = kit.documented_factor(conditions.temp, kit.sheet_resistance(conditions.res))
+        rb, rc = rb * factor, rc * factor
+    return m, solve(m, conditions, rb, rc)
+
+
+@dataclass(frozen=True)
+class DriftCurve:
+    """The two copies over temperature at one corner, supply and resistor model
+
+    Each copy is given against its value at the nominal corner, so that a share of IP mixes
+    them into the output as the summing stage does.
+    """
+    corner: str
+    vdd: float
+    documented: bool
+    temps: tuple
+    ptat: tuple
+    ctat: tuple
+    ptat_reference: float
+    ctat_reference: float
+
+    def label(self) -> str:
+        model = "documented" if self.documented else "kit"
+        return f"{self.corner} at {self.vdd:g} V, {model} resistor"
+
+    def drift(self, share: float) -> list[float]:
+        reference = share * self.ptat_reference + (1 - share) * self.ctat_reference
+        return [(share * p + (1 - share) * c) / reference - 1 for p, c in zip(self.ptat, self.ctat)]
+
+
+@dataclass(frozen=True)
+class ShareChoice:
+    share: float
+    window: tuple | None
+    worst: float
+    corner_windows: dict
+
+
+def drift_temps(spec) -> tuple:
+    temps, temp = [], spec.temp_min
+    while temp <= spec.temp_max + 1e-9:
+        temps.append(temp)
+        temp += DRIFT_STEP
+    return tuple(temps)
+
+
+def drift_curves(design: Design, spec, folder="build/tables") -> list[DriftCurve]:
+    """Solve the design at the tables' temperatures at every corner, supply and resistor model."""
+    nominal = spec.nominal
+    _, reference = solve_design(design, conditions_at(nominal), folder)
+    ip_ref, ic_ref = reference.currents["ip_copy"], reference.currents["ic_copy"]
+    temps = drift_temps(spec)
+    curves = []
+    for corner in spec.corners:
+        for vdd in (spec.vdd_min, spec.vdd_max):
+            for documented in (False, True):
+                solved = [solve_design(design, conditions_at(corner, vdd, temp, documented), folder)[1]
+                          for temp in tables.TEMPERATURES]
+                ptat = [s.currents["ip_copy"] / ip_ref for s in solved]
+                ctat = [s.currents["ic_copy"] / ic_ref for s in solved]
+                curves.append(DriftCurve(
+                    corner.name, vdd, documented, temps,
+                    tuple(interpolate(tables.TEMPERATURES, ptat, temp) for temp in temps),
+                    tuple(interpolate(tables.TEMPERATURES, ctat, temp) for temp in temps),
+                    interpolate(tables.TEMPERATURES, ptat, REFERENCE_TEMP),
+                    interpolate(tables.TEMPERATURES, ctat, REFERENCE_TEMP),
+                ))
+    return curves
+
+
+def choose_share(curves: list[DriftCurve], limit: float, step=SHARE_STEP) -> ShareChoice:
+    """Centre the share of IP in the window where every drift stays within the limit.
+
+    Where no share keeps every curve within the limit, give the share with the least worst drift.
+    """
+    if not curves:
+        raise SizingError("no drift curves to choose a share from")
+    shares = [round(index * step, 9) for index in range(round(1 / step) + 1)]
+
+    def worst(group, share):
+        return max(abs(value) for curve in group for value in curve.drift(share))
+
+    def window(group):
+        inside = [share for share in shares if worst(group, share) <= limit]
+        if not inside:
+            return None
+        # Take the widest run of neighbouring shares
+        runs, run = [], [inside[0]]
+        for share in inside[1:]:
+            if share - run[-1] > step * 1.5:
+                runs.append(run)
+                run = []
+            run.append(share)
+        runs.append(run)
+        widest = max(runs, key=lambda r: (r[-1] - r[0], -r[0]))
+        return widest[0], widest[-1]
+
+    corners = sorted({curve.corner for curve in curves})
+    corner_windows = {name: window([c for c in curves if c.corner == name]) for name in corners}
+    common = window(curves)
+    if common is not None:
+        share = round(0.5 * (common[0] + common[1]) / step) * step
+    else:
+        share = min(shares, key=lambda s: (worst(curves, s), s))
+    return ShareChoice(round(share, 9), common, worst(curves, share), corner_windows)
+
+
+def dimension(devices: dict, share: float, spec, folder="build/tables") -> Design:
+    """Give RB and RC that put the share of IP and the output at their targets at the nominal corner."""
+    if not 0 < share < 1:
+        raise SizingError(f"share of IP {share} must lie between 0 and 1")
+    nominal = spec.nominal
+    m = Models(devices, nominal.process, nominal.temp, folder)
+    target = spec.iout_na * 1e-9
+    ip = share * target * devices["mp2"].units / devices["mpo"].units
+    ic = (1 - share) * target * devices["mp6"].units / devices["mco"].units
+    for _ in range(4):
+        rb, rc = rb_for(m, ip, nominal.vdd), rc_for(m, ic, nominal.vdd)
+        solution = solve(m, conditions_at(nominal), rb, rc)
+        scale = target / solution.iout
+        ip *= scale * share * solution.isum_share_p()
+        ic *= scale * (1 - share) * solution.isum_share_c()
+    resistors = {"rb": resistor_for("rb", rb), "rc": resistor_for("rc", rc)}
+    return Design(devices, resistors, share)

@@ -1,0 +1,172 @@
+"""Predicted currents, and the bench that checks them in ngspice"""
+
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from pacebias import kit, sizing
+
+# Currents of the prediction, with the names that the bench prints
+CURRENTS = (("ip", "IP"), ("ic", "IC"), ("iout", "output"), ("icore", "core current"))
+LOAD = "sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1"
+PORT = re.compile(r"^out\d*$")
+VALUE = re.compile(r"^(\S+) = (\S+)$", re.M)
+RUN_LIMIT_S = 600
+
+# A singular matrix that gmin stepping resolves is only a warning; one that stops the run is an error
+FAILED = re.compile(r"^\s*(error|fatal)\b|doAnalyses|^\s*singular matrix", re.I | re.M)
+
+
+class PredictError(ValueError):
+    """A prediction or a bench run that cannot be made"""
+
+
+def report(sizing_path, corner_name, vdd=None, temp=None, folder="build/tables") -> str:
+    data, design = sizing.read(sizing_path)
+    corner = kit.corner(corner_name, data["spec"]["limits"])
+    found = sizing.predict(design, corner, vdd, temp, folder)
+    lines = [f"prediction at {corner.name}: {corner.process}, {found['temp']:g} C, {found['vdd']:g} V, "
+             f"res {found['res']}"]
+    for key, label in CURRENTS:
+        lines.append(f"{label:13} {found[key + '_na']:9.3f} nA")
+    return "\n".join(lines)
+
+
+def _environment(name) -> str:
+    value = os.environ.get(name)
+    if not value:
+        raise PredictError(f"{name} is not set; the bench predict runs under signoff")
+    return value
+
+
+def _number(name) -> float:
+    text = _environment(name)
+    try:
+        value = float(text)
+    except ValueError:
+        raise PredictError(f"{name} = {text} is not a number") from None
+    if not math.isfinite(value):
+        raise PredictError(f"{name} = {text} is not a number")
+    return value
+
+
+def ports(netlist: Path, cell: str) -> list[str]:
+    """Read the ports of a subcircuit from a netlist."""
+    try:
+        text = netlist.read_text()
+    except OSError as error:
+        raise PredictError(f"{netlist}: {error.strerror or error}") from None
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
+    if match is None:
+        raise PredictError(f"{netlist} holds no subcircuit {cell}")
+    found = [port.lower() for port in match[1].split() if "=" not in port]
+    for port in found:
+        if port not in ("vdd", "vss") and not PORT.match(port):
+            raise PredictError(f"{cell} has a port {port} that the bench predict cannot drive")
+    if "vdd" not in found or "vss" not in found or not any(PORT.match(port) for port in found):
+        raise PredictError(f"{cell} lacks vdd, vss or an output among its ports {' '.join(found)}")
+    return found
+
+
+def deck(header: Path, netlist: Path, cell: str, cell_ports: list[str], vdd: float, design) -> str:
+    """Write a deck that measures IP and IC through rulers of RB and RC, the outputs and the core current."""
+    outputs = [port for port in cell_ports if PORT.match(port)]
+    nets = ["vdd" if port == "vdd" else "0" if port == "vss" else port for port in cell_ports]
+    lines = [
+        f"* prediction check of {cell}",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* Supplies",
+        f"vdd vdd 0 {vdd:g}",
+        f"vrail rail 0 {vdd:g}",
+        f"xdut {' '.join(nets)} {cell}",
+        "",
+        "* Output loads",
+    ]
+    for port in outputs:
+        lines += [f"vm{port} l{port} {port} 0", f"xl{port} l{port} l{port} rail rail {LOAD}"]
+
+    # Copy the voltage of RB and RC onto rulers of the same segments, whose current is the loop's
+    lines += ["", "* Rulers of RB and RC"]
+    for name in ("rb", "rc"):
+        resistor = design.resistors[name]
+        width = f"{resistor.w:.2f}".replace(".", "p")
+        lines += [f"e{name} {name}_copy 0 xdut.{name} 0 1", f"vm{name} {name}_copy {name}_0 0"]
+        for index in range(resistor.segments):
+            last = "0" if index == resistor.segments - 1 else f"{name}_{index + 1}"
+            lines.append(f"x{name}{index} {name}_{index} {last} 0 "
+                         f"sky130_fd_pr__{resistor.device}_{width} l={resistor.l:g}")
+    lines += ["", ".control", "op"]
+    lines += [f"print i(vm{name})" for name in ("rb", "rc")]
+    lines += [f"print i(vm{port})" for port in outputs]
+    lines += ["print -i(vdd)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder: Path, text: str) -> dict:
+    """Run a deck in ngspice with one thread and give the printed values."""
+    (folder / "predict.sp").write_text(text)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    try:
+        done = subprocess.run(["ngspice", "-b", "predict.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=RUN_LIMIT_S)
+    except FileNotFoundError:
+        raise PredictError("ngspice is not installed") from None
+    except subprocess.TimeoutExpired:
+        raise PredictError(f"ngspice ran past {RUN_LIMIT_S} s in {folder}") from None
+    log = done.stdout + done.stderr
+    (folder / "predict.log").write_text(log)
+    if done.returncode != 0 or FAILED.search(log):
+        raise PredictError(f"ngspice failed in {folder}:\n{log[-2000:]}")
+    values = {}
+    for name, text_value in VALUE.findall(done.stdout):
+        try:
+            values[name] = float(text_value)
+        except ValueError:
+            raise PredictError(f"ngspice printed {name} = {text_value}, not a number") from None
+    return values
+
+
+def measured(values: dict, outputs: list[str]) -> dict:
+    """Give IP, IC, the mean output and the core current from the printed values."""
+    names = {"ip": "i(vmrb)", "ic": "i(vmrc)", "icore": "-i(vdd)"}
+    missing = [name for name in list(names.values()) + [f"i(vm{port})" for port in outputs] if name not in values]
+    if missing:
+        raise PredictError(f"ngspice did not print {', '.join(missing)}")
+    found = {key: values[name] for key, name in names.items()}
+    found["iout"] = sum(values[f"i(vm{port})"] for port in outputs) / len(outputs)
+    return found
+
+
+def bench(sizing_path, cell, folder="build/tables") -> str:
+    """Run as the bench predict under signoff and print error_pct for each current."""
+    corner_name = _environment("SIGNOFF_CORNER")
+    vdd, temp = _number("SIGNOFF_VDD"), _number("SIGNOFF_TEMP")
+    header, netlist = Path(_environment("SIGNOFF_HEADER")), Path(_environment("SIGNOFF_NETLIST"))
+    work = Path(os.environ.get("SIGNOFF_DIR") or ".")
+    data, design = sizing.read(sizing_path)
+
+    # Take the resistor setting from the limits file by the corner's name
+    corner = kit.corner(corner_name, data["spec"]["limits"])
+    if corner.process != os.environ.get("SIGNOFF_PROCESS", corner.process):
+        raise PredictError(f"SIGNOFF_PROCESS {os.environ['SIGNOFF_PROCESS']} differs from {corner.name}'s "
+                           f"process {corner.process}")
+    predicted = sizing.predict(design, corner, vdd, temp, folder)
+    cell_ports = ports(netlist, cell)
+    values = simulate(work, deck(header, netlist, cell, cell_ports, vdd, design))
+    simulated = measured(values, [port for port in cell_ports if PORT.match(port)])
+
+    lines = [f"prediction at {corner.name}, {vdd:g} V, {temp:g} C, res {corner.resistors}"]
+    errors = []
+    for key, label in CURRENTS:
+        expected, got = predicted[key + "_na"], 1e9 * simulated[key]
+        if not got > 0:
+            raise PredictError(f"ngspice gives {label} = {got:.4g} nA, so the block is not running")
+        error = 100 * (expected - got) / got
+        errors.append(error)
+        lines.append(f"{label}: predicted {expected:.3f} nA, ngspice {got:.3f} nA")
+    lines += [f"error_pct = {error:.4f}" for error in errors]
+    return "\n".join(lines)

@@ -1,0 +1,208 @@
+"""Sizing of the core from a specification"""
+
+import json
+import math
+from pathlib import Path
+
+from pacebias import core, kit, spec as spec_reader
+from pacebias.sizes import Cell, Layout, Mos, Resistor, Sizes
+
+CORE_CELL = "bias_core"
+FORMAT = 1
+
+
+class SizingFileError(ValueError):
+    """Error in a sizing file"""
+
+
+def size(specification, folder="build/tables", log=print) -> dict:
+    """Size the core for a specification and check it at every corner."""
+    spec = specification
+    drift_limit = min(bound for row in ("tempco", "tempco_rtc")
+                      for bound in (kit.limit(row, "max", spec.limits), -kit.limit(row, "min", spec.limits))) / 100
+    devices = core.base_devices()
+
+    # Centre the share of IP in the common window of both drifts
+    share = INITIAL_SHARE
+    for step in range(1, core.SHARE_PASSES + 1):
+        design = core.dimension(devices, share, spec, folder)
+        curves = core.drift_curves(design, spec, folder)
+        choice = core.choose_share(curves, drift_limit)
+        found = "no common window" if choice.window is None else \
+            f"window {choice.window[0]:.3f} to {choice.window[1]:.3f}"
+        log(f"size: pass {step}, share {share:.3f}: {found}, next share {choice.share:.3f}, "
+            f"worst drift {100 * choice.worst:.2f} %")
+        if abs(choice.share - share) <= SHARE_TOLERANCE:
+            break
+        share = choice.share
+    else:
+        raise core.SizingError(f"the share of IP did not settle in {core.SHARE_PASSES} passes")
+
+    # Report a closed window by corner, with both drifts
+    drifts = _drifts(curves, design.share)
+    if choice.window is None:
+        for name, window in choice.corner_windows.items():
+            own = "none" if window is None else f"{window[0]:.3f} to {window[1]:.3f}"
+            log(f"size: no common window of the share; {name} alone allows {own}, and at share "
+                f"{design.share:.3f} drifts {_span(drifts[name]['kit'])} with the kit's resistor and "
+                f"{_span(drifts[name]['documented'])} with the documented coefficients")
+
+    # Check every corner at both ends of the supply
+    predictions, headroom, startups, icore, leaks = {}, {}, {}, {}, {}
+    for corner in spec.corners:
+        for vdd in (spec.vdd_min, spec.vdd_max):
+            m, solution = core.solve_design(design, core.conditions_at(corner, vdd=vdd), folder)
+            core.check_headroom(m, solution, corner.name)
+            found = core.check_startup(m, solution, corner.name)
+            if vdd == spec.vdd_min:
+                headroom[corner.name] = _least_margin(m, solution)
+                startups[corner.name] = found
+            else:
+                icore[corner.name] = _icore(design, corner, solution, folder)
+                leaks[corner.name] = solution.currents["leak_mni"] + solution.currents["leak_mnic"]
+                check_leakage(leaks[corner.name], solution.iout, f"{corner.name} and {vdd:g} V")
+        predictions[corner.name] = predict(design, corner, folder=folder)
+    limit = kit.limit("icore", "max", spec.limits)
+    check_icore(icore, {corner.name: spec.icore_tt_na if corner == spec.nominal else limit
+                        for corner in spec.corners}, spec.vdd_max)
+
+    nominal = predictions[spec.nominal.name]
+    log(f"size: share {design.share:.3f}, RB {design.resistors['rb'].segments} x {design.resistors['rb'].l:g} um, "
+        f"RC {design.resistors['rc'].segments} x {design.resistors['rc'].l:g} um, at {spec.nominal.name} "
+        f"IP {nominal['ip_na']:.2f} nA, IC {nominal['ic_na']:.2f} nA, output {nominal['iout_na']:.2f} nA")
+    return _to_json(spec, design, choice, drifts, predictions, headroom, startups, icore, leaks)
+
+
+INITIAL_SHARE = 0.25
+SHARE_TOLERANCE = 0.002
+
+
+def predict(design: core.Design, corner: kit.Corner, vdd=None, temp=None, folder="build/tables") -> dict:
+    """Predict IP, IC, the output and the core current at a corner, with the resistors as ngspice runs them."""
+    _, solution = core.solve_design(design, core.conditions_at(corner, vdd=vdd, temp=temp), folder)
+    return {
+        "vdd": solution.conditions.vdd, "temp": solution.conditions.temp, "res": corner.resistors,
+        "ip_na": 1e9 * solution.ip, "ic_na": 1e9 * solution.ic, "iout_na": 1e9 * solution.iout,
+        "icore_na": 1e9 * solution.icore, "rb_kohm": solution.rb_ohm / 1e3, "rc_kohm": solution.rc_ohm / 1e3,
+        "nodes": {name: round(value, 4) for name, value in solution.nodes.items() if name not in ("vdd", "vss")},
+    }
+
+
+def _drifts(curves, share) -> dict:
+    found = {}
+    for curve in curves:
+        entry = found.setdefault(curve.corner, {"kit": [], "documented": []})
+        entry["documented" if curve.documented else "kit"].extend(curve.drift(share))
+    return {name: {model: [100 * min(values), 100 * max(values)] for model, values in entry.items()}
+            for name, entry in found.items()}
+
+
+def _span(values) -> str:
+    return f"{values[0]:+.1f} % to {values[1]:+.1f} %"
+
+
+def _least_margin(m, solution) -> dict:
+    margins = core.margins(m, solution)
+    name = core.least_margin(margins)
+    return {"device": name, "margin_v": round(margins[name]["margin"], 4), "vsb_v": round(margins[name]["vsb"], 4)}
+
+
+def _icore(design, corner, solution, folder) -> dict:
+    # Hold the core current with the documented coefficients too, at the corner's temperature
+    conditions = core.conditions_at(corner, vdd=solution.conditions.vdd, documented=True)
+    _, documented = core.solve_design(design, conditions, folder)
+    return {"kit_na": 1e9 * solution.icore, "documented_na": 1e9 * documented.icore}
+
+
+def check_leakage(leak: float, iout: float, where: str):
+    """Refuse injectors whose off-state leakage reaches the share of the output that the start-up may take."""
+    if not leak < core.LEAK_SHARE * iout:
+        raise core.SizingError(f"the injectors leak {leak * 1e9:.4g} nA at {where}, "
+                               f"not under {100 * core.LEAK_SHARE:g} % of the output's {iout * 1e9:.4g} nA")
+
+
+def check_icore(icore: dict, bounds: dict, vdd: float):
+    """Refuse a core current over its bound at any corner, with either resistor model."""
+    for name, entry in icore.items():
+        model = max(entry, key=lambda key: entry[key])
+        if not entry[model] <= bounds[name]:
+            raise core.SizingError(f"the core current at {name} and {vdd:g} V is {entry[model]:.1f} nA "
+                                   f"({model.removesuffix('_na')} resistor model), over {bounds[name]:g} nA")
+
+
+def _to_json(spec, design, choice, drifts, predictions, headroom, startups, icore, leaks) -> dict:
+    return {
+        "format": FORMAT,
+        "cell": CORE_CELL,
+        "spec": spec.to_json(),
+        "share": design.share,
+        "share_window": list(choice.window) if choice.window else None,
+        "share_corner_windows": {name: list(window) if window else None
+                                 for name, window in choice.corner_windows.items()},
+        "worst_drift_pct": round(100 * choice.worst, 3),
+        "mos": {name: _fields(mos) for name, mos in design.devices.items()},
+        "res": {name: _fields(resistor) for name, resistor in design.resistors.items()},
+        "layout": {"pair_dummies": 1, "mirror_dummies": 1},
+        "drift_pct": {name: {model: [round(v, 3) for v in span] for model, span in entry.items()}
+                      for name, entry in drifts.items()},
+        "predictions": {name: _rounded(entry) for name, entry in predictions.items()},
+        "headroom": headroom,
+        "startup": {name: {loop: {key: _round(value) for key, value in entry.items()} for loop, entry in found.items()}
+                    for name, found in startups.items()},
+        "icore_vdd_max_na": {name: {key: round(value, 2) for key, value in entry.items()} for name, entry in icore.items()},
+        "injector_leak_vdd_max_na": {name: _round(1e9 * value) for name, value in leaks.items()},
+    }
+
+
+def _fields(device) -> dict:
+    fields = dict(device.__dict__)
+    del fields["name"]
+    return fields
+
+
+def _round(value):
+    return float(f"{value:.5g}")
+
+
+def _rounded(entry: dict) -> dict:
+    return {key: _round(value) if isinstance(value, float) else value for key, value in entry.items()}
+
+
+def write(data: dict, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(path.name + ".partial")
+    partial.write_text(json.dumps(data, indent=2) + "\n")
+    partial.replace(path)
+
+
+def read(path) -> tuple[dict, core.Design]:
+    """Read a sizing file back into a design."""
+    path = Path(path)
+    try:
+        data = json.loads(path.read_text())
+    except FileNotFoundError:
+        raise SizingFileError(f"{path}: no such file; run pacebias size first") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise SizingFileError(f"{path}: not a readable sizing file ({error})") from None
+    try:
+        if data["format"] != FORMAT:
+            raise SizingFileError(f"{path}: format {data['format']}, the tool reads {FORMAT}")
+        devices = {name: Mos(name, **fields) for name, fields in data["mos"].items()}
+        resistors = {name: Resistor(name, **fields) for name, fields in data["res"].items()}
+        share = float(data["share"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingFileError(f"{path}: lacks or garbles {error}") from None
+    if not math.isfinite(share):
+        raise SizingFileError(f"{path}: share {share} is not a number")
+    return data, core.Design(devices, resistors, share)
+
+
+def to_sizes(data: dict, design: core.Design, source: str) -> Sizes:
+    """Give a sizing as the sizes that the netlist writer reads."""
+    cell = Cell(data.get("cell", CORE_CELL), data["predictions"][data["spec"]["corners"][0]]["ip_na"])
+    return Sizes(source, cell, design.devices, design.resistors, Layout(**data["layout"]))
+
+
+def read_spec(path):
+    return spec_reader.read(path)

@@ -6,48 +6,53 @@ pacebias sizes the bias circuits of wireless implant ASICs. It is proved on one 
 
 The reference sums two self-biased loops, so that its outputs stay flat over temperature. The PTAT loop is a cascoded beta multiplier whose current follows absolute temperature. The CTAT loop holds a gate-source voltage across a resistor, so its current falls with temperature. A summing stage copies a share of each into the diode of a distribution mirror, which drives eight cascoded sinks. Every device is a 5 V transistor or a res_xhigh_po resistor of the kit, and no ideal element is part of the block.
 
-The first cell and the first step of the tool are built. The PTAT core, `ptat_core`, is the cascoded beta multiplier with its cascode bias and a static start-up, sized for 100 nA at tt and 27 C, laid out in Magic and run through sign-off. Its design note, `doc/ptat_core.md`, gives the hand sizing, the headroom at the slow, cold corners, the start-up and the measured figures. The CTAT loop, the summing stage, the distribution mirror and the top cell `bias_ref` are not built yet.
+The first cell and the first steps of the tool are built. The PTAT core, `ptat_core`, is the cascoded beta multiplier with its cascode bias and a static start-up, sized for 100 nA at tt and 27 C, laid out in Magic and run through sign-off. Its design note, `doc/ptat_core.md`, gives the hand sizing, the headroom at the slow, cold corners, the start-up and the measured figures. `pacebias size` sizes the whole core from the specification `design/bias_ref.toml`: both loops, the cascode bias, both start-ups and the summing stage, with MD and one output copy. Its design note, `doc/sizing.md`, gives the equations, the share of IP with both drifts at every corner, the checks and the prediction against ngspice. The core is not drawn yet, and neither are the distribution mirror and the top cell `bias_ref`.
 
 | Part | State |
 |---|---|
 | ptat_core | drawn, clean in DRC, LVS and extraction, measured by the benches core, core_ramp and core_release at every corner |
 | gm/ID tables | built by `pacebias tables` for both 5 V devices at five processes and three temperatures; see `doc/tables.md` |
+| core sizing | `pacebias size`, checked at every locked corner and predicted within 0.3 % of ngspice on its own netlist; no share of IP keeps both drifts within 15 % at every corner, see `doc/sizing.md` |
 | bias_ref | not built; its rows are open in `signoff/pending` |
 
 ## Setting up and running
 
 You need a machine with the sky130A PDK in `$PDK_ROOT`, Magic, Netgen, ngspice, KLayout, Python 3.11 and the `signoff` command on the path. The Tcl scripts of the layout read JSON with tcllib, which Debian packages as `tcllib`. Two commands do the rest:
 
-    make          # builds the gm/ID tables, the schematic and layout, and runs sign-off
-    make check    # also runs the tests after the tables; this is what CI runs
+    make          # builds the gm/ID tables, the sizing, the schematic and layout, and runs sign-off
+    make check    # also runs the tests after the sizing; this is what CI runs
 
 Both create a virtual environment in `.venv` and install pacebias into it, with NumPy from PyPI for the tables and pytest for the tests. `make figures` also installs matplotlib, which only the figures of the tables need. `.ci/run` installs the system packages, creates the folder that xschem needs in your home folder, runs `make check`, and prints the open items and the time that the run took. It passes with an empty home folder.
 
 ## The tool
 
-The command line is `pacebias`. It builds and queries the gm/ID tables, and it reads a sizes file and writes the views that the rest of the flow needs.
+The command line is `pacebias`. It builds and queries the gm/ID tables, sizes the core from a specification and predicts its currents, and it reads a sizes file or a sizing and writes the views that the rest of the flow needs.
 
 | Command | Reads | Writes |
 |---|---|---|
 | `pacebias tables` | the kit's models | gm/ID tables in `build/tables/` |
 | `pacebias lookup DEVICE PROCESS TEMP ...` | one table | every quantity at a bias point or a target gm/ID |
+| `pacebias size design/bias_ref.toml` | specification, tables | `build/sizing/bias_ref.json`, every size with the predicted operating points |
+| `pacebias predict --corner NAME` | sizing, tables | IP, IC, the output and the core current at a corner of the limits file |
+| `pacebias predict --bench` | sizing, tables, the SIGNOFF_* variables | the bench predict: `error_pct` of each current against ngspice |
 | `pacebias netlist design/ptat_core.toml --out FILE` | sizes file | SPICE subcircuit of the cell, for LVS and benches |
+| `pacebias netlist build/sizing/bias_ref.json --out FILE` | sizing | SPICE subcircuit `bias_core` of the sized core |
 | `pacebias sizes design/ptat_core.toml --json FILE` | sizes file | the sizes as JSON, for the Magic layout script |
 
-`make tables` builds the ten tables that sizing reads, `make tables-all` all thirty, `make bench-tables` times the build, and `make figures` draws the figures of `doc/tables.md`.
+`make tables` builds the eighteen tables that sizing reads, `make size` the sizing, `make tables-all` all thirty tables, `make bench-tables` times the build, and `make figures` draws the figures of `doc/tables.md`.
 
-The sizes file holds every device's width, length, parallel units and series stack, and every resistor's width, segment length, segment count and dummies. The reader refuses a missing key, an unknown key, a garbled file and any value outside the project's device limits, such as a drawn length over 20 um, and names the file and the key. Later releases add the sizing equations, the prediction and the xschem views.
+The sizes file holds every device's width, length, parallel units and series stack, and every resistor's width, segment length, segment count and dummies. The reader refuses a missing key, an unknown key, a garbled file and any value outside the project's device limits, such as a drawn length over 20 um, and names the file and the key. The specification file states the output current, the number of outputs, the supply and temperature ranges, the kit, the core-current budget at tt and the corners by name, and the sizing reads the rest from the limits file. Later releases add the trim and the xschem views.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `design/` | sizes files, one per cell |
+| `design/` | the specification of the reference, and sizes files of the cells drawn by hand |
 | `schematic/` | SPICE subcircuits written by `pacebias netlist`; the build compares them with fresh ones |
 | `layout/` | Magic Tcl scripts that draw each cell from its sizes |
 | `benches/` | ngspice decks that signoff runs on the extracted netlists |
 | `signoff/` | the sign-off configuration, the locked specification and the open items |
-| `doc/` | design notes, the guide to the tables with its figures, and the table of review findings |
+| `doc/` | design notes, the guide to the tables with its figures, the table of review findings, and the sizing studies in `doc/study/` with their outputs |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/` and planted faults in `tests/faults/` |
 
 `make lock` copies the locked specification into `signoff/`. It is never run in CI, and `signoff run` compares the copy with the locked one.

@@ -11,10 +11,10 @@ A table comes from one batch run of ngspice. The deck loads the kit's models wit
 | Drawn length L | 0.5, 1, 2, 4, 8, 12, 16 and 20 um |
 | Finger width W | 0.42, 1, 2 and 4 um |
 | VGS | 0 to 3.3 V in steps of 25 mV |
-| VDS | 0.05, 0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 1.8, 2.5 and 3.3 V |
+| VDS | 0.05, 0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 1.8, 2.5, 3.3 and 3.8 V |
 | VSB | 0 to 1.2 V in steps of 0.1 V |
 
-The widths are those of the cells' fingers. A device of several units is one finger width times its unit count, so you scale the current by the count. VSB reaches 1.2 V because MN2 sits IP*RB above vss and the follower of the CTAT loop near 1 V.
+The widths are those of the cells' fingers. A device of several units is one finger width times its unit count, so you scale the current by the count. VSB reaches 1.2 V because MN2 sits IP*RB above vss and the follower of the CTAT loop near 1 V. VDS reaches 3.8 V, the top of the rail, because the start-up's leakers and injectors see nearly the whole rail.
 
 | Quantity | Unit | Meaning |
 |---|---|---|
@@ -33,13 +33,13 @@ The lookups also give four derived figures: gm_id (gm/ID), id_w (ID per um of fi
 
 ## Building the tables
 
-`make tables` builds the ten tables that sizing and prediction read, tt at -40, 27 and 125 C, ss at -40 C and ff at 125 C, for both devices. `make check` and `make test` run it first, so CI builds these ten. `make tables-all` builds all thirty, at tt, ss, ff, sf and fs and at -40, 27 and 125 C.
+`make tables` builds the eighteen tables that sizing and prediction read, tt, ss and ff at -40, 27 and 125 C, for both devices. The sizing needs all three temperatures of each process, because it checks the drift over temperature at every locked corner. `make check` and `make test` run it first, so CI builds these eighteen. `make tables-all` builds all thirty, at tt, ss, ff, sf and fs and at -40, 27 and 125 C.
 
 The command behind both is `pacebias tables`:
 
 | Option | Effect |
 |---|---|
-| none | the ten tables that sizing and prediction read |
+| none | the eighteen tables that sizing and prediction read |
 | `--device`, `--process`, `--temp` | every table that matches; each may be given more than once, and an option that you leave out takes all its values |
 | `--all` | all thirty tables |
 | `--jobs N` | N workers; the default is the number of cores |
@@ -49,7 +49,7 @@ The command behind both is `pacebias tables`:
 
 For example, `pacebias tables --process ss --temp 27` builds the ss tables of both devices at 27 C. The command refuses a temperature outside -40 to 125 C. Each worker runs ngspice with one thread in a run folder of its own, `build/tables/run/worker<N>`, which is removed once every table has been built. The command prints a line for each table as it finishes:
 
-    tables: [3/10] pfet_g5v0d10v5_tt_27 built, worker 7, 23.2 s, 91 MB, elapsed 23.3 s
+    tables: [3/18] pfet_g5v0d10v5_tt_27 built, worker 7, 23.2 s, 91 MB, elapsed 23.3 s
 
 A table is stored as `build/tables/<device>_<process>_<temp>.npz`, for example `nfet_g5v0d10v5_tt_27.npz`. Besides the arrays it holds its settings: the sweep, the device, process and temperature, the path of the model library, the kit's version from its `nodeinfo.json`, and the ngspice version. A table whose stored settings equal the requested ones is not rebuilt, so `make tables` costs a second once the tables exist. Each table is written under a temporary name and then renamed, so a build that is interrupted leaves the previous table or none, never a damaged one.
 
@@ -117,20 +117,20 @@ The kit labels its sf section slow N and fast P, and fs fast N and slow P. For t
 
 ## Speed
 
-`make bench-tables` times the model load alone, one table alone, and the ten tables of `make tables` on all cores, into a scratch folder with every table rebuilt. The bound is the time of ngspice loading the models, because each table loads them once, so ten tables on eight workers cannot finish in less than two loads. These figures come from one run of `make bench-tables` on this machine's 8 cores.
+`make bench-tables` times the model load alone, one table alone, and the eighteen tables of `make tables` on all cores, into a scratch folder with every table rebuilt. The bound is the time of ngspice loading the models, because each table loads them once, so eighteen tables on eight workers cannot finish in less than three loads. These figures come from one run of `make bench-tables` on this machine's 8 cores.
 
 | Figure | Value |
 |---|---|
-| ngspice loading the tt models, median of 3 runs | 8.51 s |
-| One table alone (nfet_g5v0d10v5_tt_27) | 23.7 s |
-| The ten tables of `make tables`, on 8 workers | 48.5 s |
-| Bound for the ten tables on 8 workers | 17.0 s |
+| ngspice loading the tt models, median of 3 runs | 6.33 s |
+| One table alone (nfet_g5v0d10v5_tt_27) | 19.4 s |
+| The eighteen tables of `make tables`, on 8 workers | 71.7 s |
+| Bound for the eighteen tables on 8 workers | 19.0 s |
 | Peak memory of one ngspice run, loading the models | 77 MB |
-| Peak memory of the largest ngspice run of the ten | 90 MB |
-| Peak memory of the eight concurrent runs, at most | 722 MB |
-| Size of one stored table | 16.3 MB |
+| Peak memory of the largest ngspice run of the eighteen | 97 MB |
+| Peak memory of the eight concurrent runs, at most | 776 MB |
+| Size of one stored table | 17.9 MB |
 
-One table takes about three times the model load, because the sweep itself solves 17 290 bias points for each of 32 devices. `pacebias tables --all --force` built all thirty tables on 8 workers in 108.6 s, and the thirty take 467 MB in `build/tables`.
+One table takes about three times the model load, because the sweep itself solves 19 019 bias points for each of 32 devices. The model load and the single table ran 18 to 26 % faster than in the bench run before VDS gained its point at 3.8 V, although each table now sweeps a tenth more points, so read the times as varying by that much from run to run on this machine. `pacebias tables --all` built all thirty tables on 8 workers in 109.8 s after that change, and the thirty take 537 MB in `build/tables`.
 
 ## Figures
 
