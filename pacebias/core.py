@@ -6,9 +6,8 @@ from dataclasses import dataclass, field
 from pacebias import kit, tables
 from pacebias.sizes import RES_L_MAX, RES_L_MIN, Mos, Resistor
 
-# Temperatures of the drift, and the one it is referred to
+# Temperature that the drift is referred to
 REFERENCE_TEMP = 27.0
-DRIFT_TEMPS = tuple(float(temp) for temp in range(-40, 126, 15))
 
 # Share of IP: grid step of the search, temperature step of the drift, passes of the sizing
 SHARE_STEP = 0.001
@@ -26,9 +25,14 @@ LEAK_SHARE = 0.01
 # Bench load of an output, a diode-connected pfet_g5v0d10v5 to the rail
 LOAD = Mos("load", "pfet_g5v0d10v5", 2.0, 1.0)
 
-# Passes of the node updates per loop current, and the bisection steps of a loop current
+# Passes of the node updates per loop current, the bisection steps of a loop current, and
+# the settling of a solution: node steps under SETTLED_V within SETTLE_PASSES, and a loop
+# residual under SETTLED_LOG
 PASSES = 6
 BISECTIONS = 30
+SETTLE_PASSES = 100
+SETTLED_V = 1e-6
+SETTLED_LOG = 1e-4
 
 
 class SizingError(ValueError):
@@ -208,9 +212,19 @@ def _bisect(residual, what, low=2e-9, high=1e-5):
     return math.exp(0.5 * (x_low + x_high))
 
 
-def _ptat_nodes(m: Models, ip: float, vdd: float, nodes: dict) -> dict:
+def _settle(update, nodes: dict, what: str):
+    """Repeat one pass of node updates until no node moves; refuse a solution that does not settle."""
+    for _ in range(SETTLE_PASSES):
+        before = dict(nodes)
+        found = update(1)
+        if max(abs(nodes[name] - before[name]) for name in before) < SETTLED_V:
+            return found
+    raise SizingError(f"{what} did not settle within {SETTLE_PASSES} passes")
+
+
+def _ptat_nodes(m: Models, ip: float, vdd: float, nodes: dict, passes=PASSES) -> dict:
     """Update the nodes of the PTAT loop and its cascode bias for a current IP in RB."""
-    for _ in range(PASSES):
+    for _ in range(passes):
         vsg = m.mp2.vgs(ip, vdd - nodes["a2"])
         i1 = m.mp1.current(vsg, vdd - nodes["a1"])
         i3 = m.mp3.current(vsg, vdd - nodes["nc"])
@@ -242,7 +256,9 @@ def solve_ptat(m: Models, rb: float, vdd: float) -> tuple[dict, dict]:
         return math.log(max(i2, 1e-30) / ip)
 
     ip = _bisect(residual, "the PTAT loop")
-    currents = _ptat_nodes(m, ip, vdd, nodes)
+    currents = _settle(lambda passes: _ptat_nodes(m, ip, vdd, nodes, passes), nodes, "the PTAT loop")
+    if abs(residual(ip)) > SETTLED_LOG:
+        raise SizingError(f"the PTAT loop misses its equation by {residual(ip):.3g} in log current")
     nodes["rb"] = ip * rb
     return nodes, currents
 
@@ -251,18 +267,21 @@ def rb_for(m: Models, ip: float, vdd: float) -> float:
     """Give the RB that sets a current IP in the PTAT loop."""
     nodes = _ptat_guess(vdd)
     _ptat_nodes(m, ip, vdd, nodes)
+    _settle(lambda passes: _ptat_nodes(m, ip, vdd, nodes, passes), nodes, "the PTAT loop")
     vs = 0.0
-    for _ in range(30):
+    for _ in range(SETTLE_PASSES):
         vgs2 = m.mn2.vgs(ip, nodes["d2"] - vs, vs)
-        vs = nodes["ng"] - vgs2
+        step, vs = nodes["ng"] - vgs2 - vs, nodes["ng"] - vgs2
         if vs <= 0:
             raise SizingError(f"MN2 needs no RB for {ip * 1e9:.3g} nA; the pair is too weak")
-    return vs / ip
+        if abs(step) < SETTLED_V:
+            return vs / ip
+    raise SizingError(f"RB for {ip * 1e9:.3g} nA did not settle within {SETTLE_PASSES} passes")
 
 
-def _ctat_nodes(m: Models, ic: float, vdd: float, nodes: dict) -> dict:
+def _ctat_nodes(m: Models, ic: float, vdd: float, nodes: dict, passes=PASSES) -> dict:
     """Update the nodes of the CTAT loop for a current IC in RC."""
-    for _ in range(PASSES):
+    for _ in range(passes):
         vsg = m.mp6.vgs(ic, vdd - nodes["cp"])
         nodes["cp"] = vdd - vsg
         i5 = m.mp5.current(vsg, vdd - nodes["cg"])
@@ -284,21 +303,28 @@ def solve_ctat(m: Models, rc: float, vdd: float) -> tuple[dict, dict]:
         return math.log(nodes["rc"] / rc / ic)
 
     ic = _bisect(residual, "the CTAT loop")
-    return nodes, _ctat_nodes(m, ic, vdd, nodes)
+    currents = _settle(lambda passes: _ctat_nodes(m, ic, vdd, nodes, passes), nodes, "the CTAT loop")
+    if abs(residual(ic)) > SETTLED_LOG:
+        raise SizingError(f"the CTAT loop misses its equation by {residual(ic):.3g} in log current")
+    return nodes, currents
 
 
 def rc_for(m: Models, ic: float, vdd: float) -> float:
     """Give the RC that sets a current IC in the CTAT loop."""
     nodes = _ctat_guess(vdd)
-    _ctat_nodes(m, ic, vdd, nodes)
+    _settle(lambda passes: _ctat_nodes(m, ic, vdd, nodes, passes), nodes, "the CTAT loop")
     return nodes["rc"] / ic
 
 
 def _output(m: Models, vdd: float, nodes: dict) -> dict:
     """Copy IP and IC through the cascoded summing stage into MD, and out through one cascoded copy."""
-    vsg_p, vsg_c = vdd - nodes["pg"], vdd - nodes["cp"]
     nodes.update({"sp": vdd - 0.3, "sc": vdd - 0.3, "sum": 1.0, "dd": 0.3, "do": 0.3, "out": vdd - 1.0})
-    for _ in range(2 * PASSES):
+    return _settle(lambda passes: _output_nodes(m, vdd, nodes, passes), nodes, "the summing stage")
+
+
+def _output_nodes(m: Models, vdd: float, nodes: dict, passes: int) -> dict:
+    vsg_p, vsg_c = vdd - nodes["pg"], vdd - nodes["cp"]
+    for _ in range(passes):
         ip_copy = m.mpo.current(vsg_p, vdd - nodes["sp"])
         ic_copy = m.mco.current(vsg_c, vdd - nodes["sc"])
         isum = ip_copy + ic_copy
@@ -346,7 +372,7 @@ def margins(m: Models, solution: Solution) -> dict:
         vds = sign * (nodes[drain] - nodes[source])
         vsb = sign * (nodes[source] - nodes[body])
         outside = not (tables.SWEEP.vds[0] <= vds <= tables.SWEEP.vds[-1]) or vsb > tables.SWEEP.vsb[-1]
-        vdsat = device.data.value("vdsat", max(vgs, 0.0), _vds(vds), _vsb(vsb))
+        vdsat = device.vdsat(max(vgs, 0.0), vds, vsb)
         found[name] = {"vds": vds, "vdsat": vdsat, "margin": vds - vdsat, "vsb": vsb, "outside": outside}
     return found
 

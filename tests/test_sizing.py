@@ -9,13 +9,12 @@ from pathlib import Path
 
 import pytest
 
-from pacebias import core, kit, predict, sizing, spec, tables
+from pacebias import core, kit, netlist, predict, sizing, spec, tables
 from pacebias.sizes import Mos
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SIZING = ROOT / "build" / "sizing" / "bias_ref.json"
-NETLIST = ROOT / "build" / "netlist" / "bias_core.spice"
 CORNERS = ("tt", "ss_cold", "ff_hot", "ss_cold_res_low", "ff_hot_res_high")
 BOLTZMANN_OVER_Q = 8.617333e-5
 
@@ -38,6 +37,15 @@ def sized():
     os.chdir(ROOT)
     assert SIZING.is_file(), "run make size first"
     return sizing.read(SIZING)
+
+
+@pytest.fixture(scope="module")
+def core_netlist(sized, tmp_path_factory):
+    data, design = sized
+    path = tmp_path_factory.mktemp("netlist") / "bias_core.spice"
+    path.write_text(netlist.render(sizing.to_sizes(data, design, str(SIZING))))
+    print(f"wrote {path} from {SIZING}")
+    return path
 
 
 # Specification file
@@ -89,9 +97,9 @@ def test_corner_nokit_is_refused():
         kit.corner("nokit")
 
 
-def test_predict_bench_refuses_the_corner_nokit(tmp_path):
+def test_predict_bench_refuses_the_corner_nokit(tmp_path, core_netlist):
     environment = dict(os.environ, SIGNOFF_CORNER="nokit", SIGNOFF_VDD="3.2", SIGNOFF_TEMP="27",
-                       SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(NETLIST),
+                       SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(core_netlist),
                        SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, "-m", "pacebias", "predict", "--bench", "--cell", "bias_core"],
                             cwd=ROOT, capture_output=True, text=True, env=environment)
@@ -113,13 +121,13 @@ def test_prediction_takes_the_resistor_setting_by_name(sized):
 
 # Prediction against ngspice on the tool's netlist
 @pytest.mark.parametrize("corner_name", CORNERS)
-def test_prediction_matches_ngspice_on_the_netlist(sized, corner_name, tmp_path):
+def test_prediction_matches_ngspice_on_the_netlist(core_netlist, corner_name, tmp_path):
     corner = kit.corner(corner_name)
     header = tmp_path / "header.spice"
     header.write_text(kit.header(corner))
     environment = dict(os.environ, SIGNOFF_CORNER=corner.name, SIGNOFF_PROCESS=corner.process,
                        SIGNOFF_VDD=str(corner.vdd), SIGNOFF_TEMP=str(corner.temp), SIGNOFF_HEADER=str(header),
-                       SIGNOFF_NETLIST=str(NETLIST), SIGNOFF_DIR=str(tmp_path))
+                       SIGNOFF_NETLIST=str(core_netlist), SIGNOFF_DIR=str(tmp_path))
     result = subprocess.run([sys.executable, "-m", "pacebias", "predict", "--bench", "--cell", "bias_core"],
                             cwd=ROOT, capture_output=True, text=True, env=environment)
     print(result.stdout + result.stderr)
@@ -140,9 +148,9 @@ def test_measure_averages_the_outputs():
     assert predict.measured(values, ["out1", "out2"])["iout"] == pytest.approx(2e-7)
 
 
-def test_bench_refuses_a_garbled_supply(tmp_path):
+def test_bench_refuses_a_garbled_supply(tmp_path, core_netlist):
     environment = dict(os.environ, SIGNOFF_CORNER="tt", SIGNOFF_VDD="3.2V", SIGNOFF_TEMP="27",
-                       SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(NETLIST))
+                       SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(core_netlist))
     result = subprocess.run([sys.executable, "-m", "pacebias", "predict", "--bench", "--cell", "bias_core"],
                             cwd=ROOT, capture_output=True, text=True, env=environment)
     assert result.returncode == 2 and "SIGNOFF_VDD = 3.2V is not a number" in result.stderr
@@ -455,11 +463,11 @@ def _output_over_temperature(folder: Path, netlist: Path, corner, vdd, temps) ->
     return values
 
 
-def test_kit_drift_matches_ngspice_at_tt(sized, design_spec, tmp_path):
+def test_kit_drift_matches_ngspice_at_tt(sized, design_spec, core_netlist, tmp_path):
     data, design = sized
     corner = kit.corner("tt")
     temps = list(core.drift_temps(design_spec)) + [27.0]
-    values = _output_over_temperature(tmp_path, NETLIST, corner, design_spec.vdd_min, temps)
+    values = _output_over_temperature(tmp_path, core_netlist, corner, design_spec.vdd_min, temps)
     simulated = [100 * (value / values[-1] - 1) for value in values[:-1]]
     curve = next(c for c in core.drift_curves(design, design_spec)
                  if c.corner == "tt" and c.vdd == design_spec.vdd_min and not c.documented)
@@ -469,7 +477,7 @@ def test_kit_drift_matches_ngspice_at_tt(sized, design_spec, tmp_path):
     assert all(abs(expected - got) < 1.0 for expected, got in zip(tool, simulated))
 
 
-def test_documented_drift_matches_ngspice_at_125_c(sized, design_spec, tmp_path):
+def test_documented_drift_matches_ngspice_at_125_c(sized, design_spec, core_netlist, tmp_path):
     data, design = sized
     corner = kit.corner("tt")
     rs = kit.sheet_resistance(None)
@@ -478,7 +486,7 @@ def test_documented_drift_matches_ngspice_at_125_c(sized, design_spec, tmp_path)
     for temp in (27.0, 125.0):
         # Rewrite every segment of RB and RC to its documented resistance at this temperature
         factor = kit.documented_factor(temp, rs)
-        text = NETLIST.read_text()
+        text = core_netlist.read_text()
         for name in ("rb", "rc"):
             length = design.resistors[name].l
             rewritten = line.length(line.resistance(length) * factor)
