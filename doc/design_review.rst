@@ -22,7 +22,7 @@ This table follows the findings R1 to R9 of the design review of the bias refere
    * - R2
      - ngspice applies no temperature coefficient to res_xhigh_po, so a share of IP near one half looks flat while the same block drifts by about -17 % and +31 % in silicon.
      - serious
-     - The row tempco_rtc holds the drift with the documented coefficients, and the tool treats both drifts as constraints at every corner. Where their common window closes, the CTAT loop is made steeper. The sizing finds no common window for the core's VGS/R loop (finding R15) and takes the share of 0.183 with a worst drift of 15.40 %.
+     - The row tempco_rtc holds the drift with the documented coefficients, and the tool treats both drifts as constraints at every corner. Where their common window closes, the CTAT loop is made steeper. The sizing finds no common window for the core's VGS/R loop (finding R15) and takes the share of 0.183 with a worst drift of 15.37 %.
      - test_documented_drift_of_one_resistor_at_125_c, which holds the tool's resistance at 125 C to R(25) * (1 + tc1 * 100 + tc2 * 100^2) and to ngspice; test_documented_drift_matches_ngspice_at_125_c; the share chooser's tests; rows tempco and tempco_rtc; the test of the temp_rtc command (not written yet).
      - open
    * - R3
@@ -104,7 +104,7 @@ This table follows the findings R1 to R9 of the design review of the bias refere
      - test_kit_sf_section_gives_fast_nfet_and_slow_pfet, which finds VTH at sf 0.051 V below tt for the nfet and 0.081 V above for the pfet; the crossings run (not run yet).
      - open
    * - R15
-     - The CTAT loop holds VGS5 across RC, so IC rises faster than 1/R when the documented coefficients lower RC, and VGS5 moves with process. At 125 C with the high resistor corner the documented output is about 1.34 times the kit's, which leaves less room than the 1.5 points by which the kit's drift differs between ss and ff. No share of IP keeps both drifts within 15 % at ss_cold and ff_hot_res_high.
+     - The CTAT loop holds VGS5 across RC, so IC rises faster than 1/R when the documented coefficients lower RC, and VGS5 moves with process. At 125 C with the high resistor corner the documented output is about 1.34 times the kit's, which leaves less room than the 1.4 points by which the kit's drift differs between ss and ff. No share of IP keeps both drifts within 15 % at ss_cold and ff_hot_res_high.
      - serious
      - None within the architecture's devices. Sizes of MN5, the CTAT copy and the PTAT pair and a PMOS VSG/R loop were tried, with worst drifts of 15.03 % to 16.09 %. A VEB/R loop with the kit's vertical PNP opens a window from 0.267 to 0.312 with a worst drift of 13.51 % in a study with an ideal amplifier. The sizing design note gives the analysis and the runs.
      - doc/study/share_sizes.py and doc/study/ctat_window.py with their outputs; pacebias size, which prints each corner's window; rows tempco and tempco_rtc (not run yet).

@@ -2,6 +2,7 @@
 
 import json
 import math
+from dataclasses import replace
 from pathlib import Path
 
 from pacebias import core, kit, spec as spec_reader
@@ -20,23 +21,11 @@ def size(specification, folder="build/tables", log=print) -> dict:
     spec = specification
     drift_limit = min(bound for row in ("tempco", "tempco_rtc")
                       for bound in (kit.limit(row, "max", spec.limits), -kit.limit(row, "min", spec.limits))) / 100
+    # Centre the share of IP, choose the cascode bias at that share, and centre the share again
     devices = core.base_devices()
-
-    # Centre the share of IP in the common window of both drifts
-    share = INITIAL_SHARE
-    for step in range(1, core.SHARE_PASSES + 1):
-        design = core.dimension(devices, share, spec, folder)
-        curves = core.drift_curves(design, spec, folder)
-        choice = core.choose_share(curves, drift_limit)
-        found = "no common window" if choice.window is None else \
-            f"window {choice.window[0]:.3f} to {choice.window[1]:.3f}"
-        log(f"size: pass {step}, share {share:.3f}: {found}, next share {choice.share:.3f}, "
-            f"worst drift {100 * choice.worst:.2f} %")
-        if abs(choice.share - share) <= SHARE_TOLERANCE:
-            break
-        share = choice.share
-    else:
-        raise core.SizingError(f"the share of IP did not settle in {core.SHARE_PASSES} passes")
+    design, curves, choice = _centre_share(devices, INITIAL_SHARE, drift_limit, spec, folder, log)
+    devices = choose_bias(devices, design.share, spec, folder, log)
+    design, curves, choice = _centre_share(devices, design.share, drift_limit, spec, folder, log)
 
     # Report a closed window by corner, with both drifts
     drifts = _drifts(curves, design.share)
@@ -46,6 +35,8 @@ def size(specification, folder="build/tables", log=print) -> dict:
             log(f"size: no common window of the share; {name} alone allows {own}, and at share "
                 f"{design.share:.3f} drifts {_span(drifts[name]['kit'])} with the kit's resistor and "
                 f"{_span(drifts[name]['documented'])} with the documented coefficients")
+
+    design = choose_sense(design, spec, folder, log)
 
     # Check every corner at both ends of the supply
     predictions, headroom, startups, icore, leaks = {}, {}, {}, {}, {}
@@ -75,6 +66,89 @@ def size(specification, folder="build/tables", log=print) -> dict:
 
 INITIAL_SHARE = 0.25
 SHARE_TOLERANCE = 0.002
+
+
+def _centre_share(devices, share, drift_limit, spec, folder, log):
+    """Repeat the dimensioning until the share of IP sits where the drifts put it."""
+    for step in range(1, core.SHARE_PASSES + 1):
+        design = core.dimension(devices, share, spec, folder)
+        curves = core.drift_curves(design, spec, folder)
+        choice = core.choose_share(curves, drift_limit)
+        found = "no common window" if choice.window is None else \
+            f"window {choice.window[0]:.3f} to {choice.window[1]:.3f}"
+        log(f"size: pass {step}, share {share:.3f}: {found}, next share {choice.share:.3f}, "
+            f"worst drift {100 * choice.worst:.2f} %")
+        if abs(choice.share - share) <= SHARE_TOLERANCE:
+            return design, curves, choice
+        share = choice.share
+    raise core.SizingError(f"the share of IP did not settle in {core.SHARE_PASSES} passes")
+
+# Stack counts of the cascode bias, and lengths of the sense devices, that the sizing chooses from
+BIAS_STACKS = (2, 3, 4)
+SENSE_LENGTHS = (2.0, 4.0, 8.0, 12.0, 16.0, 20.0)
+
+
+def best_candidate(scored: list):
+    """Give the candidate with the greatest score; the first of equal ones."""
+    best = None
+    for score, candidate in scored:
+        if best is None or score > best[0]:
+            best = (score, candidate)
+    if best is None:
+        raise core.SizingError("no candidates to choose from")
+    return best
+
+
+def choose_bias(devices: dict, share: float, spec, folder="build/tables", log=print) -> dict:
+    """Choose the stacks of the nc and pc bias diodes for the most saturation margin at the low supply."""
+    scored = []
+    for nc_stack in BIAS_STACKS:
+        for pc_stack in BIAS_STACKS:
+            trial = dict(devices, mnb=replace(devices["mnb"], stack=nc_stack),
+                         mn3=replace(devices["mn3"], stack=nc_stack), mpb=replace(devices["mpb"], stack=pc_stack))
+            try:
+                design = core.dimension(trial, share, spec, folder)
+                least = min(_margin_at(design, corner, spec.vdd_min, folder) for corner in spec.corners)
+            except core.SizingError as error:
+                log(f"size: cascode bias of {nc_stack} and {pc_stack} devices refused: {error}")
+                continue
+            scored.append((least, (nc_stack, pc_stack, trial)))
+    least, (nc_stack, pc_stack, chosen) = best_candidate(scored)
+    log(f"size: cascode bias stacks of {nc_stack} (nc) and {pc_stack} (pc) devices, "
+        f"least saturation margin {least:.3f} V at {spec.vdd_min:g} V")
+    return chosen
+
+
+def _margin_at(design, corner, vdd, folder) -> float:
+    m, solution = core.solve_design(design, core.conditions_at(corner, vdd=vdd), folder)
+    margins = core.margins(m, solution)
+    if any(entry["outside"] for entry in margins.values()):
+        return -math.inf
+    return min(entry["margin"] for entry in margins.values())
+
+
+def choose_sense(design: core.Design, spec, folder="build/tables", log=print) -> core.Design:
+    """Choose the length of both sense devices that balances the two start-up margins at every corner.
+
+    A longer sense device leaks less in the zero state but carries less in operation, so the score of
+    a length is the smaller of the zero-state ratio and the operating ratio over its least value.
+    """
+    solutions = [core.solve_design(design, core.conditions_at(corner, vdd=vdd), folder)
+                 for corner in spec.corners for vdd in (spec.vdd_min, spec.vdd_max)]
+    scored = []
+    for length in SENSE_LENGTHS:
+        devices = dict(design.devices, mns=replace(design.devices["mns"], l=length),
+                       mnsc=replace(design.devices["mnsc"], l=length))
+        score = math.inf
+        for m, solution in solutions:
+            trial = core.Models(devices, solution.conditions.process, solution.conditions.temp, folder)
+            for entry in core.startup(trial, solution).values():
+                score = min(score, entry["zero_state_ratio"], entry["operating_ratio"] / core.SENSE_RATIO)
+        scored.append((score, (length, devices)))
+    score, (length, devices) = best_candidate(scored)
+    log(f"size: sense devices of {design.devices['mns'].w:g} um by {length:g} um, "
+        f"least start-up margin {score:.3g}")
+    return core.Design(devices, design.resistors, design.share)
 
 
 def predict(design: core.Design, corner: kit.Corner, vdd=None, temp=None, folder="build/tables") -> dict:

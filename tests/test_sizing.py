@@ -396,6 +396,27 @@ def test_core_current_just_past_the_limit_in_both_orders(order):
     sizing.check_icore(icore, {"tt": 700.0, "ff_hot": 1000.0}, 3.8)
 
 
+# Choices of the cascode bias and the sense devices
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_best_candidate_in_both_orders(order):
+    scored = [(0.081, "four and three"), (0.074, "three and three"), (-math.inf, "outside the tables")]
+    assert sizing.best_candidate([scored[index] for index in order]) == (0.081, "four and three")
+
+
+def test_best_candidate_refuses_no_candidates():
+    with pytest.raises(core.SizingError, match="no candidates"):
+        sizing.best_candidate([])
+
+
+def test_sizing_holds_the_chosen_bias_and_sense(sized):
+    data, design = sized
+    devices = design.devices
+    print(f"stacks nc {devices['mnb'].stack}, pc {devices['mpb'].stack}; sense L {devices['mns'].l} um")
+    assert devices["mnb"].stack == devices["mn3"].stack
+    assert devices["mnb"].stack in sizing.BIAS_STACKS and devices["mpb"].stack in sizing.BIAS_STACKS
+    assert devices["mns"].l == devices["mnsc"].l and devices["mns"].l in sizing.SENSE_LENGTHS
+
+
 # Sizing file
 def test_sizing_holds_every_device_and_the_operating_point(sized):
     data, design = sized

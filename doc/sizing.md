@@ -1,6 +1,6 @@
 # Sizing of the core
 
-`pacebias size` sizes the core of the bias reference from a specification. The core holds both self-biased loops, the cascode bias, a start-up for each loop, the summing stage, the diode MD of the distribution mirror and one cascoded copy of MD as its output. The tool solves the sizing equations on the gm/ID tables, chooses the share of IP, checks headroom, start-up, leakage and core current at every corner, and writes the sizing with its predicted operating points. This note gives the circuit, the equations, the chosen share with both drifts, the checks, and how the prediction compares with ngspice.
+`pacebias size` sizes the core of the bias reference from a specification. The core holds both self-biased loops, the cascode bias, a start-up for each loop, the summing stage, the diode MD of the distribution mirror and one cascoded copy of MD as its output. The tool solves the sizing equations on the gm/ID tables, chooses the share of IP, the stacks of the cascode bias and the length of the sense devices, checks headroom, start-up, leakage and core current at every corner, and writes the sizing with its predicted operating points. This note gives the circuit, the equations, the chosen share with both drifts, the checks, and how the prediction compares with ngspice.
 
 The figures in this note come from `make size`, which runs `pacebias size design/bias_ref.toml` on the tables that `make tables` builds, unless a section names another run.
 
@@ -38,7 +38,7 @@ The reader refuses a missing or unknown key, a value of the wrong type, a corner
 | PTAT pair and RB | MN1, MN2 (K = 8), RB | sets IP = delta VGS / RB |
 | PMOS mirror | MP1, MP2, MP3 | forces equal currents; MP3 feeds the cascode bias with IP/2 |
 | Loop cascodes | MNC1, MNC2, MPC1, MPC2 | low-voltage cascodes of both sides of the PTAT loop |
-| Cascode bias | MNB, MN3, MPB | nc and pc, each a stack of three 20 um devices |
+| Cascode bias | MNB, MN3, MPB | nc and pc, each a stack of 20 um devices whose count the sizing chooses |
 | PTAT start-up | MNS, MPL, MNI | sense, always-on leaker and injector into pg |
 | CTAT loop and RC | MN5, MN6, MP5, MP6, RC | sets IC = VGS5 / RC, uncascoded |
 | CTAT start-up | MNSC, MPLC, MNIC | sense on rc, leaker, injector into cp |
@@ -75,29 +75,31 @@ The tool measures res_xhigh_po in ngspice at each process and resistor setting, 
 
 The tables hold three temperatures. The drift over -40 to 125 C in 15 C steps is therefore the quadratic through the solutions at -40, 27 and 125 C, for each copy.
 
-### Dimensioning
+### Dimensioning and choices
 
 For a share s of IP the tool sets the PTAT copy to s * 200 nA and the CTAT copy to (1 - s) * 200 nA at tt, 27 C and 3.2 V. It finds RB from the PTAT equation at that IP, and RC = VGS5 / IC, then scales both currents until the output is 200 nA. Each resistor is drawn as the fewest segments of at most 20 um, at a length rounded to 5 nm.
+
+The sizing centres the share once with stacks of three devices in the cascode bias. At that share it tries two, three and four devices for nc (MNB and MN3) and for pc (MPB), and keeps the pair with the most saturation margin over every corner at 2.6 V. It then centres the share again. It also tries sense devices of 0.42 um width and 2 to 20 um length, and keeps the length with the best start-up margin, defined under Start-up. The sizing chose four devices for nc, three for pc, and sense devices of 0.42 um by 8 um.
 
 ## Share of IP
 
 The tool solves the core at every corner, at 2.6 V and 3.8 V, with the kit's resistor as ngspice runs it and with the documented coefficients. It mixes the two copies at each share from 0 to 1 in steps of 0.001 and keeps the shares at which every drift stays within 15 %. A share in the common window is centred in it. Without a common window the tool takes the share with the least worst drift and prints each corner's own window and both drifts.
 
-The sizing has no common window. The share is 0.183, and the worst drift is 15.40 %.
+The sizing has no common window. The share is 0.183, and the worst drift is 15.37 %.
 
 | Corner | Own window | Kit's resistor | Documented coefficients |
 |---|---|---|---|
-| tt | 0.166 to 0.218 | -14.1 % to +7.5 % | -9.7 % to +12.8 % |
-| ss_cold | 0.163 to 0.176 | -13.9 % to +7.3 % | -10.7 % to +15.4 % |
-| ff_hot | 0.169 to 0.256 | -14.2 % to +7.6 % | -8.7 % to +10.3 % |
-| ss_cold_res_low | 0.141 to 0.237 | -12.9 % to +6.9 % | -9.4 % to +11.8 % |
-| ff_hot_res_high | 0.190 to 0.201 | -15.4 % to +8.0 % | -10.0 % to +13.7 % |
+| tt | 0.166 to 0.218 | -14.1 % to +7.5 % | -9.7 % to +12.7 % |
+| ss_cold | 0.162 to 0.177 | -13.9 % to +7.4 % | -10.6 % to +15.4 % |
+| ff_hot | 0.169 to 0.256 | -14.2 % to +7.7 % | -8.7 % to +10.3 % |
+| ss_cold_res_low | 0.141 to 0.238 | -12.9 % to +6.9 % | -9.3 % to +11.8 % |
+| ff_hot_res_high | 0.190 to 0.201 | -15.3 % to +8.1 % | -10.0 % to +13.7 % |
 
-Each drift is the lowest and highest over both supplies and every temperature. The window closes between ss_cold, which allows at most 0.176, and ff_hot_res_high, which needs at least 0.190. Both have the high resistor corner. At ss_cold the documented drift reaches +15.4 % at 125 C, and at ff_hot_res_high the kit's drift reaches -15.4 % at 125 C.
+Each drift is the lowest and highest over both supplies and every temperature. The window closes between ss_cold, which allows at most 0.177, and ff_hot_res_high, which needs at least 0.190. Both have the high resistor corner. At ss_cold the documented drift reaches +15.4 % at 125 C, and at ff_hot_res_high the kit's drift reaches -15.3 % at 125 C.
 
 ### Why the window closes
 
-At 125 C with rs = 2300 ohm per square the documented coefficients lower every res_xhigh_po to 0.769 of its value at 27 C. If both currents scaled as 1/R, the documented output at 125 C would be 1.300 times the kit's, and a kit drift between -15 % and -11.5 % would keep both inside 15 %. The CTAT current scales faster than 1/R, because VGS5 rises by n UT, about 77 mV at 125 C, for each e-fold of IC, against a VGS5 of 0.50 to 0.53 V at 125 C (the node rc of the predictions at ff_hot_res_high and ff_hot in the sizing file). The drifts of ss_cold at 125 C, -13.9 % with the kit's resistor and +15.4 % with the documented coefficients, put the documented output at 1.340 times the kit's, which is the output moving as R to the power -1.12. That leaves a kit drift between -15 % and -14.2 %. The kit's drift at 125 C differs by 1.5 points between ss and ff at the same share, because VGS5 differs by about 0.1 V between them. No share fits both.
+At 125 C with rs = 2300 ohm per square the documented coefficients lower every res_xhigh_po to 0.769 of its value at 27 C. If both currents scaled as 1/R, the documented output at 125 C would be 1.300 times the kit's, and a kit drift between -15 % and -11.5 % would keep both inside 15 %. The CTAT current scales faster than 1/R, because VGS5 rises by n UT, about 77 mV at 125 C, for each e-fold of IC, against a VGS5 of 0.50 to 0.53 V at 125 C (the node rc of the predictions at ff_hot_res_high and ff_hot in the sizing file). The drifts of ss_cold at 125 C, -13.9 % with the kit's resistor and +15.4 % with the documented coefficients, put the documented output at 1.340 times the kit's, which is the output moving as R to the power -1.12. That leaves a kit drift between -15 % and -14.2 %. The kit's drift at 125 C differs by 1.4 points between ss_cold and ff_hot_res_high at the same share, because VGS5 differs by about 0.1 V between them. No share fits both.
 
 ### Attempts
 
@@ -109,7 +111,7 @@ Three changes were tried, and none opens the window.
 | PTAT pair of eight sizes from 0.42 um by 1 um to 4 um by 4 um, with K of 4, 8 or 16 | the same run | 15.37 % to 16.05 % |
 | A PMOS VSG/R loop in place of the NMOS one, with its follower in its own n-well | `doc/study/ctat_window.py`, output in `doc/study/ctat_window.out` | 15.03 % |
 
-The chosen sizes, MN5 of two units of 4 um by 4 um and a PTAT pair of 4 um by 4 um with K = 8, lie within 0.04 points of the best of the first two attempts. A pair in moderate inversion raises IP's sensitivity to RB, and a steeper CTAT loop needs a larger share of IP and a smaller VGS5, so neither opens the window. The refused sizes of MN5 are too weak, so the share of IP falls to zero or IP to under 2 nA at a corner.
+The chosen sizes, MN5 of two units of 4 um by 4 um and a PTAT pair of 4 um by 4 um with K = 8, give 15.40 % in that run, which keeps the first cascode bias and sense devices, within 0.04 points of the best of the first two attempts. A pair in moderate inversion raises IP's sensitivity to RB, and a steeper CTAT loop needs a larger share of IP and a smaller VGS5, so neither opens the window. The refused sizes of MN5 are too weak, so the share of IP falls to zero or IP to under 2 nA at a corner.
 
 What closes the window is a CTAT current that scales as 1/R and moves little with process. The same study puts a vertical PNP of the kit, sky130_fd_pr__pnp_05v5_W0p68L0p68, in a VEB/R loop with an ideal amplifier, and finds a common window from 0.267 to 0.312 with a worst drift of 13.51 %. That loop needs the PNP, which the architecture does not allow yet, and an amplifier of 5 V devices in place of the ideal one. The kit's PNP model also gives the same current at ss and ff, so the study does not test its process spread. A CTAT resistor whose coefficients ngspice applies would make the two models agree on IC, but at the 84 nA of IC an n-well or diffusion resistor of 8.6 Mohm takes several millimetres of length, far over the area row. The review table holds this as finding R15.
 
@@ -119,27 +121,27 @@ The tool checks every device that must stay saturated at every corner at 2.6 V a
 
 | Corner | Device | Margin (V) | VSB (V) |
 |---|---|---|---|
-| tt | MD | 0.097 | 0 |
-| ss_cold | MD | 0.062 | 0 |
-| ff_hot | MNC1 | 0.125 | 0.378 |
-| ss_cold_res_low | MD | 0.053 | 0 |
-| ff_hot_res_high | MNC1 | 0.128 | 0.354 |
+| tt | MD | 0.129 | 0 |
+| ss_cold | MD | 0.086 | 0 |
+| ff_hot | MNC1 | 0.083 | 0.420 |
+| ss_cold_res_low | MD | 0.081 | 0 |
+| ff_hot_res_high | MNC1 | 0.091 | 0.391 |
 
-MD has the least margin at the slow, cold corners, and less with the low resistors, which carry more current. MCO, the CTAT copy, has less margin with the high resistors, because the lower IP lowers pc. The tests sweep one size of each and find a sizing refused at ss_cold_res_low that fits at ss_cold, and the reverse.
+MD has the least margin at the slow, cold corners, and less with the low resistors, which carry more current. MCO, the CTAT copy, has less margin with the high resistors, because the lower IP lowers pc. The tests change one size of each, starting from the first cascode bias, and find a sizing refused at ss_cold_res_low that fits at ss_cold, and the reverse.
 
 ## Start-up
 
-Each loop has a sense device on its gate voltage (MNS on ng, MNSC on rc), an always-on leaker (MPL, MPLC, with the gate on vdd) and an injector into its PMOS gate line (MNI into pg, MNIC into cp). In the zero state the sense gate is at 0 V, and the tool takes both currents with the drain at half the rail. The threshold is the sense gate voltage at which the sense device carries the leaker's current. It must lie above the zero state, so the leaker must outweigh the sense device at 0 V, and in operation the sense device must carry at least ten times the leaker's current with its drain at 50 mV, so that su stays under 50 mV and the injector lets go.
+Each loop has a sense device on its gate voltage (MNS on ng, MNSC on rc), an always-on leaker (MPL, MPLC, with the gate on vdd) and an injector into its PMOS gate line (MNI into pg, MNIC into cp). In the zero state the sense gate is at 0 V, and the tool takes both currents with the drain at half the rail. The threshold is the sense gate voltage at which the sense device carries the leaker's current. It must lie above the zero state, so the leaker must outweigh the sense device at 0 V, and in operation the sense device must carry at least ten times the leaker's current with its drain at 50 mV, so that su stays under 50 mV and the injector lets go. The start-up margin of a sense length is the smaller of the leaker's excess at 0 V and the operating ratio over ten, at every corner and both supplies. The chosen 8 um gives 2.6, set by the CTAT loop at ff_hot_res_high and 3.8 V.
 
 | Corner | Threshold (V) | Sense gate in operation, PTAT and CTAT (V) | Leaker over sense at 0 V | Sense over leaker in operation, PTAT and CTAT |
 |---|---|---|---|---|
-| tt | 0.051 | 0.717, 0.722 | 5.08 | 5.4e5, 5.9e5 |
-| ss_cold | 0.010 | 0.834, 0.854 | 1.53 | 1.1e10, 1.7e10 |
-| ff_hot | 0.130 | 0.560, 0.529 | 14.5 | 167, 113 |
-| ss_cold_res_low | 0.010 | 0.847, 0.868 | 1.53 | 1.4e10, 2.2e10 |
-| ff_hot_res_high | 0.130 | 0.538, 0.504 | 14.5 | 128, 83 |
+| tt | 0.118 | 0.717, 0.722 | 38.2 | 2.9e5, 3.1e5 |
+| ss_cold | 0.063 | 0.834, 0.855 | 12.3 | 5.9e9, 9.0e9 |
+| ff_hot | 0.203 | 0.560, 0.529 | 83.3 | 85, 57 |
+| ss_cold_res_low | 0.063 | 0.847, 0.868 | 12.3 | 7.7e9, 1.2e10 |
+| ff_hot_res_high | 0.203 | 0.538, 0.504 | 83.3 | 65, 42 |
 
-The figures are at 2.6 V. When cold, the leaker outweighs the sense device by only 1.53 at 0 V, while both currents lie far under the 1 pS that ngspice puts across every junction. The PTAT core's design note describes how su then rests at half the rail in ngspice.
+The figures are at 2.6 V. With the first sense length of 4 um the leaker outweighed the sense device by only 1.53 when cold. When cold, both currents lie far under the 1 pS that ngspice puts across every junction, and the PTAT core's design note describes how su then rests at half the rail in ngspice.
 
 The injectors leak with their gates at 50 mV. At 3.8 V their leakage is 0.181 nA at ff_hot and at ff_hot_res_high, which is 0.09 % of the output against the 1 % that the start-up may take.
 
@@ -149,13 +151,13 @@ The core current at 3.8 V, with the kit's resistor and with the documented coeff
 
 | Corner | Kit's resistor (nA) | Documented coefficients (nA) | Bound (nA) |
 |---|---|---|---|
-| tt | 486.2 | 488.7 | 700 |
-| ss_cold | 444.8 | 374.2 | 1000 |
-| ff_hot | 520.0 | 665.5 | 1000 |
-| ss_cold_res_low | 608.5 | 520.6 | 1000 |
-| ff_hot_res_high | 375.3 | 501.1 | 1000 |
+| tt | 486.7 | 489.2 | 700 |
+| ss_cold | 445.6 | 374.8 | 1000 |
+| ff_hot | 520.4 | 665.9 | 1000 |
+| ss_cold_res_low | 609.3 | 521.5 | 1000 |
+| ff_hot_res_high | 375.8 | 501.5 | 1000 |
 
-IP takes 109 nA of the 486 nA at tt, with both bias branches, and the copy of IP a further 37 nA in MD.
+IP takes 110 nA of the 487 nA at tt, with both bias branches, and the copy of IP a further 37 nA in MD.
 
 ## Prediction against ngspice
 
@@ -165,21 +167,21 @@ The test `test_prediction_matches_ngspice_on_the_netlist` runs it on `build/netl
 
 | Corner | IP | IC | Output | Core current |
 |---|---|---|---|---|
-| tt | +0.05 % | -0.02 % | -0.03 % | -0.04 % |
-| ss_cold | -0.25 % | -0.03 % | -0.29 % | -0.17 % |
-| ff_hot | -0.07 % | -0.06 % | -0.21 % | -0.14 % |
-| ss_cold_res_low | -0.02 % | -0.03 % | -0.30 % | -0.14 % |
-| ff_hot_res_high | -0.17 % | -0.06 % | -0.27 % | -0.18 % |
+| tt | +0.03 % | -0.02 % | -0.14 % | -0.04 % |
+| ss_cold | +0.02 % | -0.03 % | -0.23 % | -0.11 % |
+| ff_hot | -0.09 % | -0.06 % | -0.19 % | -0.15 % |
+| ss_cold_res_low | +0.27 % | -0.03 % | -0.25 % | -0.07 % |
+| ff_hot_res_high | -0.08 % | -0.06 % | -0.23 % | -0.14 % |
 
-The predicted output is 200.01 nA at tt, and ngspice gives 200.07 nA. The row predict itself is judged on the extracted block once it is drawn.
+The predicted output is 199.98 nA at tt, and ngspice gives 200.26 nA. The row predict itself is judged on the extracted block once it is drawn.
 
 ## Checks of the equations
 
 | Check | Test | Result |
 |---|---|---|
 | IP of a weak-inversion beta multiplier (MN1 eight units, K = 8, RB = 2 Mohm) against n UT ln K / (RB (1 + eta)), with n from gm/ID and eta from VTH at two VSB | `test_weak_inversion_beta_multiplier_against_hand_value` | 40.35 nA against 42.15 nA (n = 2.191, eta = 0.398), ratio 0.957 |
-| The tool's drift with the kit's resistor, against ngspice on the netlist at tt and 2.6 V, at every 15 C | `test_kit_drift_matches_ngspice_at_tt` | within 0.22 points, the largest at -40 C |
-| The tool's drift with the documented coefficients at 125 C, against ngspice on the netlist with every segment of RB and RC rewritten to its documented length | `test_documented_drift_matches_ngspice_at_125_c` | +12.70 % against +12.72 % |
+| The tool's drift with the kit's resistor, against ngspice on the netlist at tt and 2.6 V, at every 15 C | `test_kit_drift_matches_ngspice_at_tt` | within 0.16 points, the largest at -40 C |
+| The tool's drift with the documented coefficients at 125 C, against ngspice on the netlist with every segment of RB and RC rewritten to its documented length | `test_documented_drift_matches_ngspice_at_125_c` | +12.69 % against +12.72 % |
 | One resistor at 125 C against R(25) (1 + tc1 100 + tc2 100^2), and against ngspice applying tc1 and tc2 to a plain resistor | `test_documented_drift_of_one_resistor_at_125_c` | equal |
 
 ## Open items
