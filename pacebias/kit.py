@@ -97,8 +97,11 @@ def corner(name: str, path=LIMITS) -> Corner:
 
 def limit(row: str, bound: str, path=LIMITS) -> float:
     """Give the min or max of a row of a limits file."""
-    with open(path, "rb") as file:
-        rows = {spec["name"]: spec for spec in tomllib.load(file).get("spec", [])}
+    try:
+        with open(path, "rb") as file:
+            rows = {spec["name"]: spec for spec in tomllib.load(file).get("spec", [])}
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
+        raise KitError(f"{path}: not a readable limits file ({error})") from None
     if row not in rows or bound not in rows[row]:
         raise KitError(f"{path}: row {row} has no {bound}")
     return float(rows[row][bound])

@@ -58,10 +58,11 @@ def ports(netlist: Path, cell: str) -> list[str]:
         text = netlist.read_text()
     except OSError as error:
         raise PredictError(f"{netlist}: {error.strerror or error}") from None
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
+    # Take the port list with its continuation lines, as an extracted netlist may wrap it
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\b([^\n]*(?:\n\+[^\n]*)*)", text, re.M | re.I)
     if match is None:
         raise PredictError(f"{netlist} holds no subcircuit {cell}")
-    found = [port.lower() for port in match[1].split() if "=" not in port]
+    found = [port.lower() for port in match[1].replace("\n+", " ").split() if "=" not in port]
     for port in found:
         if port not in ("vdd", "vss") and not PORT.match(port):
             raise PredictError(f"{cell} has a port {port} that the bench predict cannot drive")
@@ -146,7 +147,7 @@ def bench(sizing_path, cell, folder="build/tables") -> str:
     corner_name = _environment("SIGNOFF_CORNER")
     vdd, temp = _number("SIGNOFF_VDD"), _number("SIGNOFF_TEMP")
     header, netlist = Path(_environment("SIGNOFF_HEADER")), Path(_environment("SIGNOFF_NETLIST"))
-    work = Path(os.environ.get("SIGNOFF_DIR") or ".")
+    work = Path(_environment("SIGNOFF_DIR"))
     data, design = sizing.read(sizing_path)
 
     # Take the resistor setting from the limits file by the corner's name

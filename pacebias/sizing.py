@@ -30,6 +30,11 @@ def size(specification, folder="build/tables", log=print) -> dict:
     # Report a closed window by corner, with both drifts
     drifts = _drifts(curves, design.share)
     if choice.window is None:
+        closing = closing_corners(choice.corner_windows)
+        if closing:
+            (low_name, low), (high_name, high) = closing
+            log(f"size: no common window of the share: {low_name} allows at most {low:.3f}, "
+                f"{high_name} needs at least {high:.3f}")
         for name, window in choice.corner_windows.items():
             own = "none" if window is None else f"{window[0]:.3f} to {window[1]:.3f}"
             log(f"size: no common window of the share; {name} alone allows {own}, and at share "
@@ -86,6 +91,19 @@ def _centre_share(devices, share, drift_limit, spec, folder, log):
 # Stack counts of the cascode bias, and lengths of the sense devices, that the sizing chooses from
 BIAS_STACKS = (2, 3, 4)
 SENSE_LENGTHS = (2.0, 4.0, 8.0, 12.0, 16.0, 20.0)
+
+
+def closing_corners(windows: dict):
+    """Name the corner whose window ends lowest and the one whose window starts highest.
+
+    A corner without a window of its own closes the common one by itself and is named by the caller's
+    per-corner lines instead, so this gives None when any corner lacks a window.
+    """
+    if not windows or any(window is None for window in windows.values()):
+        return None
+    low = min(windows.items(), key=lambda item: (item[1][1], item[0]))
+    high = max(windows.items(), key=lambda item: (item[1][0], item[0]))
+    return (low[0], low[1][1]), (high[0], high[1][0])
 
 
 def best_candidate(scored: list):

@@ -556,3 +556,27 @@ def test_netlist_of_the_sizing_holds_every_device(sized, tmp_path):
     for name, resistor in design.resistors.items():
         lengths = re.findall(rf"^x{name}\d+ \S+ \S+ vss \S+ l=(\S+)$", text, re.M)
         assert lengths == [f"{resistor.l:g}"] * resistor.segments
+
+
+def test_bench_reads_a_wrapped_port_list(tmp_path):
+    netlist = tmp_path / "wrapped.spice"
+    netlist.write_text(".subckt bias_ref vdd vss out1 out2\n+ out3 out4\nm1 a b c d nmos\n.ends bias_ref\n")
+    assert predict.ports(netlist, "bias_ref") == ["vdd", "vss", "out1", "out2", "out3", "out4"]
+
+
+def test_limit_of_an_absent_row_is_refused():
+    with pytest.raises(kit.KitError, match="row nokit has no max"):
+        kit.limit("nokit", "max")
+    with pytest.raises(kit.KitError, match="not a readable limits file"):
+        kit.limit("icore", "max", CASES / "spec_absent.toml")
+
+
+@pytest.mark.parametrize("order", [("ss_cold", "tt", "ff_hot_res_high"), ("ff_hot_res_high", "tt", "ss_cold")])
+def test_closing_corners_in_both_orders(order):
+    windows = {"ss_cold": (0.162, 0.177), "tt": (0.166, 0.218), "ff_hot_res_high": (0.190, 0.201)}
+    ordered = {name: windows[name] for name in order}
+    assert sizing.closing_corners(ordered) == (("ss_cold", 0.177), ("ff_hot_res_high", 0.190))
+
+
+def test_closing_corners_leaves_a_corner_without_window_to_its_own_line():
+    assert sizing.closing_corners({"tt": (0.1, 0.2), "ss_cold": None}) is None

@@ -65,4 +65,4 @@ The project needs the `signoff` command, which runs the kit's DRC, Netgen LVS, e
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item in `signoff/pending`, and each of those rows says why it is still open. While the top cell is not built, every run ends in SIGNOFF OPEN.
 
-To see what a bench prints while you work, use `signoff sim`, for example `signoff sim signoff/bias_ref.toml core` for the PTAT core at every corner on the extracted netlist. The benches core_ramp and core_release time the core's start-up after a supply ramp and after the release of its held zero state, and `core_op` with `--schematic` gives the headroom and the currents of the start-up.
+The bench predict is the command `pacebias predict --bench`, which compares the sizing's prediction with ngspice on the extracted netlist at each corner. Its row stays open until the whole reference is drawn. To see what a bench prints while you work, use `signoff sim`, for example `signoff sim signoff/bias_ref.toml core` for the PTAT core at every corner on the extracted netlist. The benches core_ramp and core_release time the core's start-up after a supply ramp and after the release of its held zero state, and `core_op` with `--schematic` gives the headroom and the currents of the start-up.

@@ -11,7 +11,7 @@ The figures in this note come from `make size`, which runs `pacebias size design
     pacebias predict --corner ss_cold            # IP, IC, the output and the core current at a corner
     pacebias netlist build/sizing/bias_ref.json --out build/netlist/bias_core.spice
 
-`pacebias size` prints one line for each pass of the share, a line for each corner when the share has no common window, and a summary. It refuses a sizing that fails a check and names the device or loop, the corner and the figure. `pacebias predict` takes `--vdd` and `--temp` to leave the corner's own supply and temperature. The temperature must be one of the tables' -40, 27 and 125 C.
+`pacebias size` prints one line for each pass of the share and for each choice it makes. When the share has no common window, it prints a line that names the two corners that close it and a line for each corner with its own window and both drifts. A summary line ends the run. It refuses a sizing that fails a check and names the device or loop, the corner and the figure. `pacebias predict` takes `--vdd` and `--temp` to leave the corner's own supply and temperature. The temperature must be one of the tables' -40, 27 and 125 C.
 
 ## The specification
 
