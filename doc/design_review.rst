@@ -1,7 +1,7 @@
 Review findings
 ===============
 
-This table follows the findings R1 to R9 of the design review of the bias reference, R10 to R13 of the review of the PTAT core after it landed, the cases of the second review of the plan that held, R14, found while the gm/ID tables were built, and R15, found while the core was sized, through the project. A finding stays open until the issue that covers it has landed and the named test or run passes. Each row says what fails without the fix, how serious that is, what the plan does about it, and what shows that it works.
+This table follows the findings R1 to R9 of the design review of the bias reference, R10 to R13 of the review of the PTAT core after it landed, the cases of the second review of the plan that held, R14, found while the gm/ID tables were built, and R15 and R16, found while the core was sized, through the project. A finding stays open until the issue that covers it has landed and the named test or run passes. Each row says what fails without the fix, how serious that is, what the plan does about it, and what shows that it works.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ This table follows the findings R1 to R9 of the design review of the bias refere
    * - R2
      - ngspice applies no temperature coefficient to res_xhigh_po, so a share of IP near one half looks flat while the same block drifts by about -17 % and +31 % in silicon.
      - serious
-     - The row tempco_rtc holds the drift with the documented coefficients, and the tool treats both drifts as constraints at every corner. Where their common window closes, the CTAT loop is made steeper. The sizing finds no common window for the core's VGS/R loop (finding R15) and takes the share of 0.183 with a worst drift of 15.37 %.
+     - The row tempco_rtc holds the drift with the documented coefficients, and the tool treats both drifts as constraints at every corner. Where their common window closes, the CTAT loop is made steeper. The sizing finds no common window for the core's VGS/R loop (finding R15) and takes the share of 0.183 with a worst drift of 15.36 %.
      - test_documented_drift_of_one_resistor_at_125_c, which holds the tool's resistance at 125 C to R(25) * (1 + tc1 * 100 + tc2 * 100^2) and to ngspice; test_documented_drift_matches_ngspice_at_125_c; the share chooser's tests; rows tempco and tempco_rtc; the test of the temp_rtc command (not written yet).
      - open
    * - R3
@@ -53,7 +53,7 @@ This table follows the findings R1 to R9 of the design review of the bias refere
      - A prediction 5 % high passes its budget yet puts the output out of its window, and a prediction without VSB reads IP about 35 % high.
      - serious
      - The tables carry VSB from 0 to 1.2 V, the lookups interpolate in it, the tool trims RB and RC from one ngspice run at tt, and the budget is 2 % at tt. The tables, their lookups and the prediction are built, and the prediction uses MN2's VSB; the trim comes with the schematics.
-     - test_stored_point_matches_direct_operating_point, which compares a table point at VSB = 0.3 V with a direct operating point of each device and passes within 0.02 % in ID and gm; test_prediction_matches_ngspice_on_the_netlist, within 0.30 % at every locked corner on the tool's netlist; rows iout and predict (not run yet).
+     - test_stored_point_matches_direct_operating_point, which compares a table point at VSB = 0.3 V with a direct operating point of each device and passes within 0.02 % in ID and gm; test_prediction_matches_ngspice_on_the_netlist, within 0.36 % at every locked corner on the tool's netlist; rows iout and predict (not run yet).
      - open
    * - R8
      - The CI time had no run count behind it.
@@ -108,4 +108,10 @@ This table follows the findings R1 to R9 of the design review of the bias refere
      - serious
      - None within the architecture's devices. Sizes of MN5, the CTAT copy and the PTAT pair and a PMOS VSG/R loop were tried, with worst drifts of 15.03 % to 16.09 %. A VEB/R loop with the kit's vertical PNP opens a window from 0.267 to 0.312 with a worst drift of 13.51 % in a study with an ideal amplifier. The sizing design note gives the analysis and the runs.
      - doc/study/share_sizes.py and doc/study/ctat_window.py with their outputs; pacebias size, which prints each corner's window; rows tempco and tempco_rtc (not run yet).
+     - open
+   * - R16
+     - The kit's res_xhigh_po turns into a negative resistance some hundreds of volts across a segment, and ngspice's fallbacks after a failed first solve can settle there. In separate operating points of the core at every 15 C, every locked corner and both supply ends, 5 of 130 settled with nodes inside RB or RC at hundreds or thousands of volts and the output at several microamperes, with no error. A temperature sweep in one run showed the same at tt, 2.6 V and -25 C as an output 18 times too high.
+     - serious
+     - The tool's benches refuse an operating point with any node outside the rails and repeat it with the next of four convergence settings, and fail when none settles inside. The decks of the whole reference, which signoff runs, need the same guard, for example by checking the currents of RB and RC against the prediction.
+     - test_operating_point_outside_the_rails_is_refused; the tests of the drift and the prediction against ngspice, which name the setting that each point used; doc/study/operating_points.py with its output; the benches of the whole reference (not built yet).
      - open

@@ -33,6 +33,7 @@ BISECTIONS = 30
 SETTLE_PASSES = 100
 SETTLED_V = 1e-6
 SETTLED_LOG = 1e-4
+STACK_PASSES = 4
 
 
 class SizingError(ValueError):
@@ -105,18 +106,32 @@ class Conditions:
 
 
 class Transistor:
-    """One sized device on its table; a stack counts as one device of the summed length"""
+    """One sized device on its table
+
+    A stack of equal devices carries the current of one of them divided by the stack count, with
+    the drain voltage held to the saturation voltage. Only the top device of a saturated stack sees
+    the drain voltage beyond saturation, so one device at the whole drain voltage would count its
+    output conductance for the whole stack, which reads the current 9 to 15 % high.
+    """
 
     def __init__(self, mos: Mos, data: tables.Slice):
         self.mos = mos
         self.data = data
         self.scale = mos.units / mos.stack
 
+    def _drain(self, vgs, vds, vsb):
+        if self.mos.stack == 1:
+            return _vds(vds)
+        return _vds(min(vds, self.data.value("vdsat", max(vgs, 0.0), _vds(vds), _vsb(vsb))))
+
     def current(self, vgs, vds, vsb=0.0) -> float:
-        return self.scale * self.data.value("id", vgs, _vds(vds), _vsb(vsb))
+        return self.scale * self.data.value("id", vgs, self._drain(vgs, vds, vsb), _vsb(vsb))
 
     def vgs(self, current, vds, vsb=0.0) -> float:
-        return self.data.vgs_at(current / self.scale, _vds(vds), _vsb(vsb))
+        vgs = self.data.vgs_at(current / self.scale, _vds(vds), _vsb(vsb))
+        for _ in range(STACK_PASSES if self.mos.stack > 1 else 0):
+            vgs = self.data.vgs_at(current / self.scale, self._drain(vgs, vds, vsb), _vsb(vsb))
+        return vgs
 
     def vdsat(self, vgs, vds, vsb=0.0) -> float:
         return self.data.value("vdsat", vgs, _vds(vds), _vsb(vsb))

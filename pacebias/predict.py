@@ -15,12 +15,21 @@ PORT = re.compile(r"^out\d*$")
 VALUE = re.compile(r"^(\S+) = (\S+)$", re.M)
 RUN_LIMIT_S = 600
 
-# A singular matrix that gmin stepping resolves is only a warning; one that stops the run is an error
-FAILED = re.compile(r"^\s*(error|fatal)\b|doAnalyses|^\s*singular matrix", re.I | re.M)
+# Convergence settings of the operating point, tried in turn, and how far a node may pass a rail
+CONVERGENCE = ("", ".option noopiter gminsteps=0", ".option gminsteps=100", ".option itl1=500")
+RAIL_MARGIN_V = 0.5
+
+# A singular matrix that gmin stepping resolves is only a warning; one that stops the run is an error.
+# ngspice skips a line that it cannot read with no more than a warning, so that is an error here.
+FAILED = re.compile(r"^\s*(error|fatal)\b|doAnalyses|^\s*singular matrix|ignored!|has no value", re.I | re.M)
 
 
 class PredictError(ValueError):
     """A prediction or a bench run that cannot be made"""
+
+
+class RunFailed(PredictError):
+    """An ngspice run that reported an error or skipped a line"""
 
 
 def report(sizing_path, corner_name, vdd=None, temp=None, folder="build/tables") -> str:
@@ -71,7 +80,7 @@ def ports(netlist: Path, cell: str) -> list[str]:
     return found
 
 
-def deck(header: Path, netlist: Path, cell: str, cell_ports: list[str], vdd: float, design) -> str:
+def deck(header: Path, netlist: Path, cell: str, cell_ports: list[str], vdd: float, design) -> tuple[str, list]:
     """Write a deck that measures IP and IC through rulers of RB and RC, the outputs and the core current."""
     outputs = [port for port in cell_ports if PORT.match(port)]
     nets = ["vdd" if port == "vdd" else "0" if port == "vss" else port for port in cell_ports]
@@ -100,35 +109,71 @@ def deck(header: Path, netlist: Path, cell: str, cell_ports: list[str], vdd: flo
             last = "0" if index == resistor.segments - 1 else f"{name}_{index + 1}"
             lines.append(f"x{name}{index} {name}_{index} {last} 0 "
                          f"sky130_fd_pr__{resistor.device}_{width} l={resistor.l:g}")
-    lines += ["", ".control", "op"]
-    lines += [f"print i(vm{name})" for name in ("rb", "rc")]
-    lines += [f"print i(vm{port})" for port in outputs]
-    lines += ["print -i(vdd)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    prints = [f"i(vm{name})" for name in ("rb", "rc")] + [f"i(vm{port})" for port in outputs] + ["-i(vdd)"]
+    return "\n".join(lines) + "\n", prints
 
 
-def simulate(folder: Path, text: str) -> dict:
-    """Run a deck in ngspice with one thread and give the printed values."""
-    (folder / "predict.sp").write_text(text)
+def operating_point(folder: Path, body: str, prints: list[str], vdd: float, name="predict") -> tuple[dict, str]:
+    """Find the operating point of a deck in ngspice, within the rails, and give the printed values.
+
+    The kit's res_xhigh_po turns into a negative resistance some hundreds of volts across a segment,
+    and ngspice's fallbacks after a failed first solve can settle there, with the nodes of a resistor
+    chain at kilovolts. A point with any node outside the rails is therefore refused, and the run is
+    repeated with the next convergence setting. Each setting names the run that needed it.
+    """
+    failures = []
+    for setting in CONVERGENCE:
+        control = [setting, ".control", "op", "print all"] + [f"print {value}" for value in prints]
+        text = body + "\n".join(control + [".endc", ".end"]) + "\n"
+        try:
+            values, nodes = run(folder, f"{name}.sp", text)
+        except RunFailed as error:
+            failures.append(f"{setting or 'default'}: {str(error).splitlines()[0]}")
+            continue
+        missing = [value for value in prints if value not in values]
+        if missing:
+            raise PredictError(f"ngspice did not print {', '.join(missing)} in {folder}")
+        outside = {node: value for node, value in nodes.items()
+                   if not -RAIL_MARGIN_V <= value <= vdd + RAIL_MARGIN_V}
+        if not outside:
+            return values, setting or "default"
+        node = max(outside, key=lambda key: abs(outside[key]))
+        failures.append(f"{setting or 'default'}: {node} at {outside[node]:.4g} V")
+    raise PredictError(f"ngspice found no operating point within the rails in {folder} "
+                       f"({'; '.join(failures)})")
+
+
+def run(folder: Path, deck_name: str, text: str) -> tuple[dict, dict]:
+    """Run a deck in ngspice with one thread; give the printed values and, apart, the node voltages."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / deck_name).write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     try:
-        done = subprocess.run(["ngspice", "-b", "predict.sp"], cwd=folder, capture_output=True, text=True,
+        done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True,
                               timeout=RUN_LIMIT_S)
     except FileNotFoundError:
         raise PredictError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
         raise PredictError(f"ngspice ran past {RUN_LIMIT_S} s in {folder}") from None
     log = done.stdout + done.stderr
-    (folder / "predict.log").write_text(log)
-    if done.returncode != 0 or FAILED.search(log):
-        raise PredictError(f"ngspice failed in {folder}:\n{log[-2000:]}")
-    values = {}
+    (folder / deck_name).with_suffix(".log").write_text(log)
+    failed = FAILED.search(log)
+    if done.returncode != 0 or failed:
+        reason = failed[0].strip() if failed else f"exit status {done.returncode}"
+        raise RunFailed(f"ngspice failed in {folder} ({reason}); see {deck_name.removesuffix('.sp')}.log")
+    values, nodes = {}, {}
     for name, text_value in VALUE.findall(done.stdout):
         try:
-            values[name] = float(text_value)
+            value = float(text_value)
         except ValueError:
             raise PredictError(f"ngspice printed {name} = {text_value}, not a number") from None
-    return values
+        if "(" in name:
+            values[name] = value
+        elif "#" not in name:
+            nodes[name] = value
+    if not nodes:
+        raise PredictError(f"ngspice printed no node voltages in {folder}")
+    return values, nodes
 
 
 def measured(values: dict, outputs: list[str]) -> dict:
@@ -157,10 +202,12 @@ def bench(sizing_path, cell, folder="build/tables") -> str:
                            f"process {corner.process}")
     predicted = sizing.predict(design, corner, vdd, temp, folder)
     cell_ports = ports(netlist, cell)
-    values = simulate(work, deck(header, netlist, cell, cell_ports, vdd, design))
+    body, prints = deck(header, netlist, cell, cell_ports, vdd, design)
+    values, setting = operating_point(work, body, prints, vdd)
     simulated = measured(values, [port for port in cell_ports if PORT.match(port)])
 
-    lines = [f"prediction at {corner.name}, {vdd:g} V, {temp:g} C, res {corner.resistors}"]
+    lines = [f"prediction at {corner.name}, {vdd:g} V, {temp:g} C, res {corner.resistors}, "
+             f"operating point with the {setting} convergence setting"]
     errors = []
     for key, label in CURRENTS:
         expected, got = predicted[key + "_na"], 1e9 * simulated[key]

@@ -156,6 +156,29 @@ def test_bench_refuses_a_garbled_supply(tmp_path, core_netlist):
     assert result.returncode == 2 and "SIGNOFF_VDD = 3.2V is not a number" in result.stderr
 
 
+def test_operating_point_outside_the_rails_is_refused(tmp_path):
+    body = "* node held past the rail\nv1 high 0 5\nr1 high 0 1k\n"
+    with pytest.raises(predict.PredictError, match="no operating point within the rails.*high at 5 V"):
+        predict.operating_point(tmp_path, body, ["i(v1)"], 3.2)
+
+
+def test_operating_point_within_the_rails_takes_the_first_setting(tmp_path):
+    body = "* divider\nv1 top 0 3.2\nr1 top middle 1k\nr2 middle 0 1k\n"
+    values, setting = predict.operating_point(tmp_path, body, ["v(middle)"], 3.2)
+    assert setting == "default" and values["v(middle)"] == pytest.approx(1.6)
+
+
+def test_operating_point_refuses_a_garbled_deck(tmp_path):
+    with pytest.raises(predict.PredictError, match="ngspice failed"):
+        predict.operating_point(tmp_path, "* garbled\nv1 top 0\nr1 top\n", ["v(top)"], 3.2)
+
+
+def test_operating_point_refuses_a_value_it_did_not_print(tmp_path):
+    body = "* divider\nv1 top 0 3.2\nr1 top 0 1k\n"
+    with pytest.raises(predict.PredictError, match=r"did not print v\(nowhere\)"):
+        predict.operating_point(tmp_path, body, ["v(nowhere)"], 3.2)
+
+
 def test_bench_refuses_a_netlist_without_the_cell(tmp_path):
     netlist = tmp_path / "other.spice"
     netlist.write_text(".subckt other vdd vss out\n.ends other\n")
@@ -190,7 +213,7 @@ def test_headroom_refused_at_ss_cold_res_low_for_a_sizing_that_fits_at_ss_cold(d
 
 def test_headroom_refused_at_ss_cold_for_a_sizing_that_fits_at_ss_cold_res_low(design_spec, sized):
     # A longer cascode of the CTAT copy lowers the drain of MCO, and more so with high resistors
-    design = _variant(design_spec, {"mcoc": ("pfet_g5v0d10v5", 4.0, 4.0, 3)}, sized[1].share)
+    design = _variant(design_spec, {"mcoc": ("pfet_g5v0d10v5", 4.0, 4.0, 2)}, sized[1].share)
     _headroom(design, "ss_cold_res_low")
     with pytest.raises(core.SizingError, match=r"^MCO at ss_cold .* has no saturation margin"):
         _headroom(design, "ss_cold")
@@ -470,18 +493,15 @@ def test_slice_refuses_a_current_past_the_table():
 
 # Drift against ngspice on the tool's netlist
 def _output_over_temperature(folder: Path, netlist: Path, corner, vdd, temps) -> list[float]:
-    lines = [kit.header(corner, vdd=vdd), f".include {netlist}", f"vdd vdd 0 {vdd:g}", f"vrail rail 0 {vdd:g}",
-             "xdut vdd 0 out bias_core", "vmout lout out 0",
-             "xload lout lout rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1", ".control"]
+    outputs = []
     for temp in temps:
-        lines += [f"option temp={temp:g}", "op", "print i(vmout)"]
-    lines += [".endc", ".end"]
-    (folder / "drift.sp").write_text("* drift of the output\n" + "\n".join(lines) + "\n")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
-    done = subprocess.run(["ngspice", "-b", "drift.sp"], cwd=folder, capture_output=True, text=True)
-    values = [float(value) for value in re.findall(r"^i\(vmout\) = (\S+)$", done.stdout, re.M)]
-    assert len(values) == len(temps), done.stdout[-2000:] + done.stderr[-2000:]
-    return values
+        body = "\n".join([f"* output at {temp:g} C", kit.header(corner, vdd=vdd, temp=temp), f".include {netlist}",
+                          f"vdd vdd 0 {vdd:g}", f"vrail rail 0 {vdd:g}", "xdut vdd 0 out bias_core", "vmout lout out 0",
+                          "xload lout lout rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1"]) + "\n"
+        values, setting = predict.operating_point(folder / f"t{temp:g}", body, ["i(vmout)"], vdd, "drift")
+        print(f"{temp:6.1f} C: operating point with the {setting} setting")
+        outputs.append(values["i(vmout)"])
+    return outputs
 
 
 def test_kit_drift_matches_ngspice_at_tt(sized, design_spec, core_netlist, tmp_path):
@@ -580,3 +600,55 @@ def test_closing_corners_in_both_orders(order):
 
 def test_closing_corners_leaves_a_corner_without_window_to_its_own_line():
     assert sizing.closing_corners({"tt": (0.1, 0.2), "ss_cold": None}) is None
+
+
+# Stacks and node voltages against ngspice
+def test_stack_current_against_ngspice(tmp_path):
+    corner = kit.corner("tt")
+    lines = [kit.header(corner), "vrail rail 0 3.2"]
+    biases = {"n": 1.05, "p": 1.3}
+    for kind, device in (("n", "nfet_g5v0d10v5"), ("p", "pfet_g5v0d10v5")):
+        for count in (2, 3, 4):
+            top = f"{kind}{count}"
+            # Hold each diode-connected stack at its bias from its source rail
+            lines.append(f"vm{top} {top} {'0' if kind == 'n' else 'rail'} "
+                         f"{biases[kind] if kind == 'n' else -biases[kind]:g}")
+            for index in range(count):
+                upper = top if index == 0 else f"{top}_{index}"
+                lower = ("0" if kind == "n" else "rail") if index == count - 1 else f"{top}_{index + 1}"
+                body = "0" if kind == "n" else "rail"
+                lines.append(f"x{top}{index} {upper} {top} {lower} {body} sky130_fd_pr__{device} w=0.42 l=20")
+    names = [f"{kind}{count}" for kind in "np" for count in (2, 3, 4)]
+    lines += [".control", "op"] + [f"print abs(i(vm{name}))" for name in names] + [".endc", ".end"]
+    (tmp_path / "stack.sp").write_text("* stacks of 20 um devices as diodes\n" + "\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "stack.sp"], cwd=tmp_path, capture_output=True, text=True)
+    simulated = [float(value) for value in re.findall(r"^abs\(i\(vm\w+\)\) = (\S+)$", done.stdout, re.M)]
+    assert len(simulated) == len(names), done.stdout[-2000:]
+
+    devices = {name: Mos(name, "nfet_g5v0d10v5" if name[0] == "n" else "pfet_g5v0d10v5", 0.42, 20.0, 1,
+                         int(name[1])) for name in names}
+    m = core.Models(devices, "tt", 27)
+    for name, got in zip(names, simulated):
+        bias = biases[name[0]]
+        expected = m.devices[name].current(bias, bias)
+        print(f"stack {name}: tool {expected * 1e9:.3f} nA, ngspice {got * 1e9:.3f} nA, "
+              f"{100 * (expected / got - 1):+.2f} %")
+        assert abs(expected / got - 1) < 0.06
+
+
+@pytest.mark.parametrize("corner_name", ["ss_cold_res_low", "ff_hot"])
+def test_node_voltages_match_ngspice(sized, core_netlist, corner_name, tmp_path):
+    data, design = sized
+    corner = kit.corner(corner_name)
+    nodes = sizing.predict(design, corner)["nodes"]
+    body = "\n".join(["* node voltages of the core", kit.header(corner), f".include {core_netlist}",
+                      f"vdd vdd 0 {corner.vdd:g}", f"vrail rail 0 {corner.vdd:g}", "xdut vdd 0 out bias_core",
+                      "vmout lout out 0", "xload lout lout rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1"]) + "\n"
+    prints = [f"v({'out' if name == 'out' else 'xdut.' + name})" for name in nodes]
+    values, _ = predict.operating_point(tmp_path, body, prints, corner.vdd, "nodes")
+    simulated = {name: values[probe] for name, probe in zip(nodes, prints)}
+    worst = max(nodes, key=lambda name: abs(nodes[name] - simulated[name]))
+    for name in nodes:
+        print(f"{name:4} tool {nodes[name]:.4f} V, ngspice {simulated[name]:.4f} V")
+    print(f"largest difference {1000 * (nodes[worst] - simulated[worst]):+.1f} mV at {worst}")
+    assert abs(nodes[worst] - simulated[worst]) < 0.02

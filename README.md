@@ -12,7 +12,7 @@ The first cell and the first steps of the tool are built. The PTAT core, `ptat_c
 |---|---|
 | ptat_core | drawn, clean in DRC, LVS and extraction, measured by the benches core, core_ramp and core_release at every corner |
 | gm/ID tables | built by `pacebias tables` for both 5 V devices at five processes and three temperatures; see `doc/tables.md` |
-| core sizing | `pacebias size`, checked at every locked corner and predicted within 0.3 % of ngspice on its own netlist; no share of IP keeps both drifts within 15 % at every corner, see `doc/sizing.md` |
+| core sizing | `pacebias size`, checked at every locked corner and predicted within 0.4 % of ngspice on its own netlist; no share of IP keeps both drifts within 15 % at every corner, see `doc/sizing.md` |
 | bias_ref | not built; its rows are open in `signoff/pending` |
 
 ## Setting up and running

@@ -69,7 +69,15 @@ MPO copies pg and MCO copies cp, each through its cascode on pc. Their drain vol
 
 ### Stacks, resistors and tables
 
-A stack of equal devices is treated as one device of the summed length, with the current of one device divided by the stack count. The kit's models give the same current within a few percent for a long device and for a stack of equal ones, because the channel of a stack is continuous in the charge model.
+A stack of equal devices carries the current of one of its devices divided by the stack count, with the drain voltage held to that device's saturation voltage. Only the top device of a saturated stack sees the drain voltage beyond saturation, so one device at the whole drain voltage would count its output conductance once for every device of the stack. The test `test_stack_current_against_ngspice` compares diode-connected stacks of two, three and four devices of 0.42 um by 20 um at tt and 27 C with ngspice:
+
+| Stack | nfet at VGS = 1.05 V | pfet at VSG = 1.3 V |
+|---|---|---|
+| two devices | -1.26 % | +0.12 % |
+| three devices | +2.26 % | +2.83 % |
+| four devices | +4.20 % | +4.34 % |
+
+Without the held drain voltage the same stacks read 6 to 15 % high, and nc and pc of the core came out 17 to 28 mV off.
 
 The tool measures res_xhigh_po in ngspice at each process and resistor setting, at two lengths of each width, and takes the head resistance and the resistance per micrometre from them. Eight segments of 0.35 um by 13.35 um give 786 kohm at tt, as the PTAT core's design note has it. With the documented coefficients every res_xhigh_po is scaled by 1 + tc1 (T - 25) + tc2 (T - 25)^2, with tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6 and the corner's sheet resistance rs (1700, 2000 or 2300 ohm per square).
 
@@ -79,27 +87,27 @@ The tables hold three temperatures. The drift over -40 to 125 C in 15 C steps is
 
 For a share s of IP the tool sets the PTAT copy to s * 200 nA and the CTAT copy to (1 - s) * 200 nA at tt, 27 C and 3.2 V. It finds RB from the PTAT equation at that IP, and RC = VGS5 / IC, then scales both currents until the output is 200 nA. Each resistor is drawn as the fewest segments of at most 20 um, at a length rounded to 5 nm.
 
-The sizing centres the share once with stacks of three devices in the cascode bias. At that share it tries two, three and four devices for nc (MNB and MN3) and for pc (MPB), and keeps the pair with the most saturation margin over every corner at 2.6 V. It then centres the share again. It also tries sense devices of 0.42 um width and 2 to 20 um length, and keeps the length with the best start-up margin, defined under Start-up. The sizing chose four devices for nc, three for pc, and sense devices of 0.42 um by 8 um.
+The sizing centres the share once with stacks of three devices in the cascode bias. At that share it tries two, three and four devices for nc (MNB and MN3) and for pc (MPB), and keeps the pair with the most saturation margin over every corner at 2.6 V. It then centres the share again. It also tries sense devices of 0.42 um width and 2 to 20 um length, and keeps the length with the best start-up margin, defined under Start-up. The sizing chose four devices for nc and four for pc, and sense devices of 0.42 um by 8 um.
 
 ## Share of IP
 
 The tool solves the core at every corner, at 2.6 V and 3.8 V, with the kit's resistor as ngspice runs it and with the documented coefficients. It mixes the two copies at each share from 0 to 1 in steps of 0.001 and keeps the shares at which every drift stays within 15 %. A share in the common window is centred in it. Without a common window the tool takes the share with the least worst drift and prints each corner's own window and both drifts.
 
-The sizing has no common window. The share is 0.183, and the worst drift is 15.37 %.
+The sizing has no common window. The share is 0.183, and the worst drift is 15.36 %.
 
 | Corner | Own window | Kit's resistor | Documented coefficients |
 |---|---|---|---|
-| tt | 0.166 to 0.218 | -14.1 % to +7.5 % | -9.7 % to +12.7 % |
-| ss_cold | 0.162 to 0.177 | -13.9 % to +7.4 % | -10.6 % to +15.4 % |
-| ff_hot | 0.169 to 0.256 | -14.2 % to +7.7 % | -8.7 % to +10.3 % |
-| ss_cold_res_low | 0.141 to 0.238 | -12.9 % to +6.9 % | -9.3 % to +11.8 % |
-| ff_hot_res_high | 0.190 to 0.201 | -15.3 % to +8.1 % | -10.0 % to +13.7 % |
+| tt | 0.167 to 0.219 | -14.1 % to +7.7 % | -9.5 % to +12.7 % |
+| ss_cold | 0.163 to 0.177 | -13.9 % to +7.5 % | -10.5 % to +15.3 % |
+| ff_hot | 0.169 to 0.257 | -14.2 % to +7.8 % | -8.6 % to +10.3 % |
+| ss_cold_res_low | 0.142 to 0.238 | -12.9 % to +7.2 % | -9.1 % to +11.7 % |
+| ff_hot_res_high | 0.190 to 0.201 | -15.4 % to +8.3 % | -9.8 % to +13.7 % |
 
-Each drift is the lowest and highest over both supplies and every temperature. The window closes between ss_cold, which allows at most 0.177, and ff_hot_res_high, which needs at least 0.190. Both have the high resistor corner. At ss_cold the documented drift reaches +15.4 % at 125 C, and at ff_hot_res_high the kit's drift reaches -15.3 % at 125 C.
+Each drift is the lowest and highest over both supplies and every temperature. The window closes between ss_cold, which allows at most 0.177, and ff_hot_res_high, which needs at least 0.190. Both have the high resistor corner. At ss_cold the documented drift reaches +15.3 % at 125 C, and at ff_hot_res_high the kit's drift reaches -15.4 % at 125 C.
 
 ### Why the window closes
 
-At 125 C with rs = 2300 ohm per square the documented coefficients lower every res_xhigh_po to 0.769 of its value at 27 C. If both currents scaled as 1/R, the documented output at 125 C would be 1.300 times the kit's, and a kit drift between -15 % and -11.5 % would keep both inside 15 %. The CTAT current scales faster than 1/R, because VGS5 rises by n UT, about 77 mV at 125 C, for each e-fold of IC, against a VGS5 of 0.50 to 0.53 V at 125 C (the node rc of the predictions at ff_hot_res_high and ff_hot in the sizing file). The drifts of ss_cold at 125 C, -13.9 % with the kit's resistor and +15.4 % with the documented coefficients, put the documented output at 1.340 times the kit's, which is the output moving as R to the power -1.12. That leaves a kit drift between -15 % and -14.2 %. The kit's drift at 125 C differs by 1.4 points between ss_cold and ff_hot_res_high at the same share, because VGS5 differs by about 0.1 V between them. No share fits both.
+At 125 C with rs = 2300 ohm per square the documented coefficients lower every res_xhigh_po to 0.769 of its value at 27 C. If both currents scaled as 1/R, the documented output at 125 C would be 1.300 times the kit's, and a kit drift between -15 % and -11.5 % would keep both inside 15 %. The CTAT current scales faster than 1/R, because VGS5 rises by n UT, about 77 mV at 125 C, for each e-fold of IC, against a VGS5 of 0.50 to 0.53 V at 125 C (the node rc of the predictions at ff_hot_res_high and ff_hot in the sizing file). The drifts of ss_cold at 125 C, -13.9 % with the kit's resistor and +15.3 % with the documented coefficients, put the documented output at 1.339 times the kit's, which is the output moving as R to the power -1.11. That leaves a kit drift between -15 % and -14.1 %. The kit's drift at 125 C differs by 1.4 points between ss_cold and ff_hot_res_high at the same share, because VGS5 differs by about 0.1 V between them. No share fits both.
 
 ### Attempts
 
@@ -121,13 +129,13 @@ The tool checks every device that must stay saturated at every corner at 2.6 V a
 
 | Corner | Device | Margin (V) | VSB (V) |
 |---|---|---|---|
-| tt | MD | 0.129 | 0 |
-| ss_cold | MD | 0.086 | 0 |
-| ff_hot | MNC1 | 0.083 | 0.420 |
-| ss_cold_res_low | MD | 0.081 | 0 |
-| ff_hot_res_high | MNC1 | 0.091 | 0.391 |
+| tt | MD | 0.131 | 0 |
+| ss_cold | MD | 0.088 | 0 |
+| ff_hot | MNC1 | 0.070 | 0.432 |
+| ss_cold_res_low | MD | 0.082 | 0 |
+| ff_hot_res_high | MNC1 | 0.082 | 0.400 |
 
-MD has the least margin at the slow, cold corners, and less with the low resistors, which carry more current. MCO, the CTAT copy, has less margin with the high resistors, because the lower IP lowers pc. The tests change one size of each, starting from the first cascode bias, and find a sizing refused at ss_cold_res_low that fits at ss_cold, and the reverse.
+MD has the least margin at the slow, cold corners, and less with the low resistors, which carry more current. The margins come from the solved node voltages, and the test `test_node_voltages_match_ngspice` holds every node of the core within 20 mV of ngspice at ss_cold_res_low and ff_hot. The largest differences are 3.8 mV at nc and 15.3 mV at pc, both in the stacks of the cascode bias. MCO, the CTAT copy, has less margin with the high resistors, because the lower IP lowers pc. The tests change one size of each, starting from the first cascode bias, and find a sizing refused at ss_cold_res_low that fits at ss_cold, and the reverse.
 
 ## Start-up
 
@@ -151,13 +159,13 @@ The core current at 3.8 V, with the kit's resistor and with the documented coeff
 
 | Corner | Kit's resistor (nA) | Documented coefficients (nA) | Bound (nA) |
 |---|---|---|---|
-| tt | 486.7 | 489.2 | 700 |
-| ss_cold | 445.6 | 374.8 | 1000 |
-| ff_hot | 520.4 | 665.9 | 1000 |
-| ss_cold_res_low | 609.3 | 521.5 | 1000 |
-| ff_hot_res_high | 375.8 | 501.5 | 1000 |
+| tt | 486.4 | 488.9 | 700 |
+| ss_cold | 445.7 | 374.9 | 1000 |
+| ff_hot | 519.9 | 665.3 | 1000 |
+| ss_cold_res_low | 609.4 | 521.6 | 1000 |
+| ff_hot_res_high | 375.4 | 501.1 | 1000 |
 
-IP takes 110 nA of the 487 nA at tt, with both bias branches, and the copy of IP a further 37 nA in MD.
+IP takes 110 nA of the 486 nA at tt, with both bias branches, and the copy of IP a further 37 nA in MD.
 
 ## Prediction against ngspice
 
@@ -167,22 +175,28 @@ The test `test_prediction_matches_ngspice_on_the_netlist` runs it on `build/netl
 
 | Corner | IP | IC | Output | Core current |
 |---|---|---|---|---|
-| tt | +0.03 % | -0.02 % | -0.14 % | -0.04 % |
-| ss_cold | +0.02 % | -0.03 % | -0.23 % | -0.11 % |
-| ff_hot | -0.09 % | -0.06 % | -0.19 % | -0.15 % |
-| ss_cold_res_low | +0.27 % | -0.03 % | -0.25 % | -0.07 % |
-| ff_hot_res_high | -0.08 % | -0.06 % | -0.23 % | -0.14 % |
+| tt | +0.07 % | -0.02 % | -0.20 % | -0.04 % |
+| ss_cold | +0.22 % | -0.03 % | -0.16 % | -0.04 % |
+| ff_hot | -0.09 % | -0.06 % | -0.27 % | -0.18 % |
+| ss_cold_res_low | +0.27 % | -0.03 % | -0.08 % | +0.02 % |
+| ff_hot_res_high | -0.06 % | -0.06 % | -0.36 % | -0.15 % |
 
-The predicted output is 199.98 nA at tt, and ngspice gives 200.26 nA. The row predict itself is judged on the extracted block once it is drawn.
+The predicted output is 200.00 nA at tt, and ngspice gives 200.39 nA. The row predict itself is judged on the extracted block once it is drawn.
 
 ## Checks of the equations
 
 | Check | Test | Result |
 |---|---|---|
-| IP of a weak-inversion beta multiplier (MN1 eight units, K = 8, RB = 2 Mohm) against n UT ln K / (RB (1 + eta)), with n from gm/ID and eta from VTH at two VSB | `test_weak_inversion_beta_multiplier_against_hand_value` | 40.35 nA against 42.15 nA (n = 2.191, eta = 0.398), ratio 0.957 |
-| The tool's drift with the kit's resistor, against ngspice on the netlist at tt and 2.6 V, at every 15 C | `test_kit_drift_matches_ngspice_at_tt` | within 0.16 points, the largest at -40 C |
-| The tool's drift with the documented coefficients at 125 C, against ngspice on the netlist with every segment of RB and RC rewritten to its documented length | `test_documented_drift_matches_ngspice_at_125_c` | +12.69 % against +12.72 % |
+| IP of a weak-inversion beta multiplier (MN1 eight units, K = 8, RB = 2 Mohm) against n UT ln K / (RB (1 + eta)), with n from gm/ID and eta from VTH at two VSB | `test_weak_inversion_beta_multiplier_against_hand_value` | 40.36 nA against 42.14 nA (n = 2.190, eta = 0.398), ratio 0.958 |
+| The tool's drift with the kit's resistor, against ngspice on the netlist at tt and 2.6 V, at every 15 C | `test_kit_drift_matches_ngspice_at_tt` | within 0.06 points, the largest at 110 and 125 C |
+| The tool's drift with the documented coefficients at 125 C, against ngspice on the netlist with every segment of RB and RC rewritten to its documented length | `test_documented_drift_matches_ngspice_at_125_c` | +12.65 % against +12.71 % |
 | One resistor at 125 C against R(25) (1 + tc1 100 + tc2 100^2), and against ngspice applying tc1 and tc2 to a plain resistor | `test_documented_drift_of_one_resistor_at_125_c` | equal |
+
+## Operating points in ngspice
+
+The kit's res_xhigh_po holds a voltage coefficient that turns its resistance negative some hundreds of volts across a segment. When the first Newton solve of an operating point fails, the fallbacks of ngspice can settle there, with the nodes inside RB or RC at hundreds or thousands of volts and the output several microamperes. The study `doc/study/operating_points.py` (output in `doc/study/operating_points.out`) solves the core in separate runs at every 15 C from -40 to 125 C, at every locked corner and at 2.6 V and 3.8 V. With the default settings 5 of the 130 points settled outside the rails, for example tt at 2.6 V and -25 C. The other three settings left 3, 7 and 17 points outside, and every point had a setting that settled inside.
+
+The benches of the tool therefore check every node of an operating point against the rails, with 0.5 V to spare, and repeat the run with the next of four convergence settings when a node lies outside: the default, source stepping alone (`noopiter gminsteps=0`), 100 gmin steps, and 500 Newton iterations. A run in which ngspice reports an error also moves on to the next setting, and a run with no setting inside the rails fails. Each bench names the setting that it used. A line that ngspice skips with a warning, such as a resistor without a value, counts as an error. Review finding R16 holds this for the benches of the whole reference.
 
 ## Open items
 
