@@ -111,7 +111,7 @@ class Transistor:
     A stack of equal devices carries the current of one of them divided by the stack count, with
     the drain voltage held to the saturation voltage. Only the top device of a saturated stack sees
     the drain voltage beyond saturation, so one device at the whole drain voltage would count its
-    output conductance for the whole stack, which reads the current 9 to 15 % high.
+    output conductance once for every device of the stack and read the current high.
     """
 
     def __init__(self, mos: Mos, data: tables.Slice):

@@ -77,8 +77,6 @@ A stack of equal devices carries the current of one of its devices divided by th
 | three devices | +2.26 % | +2.83 % |
 | four devices | +4.20 % | +4.34 % |
 
-Without the held drain voltage the same stacks read 6 to 15 % high, and nc and pc of the core came out 17 to 28 mV off.
-
 The tool measures res_xhigh_po in ngspice at each process and resistor setting, at two lengths of each width, and takes the head resistance and the resistance per micrometre from them. Eight segments of 0.35 um by 13.35 um give 786 kohm at tt, as the PTAT core's design note has it. With the documented coefficients every res_xhigh_po is scaled by 1 + tc1 (T - 25) + tc2 (T - 25)^2, with tc1 = -1.47e-3 - 5e-7 rs, tc2 = 2.7e-6 and the corner's sheet resistance rs (1700, 2000 or 2300 ohm per square).
 
 The tables hold three temperatures. The drift over -40 to 125 C in 15 C steps is therefore the quadratic through the solutions at -40, 27 and 125 C, for each copy.
@@ -149,7 +147,7 @@ Each loop has a sense device on its gate voltage (MNS on ng, MNSC on rc), an alw
 | ss_cold_res_low | 0.063 | 0.847, 0.868 | 12.3 | 7.7e9, 1.2e10 |
 | ff_hot_res_high | 0.203 | 0.538, 0.504 | 83.3 | 65, 42 |
 
-The figures are at 2.6 V. With the first sense length of 4 um the leaker outweighed the sense device by only 1.53 when cold. When cold, both currents lie far under the 1 pS that ngspice puts across every junction, and the PTAT core's design note describes how su then rests at half the rail in ngspice.
+The figures are at 2.6 V. When cold, both currents lie far under the 1 pS that ngspice puts across every junction, and the PTAT core's design note describes how su then rests at half the rail in ngspice.
 
 The injectors leak with their gates at 50 mV. At 3.8 V their leakage is 0.181 nA at ff_hot and at ff_hot_res_high, which is 0.09 % of the output against the 1 % that the start-up may take.
 
@@ -171,7 +169,7 @@ IP takes 110 nA of the 486 nA at tt, with both bias branches, and the copy of IP
 
 `pacebias predict --bench` is the command of the bench predict. It takes the corner from SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP and the resistor setting from the limits file by the corner's name, and refuses a name that the file lacks. It simulates $SIGNOFF_NETLIST with $SIGNOFF_HEADER, loads each output with the bench load, and measures IP and IC with rulers: each ruler is a copy of RB or RC, as sized, driven by the voltage of the net rb or rc. It prints `error_pct` for IP, IC, the output and the core current.
 
-The test `test_prediction_matches_ngspice_on_the_netlist` runs it on `build/netlist/bias_core.spice` at every locked corner, with the models loaded as signoff loads them:
+The test `test_prediction_matches_ngspice_on_the_netlist` runs it on the netlist that `pacebias netlist` writes from the sizing, at every locked corner, with the models loaded as signoff loads them:
 
 | Corner | IP | IC | Output | Core current |
 |---|---|---|---|---|
