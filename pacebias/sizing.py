@@ -158,7 +158,7 @@ def choose_sense(design: core.Design, spec, folder="build/tables", log=print) ->
         devices = dict(design.devices, mns=replace(design.devices["mns"], l=length),
                        mnsc=replace(design.devices["mnsc"], l=length))
         score = math.inf
-        for m, solution in solutions:
+        for _, solution in solutions:
             trial = core.Models(devices, solution.conditions.process, solution.conditions.temp, folder)
             for entry in core.startup(trial, solution).values():
                 score = min(score, entry["zero_state_ratio"], entry["operating_ratio"] / core.SENSE_RATIO)
