@@ -45,7 +45,9 @@ SIZING := build/sizing/bias_ref.json
 
 size: $(SIZING)
 
-$(SIZING): design/bias_ref.toml signoff/bias_ref.limits.toml $(wildcard pacebias/*.py) | tables
+SIZING_SOURCES := $(addprefix pacebias/,core.py sizing.py kit.py spec.py tables.py sizes.py)
+
+$(SIZING): design/bias_ref.toml signoff/bias_ref.limits.toml $(SIZING_SOURCES) | tables
 	$(PACEBIAS) size $< --out $@
 
 # Views from the sizes files and the sizing

@@ -197,12 +197,6 @@ class Solution:
     def icore(self):
         return self.currents["icore"]
 
-    def isum_share_p(self):
-        return self.currents["isum"] / self.currents["ip_copy"]
-
-    def isum_share_c(self):
-        return self.currents["isum"] / self.currents["ic_copy"]
-
 
 def _bisect(residual, what, low=2e-9, high=1e-5):
     """Find the lowest root of a residual of log current that falls through zero, above zero current."""
@@ -631,8 +625,9 @@ def dimension(devices: dict, share: float, spec, folder="build/tables") -> Desig
     for _ in range(4):
         rb, rc = rb_for(m, ip, nominal.vdd), rc_for(m, ic, nominal.vdd)
         solution = solve(m, conditions_at(nominal), rb, rc)
-        scale = target / solution.iout
-        ip *= scale * share * solution.isum_share_p()
-        ic *= scale * (1 - share) * solution.isum_share_c()
+        # Move each copy to its share of the sum, and the sum to the output's target
+        summed = solution.currents["isum"] * target / solution.iout
+        ip *= share * summed / solution.currents["ip_copy"]
+        ic *= (1 - share) * summed / solution.currents["ic_copy"]
     resistors = {"rb": resistor_for("rb", rb), "rc": resistor_for("rc", rc)}
     return Design(devices, resistors, share)

@@ -5,9 +5,10 @@ import os
 import re
 import subprocess
 import tempfile
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from pacebias.sizes import load_toml
 
 # Kits that the tool knows, by the name that the specification uses
 KITS = {"sky130": "sky130A"}
@@ -62,14 +63,7 @@ def kit_folder(kit: str) -> Path:
 def read_corners(path=LIMITS) -> dict[str, Corner]:
     """Read the corners of a limits file by name."""
     path = Path(path)
-    try:
-        with open(path, "rb") as file:
-            data = tomllib.load(file)
-    except FileNotFoundError:
-        raise KitError(f"{path}: no such file") from None
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise KitError(f"{path}: not a readable limits file ({error})") from None
-    entries = data.get("corner")
+    entries = load_toml(path, str(path), KitError).get("corner")
     if not isinstance(entries, list) or not entries:
         raise KitError(f"{path}: no [[corner]] entries")
     corners = {}
@@ -98,10 +92,9 @@ def corner(name: str, path=LIMITS) -> Corner:
 def limit(row: str, bound: str, path=LIMITS) -> float:
     """Give the min or max of a row of a limits file."""
     try:
-        with open(path, "rb") as file:
-            rows = {spec["name"]: spec for spec in tomllib.load(file).get("spec", [])}
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError, KeyError, TypeError) as error:
-        raise KitError(f"{path}: not a readable limits file ({error})") from None
+        rows = {spec["name"]: spec for spec in load_toml(Path(path), str(path), KitError).get("spec", [])}
+    except (KeyError, TypeError) as error:
+        raise KitError(f"{path}: a [[spec]] row lacks or garbles its name ({error})") from None
     if row not in rows or bound not in rows[row]:
         raise KitError(f"{path}: row {row} has no {bound}")
     return float(rows[row][bound])

@@ -59,31 +59,35 @@ class Topology:
     groups: tuple[Group, ...]
 
 
+# PTAT loop with its cascode bias, which both cells hold
+PTAT_LOOP = (
+    Group("PTAT pair and RB", (
+        MosInstance("mn1", "d1", "ng", "vss", "vss", "n"),
+        MosInstance("mn2", "d2", "ng", "rb", "vss", "n"),
+        ResistorInstance("rb", "rb", "vss", "vss"),
+    )),
+    Group("PMOS mirror", (
+        MosInstance("mp1", "a1", "pg", "vdd", "vdd", "p"),
+        MosInstance("mp2", "a2", "pg", "vdd", "vdd", "p"),
+        MosInstance("mp3", "nc", "pg", "vdd", "vdd", "p"),
+    )),
+    Group("Loop cascodes", (
+        MosInstance("mnc1", "ng", "nc", "d1", "vss", "n"),
+        MosInstance("mnc2", "pg", "nc", "d2", "vss", "n"),
+        MosInstance("mpc1", "ng", "pc", "a1", "vdd", "p"),
+        MosInstance("mpc2", "pg", "pc", "a2", "vdd", "p"),
+    )),
+    Group("Cascode bias", (
+        MosInstance("mnb", "nc", "nc", "vss", "vss", "n"),
+        MosInstance("mn3", "pc", "nc", "vss", "vss", "n"),
+        MosInstance("mpb", "pc", "pc", "vdd", "vdd", "p"),
+    )),
+)
+
 PTAT_CORE = Topology(
     title="PTAT core",
     ports=("vdd", "vss", "pg", "pc", "nc", "ng"),
-    groups=(
-        Group("PTAT pair and RB", (
-            MosInstance("mn1", "d1", "ng", "vss", "vss", "n"),
-            MosInstance("mn2", "d2", "ng", "rb", "vss", "n"),
-            ResistorInstance("rb", "rb", "vss", "vss"),
-        )),
-        Group("PMOS mirror", (
-            MosInstance("mp1", "a1", "pg", "vdd", "vdd", "p"),
-            MosInstance("mp2", "a2", "pg", "vdd", "vdd", "p"),
-            MosInstance("mp3", "nc", "pg", "vdd", "vdd", "p"),
-        )),
-        Group("Loop cascodes", (
-            MosInstance("mnc1", "ng", "nc", "d1", "vss", "n"),
-            MosInstance("mnc2", "pg", "nc", "d2", "vss", "n"),
-            MosInstance("mpc1", "ng", "pc", "a1", "vdd", "p"),
-            MosInstance("mpc2", "pg", "pc", "a2", "vdd", "p"),
-        )),
-        Group("Cascode bias", (
-            MosInstance("mnb", "nc", "nc", "vss", "vss", "n"),
-            MosInstance("mn3", "pc", "nc", "vss", "vss", "n"),
-            MosInstance("mpb", "pc", "pc", "vdd", "vdd", "p"),
-        )),
+    groups=PTAT_LOOP + (
         # mpl is off, with its gate on vdd. Its leakage is the always-on current that holds
         # su high, and so mni on, while mns, a copy of MN1, carries no current.
         Group("Start-up", (
@@ -104,28 +108,9 @@ PTAT_CORE = Topology(
 BIAS_CORE = Topology(
     title="Core of the bias reference",
     ports=("vdd", "vss", "out"),
-    groups=(
-        Group("PTAT pair and RB", (
-            MosInstance("mn1", "d1", "ng", "vss", "vss", "n"),
-            MosInstance("mn2", "d2", "ng", "rb", "vss", "n"),
-            ResistorInstance("rb", "rb", "vss", "vss"),
-        )),
-        Group("PMOS mirror", (
-            MosInstance("mp1", "a1", "pg", "vdd", "vdd", "p"),
-            MosInstance("mp2", "a2", "pg", "vdd", "vdd", "p"),
-            MosInstance("mp3", "nc", "pg", "vdd", "vdd", "p"),
-        )),
-        Group("Loop cascodes", (
-            MosInstance("mnc1", "ng", "nc", "d1", "vss", "n"),
-            MosInstance("mnc2", "pg", "nc", "d2", "vss", "n"),
-            MosInstance("mpc1", "ng", "pc", "a1", "vdd", "p"),
-            MosInstance("mpc2", "pg", "pc", "a2", "vdd", "p"),
-        )),
-        Group("Cascode bias", (
-            MosInstance("mnb", "nc", "nc", "vss", "vss", "n"),
-            MosInstance("mn3", "pc", "nc", "vss", "vss", "n"),
-            MosInstance("mpb", "pc", "pc", "vdd", "vdd", "p"),
-        )),
+    groups=PTAT_LOOP + (
+        # The planted fault startup_removed takes MNI out of the PTAT core only, so the core of the
+        # reference keeps a start-up group of its own.
         Group("PTAT start-up", (
             MosInstance("mns", "su", "ng", "vss", "vss", "n"),
             MosInstance("mpl", "su", "vdd", "vdd", "vdd", "p"),

@@ -91,7 +91,7 @@ def _fields(device) -> dict:
 
 def read(path) -> Sizes:
     source = str(path)
-    data = _load(Path(path), source)
+    data = load_toml(Path(path), source, SizesError)
 
     # Reject unknown tables
     for name in data:
@@ -114,18 +114,19 @@ def read(path) -> Sizes:
     return Sizes(source, cell, mos, resistors, layout)
 
 
-def _load(path: Path, source: str) -> dict:
+def load_toml(path: Path, source: str, error_class) -> dict:
+    """Read a TOML file, raising the caller's error with the file's name and the place of a fault."""
     try:
         with open(path, "rb") as file:
             return tomllib.load(file)
     except FileNotFoundError:
-        raise SizesError(f"{source}: no such file") from None
+        raise error_class(f"{source}: no such file") from None
     except OSError as error:
-        raise SizesError(f"{source}: {error.strerror}") from None
+        raise error_class(f"{source}: {error.strerror}") from None
     except UnicodeDecodeError as error:
-        raise SizesError(f"{source}: not UTF-8 text at byte {error.start}") from None
+        raise error_class(f"{source}: not UTF-8 text at byte {error.start}") from None
     except tomllib.TOMLDecodeError as error:
-        raise SizesError(f"{source}: {_where(error)}") from None
+        raise error_class(f"{source}: {_where(error)}") from None
 
 
 def _where(error: tomllib.TOMLDecodeError) -> str:

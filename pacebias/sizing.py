@@ -5,7 +5,7 @@ import math
 from dataclasses import replace
 from pathlib import Path
 
-from pacebias import core, kit, spec as spec_reader
+from pacebias import core, kit
 from pacebias.sizes import Cell, Layout, Mos, Resistor, Sizes
 
 CORE_CELL = "bias_core"
@@ -294,7 +294,3 @@ def to_sizes(data: dict, design: core.Design, source: str) -> Sizes:
     """Give a sizing as the sizes that the netlist writer reads."""
     cell = Cell(data.get("cell", CORE_CELL), data["predictions"][data["spec"]["corners"][0]]["ip_na"])
     return Sizes(source, cell, design.devices, design.resistors, Layout(**data["layout"]))
-
-
-def read_spec(path):
-    return spec_reader.read(path)

@@ -1,13 +1,12 @@
 """Specification file reader"""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from pacebias import kit
 from pacebias.tables import TEMPERATURES as TABLE_TEMPS
-from pacebias.sizes import CELL_NAME, _kind, _number, _where
+from pacebias.sizes import CELL_NAME, _kind, _number, load_toml
 
 REFERENCE_TEMP = 27.0
 KEYS = {
@@ -50,17 +49,7 @@ class Spec:
 
 def read(path) -> Spec:
     source = str(path)
-    try:
-        with open(path, "rb") as file:
-            data = tomllib.load(file)
-    except FileNotFoundError:
-        raise SpecError(f"{source}: no such file") from None
-    except OSError as error:
-        raise SpecError(f"{source}: {error.strerror}") from None
-    except UnicodeDecodeError as error:
-        raise SpecError(f"{source}: not UTF-8 text at byte {error.start}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{source}: {_where(error)}") from None
+    data = load_toml(Path(path), source, SpecError)
 
     # Check tables and keys
     if set(data) != {"reference"}:

@@ -587,8 +587,10 @@ def test_bench_reads_a_wrapped_port_list(tmp_path):
 def test_limit_of_an_absent_row_is_refused():
     with pytest.raises(kit.KitError, match="row nokit has no max"):
         kit.limit("nokit", "max")
-    with pytest.raises(kit.KitError, match="not a readable limits file"):
+    with pytest.raises(kit.KitError, match="spec_absent.toml: no such file"):
         kit.limit("icore", "max", CASES / "spec_absent.toml")
+    with pytest.raises(kit.KitError, match=r"spec_garbled.toml: line 11, column 16"):
+        kit.limit("icore", "max", CASES / "spec_garbled.toml")
 
 
 @pytest.mark.parametrize("order", [("ss_cold", "tt", "ff_hot_res_high"), ("ff_hot_res_high", "tt", "ss_cold")])
