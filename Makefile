@@ -6,9 +6,9 @@ PYTHON := $(VENV)/bin/python
 # fault, builds from its own files and not from the checkout that the editable install names.
 PACEBIAS := $(PYTHON) -m pacebias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := ptat_core
+CELLS := cascode_bias ptat_core ctat_loop summing_stage
 
-.PHONY: all check test tables tables-all bench-tables figures size views netlist sizes layout signoff lock clean
+.PHONY: all check test tables tables-all bench-tables figures size views netlist layout signoff lock clean
 
 all: tables size views signoff
 
@@ -50,7 +50,7 @@ SIZING_SOURCES := $(addprefix pacebias/,core.py sizing.py kit.py spec.py tables.
 $(SIZING): design/bias_ref.toml signoff/bias_ref.limits.toml $(SIZING_SOURCES) | tables
 	$(PACEBIAS) size $< --out $@
 
-# Views from the sizes files and the sizing
+# Views from the sizing
 views: netlist layout
 
 netlist: $(CELLS:%=build/netlist/%.spice) build/netlist/bias_core.spice
@@ -58,19 +58,17 @@ netlist: $(CELLS:%=build/netlist/%.spice) build/netlist/bias_core.spice
 build/netlist/bias_core.spice: $(SIZING) pacebias/netlist.py
 	$(PACEBIAS) netlist $< --out $@
 
-build/netlist/%.spice: design/%.toml $(VENV)/done pacebias/netlist.py pacebias/sizes.py
-	$(PACEBIAS) netlist $< --out $@
-
-sizes: $(CELLS:%=build/sizes/%.json)
-
-build/sizes/%.json: design/%.toml $(VENV)/done pacebias/sizes.py
-	$(PACEBIAS) sizes $< --json $@
+build/netlist/%.spice: $(SIZING) pacebias/netlist.py
+	$(PACEBIAS) netlist $< --cell $* --out $@
 
 layout: $(CELLS:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/%.tcl build/sizes/%.json
+# Draw each cell from the sizing, after the cells that it places
+build/gds/ptat_core.gds: build/gds/cascode_bias.gds
+
+build/gds/%.gds: layout/%.tcl $(SIZING)
 	@mkdir -p build/log
-	SIZES=build/sizes/$*.json MAG_DIR=build/mag GDS_DIR=build/gds \
+	SIZING=$(SIZING) MAG_DIR=build/mag GDS_DIR=build/gds \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/log/$*.magic.log 2>&1
 	@grep -q "^$*: wrote" build/log/$*.magic.log || { tail -20 build/log/$*.magic.log; exit 1; }
 

@@ -3,7 +3,7 @@
 * Supply, cell and copy
 vvdd vdd 0 dc {vdd} ac 1 pwl(0 {vdd} 1u {vdd})
 vcopy vdd copy 0
-xdut vdd 0 pg pc nc ng ptat_core
+xdut vdd 0 pg pc nc ng rb ptat_core
 xcopy1 c1 pg copy vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=2
 xcopy2 c2 pc c1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=1
 vload c2 0 1.0

@@ -2,7 +2,7 @@
 
 * Supply and cell
 vvdd vdd 0 {vdd}
-xdut vdd 0 pg pc nc ng ptat_core
+xdut vdd 0 pg pc nc ng rb ptat_core
 
 * Replicas of the sense device MNS, with its gate on ng and on vss, and of the leaker MPL
 * Each drain sits at half the rail on its own source, which reads the current that the device

@@ -3,7 +3,7 @@
 package require json
 
 # Read sizes
-set sizes_file $::env(SIZES)
+set sizes_file $::env(SIZING)
 set handle [open $sizes_file]
 set sizes [json::json2dict [read $handle]]
 close $handle

@@ -87,6 +87,8 @@ def _parser() -> argparse.ArgumentParser:
     command = commands.add_parser("netlist", help="write the SPICE subcircuit of a cell")
     command.add_argument("file", metavar="FILE", help="sizes file (TOML) or sizing file (JSON)")
     command.add_argument("--out", metavar="OUT", required=True, help="SPICE file to write")
+    command.add_argument("--cell", metavar="CELL",
+                         help="a cell of the design (default: the file's own), with the cells that it instances")
     command.set_defaults(command=_netlist)
 
     # Add tables command
@@ -177,9 +179,10 @@ def _netlist(arguments) -> str:
         cell_sizes = sizing.to_sizes(data, design, arguments.file)
     else:
         cell_sizes = sizes.read(arguments.file)
-    text = netlist.render(cell_sizes)
+    cell = arguments.cell or cell_sizes.cell.name
+    text = netlist.render(cell_sizes, cell=cell)
     _write(Path(arguments.out), text)
-    return f"Wrote the subcircuit {cell_sizes.cell.name} to {arguments.out}"
+    return f"Wrote the subcircuit {cell} to {arguments.out}"
 
 
 def _tables(arguments) -> str:

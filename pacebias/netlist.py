@@ -67,7 +67,28 @@ class Topology:
     groups: tuple[Group, ...]
 
 
-# PTAT loop with its cascode bias, which both cells hold
+@dataclass(frozen=True)
+class CellInstance:
+    name: str
+    cell: str
+    nets: tuple[str, ...]
+
+
+# Cells of the core, each a subcircuit that the layout draws as a cell of its own
+CASCODE_BIAS = Topology(
+    title="Cascode bias",
+    ports=("vdd", "vss", "nc", "pc"),
+    groups=(
+        Group("NMOS diode stack and its copy", (
+            MosInstance("mnb", "nc", "nc", "vss", "vss", "n"),
+            MosInstance("mn3", "pc", "nc", "vss", "vss", "n"),
+        )),
+        Group("PMOS diode stack", (
+            MosInstance("mpb", "pc", "pc", "vdd", "vdd", "p"),
+        )),
+    ),
+)
+
 PTAT_LOOP = (
     Group("PTAT pair and RB", (
         MosInstance("mn1", "d1", "ng", "vss", "vss", "n"),
@@ -85,23 +106,22 @@ PTAT_LOOP = (
         MosInstance("mpc1", "ng", "pc", "a1", "vdd", "p"),
         MosInstance("mpc2", "pg", "pc", "a2", "vdd", "p"),
     )),
-    Group("Cascode bias", (
-        MosInstance("mnb", "nc", "nc", "vss", "vss", "n"),
-        MosInstance("mn3", "pc", "nc", "vss", "vss", "n"),
-        MosInstance("mpb", "pc", "pc", "vdd", "vdd", "p"),
+    # mpl is off, with its gate on vdd. Its leakage is the always-on current that holds
+    # su high, and so mni on, while mns, a copy of MN1, carries no current.
+    Group("Start-up", (
+        MosInstance("mns", "su", "ng", "vss", "vss", "n"),
+        MosInstance("mpl", "su", "vdd", "vdd", "vdd", "p"),
+        MosInstance("mni", "pg", "su", "vss", "vss", "n"),
     )),
 )
 
+# The net rb is a port, so that a bench of the core reads the voltage of RB at the top level
 PTAT_CORE = Topology(
     title="PTAT core",
-    ports=("vdd", "vss", "pg", "pc", "nc", "ng"),
+    ports=("vdd", "vss", "pg", "pc", "nc", "ng", "rb"),
     groups=PTAT_LOOP + (
-        # mpl is off, with its gate on vdd. Its leakage is the always-on current that holds
-        # su high, and so mni on, while mns, a copy of MN1, carries no current.
-        Group("Start-up", (
-            MosInstance("mns", "su", "ng", "vss", "vss", "n"),
-            MosInstance("mpl", "su", "vdd", "vdd", "vdd", "p"),
-            MosInstance("mni", "pg", "su", "vss", "vss", "n"),
+        Group("Cascode bias", (
+            CellInstance("xbias", "cascode_bias", ("vdd", "vss", "nc", "pc")),
         )),
         Group("Dummies", (
             MosDummy("dmn", "mn1", "vss", "pair_dummies"),
@@ -111,53 +131,73 @@ PTAT_CORE = Topology(
     ),
 )
 
-# Core of the bias reference: the PTAT loop with its cascode bias and start-up, the CTAT branch,
-# the summing stage, MD and one cascoded copy of it as the output
+CTAT_BRANCH = (
+    Group("Emitter copy and PNP", (
+        MosInstance("mpe", "e", "pg", "vdd", "vdd", "p"),
+        BipolarInstance("q1", "vss", "vss", "e"),
+    )),
+    Group("Amplifier", (
+        MosInstance("mat", "t", "pg", "vdd", "vdd", "p"),
+        MosInstance("ma1", "f1", "e", "t", "t", "p"),
+        MosInstance("ma2", "f2", "rc", "t", "t", "p"),
+        MosInstance("mf1", "f1", "ng", "vss", "vss", "n"),
+        MosInstance("mf2", "f2", "ng", "vss", "vss", "n"),
+        MosInstance("mfc1", "o1", "nc", "f1", "vss", "n"),
+        MosInstance("mfc2", "fg", "nc", "f2", "vss", "n"),
+        MosInstance("ml1", "ld1", "o1", "vdd", "vdd", "p"),
+        MosInstance("ml2", "ld2", "o1", "vdd", "vdd", "p"),
+        MosInstance("mlc1", "o1", "pc", "ld1", "vdd", "p"),
+        MosInstance("mlc2", "fg", "pc", "ld2", "vdd", "p"),
+    )),
+    Group("Follower and RC", (
+        MosInstance("mnf", "cp", "fg", "rc", "vss", "n"),
+        ResistorInstance("rc", "rc", "vss", "vss"),
+    )),
+)
+
+# The nets e and rc are ports, so that a bench reads the amplifier's inputs at the top level
+CTAT_LOOP = Topology(
+    title="CTAT loop",
+    ports=("vdd", "vss", "pg", "pc", "nc", "ng", "cp", "e", "rc"),
+    groups=CTAT_BRANCH + (
+        Group("Dummies", (
+            ResistorDummy("drc", "rc", "vss"),
+        )),
+    ),
+)
+
+SUMMING = (
+    Group("Follower copy", (
+        MosInstance("mpf", "cp", "cp", "vdd", "vdd", "p"),
+        MosInstance("mco", "sc", "cp", "vdd", "vdd", "p"),
+        MosInstance("mcoc", "sum", "pc", "sc", "vdd", "p"),
+    )),
+    Group("PTAT copy", (
+        MosInstance("mpo", "sp", "pg", "vdd", "vdd", "p"),
+        MosInstance("mpoc", "sum", "pc", "sp", "vdd", "p"),
+    )),
+)
+
+SUMMING_STAGE = Topology(
+    title="Summing stage",
+    ports=("vdd", "vss", "pg", "pc", "cp", "sum"),
+    groups=SUMMING,
+)
+
+OUTPUT_COPY = Group("MD and the output copy", (
+    MosInstance("md", "dd", "sum", "vss", "vss", "n"),
+    MosInstance("mdc", "sum", "nc", "dd", "vss", "n"),
+    MosInstance("mo", "do", "sum", "vss", "vss", "n"),
+    MosInstance("moc", "out", "nc", "do", "vss", "n"),
+))
+
+# Core of the bias reference, as one flat subcircuit: the cells above, MD and one cascoded copy of
+# it as the output. Benches and the loop break read it flat, as they read an extracted netlist.
 BIAS_CORE = Topology(
     title="Core of the bias reference",
     ports=("vdd", "vss", "out"),
-    groups=PTAT_LOOP + (
-        # The planted fault startup_removed takes MNI out of the PTAT core only, so the core of the
-        # reference keeps a start-up group of its own.
-        Group("PTAT start-up", (
-            MosInstance("mns", "su", "ng", "vss", "vss", "n"),
-            MosInstance("mpl", "su", "vdd", "vdd", "vdd", "p"),
-            MosInstance("mni", "pg", "su", "vss", "vss", "n"),
-        )),
-        Group("Emitter copy and PNP", (
-            MosInstance("mpe", "e", "pg", "vdd", "vdd", "p"),
-            BipolarInstance("q1", "vss", "vss", "e"),
-        )),
-        Group("Amplifier", (
-            MosInstance("mat", "t", "pg", "vdd", "vdd", "p"),
-            MosInstance("ma1", "f1", "e", "t", "t", "p"),
-            MosInstance("ma2", "f2", "rc", "t", "t", "p"),
-            MosInstance("mf1", "f1", "ng", "vss", "vss", "n"),
-            MosInstance("mf2", "f2", "ng", "vss", "vss", "n"),
-            MosInstance("mfc1", "o1", "nc", "f1", "vss", "n"),
-            MosInstance("mfc2", "fg", "nc", "f2", "vss", "n"),
-            MosInstance("ml1", "ld1", "o1", "vdd", "vdd", "p"),
-            MosInstance("ml2", "ld2", "o1", "vdd", "vdd", "p"),
-            MosInstance("mlc1", "o1", "pc", "ld1", "vdd", "p"),
-            MosInstance("mlc2", "fg", "pc", "ld2", "vdd", "p"),
-        )),
-        Group("Follower and RC", (
-            MosInstance("mnf", "cp", "fg", "rc", "vss", "n"),
-            ResistorInstance("rc", "rc", "vss", "vss"),
-            MosInstance("mpf", "cp", "cp", "vdd", "vdd", "p"),
-        )),
-        Group("Summing stage", (
-            MosInstance("mpo", "sp", "pg", "vdd", "vdd", "p"),
-            MosInstance("mpoc", "sum", "pc", "sp", "vdd", "p"),
-            MosInstance("mco", "sc", "cp", "vdd", "vdd", "p"),
-            MosInstance("mcoc", "sum", "pc", "sc", "vdd", "p"),
-        )),
-        Group("MD and the output copy", (
-            MosInstance("md", "dd", "sum", "vss", "vss", "n"),
-            MosInstance("mdc", "sum", "nc", "dd", "vss", "n"),
-            MosInstance("mo", "do", "sum", "vss", "vss", "n"),
-            MosInstance("moc", "out", "nc", "do", "vss", "n"),
-        )),
+    groups=PTAT_LOOP + CASCODE_BIAS.groups + CTAT_BRANCH + SUMMING + (
+        OUTPUT_COPY,
         Group("Dummies", (
             MosDummy("dmn", "mn1", "vss", "pair_dummies"),
             MosDummy("dmp", "mp1", "vdd", "mirror_dummies"),
@@ -167,14 +207,30 @@ BIAS_CORE = Topology(
     ),
 )
 
-TOPOLOGIES = {"ptat_core": PTAT_CORE, "bias_core": BIAS_CORE}
+TOPOLOGIES = {
+    "cascode_bias": CASCODE_BIAS,
+    "ptat_core": PTAT_CORE,
+    "ctat_loop": CTAT_LOOP,
+    "summing_stage": SUMMING_STAGE,
+    "bias_core": BIAS_CORE,
+}
+
+# Cells that the layout draws, below the top cell of the core
+CORE_CELLS = ("cascode_bias", "ptat_core", "ctat_loop", "summing_stage")
 
 
-def render(sizes: Sizes, topology: Topology | None = None) -> str:
+def render(sizes: Sizes, topology: Topology | None = None, cell: str | None = None) -> str:
+    """Write the subcircuit of a cell, and after it the subcircuits that it instances.
+
+    The cell is the sizes' own by default, and then the sizes must hold exactly the devices that it and
+    its subcells use. Another cell of the sizes' design takes only its own devices from them.
+    """
+    own = cell is None or cell == sizes.cell.name
+    cell = sizes.cell.name if cell is None else cell
     if topology is None:
-        topology = _topology(sizes)
-    _check_devices(sizes, topology)
-    cell = sizes.cell.name
+        topology = _topology(sizes, cell)
+    cells = [(cell, topology)] + _subcells(sizes, topology)
+    _check_devices(sizes, cell, [body for _, body in cells], strict=own)
 
     # Write header
     lines = [
@@ -183,69 +239,79 @@ def render(sizes: Sizes, topology: Topology | None = None) -> str:
             "Change the specification or the sizing equations, and the topology in pacebias/netlist.py."
             if sizes.source.endswith(".json") else
             "Change the sizes there, and the topology in pacebias/netlist.py."),
-        "",
-        f".subckt {cell} {' '.join(topology.ports)}",
     ]
 
-    # Expand groups
-    for group in topology.groups:
-        group_lines = []
-        for instance in group.instances:
-            group_lines += _expand(instance, sizes)
-        if group_lines:
-            lines += ["", f"* {group.title}", *group_lines]
-
-    lines += ["", f".ends {cell}"]
-    _check_unique(sizes, lines)
+    # Write each subcircuit
+    for name, body in cells:
+        lines += ["", f".subckt {name} {' '.join(body.ports)}"]
+        for group in body.groups:
+            group_lines = []
+            for instance in group.instances:
+                group_lines += _expand(instance, sizes)
+            if group_lines:
+                lines += ["", f"* {group.title}", *group_lines]
+        lines += ["", f".ends {name}"]
+        _check_unique(sizes, lines[lines.index(f".subckt {name} {' '.join(body.ports)}"):])
     return "\n".join(lines) + "\n"
 
 
-def _topology(sizes: Sizes) -> Topology:
+def _topology(sizes: Sizes, cell: str) -> Topology:
     try:
-        return TOPOLOGIES[sizes.cell.name]
+        return TOPOLOGIES[cell]
     except KeyError:
         known = ", ".join(TOPOLOGIES)
-        raise NetlistError(
-            f"{sizes.source}: no topology for cell '{sizes.cell.name}' (known: {known})"
-        ) from None
+        raise NetlistError(f"{sizes.source}: no topology for cell '{cell}' (known: {known})") from None
 
 
-def _check_devices(sizes: Sizes, topology: Topology):
-    cell = sizes.cell.name
-
-    # Collect devices of the topology
-    used = {"mos": [], "res": [], "bjt": []}
+def _subcells(sizes: Sizes, topology: Topology) -> list[tuple[str, Topology]]:
+    found = []
     for group in topology.groups:
         for instance in group.instances:
-            if isinstance(instance, MosInstance):
-                used["mos"].append(instance.name)
-            elif isinstance(instance, ResistorInstance):
-                used["res"].append(instance.name)
-            elif isinstance(instance, BipolarInstance):
-                used["bjt"].append(instance.name)
+            if isinstance(instance, CellInstance) and instance.cell not in [name for name, _ in found]:
+                body = _topology(sizes, instance.cell)
+                if len(body.ports) != len(instance.nets):
+                    raise NetlistError(f"{sizes.source}: {instance.name} gives {len(instance.nets)} nets to "
+                                       f"{instance.cell}, which has {len(body.ports)} ports")
+                found += [(instance.cell, body)] + _subcells(sizes, body)
+    return found
+
+
+def _check_devices(sizes: Sizes, cell: str, topologies: list[Topology], strict: bool):
+    # Collect devices of the topologies
+    used = {"mos": [], "res": [], "bjt": []}
+    for topology in topologies:
+        for group in topology.groups:
+            for instance in group.instances:
+                if isinstance(instance, MosInstance):
+                    used["mos"].append(instance.name)
+                elif isinstance(instance, ResistorInstance):
+                    used["res"].append(instance.name)
+                elif isinstance(instance, BipolarInstance):
+                    used["bjt"].append(instance.name)
     given = {"mos": sizes.mos, "res": sizes.resistors, "bjt": sizes.bipolars}
 
-    # Compare both ways
+    # Compare both ways, or only the used ones for a cell that is part of the sizes' design
     missing = [f"{kind}.{name}" for kind in used for name in used[kind] if name not in given[kind]]
     if missing:
         raise NetlistError(
             f"{sizes.source}: {cell} uses {', '.join(missing)}, which the file lacks"
         )
     extra = [f"{kind}.{name}" for kind in used for name in given[kind] if name not in used[kind]]
-    if extra:
+    if strict and extra:
         raise NetlistError(f"{sizes.source}: {cell} does not use {', '.join(extra)}")
 
     # Check channels
-    for group in topology.groups:
-        for instance in group.instances:
-            if not isinstance(instance, MosInstance):
-                continue
-            device = sizes.mos[instance.name].device
-            if CHANNELS[device] != instance.channel:
-                raise NetlistError(
-                    f"{sizes.source}: mos.{instance.name} is a {device}, "
-                    f"but {cell} uses it as an {instance.channel}-channel device"
-                )
+    for topology in topologies:
+        for group in topology.groups:
+            for instance in group.instances:
+                if not isinstance(instance, MosInstance):
+                    continue
+                device = sizes.mos[instance.name].device
+                if CHANNELS[device] != instance.channel:
+                    raise NetlistError(
+                        f"{sizes.source}: mos.{instance.name} is a {device}, "
+                        f"but {cell} uses it as an {instance.channel}-channel device"
+                    )
 
 
 def _check_unique(sizes: Sizes, lines: list[str]):
@@ -262,6 +328,8 @@ def _check_unique(sizes: Sizes, lines: list[str]):
 
 
 def _expand(instance, sizes: Sizes) -> list[str]:
+    if isinstance(instance, CellInstance):
+        return [f"{instance.name} {' '.join(instance.nets)} {instance.cell}"]
     if isinstance(instance, MosInstance):
         return _mos_lines(instance, sizes.mos[instance.name])
     if isinstance(instance, ResistorInstance):
