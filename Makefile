@@ -8,11 +8,11 @@ PACEBIAS := $(PYTHON) -m pacebias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := cascode_bias ptat_core ctat_loop summing_stage
 
-.PHONY: all check test tables tables-all bench-tables figures size views netlist layout signoff lock clean
+.PHONY: all check test tables tables-all bench-tables figures size views schematics check-views netlist layout signoff lock clean
 
 all: tables size views signoff
 
-check: tables size test views signoff
+check: tables size test check-views views signoff
 
 # Python environment
 $(VENV)/done: pyproject.toml
@@ -53,13 +53,32 @@ $(SIZING): design/bias_ref.toml signoff/bias_ref.limits.toml $(SIZING_SOURCES) |
 # Views from the sizing
 views: netlist layout
 
+# Write the schematics and benches into build, where the committed ones are compared with them
+SCHEMATIC_SOURCES := $(addprefix pacebias/,schematic.py netlist.py)
+
+schematics: build/xschem/written
+
+build/xschem/written: $(SIZING) $(SCHEMATIC_SOURCES)
+	@rm -rf build/xschem build/benches
+	$(PACEBIAS) schematics $< --out build/xschem --benches build/benches
+	touch $@
+
+check-views: build/xschem/written
+	@echo "views: comparing the committed schematics and benches with the rewritten ones"
+	diff -r -x written xschem build/xschem
+	@for deck in build/benches/*.spice; do diff benches/$$(basename $$deck) $$deck || exit 1; done
+
+# Netlist each schematic as a subcircuit with xschem in batch mode
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_SETTINGS := set undo_type memory; set top_subckt 1; set lvs_netlist 1
+
 netlist: $(CELLS:%=build/netlist/%.spice) build/netlist/bias_core.spice
 
-build/netlist/bias_core.spice: $(SIZING) pacebias/netlist.py
-	$(PACEBIAS) netlist $< --out $@
-
-build/netlist/%.spice: $(SIZING) pacebias/netlist.py
-	$(PACEBIAS) netlist $< --cell $* --out $@
+build/netlist/%.spice: build/xschem/written
+	@mkdir -p build/netlist $(HOME)/.xschem
+	cd build/xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl '$(XSCHEM_SETTINGS)' \
+	    -o ../netlist -N $*.spice $*.sch
+	@if grep -q "IS MISSING" $@; then grep "IS MISSING" $@; rm $@; exit 1; fi
 
 layout: $(CELLS:%=build/gds/%.gds)
 

@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from pacebias import __version__, core, kit, loop, netlist, predict, sizes, sizing, spec, tables
+from pacebias import __version__, core, kit, loop, netlist, predict, schematic, sizes, sizing, spec, tables
 
 
 class CommandError(Exception):
@@ -19,7 +19,8 @@ def main(argv=None) -> int:
     try:
         message = arguments.command(arguments)
     except (sizes.SizesError, netlist.NetlistError, tables.TableError, spec.SpecError, core.SizingError,
-            sizing.SizingFileError, kit.KitError, predict.PredictError, loop.LoopError, CommandError) as error:
+            sizing.SizingFileError, kit.KitError, predict.PredictError, loop.LoopError, schematic.SchematicError,
+            CommandError) as error:
         print(f"pacebias: {error}", file=sys.stderr)
         return 2
     print(message)
@@ -82,6 +83,17 @@ def _parser() -> argparse.ArgumentParser:
     command.add_argument("--out", default="build/loop", help="run folder")
     command.add_argument("--tables", default="build/tables", help="folder of the tables")
     command.set_defaults(command=_loop)
+
+    # Add schematics command
+    command = commands.add_parser(
+        "schematics", help="write the xschem schematics and benches of the core",
+        description="Write the xschem schematic and symbol of every cell of the core from a sizing, the "
+        "benches as xschem testbenches beside them, and the same benches as plain ngspice decks.",
+    )
+    command.add_argument("sizing", metavar="SIZING", help="sizing file (JSON)")
+    command.add_argument("--out", default="xschem", help="folder of the schematics (default: xschem)")
+    command.add_argument("--benches", default="benches", help="folder of the plain decks (default: benches)")
+    command.set_defaults(command=_schematics)
 
     # Add netlist command
     command = commands.add_parser("netlist", help="write the SPICE subcircuit of a cell")
@@ -183,6 +195,16 @@ def _netlist(arguments) -> str:
     text = netlist.render(cell_sizes, cell=cell)
     _write(Path(arguments.out), text)
     return f"Wrote the subcircuit {cell} to {arguments.out}"
+
+
+def _schematics(arguments) -> str:
+    data, design = sizing.read(arguments.sizing)
+    cell_sizes = sizing.to_sizes(data, design, arguments.sizing)
+    try:
+        written = schematic.write_cells(cell_sizes, arguments.sizing, Path(arguments.out))
+    except OSError as error:
+        raise CommandError(f"{error.filename}: {error.strerror or error}") from None
+    return f"Wrote {len(written)} files to {arguments.out} and {arguments.benches}"
 
 
 def _tables(arguments) -> str:

@@ -191,29 +191,56 @@ OUTPUT_COPY = Group("MD and the output copy", (
     MosInstance("moc", "out", "nc", "do", "vss", "n"),
 ))
 
-# Core of the bias reference, as one flat subcircuit: the cells above, MD and one cascoded copy of
-# it as the output. Benches and the loop break read it flat, as they read an extracted netlist.
-BIAS_CORE = Topology(
+# Core of the bias reference: the cells above, MD and one cascoded copy of it as the output
+BIAS_CORE_CELLS = Topology(
     title="Core of the bias reference",
     ports=("vdd", "vss", "out"),
-    groups=PTAT_LOOP + CASCODE_BIAS.groups + CTAT_BRANCH + SUMMING + (
-        OUTPUT_COPY,
-        Group("Dummies", (
-            MosDummy("dmn", "mn1", "vss", "pair_dummies"),
-            MosDummy("dmp", "mp1", "vdd", "mirror_dummies"),
-            ResistorDummy("drb", "rb", "vss"),
-            ResistorDummy("drc", "rc", "vss"),
+    groups=(
+        Group("PTAT core", (
+            CellInstance("xptat", "ptat_core", PTAT_CORE.ports),
         )),
+        Group("CTAT loop", (
+            CellInstance("xctat", "ctat_loop", CTAT_LOOP.ports),
+        )),
+        Group("Summing stage", (
+            CellInstance("xsum", "summing_stage", SUMMING_STAGE.ports),
+        )),
+        OUTPUT_COPY,
     ),
 )
 
-TOPOLOGIES = {
+
+def flatten(topology: Topology, cells: dict[str, Topology]) -> Topology:
+    """Give a topology with each cell instance replaced by the groups of its cell.
+
+    Each instance must connect every port of its cell to the net of the same name, so that the flat
+    netlist keeps the nets of the cells' own schematics.
+    """
+    groups = []
+    for group in topology.groups:
+        plain = tuple(instance for instance in group.instances if not isinstance(instance, CellInstance))
+        if plain:
+            groups.append(Group(group.title, plain))
+        for instance in group.instances:
+            if not isinstance(instance, CellInstance):
+                continue
+            cell = cells[instance.cell]
+            if tuple(instance.nets) != tuple(cell.ports):
+                raise NetlistError(f"{instance.name} connects {instance.cell} to nets other than its ports")
+            groups += flatten(cell, cells).groups
+    return Topology(topology.title, topology.ports, tuple(groups))
+
+
+CELL_TOPOLOGIES = {
     "cascode_bias": CASCODE_BIAS,
     "ptat_core": PTAT_CORE,
     "ctat_loop": CTAT_LOOP,
     "summing_stage": SUMMING_STAGE,
-    "bias_core": BIAS_CORE,
+    "bias_core": BIAS_CORE_CELLS,
 }
+
+# The netlist of the core is flat, as benches and the loop break read it, like an extracted netlist
+TOPOLOGIES = dict(CELL_TOPOLOGIES, bias_core=flatten(BIAS_CORE_CELLS, CELL_TOPOLOGIES))
 
 # Cells that the layout draws, below the top cell of the core
 CORE_CELLS = ("cascode_bias", "ptat_core", "ctat_loop", "summing_stage")
