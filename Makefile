@@ -45,7 +45,11 @@ SIZING := build/sizing/bias_ref.json
 
 size: $(SIZING)
 
-SIZING_SOURCES := $(addprefix pacebias/,core.py sizing.py kit.py spec.py tables.py sizes.py)
+# The trim runs the schematic that pacebias/schematic.py draws, but the drawing is left out of the
+# sizing's sources. The trim corrects the tables' error, which a change of the drawing alone does not
+# move, so such a change remakes the views and keeps the sizing. Run make -B size after a change of
+# the topology.
+SIZING_SOURCES := $(addprefix pacebias/,core.py sizing.py trim.py predict.py kit.py spec.py tables.py sizes.py)
 
 $(SIZING): design/bias_ref.toml signoff/bias_ref.limits.toml $(SIZING_SOURCES) | tables
 	$(PACEBIAS) size $< --out $@

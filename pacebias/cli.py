@@ -151,7 +151,7 @@ def _sizes(arguments) -> str:
 def _size(arguments) -> str:
     specification = spec.read(arguments.file)
     out = Path(arguments.out or f"build/sizing/{specification.name}.json")
-    data = sizing.size(specification, arguments.tables)
+    data = sizing.size(specification, arguments.tables, run_folder=out.parent / f"{specification.name}_trim")
     try:
         sizing.write(data, out)
     except OSError as error:

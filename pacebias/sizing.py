@@ -5,19 +5,22 @@ import math
 from dataclasses import replace
 from pathlib import Path
 
-from pacebias import core, kit
+from pacebias import core, kit, trim
 from pacebias.sizes import Bipolar, Cell, Layout, Mos, Resistor, Sizes
 
 CORE_CELL = "bias_core"
 FORMAT = 2
+
+# Dummies at each end of the pair and mirror rows
+LAYOUT = {"pair_dummies": 1, "mirror_dummies": 1}
 
 
 class SizingFileError(ValueError):
     """Error in a sizing file"""
 
 
-def size(specification, folder="build/tables", log=print) -> dict:
-    """Size the core for a specification and check it at every corner."""
+def size(specification, folder="build/tables", log=print, run_folder=Path("build/sizing/trim")) -> dict:
+    """Size the core for a specification, trim it from one run of its schematic, and check it at every corner."""
     spec = specification
     drift_limit = min(bound for row in ("tempco", "tempco_rtc")
                       for bound in (kit.limit(row, "max", spec.limits), -kit.limit(row, "min", spec.limits))) / 100
@@ -50,6 +53,12 @@ def size(specification, folder="build/tables", log=print) -> dict:
 
     design = choose_sense(design, spec, folder, log)
 
+    # Trim RB and RC from one ngspice run of the schematic at the nominal corner (review finding R7)
+    run_folder = Path(run_folder)
+    netlist = trim.draw(design, LAYOUT, run_folder)
+    trimmed = trim.trim(design, netlist, spec, folder, run_folder, log)
+    design = trimmed.design
+
     # Check every corner at both ends of the supply
     predictions, headroom, startups, branches, icore, leaks = {}, {}, {}, {}, {}, {}
     for corner in spec.corners:
@@ -80,7 +89,9 @@ def size(specification, folder="build/tables", log=print) -> dict:
     log(f"size: share {design.share:.3f}, RB {design.resistors['rb'].segments} x {design.resistors['rb'].l:g} um, "
         f"RC {design.resistors['rc'].segments} x {design.resistors['rc'].l:g} um, at {spec.nominal.name} "
         f"IP {nominal['ip_na']:.2f} nA, IC {nominal['ic_na']:.2f} nA, output {nominal['iout_na']:.2f} nA")
-    return _to_json(spec, design, choice, drifts, predictions, headroom, startups, branches, icore, leaks)
+    data = _to_json(spec, design, choice, drifts, predictions, headroom, startups, branches, icore, leaks)
+    data["trim"] = trimmed.record
+    return data
 
 
 INITIAL_SHARE = 0.28
@@ -294,7 +305,7 @@ def _to_json(spec, design, choice, drifts, predictions, headroom, startups, bran
         "mos": {name: _fields(mos) for name, mos in design.devices.items()},
         "bjt": {name: _fields(bipolar) for name, bipolar in design.bipolars.items()},
         "res": {name: _fields(resistor) for name, resistor in design.resistors.items()},
-        "layout": {"pair_dummies": 1, "mirror_dummies": 1},
+        "layout": dict(LAYOUT),
         "drift_pct": {name: {model: [round(v, 3) for v in span] for model, span in entry.items()}
                       for name, entry in drifts.items()},
         "predictions": {name: _rounded(entry) for name, entry in predictions.items()},
