@@ -181,7 +181,11 @@ SUMMING = (
 SUMMING_STAGE = Topology(
     title="Summing stage",
     ports=("vdd", "vss", "pg", "pc", "cp", "sum"),
-    groups=SUMMING,
+    groups=SUMMING + (
+        Group("Dummies", (
+            MosDummy("dms", "mpf", "vdd", "mirror_dummies"),
+        )),
+    ),
 )
 
 OUTPUT_COPY = Group("MD and the output copy", (

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from pacebias import sizing
 from pacebias.netlist import Group, MosInstance, NetlistError, Topology, render
 from pacebias.sizes import Cell, Layout, Mos, Sizes, read
 
@@ -65,6 +66,18 @@ def test_zero_dummies_left_out():
     text = render(replace(sizes, layout=Layout(pair_dummies=0, mirror_dummies=0)))
     assert "* Dummies" not in text
     assert _lines(text, "xd") == []
+
+
+def test_summing_stage_holds_the_dummies_of_its_copy_row(sized):
+    data, design = sized
+    sizes = sizing.to_sizes(data, design, "build/sizing/bias_ref.json")
+    text = render(sizes, cell="summing_stage")
+    mpf = sizes.mos["mpf"]
+    count = 2 * sizes.layout.mirror_dummies
+    print(f"summing_stage: {count} dummies like MPF")
+    assert _lines(text, "xdms") == [
+        f"xdms vdd vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w={mpf.w:g} l={mpf.l:g} m={count}",
+    ]
 
 
 @pytest.mark.parametrize("name, expected", [

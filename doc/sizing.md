@@ -260,6 +260,24 @@ The kit's res_xhigh_po holds a voltage coefficient that turns its resistance neg
 
 The benches of the tool therefore check every node of an operating point against the rails, with 0.5 V to spare, and repeat the run with the next of four convergence settings when a node lies outside: the default, source stepping alone (`noopiter gminsteps=0`), 100 gmin steps, and 500 Newton iterations. A run in which ngspice reports an error also moves on to the next setting, and a run with no setting inside the rails fails. Each bench names the setting that it used. A line that ngspice skips with a warning, such as a resistor without a value, counts as an error. The loop bench and the start-up tests keep the same guard.
 
+## Layout of the summing stage
+
+`make build/gds/summing_stage.gds` runs `layout/summing_stage.tcl` in Magic, which draws the cell `summing_stage` from the sizing file with the kit's device generators. The 2 um by 8 um units of MPF, MCO and MPO share one row. MPF and MCO sit in the middle in a symmetric, interdigitated order, today MCO, MPF, MCO, with half of MPO's units on each side and the layout setting `mirror_dummies` of dummies at each end, tied to vdd at gate, source and drain. MPF and MCO face their gates down onto the cp bus, into which MPF's drain drops, and MPO faces its gates up onto the pg bus, so the two gate lines lie on opposite sides of the row. The cascodes MCOC and MPOC stand in a second row above, with their gates up onto the pc bus. Metal2 tracks run over the rows, sc, vdd and sp in the first and sp, sc and sum in the second, and a metal3 spine at the left edge holds one line for each of cp, sc, sum, sp, pc and pg. Every device sits in one n-well inside an n-tap ring on vdd. A p-tap ring on vss around the well is the cell's only substrate tie, so vss is a port on metal although no device uses it, and netgen matches it. The schematic lists the dummies as `dms`, so that LVS compares the same devices. The script refuses a sizing that it cannot draw this way: odd counts of both MPF and MCO, an odd count of MPO, a size that differs within a row, or a stack.
+
+| Port | Layer | Place |
+|---|---|---|
+| vdd | metal1 | top left corner of the n-tap ring |
+| vss | metal1 | bottom left corner of the p-tap ring |
+| pg, pc, cp, sum | metal3 | top of the net's spine line |
+
+The run `signoff run signoff/bias_ref.toml --only drc,lvs,pex` on the commit that adds the layout passed drc, lvs and pex for the cell.
+
+| Figure | Value |
+|---|---|
+| summing_stage.area_um2 | 1121.7 |
+| summing_stage.wiring_fF | 176.5, of which 119.0 is the n-well to the substrate between vdd and vss |
+| Coupling from cp to pg | 1.35 fF |
+
 ## Open items
 
 The trim of RB and RC from one ngspice run of the schematic comes with the schematics. The sizes of MD, MO and their cascodes are placeholders until the distribution mirror is sized. The rows tempco, tempco_rtc and ctat_pm are judged once the whole reference is drawn.
