@@ -175,7 +175,7 @@ def run(folder: Path, deck_name: str, text: str) -> tuple[dict, dict]:
     (folder / deck_name).with_suffix(".log").write_text(log)
     failed = FAILED.search(log)
     if done.returncode != 0 or failed:
-        reason = failed[0].strip() if failed else f"exit status {done.returncode}"
+        reason = _line_of(log, failed) if failed else f"exit status {done.returncode}"
         raise RunFailed(f"ngspice failed in {folder} ({reason}); see {deck_name.removesuffix('.sp')}.log")
     values, nodes = {}, {}
     for name, text_value in VALUE.findall(done.stdout):
@@ -190,6 +190,12 @@ def run(folder: Path, deck_name: str, text: str) -> tuple[dict, dict]:
     if not nodes:
         raise PredictError(f"ngspice printed no node voltages in {folder}")
     return values, nodes
+
+
+def _line_of(log: str, found: re.Match) -> str:
+    start = log.rfind("\n", 0, found.start()) + 1
+    end = log.find("\n", found.end())
+    return log[start:end if end >= 0 else len(log)].strip()
 
 
 def measured(values: dict, outputs: list[str]) -> dict:

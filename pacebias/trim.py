@@ -59,12 +59,12 @@ def trim(design: core.Design, netlist: Path, spec, folder="build/tables", run_fo
 
     # Split the error into the tables' errors of IP and IC and the copies' common one
     ip_factor, ic_factor = found["ip"] / model.ip, found["ic"] / model.ic
-    share = design.share
-    copies = found["iout"] / (model.iout * (share * ip_factor + (1 - share) * ic_factor))
+    copies = found["iout"] / _output(model, ip_factor, ic_factor)
 
-    # Size RB and RC in the model for the currents that correct all three
-    ip_wanted = model.ip / (copies * ip_factor) * target / model.iout
-    ic_wanted = model.ic / (copies * ic_factor) * target / model.iout
+    # Size RB and RC in the model for the share's currents, corrected for all three errors
+    summed = model.currents["isum"] * target / model.iout
+    ip_wanted = model.ip * design.share * summed / model.currents["ip_copy"] / (copies * ip_factor)
+    ic_wanted = model.ic * (1 - design.share) * summed / model.currents["ic_copy"] / (copies * ic_factor)
     emitter = core.emitter_at(design, conditions)
     rb = core.rb_for(m, ip_wanted, nominal.vdd)
     ptat_nodes, _ = core.solve_ptat(m, rb, nominal.vdd)
@@ -74,8 +74,7 @@ def trim(design: core.Design, netlist: Path, spec, folder="build/tables", run_fo
 
     # Expect the output of the trimmed schematic from the model and the run's errors
     _, after = core.solve_design(trimmed, conditions, folder)
-    expected = copies * model.iout * (share * ip_factor * after.ip / model.ip
-                                      + (1 - share) * ic_factor * after.ic / model.ic)
+    expected = copies * _output(after, ip_factor, ic_factor)
     error = expected / target - 1
     if not abs(error) <= TRIM_LIMIT:
         raise core.SizingError(f"the trimmed output is expected at {1e9 * expected:.2f} nA, "
@@ -92,6 +91,12 @@ def trim(design: core.Design, netlist: Path, spec, folder="build/tables", run_fo
         "expected_iout_na": round(1e9 * expected, 3),
     }
     return Trim(trimmed, record)
+
+
+def _output(solution, ip_factor: float, ic_factor: float) -> float:
+    """Give the model's output with IP and IC scaled by the given factors."""
+    ptat = solution.currents["ip_copy"] / solution.currents["isum"]
+    return solution.iout * (ptat * ip_factor + (1 - ptat) * ic_factor)
 
 
 def _resistor(resistor) -> dict:

@@ -45,7 +45,7 @@ def test_trim_brings_a_long_rb_back_in_a_second_run(sized, specification, tmp_pa
     output = 1e9 * second["iout"]
     print(f"output {first:.2f} nA with RB {OFF_TARGET:g} times long, {output:.2f} nA after the trim, "
           f"{found.record['expected_iout_na']:.2f} nA expected")
-    assert abs(first / specification.iout_na - 1) > 0.02
+    assert abs(first / specification.iout_na - 1) > trim.TRIM_LIMIT
     assert output == pytest.approx(specification.iout_na, rel=trim.TRIM_LIMIT)
     assert output == pytest.approx(found.record["expected_iout_na"], rel=0.002)
 
@@ -55,7 +55,7 @@ def test_trim_on_a_netlist_that_does_not_converge_fails_with_ngspice_error(sized
     netlist = tmp_path / "bias_core.spice"
     netlist.write_text(".subckt bias_core vdd vss out\n"
                        "rrb rb vss 1meg\nrrc rc vss 1meg\nrout out vss 1meg\n"
-                       "ifloat vss island 1u\ncisland island vss 1p\n"
+                       "vfirst island vss 1\nvsecond island vss 2\n"
                        ".ends bias_core\n")
     with pytest.raises(core.SizingError) as error:
         trim.trim(design, netlist, specification, run_folder=tmp_path / "run")
@@ -63,6 +63,7 @@ def test_trim_on_a_netlist_that_does_not_converge_fails_with_ngspice_error(sized
     print(message)
     assert message.startswith("the trim run of the schematic failed: ")
     assert "ngspice failed" in message
+    assert "Error: Transient op failed, timestep too small" in message
 
 
 def test_trim_on_a_missing_netlist_fails(sized, specification, tmp_path):

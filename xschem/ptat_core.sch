@@ -125,47 +125,47 @@ C {lab_pin.sym} 200 -50 1 0 {name=l5 sig_type=std_logic lab=d2}
 C {lab_pin.sym} 140 0 0 0 {name=l6 sig_type=std_logic lab=ng}
 C {lab_pin.sym} 200 50 3 0 {name=l7 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 220 0 2 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 360 0 2 0 {name=rb1 L=18.445 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 360 0 2 0 {name=rb1 L=18.46 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 360 -50 1 0 {name=l9 sig_type=std_logic lab=rb}
 C {lab_pin.sym} 360 50 3 0 {name=l10 sig_type=std_logic lab=rb_1}
 C {lab_pin.sym} 400 0 2 0 {name=l11 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 460 0 2 0 {name=rb2 L=18.445 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 460 0 2 0 {name=rb2 L=18.46 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 460 -50 1 0 {name=l12 sig_type=std_logic lab=rb_1}
 C {lab_pin.sym} 460 50 3 0 {name=l13 sig_type=std_logic lab=rb_2}
 C {lab_pin.sym} 500 0 2 0 {name=l14 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 0 2 0 {name=rb3 L=18.445 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 560 0 2 0 {name=rb3 L=18.46 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 560 -50 1 0 {name=l15 sig_type=std_logic lab=rb_2}
 C {lab_pin.sym} 560 50 3 0 {name=l16 sig_type=std_logic lab=rb_3}
 C {lab_pin.sym} 600 0 2 0 {name=l17 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 0 2 0 {name=rb4 L=18.445 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 660 0 2 0 {name=rb4 L=18.46 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 660 -50 1 0 {name=l18 sig_type=std_logic lab=rb_3}
 C {lab_pin.sym} 660 50 3 0 {name=l19 sig_type=std_logic lab=rb_4}
 C {lab_pin.sym} 700 0 2 0 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 760 0 2 0 {name=rb5 L=18.445 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 760 0 2 0 {name=rb5 L=18.46 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 760 -50 1 0 {name=l21 sig_type=std_logic lab=rb_4}
 C {lab_pin.sym} 760 50 3 0 {name=l22 sig_type=std_logic lab=rb_5}
 C {lab_pin.sym} 800 0 2 0 {name=l23 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 860 0 2 0 {name=rb6 L=18.445 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 860 0 2 0 {name=rb6 L=18.46 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 860 -50 1 0 {name=l24 sig_type=std_logic lab=rb_5}
 C {lab_pin.sym} 860 50 3 0 {name=l25 sig_type=std_logic lab=rb_6}
 C {lab_pin.sym} 900 0 2 0 {name=l26 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 960 0 2 0 {name=rb7 L=18.445 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 960 0 2 0 {name=rb7 L=18.46 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 960 -50 1 0 {name=l27 sig_type=std_logic lab=rb_6}
 C {lab_pin.sym} 960 50 3 0 {name=l28 sig_type=std_logic lab=rb_7}
 C {lab_pin.sym} 1000 0 2 0 {name=l29 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1060 0 2 0 {name=rb8 L=18.445 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1060 0 2 0 {name=rb8 L=18.46 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1060 -50 1 0 {name=l30 sig_type=std_logic lab=rb_7}
 C {lab_pin.sym} 1060 50 3 0 {name=l31 sig_type=std_logic lab=rb_8}
 C {lab_pin.sym} 1100 0 2 0 {name=l32 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1160 0 2 0 {name=rb9 L=18.445 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1160 0 2 0 {name=rb9 L=18.46 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1160 -50 1 0 {name=l33 sig_type=std_logic lab=rb_8}
 C {lab_pin.sym} 1160 50 3 0 {name=l34 sig_type=std_logic lab=rb_9}
 C {lab_pin.sym} 1200 0 2 0 {name=l35 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1260 0 2 0 {name=rb10 L=18.445 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1260 0 2 0 {name=rb10 L=18.46 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1260 -50 1 0 {name=l36 sig_type=std_logic lab=rb_9}
 C {lab_pin.sym} 1260 50 3 0 {name=l37 sig_type=std_logic lab=rb_10}
 C {lab_pin.sym} 1300 0 2 0 {name=l38 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1360 0 2 0 {name=rb11 L=18.445 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1360 0 2 0 {name=rb11 L=18.46 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1360 -50 1 0 {name=l39 sig_type=std_logic lab=rb_10}
 C {lab_pin.sym} 1360 50 3 0 {name=l40 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1400 0 2 0 {name=l41 sig_type=std_logic lab=vss}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 1180 870 1 0 {name=l90 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1120 920 0 0 {name=l91 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1180 970 3 0 {name=l92 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1200 920 2 0 {name=l93 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1340 920 2 0 {name=drb L=18.445 model=res_xhigh_po_0p35 mult=2 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1340 920 2 0 {name=drb L=18.46 model=res_xhigh_po_0p35 mult=2 spiceprefix=X}
 C {lab_pin.sym} 1340 870 1 0 {name=l94 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1340 970 3 0 {name=l95 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1380 920 2 0 {name=l96 sig_type=std_logic lab=vss}

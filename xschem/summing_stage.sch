@@ -8,6 +8,7 @@ T {Summing stage} 0 -460 0 0 0.8 0.8 {}
 T {Written by pacebias schematics from build/sizing/bias_ref.json. Change the specification or the sizing equations, and the topology in pacebias/netlist.py, rather than this file.} 0 -400 0 0 0.3 0.3 {}
 T {Follower copy} -40 -110 0 0 0.4 0.4 {}
 T {PTAT copy} 590 -110 0 0 0.4 0.4 {}
+T {Dummies} 1040 -110 0 0 0.4 0.4 {}
 N 20 -30 20 -50 {lab=vdd}
 N -20 0 -40 0 {lab=cp}
 N 20 30 20 50 {lab=cp}
@@ -28,6 +29,10 @@ N 830 -30 830 -50 {lab=sp}
 N 790 0 770 0 {lab=pc}
 N 830 30 830 50 {lab=sum}
 N 830 0 850 0 {lab=vdd}
+N 1100 -30 1100 -50 {lab=vdd}
+N 1060 0 1040 0 {lab=vdd}
+N 1100 30 1100 50 {lab=vdd}
+N 1100 0 1120 0 {lab=vdd}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 30 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 60 0 0 {name=p3 lab=pg}
@@ -59,3 +64,8 @@ C {lab_pin.sym} 830 -50 1 0 {name=l17 sig_type=std_logic lab=sp}
 C {lab_pin.sym} 770 0 0 0 {name=l18 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 830 50 3 0 {name=l19 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 850 0 2 0 {name=l20 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1080 0 0 0 {name=dms L=8 W=2 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 1100 -50 1 0 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1040 0 0 0 {name=l22 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1100 50 3 0 {name=l23 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1120 0 2 0 {name=l24 sig_type=std_logic lab=vdd}
