@@ -155,12 +155,16 @@ CTAT_BRANCH = (
     )),
 )
 
-# The nets e and rc are ports, so that a bench reads the amplifier's inputs at the top level
+# The nets e and rc are ports, so that a bench reads the amplifier's inputs at the top level.
+# The dummies of the pair sit in the pair's well, so they are tied to the tail t.
 CTAT_LOOP = Topology(
     title="CTAT loop",
     ports=("vdd", "vss", "pg", "pc", "nc", "ng", "cp", "e", "rc"),
     groups=CTAT_BRANCH + (
         Group("Dummies", (
+            MosDummy("dma", "ma1", "t", "pair_dummies"),
+            MosDummy("dmf", "mf1", "vss", "mirror_dummies"),
+            MosDummy("dml", "ml1", "vdd", "mirror_dummies"),
             ResistorDummy("drc", "rc", "vss"),
         )),
     ),
