@@ -56,12 +56,13 @@ proc ring_side {diff contact x1 y1 x2 y2 horizontal} {
     }
 }
 
-# Paint a horizontal tap strip with contacts and local interconnect only, so that metal1 crosses it freely
+# Paint a horizontal tap strip with contacts and local interconnect only, so that metal1 crosses it freely.
+# Stop its contacts 1 um short of its right end, where it merges with a ring.
 proc tap_strip {diff contact x1 y1 x2 y2} {
     set yc [expr {($y1 + $y2) / 2.0}]
     paint_rect $diff $x1 $y1 $x2 $y2
     paint_rect li $x1 [expr {$yc - 0.165}] $x2 [expr {$yc + 0.165}]
-    paint_rect $contact [expr {$x1 + 0.4}] [expr {$yc - 0.085}] [expr {$x2 - 0.4}] [expr {$yc + 0.085}]
+    paint_rect $contact [expr {$x1 + 0.4}] [expr {$yc - 0.085}] [expr {$x2 - 1.0}] [expr {$yc + 0.085}]
 }
 
 proc ring {diff contact x1 y1 x2 y2} {
@@ -508,7 +509,7 @@ place_row xmlc pfet $mlc_w $mlc_l $x_mlc0 $p1_bottom $load_pitch [string map {ml
     {mlc1 bottom mlc2 bottom}
 set mlc_roles [string map {ml mlc} $load_roles]
 gate_bus xmlc $mlc_roles {mlc1 mlc2} pc
-set c5 [track_ys [expr {$p1_bottom + $mlc_w + 0.6}] 0.6 {o1 fg vdd}]
+set c5 [track_ys [expr {$p1_bottom + $mlc_w + 0.6}] 0.6 {o1 fg ld1 ld2 vdd}]
 set index 0
 foreach role $mlc_roles {
     drop xmlc$index d [dict get {mlc1 o1 mlc2 fg} $role] [dict get $c5 [dict get {mlc1 o1 mlc2 fg} $role]]
@@ -526,11 +527,16 @@ foreach role $ml_roles {
     incr index
 }
 
-# Join each load's drain to its cascode's source
+# Join each load's drain to its cascode's source, and the joins of one side on a track when a side has more than one unit
 for {set k 0} {$k < [llength $load_roles]} {incr k} {
     lassign $terminal(xml[expr {$k + $mirror_dummies}],d) x1 bottom x2
     lassign $terminal(xmlc$k,s) - - - upper
     paint_rect m1 $x1 $upper $x2 $bottom
+    if {[size ml1 units] > 1} {
+        set net [dict get {ml1 ld1 ml2 ld2} [lindex $load_roles $k]]
+        via1 [expr {($x1 + $x2) / 2.0}] [dict get $c5 $net]
+        reach_track $net [dict get $c5 $net] [expr {($x1 + $x2) / 2.0}]
+    }
 }
 set y_o1 [gate_bus xml $ml_roles {ml1 ml2} o1]
 set p2_right [right_of xml [llength $ml_roles]]
