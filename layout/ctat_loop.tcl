@@ -509,7 +509,11 @@ place_row xmlc pfet $mlc_w $mlc_l $x_mlc0 $p1_bottom $load_pitch [string map {ml
     {mlc1 bottom mlc2 bottom}
 set mlc_roles [string map {ml mlc} $load_roles]
 gate_bus xmlc $mlc_roles {mlc1 mlc2} pc
-set c5 [track_ys [expr {$p1_bottom + $mlc_w + 0.6}] 0.6 {o1 fg ld1 ld2 vdd}]
+set c5_nets {o1 fg vdd}
+if {[size ml1 units] > 1} {
+    set c5_nets {o1 fg ld1 ld2 vdd}
+}
+set c5 [track_ys [expr {$p1_bottom + $mlc_w + 0.6}] 0.6 $c5_nets]
 set index 0
 foreach role $mlc_roles {
     drop xmlc$index d [dict get {mlc1 o1 mlc2 fg} $role] [dict get $c5 [dict get {mlc1 o1 mlc2 fg} $role]]
