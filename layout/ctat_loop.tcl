@@ -415,11 +415,14 @@ reach_track rc $y $rc_x($first)
 # device menu does; gencell_makecell would leave an empty wrapper cell under -dnull.
 puts "ctat_loop: placing the PNP and the follower"
 set n1_bottom [expr {[dict get $c0 cp] + 1.65}]
-set q1_pitch 3.72
+set q1_pitch [dict get [sky130::sky130_fd_pr__${q1_device}_defaults] xstep]
 set q1_x $rows_x0
 box values [u $q1_x] [u $n1_bottom] [u $q1_x] [u $n1_bottom]
 set q1_instance [magic::gencell_create sky130_fd_pr__$q1_device sky130 [dict create nx $q1_units]]
+select cell $q1_instance
 identify xq1
+lassign [box values] - - q1_right
+set q1_right [expr {$q1_right / 200.0 + ($q1_units - 1) * $q1_pitch}]
 for {set k 0} {$k < $q1_units} {incr k} {
     set x [expr {$q1_x + $k * $q1_pitch}]
 
@@ -438,7 +441,6 @@ for {set k 0} {$k < $q1_units} {incr k} {
     via1 $xe [dict get $c0 e]
     reach_track e [dict get $c0 e] $xe
 }
-set q1_right [expr {$q1_x + ($q1_units - 1) * $q1_pitch + 3.98}]
 
 # Place the follower row, gates up
 set mnf_w [size mnf w]
@@ -548,15 +550,15 @@ set p1_right [right_of xmlc [llength $mlc_roles]]
 
 # Place the emitter copy and the tail, gates down
 puts "ctat_loop: placing the emitter copy, the tail and the pair"
-set mirror_w [size mpe w]
-set mirror_l [size mpe l]
+set copy_w [size mpe w]
+set copy_l [size mpe l]
 set p3_roles [concat [lrepeat [size mpe units] mpe] [lrepeat [size mat units] mat]]
 set y_pg [expr {$y_o1 + 0.6}]
 set p3_bottom [bottom_under_gate pfet $y_pg]
-place_row xp3 pfet $mirror_w $mirror_l [expr {$rows_x0 + $mirror_l / 2.0 + 0.3}] $p3_bottom [expr {$mirror_l + 2.0}] \
+place_row xp3 pfet $copy_w $copy_l [expr {$rows_x0 + $copy_l / 2.0 + 0.3}] $p3_bottom [expr {$copy_l + 2.0}] \
     $p3_roles {mpe bottom mat bottom}
 gate_bus xp3 $p3_roles {mpe mat} pg
-set c7 [track_ys [expr {$p3_bottom + $mirror_w + 0.6}] 0.6 {vdd t e}]
+set c7 [track_ys [expr {$p3_bottom + $copy_w + 0.6}] 0.6 {vdd t e}]
 wire_row xp3 $p3_roles {mpe {vdd e} mat {vdd t}} $c7
 set p3_right [right_of xp3 [llength $p3_roles]]
 

@@ -260,6 +260,65 @@ The kit's res_xhigh_po holds a voltage coefficient that turns its resistance neg
 
 The benches of the tool therefore check every node of an operating point against the rails, with 0.5 V to spare, and repeat the run with the next of four convergence settings when a node lies outside: the default, source stepping alone (`noopiter gminsteps=0`), 100 gmin steps, and 500 Newton iterations. A run in which ngspice reports an error also moves on to the next setting, and a run with no setting inside the rails fails. Each bench names the setting that it used. A line that ngspice skips with a warning, such as a resistor without a value, counts as an error. The loop bench and the start-up tests keep the same guard.
 
+## Layout of the CTAT loop
+
+`make build/gds/ctat_loop.gds` runs `layout/ctat_loop.tcl` in Magic on the sizing, and writes `build/mag/ctat_loop.mag` and `build/gds/ctat_loop.gds`. The script takes every size, unit count and dummy count from the sizing, and it refuses with a Tcl error a sizing that it cannot draw: a stack of more than one device, matched devices of unequal size or count, a load and its cascode with unequal counts, an odd count of dummy segments of RC, an even count of segments of RC without dummy segments, a pair narrower than its four tracks, or a PNP other than pnp_05v5_W0p68L0p68.
+
+### Floorplan
+
+The cell has three regions, from the bottom up. A p-tap ring holds RC, the PNP and the NMOS devices. Above it, an n-well with its n-tap ring on vdd holds the load, its cascodes, MPE and MAT. At the top, the pair sits in an n-well of its own, whose n-tap ring is tied to the tail t. A metal3 spine, one line for each net, runs up the left side of all three regions, and metal2 tracks in the channels between the rows take each device to its line.
+
+| Row, from the bottom up | Devices | Gates |
+|---|---|---|
+| RC | the segments of RC in a serpentine, with the dummy segments at both sides | |
+| Follower row | the PNP units, then the units of MNF | fg bus above |
+| Sinks | MF1 and MF2 as ABBA, with mirror_dummies dummies at each end on vss | ng bus above |
+| Folding cascodes | MFC1 and MFC2 as ABBA | nc bus below |
+| Load cascodes | MLC1 and MLC2 as ABBA | pc bus below |
+| Load | ML1 and ML2 as ABBA, with mirror_dummies dummies at each end on vdd | o1 bus above |
+| Emitter copy and tail | the units of MPE, then those of MAT | pg bus below |
+| Pair | MA1 and MA2 as ABBA, with pair_dummies dummies at each end on t | e bus of MA1 above, rc bus of MA2 below |
+
+Each load unit stands over a unit of its cascode, so that ld1 and ld2 join on metal1 between the two rows. With more than one unit a side, a track joins the units of each side as well. In each row of matched devices the two sides alternate as ABBA, repeated for more units, so that both have the same centroid whenever the count is even.
+
+### RC and the PNP
+
+RC is drawn as equal segments of res_xhigh_po side by side, joined alternately at the bottom and the top. The net rc leaves from the top of the first segment. With an odd count of segments the far end lies at the bottom and goes straight to the ring. With an even count it lies at the top and joins the top of the next dummy segment, which is tied to the ring. Each dummy segment is tied to the ring at both of its ends.
+
+The PNP comes from the kit's generator for sky130_fd_pr__pnp_05v5_W0p68L0p68. This is a fixed device, which the generator places as the kit's cell at the box in the cell being drawn, so the script calls `magic::gencell_create` for it. `magic::gencell_makecell`, which the script uses for the MOS devices and RC, leaves an empty cell for a fixed device when Magic runs without a display. A strip of local interconnect joins the base ring to the collector ring, and a contact takes the collector to the vss track. Magic extracts the device as sky130_fd_pr__pnp_05v5_W0p68L0p68 with collector and base on vss and the emitter on e.
+
+The p-tap ring, a tap strip in local interconnect under the follower row and the collector ring of the PNP all tie the substrate to vss, and to no other net. The tap strip keeps every NMOS diffusion within the 15 um that rule LU.2 allows.
+
+### Order of the tracks
+
+No track of a PMOS-side net (pg, pc, o1, ld1, ld2, t, cp) runs beside a track of an NMOS-side net (ng, nc, f1, f2) without a supply track between them, as review finding R11 asks. The tracks run as follows, from the bottom up, and the spine from left to right.
+
+| Place | Order |
+|---|---|
+| Channel above RC | e, vss, rc, cp |
+| Channel above the follower row | fg gate bus, vss, f1, f2 |
+| Channel between the sinks and the folding cascodes | ng gate bus, nc gate bus |
+| Channel above the folding cascodes | f1, f2, vss, fg, o1 |
+| Channel between the load cascodes and the load | o1, fg, ld1 and ld2 for loads of more than one unit, vdd |
+| Channel above the load | o1 gate bus, pg gate bus |
+| Channel above MPE and MAT | vdd, t, e |
+| Pair row | rc gate bus below, t, vdd, f1 and f2 inside the row, e gate bus above |
+| Spine | cp, pg, pc, o1, t, vdd, e, rc, fg, vss, f1, f2, nc, ng |
+
+### Ports
+
+| Port | Label |
+|---|---|
+| vdd | metal1, on the n-tap ring of the vdd well |
+| vss | metal1, on the p-tap ring |
+| pg, pc, nc, ng, cp, e, rc | metal3, at the top of the net's spine line |
+
+### Sign-off
+
+`signoff run signoff/bias_ref.toml --only drc,lvs,pex` on the sizing of this note passes drc (the kit's KLayout deck and Magic's full rules), lvs (77 devices and 9 ports match) and pex for ctat_loop. The cell is 75.6 um by 69.9 um, 5283.1 um2 in the figure area_um2, with 292.1 fF of extracted wiring capacitance. Summed over the capacitors of that extracted netlist, the PMOS-side and the NMOS-side nets share 4.10 fF. Of this, 3.07 fF lies between t and f1 or f2, and 0.60 fF between o1 and f1 or f2, which are the source and drains of the pair and of MFC1 and MFC2 themselves.
+
+The script was also run on copies of the sizing with 60 and 7 segments of RC, two PNP units, one and three units on each side of the pair, two units on each side of the sinks, the load and their cascodes, one and five units of MNF, and no dummies or two at each end of a row, and each copy passed drc and lvs. The layout needs dummies that the circuit lacks, so the topology of the CTAT loop lists them: dma (like MA1, on t, pair_dummies at each end of the pair), dmf (like MF1, on vss) and dml (like ML1, on vdd), each with mirror_dummies at each end of its row. The dummies of the pair have gate, source, drain and body on t, because they sit in the pair's well.
+
 ## Open items
 
 The trim of RB and RC from one ngspice run of the schematic comes with the schematics. The sizes of MD, MO and their cascodes are placeholders until the distribution mirror is sized. The rows tempco, tempco_rtc and ctat_pm are judged once the whole reference is drawn.
