@@ -34,7 +34,7 @@ def simulate(netlist: Path, design: core.Design, corner: kit.Corner, folder: Pat
     header = folder / "header.spice"
     header.write_text(kit.header(corner))
     cell_ports = predict.ports(netlist, CELL)
-    body, prints = predict.deck(header, netlist.resolve(), CELL, cell_ports, corner.vdd, design)
+    body, prints = predict.deck(header.resolve(), netlist.resolve(), CELL, cell_ports, corner.vdd, design)
     try:
         values, _ = predict.operating_point(folder, body, prints, corner.vdd, name="trim")
     except predict.PredictError as error:

@@ -98,9 +98,11 @@ def test_prediction_takes_the_resistor_setting_by_name(sized):
     assert 1.25 < low["ic_na"] / high["ic_na"] < 1.5
 
 
-# Prediction against ngspice on the tool's netlist
+# Prediction against ngspice on the tool's netlist and on xschem's netlist of the schematic
+@pytest.mark.parametrize("source", ["core_netlist", "schematic_netlist"])
 @pytest.mark.parametrize("corner_name", CORNERS)
-def test_prediction_matches_ngspice_on_the_netlist(core_netlist, corner_name, tmp_path):
+def test_prediction_matches_ngspice_on_the_netlist(request, source, corner_name, tmp_path):
+    core_netlist = request.getfixturevalue(source)
     corner = kit.corner(corner_name)
     header = tmp_path / "header.spice"
     header.write_text(kit.header(corner))
