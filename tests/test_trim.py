@@ -1,6 +1,7 @@
 """Trim tests"""
 
 from dataclasses import replace
+from pathlib import Path
 
 import pytest
 
@@ -94,3 +95,13 @@ def test_sizing_records_the_trim(sized):
     assert record["corner"] == "tt"
     assert abs(record["expected_iout_na"] / data["spec"]["iout_na"] - 1) <= trim.TRIM_LIMIT
     assert set(record["ngspice_na"]) == {"ip", "ic", "iout", "icore"}
+
+
+def test_trim_runs_in_folders_named_relative_to_the_working_one(sized, specification, tmp_path, monkeypatch):
+    data, design = sized
+    limits = specification.limits.resolve()
+    monkeypatch.chdir(tmp_path)
+    netlist = trim.draw(design, data["layout"], Path("drawn"))
+    tables = Path(__file__).resolve().parent.parent / "build" / "tables"
+    found = trim.trim(design, netlist, replace(specification, limits=limits), tables, run_folder=Path("run"))
+    assert found.record["expected_iout_na"] == pytest.approx(specification.iout_na, rel=trim.TRIM_LIMIT)
