@@ -205,20 +205,7 @@ proc tie_dummy {name net y} {
     }
 }
 
-# Stacks
-
-# Join two series devices, the drain strip of the upper one to the source strip of the lower one, and their gates
-proc join_stack {upper lower} {
-    global terminal
-    lassign $terminal($upper,d) x1 y1
-    lassign $terminal($lower,s) - - x2 y2
-    paint_rect m1 $x1 $y1 $x2 $y2
-    lassign $terminal($upper,g) x1 y1
-    lassign $terminal($lower,g) - - x2 y2
-    paint_rect m1 $x1 $y1 $x2 $y2
-}
-
-# Tie the source strip of a device to its gate contact, as for the diode at the top of a stack
+# Tie the source strip of a device to its gate contact
 proc tie_diode {name} {
     global terminal
     lassign $terminal($name,s) left bottom
@@ -273,6 +260,29 @@ proc gate_bus {prefix roles net} {
     return [list $y $y2]
 }
 
+# Find the ports and the bounding box of a cell saved in the views, in um
+proc cell_ports {cell ports} {
+    global mag_dir
+    load $mag_dir/$cell
+    box values 0 0 0 0
+    set saved_units [units]
+    units microns
+    set found {}
+    foreach port $ports {
+        findlabel $port
+        dict set found $port [centre_of [box values]]
+    }
+    select top cell
+    dict set found bbox [box values]
+    units {*}$saved_units
+    return $found
+}
+
+proc centre_of {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
 proc port_label {name layer x y index} {
     box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
     label $name c $layer
@@ -299,8 +309,8 @@ set rb_w [dict get $sizes res rb w]
 set rb_l [dict get $sizes res rb l]
 set rb_segments [dict get $sizes res rb segments]
 set rb_dummies [dict get $sizes res rb dummies]
-if {$rb_segments % 2 != 0} {
-    error "RB needs an even count of segments, so that both of its ends lie at the top"
+if {$rb_dummies % 2 != 0} {
+    error "RB needs an even count of dummy segments, one half at each side"
 }
 
 # Floorplan
@@ -338,14 +348,14 @@ set y_vss [dict get $pair_tracks vss]
 lassign [gate_bus xpair $pair_roles ng] y_ng
 
 # Channel above the pair row, for the gates of the cascode row
-channel c1 [expr {$y_ng + 0.6}] {ng su nc vss}
+channel c1 [expr {$y_ng + 0.6}] {ng su nc}
 
 # Place the cascode and start-up row
 # Turn the gates down, so that pg leaves MNC2 and MNI in the channel above, next to the
 # PMOS region. MNC2 and MNI come first, so that their pg strips cross no NMOS-side track,
 # and MNI and MNS sit level with the top of the cascodes, so that their strips stay short.
-puts "ptat_core: placing the cascode, bias and start-up rows"
-set row2_bottom [expr {$y_c1_vss + 0.55}]
+puts "ptat_core: placing the cascode and start-up row"
+set row2_bottom [expr {$y_c1_nc + 1.15}]
 set cascode_w [size mnc1 w]
 set cascode_l [size mnc1 l]
 set cascode_y [expr {$row2_bottom + 0.39 + $cascode_w / 2.0 - 0.155}]
@@ -358,41 +368,15 @@ place xmnc1 nfet $cascode_w $cascode_l $x $cascode_y bottom
 set x [expr {$x + $cascode_l / 2.0 + [size mns l] / 2.0 + 1.6}]
 place xmns nfet [size mns w] [size mns l] $x [expr {$cascode_y + ($cascode_w - [size mns w]) / 2.0}] bottom
 
-# Place the bias stacks, MN3 above MNB with its gate turned down
-set bias_l [size mnb l]
-set bias_w [size mnb w]
-set x [expr {$x + [size mns l] / 2.0 + $bias_l / 2.0 + 2.0}]
-set mnb_y [expr {$row2_bottom + $bias_w / 2.0 + 0.155}]
-place xmnb1 nfet $bias_w $bias_l $x $mnb_y
-place xmnb2 nfet $bias_w $bias_l [expr {$x + $bias_l + 1.8}] $mnb_y
-set mn3_y [expr {$mnb_y + $bias_w + 1.2}]
-place xmn31 nfet [size mn3 w] [size mn3 l] [expr {$x + 1.0}] $mn3_y bottom
-place xmn32 nfet [size mn3 w] [size mn3 l] [expr {$x + 1.0 + $bias_l + 1.8}] $mn3_y bottom
-
-# Wire the gates of the cascode and start-up row, and MNB
+# Wire the gates of the cascode and start-up row
 lift xmns ng $y_c1_ng
 lift xmnc1 nc $y_c1_nc
 lift xmnc2 nc $y_c1_nc
 lift xmni su $y_c1_su
-drop xmnb1 s nc $y_c1_nc
-drop xmnb2 d vss $y_c1_vss
-reach_track vss $y_c1_vss [expr {[lindex $terminal(xmnb2,d) 2] + 1.0}]
 
-# Join the stacks and tie the MNB diode
-join_stack xmnb1 xmnb2
-join_stack xmn31 xmn32
-tie_diode xmnb1
-
-# Take the MN3 gate down to the MNB gate
-lassign $terminal(xmnb1,g) gx1 gy1
-lassign $terminal(xmn31,g) hx1 hy1 - hy2
-paint_rect m1 $gx1 $gy1 [expr {$gx1 + 0.3}] $hy2
-paint_rect m1 $gx1 $hy1 [expr {$hx1 + 0.3}] $hy2
-
-# Channel above the cascode row, pg between vdd tracks and pc at the top behind vss
+# Channel above the cascode row, pg between vdd tracks and vss at the top
 set row2_top [lindex $terminal(xmnc1,d) 3]
-set mn3_top [expr {$mn3_y + [size mn3 w] / 2.0 + 0.155}]
-channel c2 [expr {max($row2_top, $mn3_top) + 0.6}] {vdd_low pg vdd_high d2 d1 ng su vss pc}
+channel c2 [expr {$row2_top + 0.6}] {vdd_low pg vdd_high d2 d1 ng su vss}
 
 # Wire the strips of the cascode and start-up row
 drop xmns s vss $y_c2_vss
@@ -401,8 +385,6 @@ drop xmnc1 s d1 $y_c2_d1
 drop xmnc1 d ng $y_c2_ng
 drop xmnc2 s d2 $y_c2_d2
 drop xmnc2 d pg $y_c2_pg
-drop xmn31 s pc $y_c2_pc
-drop xmn32 d vss $y_c2_vss
 
 # Take pg from the left strip of MNI, beside MNC2, and vss from the right one
 drop xmni s pg $y_c2_pg
@@ -413,12 +395,12 @@ lassign $track(pg,$y_c2_pg) - pg_end
 reach_track vdd $y_c2_vdd_low $pg_end
 reach_track vdd $y_c2_vdd_high $pg_end
 
-# Run vss under the whole of pc, from its spine line
+# Run vss along the top of the NMOS region, from the PMOS-side spine lines
 reach_track vss $y_c2_vss $spine_x(pc)
 
 # Place RB
 puts "ptat_core: placing RB"
-set nmos_top [expr {$y_c2_pc + 0.8}]
+set nmos_top [expr {$y_c2_vss + 0.8}]
 set rb_y [expr {$nmos_top - 0.6 - $rb_height / 2.0}]
 if {$rb_y - $rb_height / 2.0 < 1.2} {
     set shift [expr {1.2 - ($rb_y - $rb_height / 2.0)}]
@@ -455,18 +437,24 @@ set y_rb_top [expr {$pad_top - 0.3}]
 reach_track rb $y_rb_top $rb_x($first)
 
 # Tie the dummies and the far end of RB to the ring
+# The far end lies at the top after an even count of segments and at the bottom after an
+# odd one.
 set ring_inner_top [expr {$nmos_top}]
 for {set i 0} {$i < $rb_count} {incr i} {
     if {$i < $first || $i > $last} {
         paint_rect m1 [expr {$rb_x($i) - 0.125}] 0.25 [expr {$rb_x($i) + 0.125}] [expr {$ring_inner_top + 0.25}]
     }
 }
-paint_rect m1 [expr {$rb_x($last) - 0.125}] [expr {$pad_top - 0.5}] [expr {$rb_x($last) + 0.125}] [expr {$ring_inner_top + 0.25}]
+if {$rb_segments % 2 == 0} {
+    paint_rect m1 [expr {$rb_x($last) - 0.125}] [expr {$pad_top - 0.5}] [expr {$rb_x($last) + 0.125}] [expr {$ring_inner_top + 0.25}]
+} else {
+    paint_rect m1 [expr {$rb_x($last) - 0.125}] 0.25 [expr {$rb_x($last) + 0.125}] [expr {$pad_bottom + 0.5}]
+}
 
 # Close the NMOS region with its ring
-set right_edge [expr {max([lindex $terminal(xpair[expr {$pair_count - 1}],d) 2], [lindex $terminal(xmnb2,d) 2], [lindex $terminal(xmn32,d) 2]) + 1.2}]
+set right_edge [expr {max([lindex $terminal(xpair[expr {$pair_count - 1}],d) 2], [lindex $terminal(xmns,d) 2]) + 1.2}]
 ring mvpsd mvpsc 0 0 $right_edge [expr {$nmos_top + 0.5}]
-foreach y [list $y_vss $y_c1_vss $y_c2_vss] {
+foreach y [list $y_vss $y_c2_vss] {
     reach_track vss $y [expr {$right_edge - 0.25}]
     via1 [expr {$right_edge - 0.25}] $y
 }
@@ -480,7 +468,7 @@ set pring_bottom [expr {$nwell_bottom + 0.4}]
 channel p [expr {$pring_bottom + 0.9}] {ng su vdd pc a1 a2 pg}
 set prow2_bottom [expr {$y_p_pg + 0.55}]
 
-# Place the PMOS cascodes, MPB and the leaker
+# Place the PMOS cascodes and the leaker
 # MPC2 comes first, so that the ng strip of MPC1 crosses neither a2 nor pg.
 set pc_w [size mpc1 w]
 set pc_l [size mpc1 l]
@@ -489,14 +477,9 @@ set x [expr {$rows_x0 + $pc_l / 2.0 + 0.3}]
 place xmpc2 pfet [size mpc2 w] [size mpc2 l] $x $pc_y
 set x [expr {$x + $pc_l + 1.6}]
 place xmpc1 pfet $pc_w $pc_l $x $pc_y
-set x [expr {$x + $pc_l / 2.0 + [size mpb l] / 2.0 + 2.0}]
-set mpb_y [expr {$prow2_bottom + [size mpb w] / 2.0 + 0.18}]
-place xmpb1 pfet [size mpb w] [size mpb l] $x $mpb_y
-set x [expr {$x + [size mpb l] + 1.8}]
-place xmpb2 pfet [size mpb w] [size mpb l] $x $mpb_y
 
 # Put MPL at the end of the row, so that its su drain faces no PMOS-side strip
-set x [expr {$x + [size mpb l] / 2.0 + [size mpl l] / 2.0 + 1.6}]
+set x [expr {$x + $pc_l / 2.0 + [size mpl l] / 2.0 + 1.6}]
 place xmpl pfet [size mpl w] [size mpl l] $x [expr {$prow2_bottom + [size mpl w] / 2.0 + 0.18}]
 
 # Wire the PMOS cascode row
@@ -504,10 +487,6 @@ drop xmpc2 s a2 $y_p_a2
 drop xmpc2 d pg $y_p_pg
 drop xmpc1 s a1 $y_p_a1
 drop xmpc1 d ng $y_p_ng
-drop xmpb1 s pc $y_p_pc
-drop xmpb2 d vdd $y_p_vdd
-join_stack xmpb1 xmpb2
-tie_diode xmpb1
 
 # Wire MPL, its gate tied to its vdd source
 drop xmpl s vdd $y_p_vdd
@@ -544,7 +523,7 @@ set y_m_vdd [dict get $mirror_tracks vdd]
 gate_bus xmirror $mirror_roles pg
 
 # Close the PMOS region with its ring and well
-set pmos_right [expr {max($right_edge, [lindex $terminal(xmirror[expr {$mirror_count - 1}],d) 2] + 1.2, [lindex $terminal(xmpb2,d) 2] + 1.2)}]
+set pmos_right [expr {max($right_edge, [lindex $terminal(xmirror[expr {$mirror_count - 1}],d) 2] + 1.2, [lindex $terminal(xmpl,d) 2] + 1.2)}]
 set pring_top [expr {$y_m_nc + 0.8}]
 ring mvnsd mvnsc 0.4 $pring_bottom [expr {$pmos_right - 0.4}] $pring_top
 paint_rect nwell 0 $nwell_bottom $pmos_right [expr {$pring_top + 0.4}]
@@ -555,23 +534,66 @@ foreach y [list $y_p_vdd $y_p2_vdd $y_m_vdd] {
     via1 [expr {$pmos_right - 0.65}] $y
 }
 
+# Place the cascode bias
+# Place it right of both rings, at a height where its p-tap ring faces the NMOS ring and
+# its n-tap ring the PMOS ring, so that short metal1 straps tie them.
+puts "ptat_core: placing the cascode bias"
+set bias [cell_ports cascode_bias {vdd vss nc pc}]
+load ptat_core
+lassign [dict get $bias bbox] bias_left
+lassign [dict get $bias vss] bias_vss_x bias_vss_y
+lassign [dict get $bias vdd] bias_vdd_x bias_vdd_y
+lassign [dict get $bias nc] bias_nc_x bias_nc_y
+lassign [dict get $bias pc] bias_pc_x bias_pc_y
+set core_right [expr {max($right_edge, $pmos_right)}]
+set bias_x [expr {$core_right + 2.5 - $bias_left}]
+set low [expr {max(0.75 - $bias_vss_y, $pring_bottom + 0.75 - $bias_vdd_y)}]
+set high [expr {min($nmos_top - 0.25 - $bias_vss_y, $pring_top - 0.75 - $bias_vdd_y)}]
+if {$low > $high} {
+    error "the rings of the cascode bias cannot both face the rings of the core"
+}
+set bias_y $low
+box values [u $bias_x] [u $bias_y] [u $bias_x] [u $bias_y]
+getcell cascode_bias child 0 0 parent [u $bias_x] [u $bias_y]
+identify xbias
+
+# Tie the rings of the cascode bias to those of the core
+set y [expr {$bias_y + $bias_vss_y}]
+paint_rect m1 [expr {$right_edge - 0.25}] [expr {$y - 0.15}] [expr {$bias_x + $bias_vss_x}] [expr {$y + 0.15}]
+set y [expr {$bias_y + $bias_vdd_y}]
+paint_rect m1 [expr {$pmos_right - 0.65}] [expr {$y - 0.15}] [expr {$bias_x + $bias_vdd_x}] [expr {$y + 0.15}]
+
+# Take nc and pc from their tracks through metal3 jogs in the gap to the ports of the bias
+# The nc jog lies nearer the bias, so that the two jogs cross only if pc comes down to nc.
+set pc_jog [expr {$core_right + 0.8}]
+set nc_jog [expr {$core_right + 1.7}]
+set nc_end [expr {$bias_y + $bias_nc_y}]
+set pc_end [expr {$bias_y + $bias_pc_y}]
+if {$pc_end < max($y_c1_nc, $nc_end) + 0.8} {
+    error "the pc port of the cascode bias lies too low to reach it past nc"
+}
+foreach {net track_y jog end_x end_y} [list nc $y_c1_nc $nc_jog $bias_nc_x $nc_end pc $y_p_pc $pc_jog $bias_pc_x $pc_end] {
+    reach_track $net $track_y $jog
+    via2 $jog $track_y
+    paint_rect m3 [expr {$jog - 0.2}] [expr {min($track_y, $end_y) - 0.2}] [expr {$jog + 0.2}] [expr {max($track_y, $end_y) + 0.2}]
+    paint_rect m3 [expr {$jog - 0.2}] [expr {$end_y - 0.2}] [expr {$bias_x + $end_x + 0.2}] [expr {$end_y + 0.2}]
+}
+
 # Draw tracks and spine
 puts "ptat_core: drawing tracks and spine"
 draw_tracks
 
-# Label ports, and rb and su for benches that probe them
+# Label ports, and su for benches that probe it
 port_label vdd m1 0.65 [expr {$pring_top - 0.25}] 1
 port_label vss m1 0.25 0.25 2
 set index 3
-foreach net {pg pc nc ng} {
+foreach net {pg pc nc ng rb} {
     set ys [lsort -real $spine_y($net)]
     port_label $net m3 $spine_x($net) [lindex $ys end] $index
     incr index
 }
-foreach net {rb su} {
-    set ys [lsort -real $spine_y($net)]
-    port_label $net m3 $spine_x($net) [lindex $ys end] 0
-}
+set ys [lsort -real $spine_y(su)]
+port_label su m3 $spine_x(su) [lindex $ys end] 0
 
 # Write views
 select top cell

@@ -1,0 +1,351 @@
+# Cascode bias layout
+
+package require json
+
+# Read sizes
+set sizes_file $::env(SIZING)
+set handle [open $sizes_file]
+set sizes [json::json2dict [read $handle]]
+close $handle
+set mag_dir $::env(MAG_DIR)
+set gds_dir $::env(GDS_DIR)
+
+proc size {device key} {
+    return [dict get $::sizes mos $device $key]
+}
+
+proc u {x} {
+    return [expr {int(round($x * 200.0))}]
+}
+
+proc paint_rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+# Vias
+
+proc via1 {x y} {
+    paint_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    paint_rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    paint_rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+
+# Give the metal3 of a port via the minimum area of metal3 on its own
+proc port_via {x y} {
+    paint_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    paint_rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    paint_rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# Guard ring
+
+proc ring_side {diff contact x1 y1 x2 y2 horizontal} {
+    paint_rect $diff $x1 $y1 $x2 $y2
+    if {$horizontal} {
+        set yc [expr {($y1 + $y2) / 2.0}]
+        paint_rect li $x1 [expr {$yc - 0.165}] $x2 [expr {$yc + 0.165}]
+        paint_rect m1 $x1 [expr {$yc - 0.145}] $x2 [expr {$yc + 0.145}]
+        paint_rect $contact [expr {$x1 + 0.4}] [expr {$yc - 0.085}] [expr {$x2 - 0.4}] [expr {$yc + 0.085}]
+        paint_rect viali [expr {$x1 + 0.4}] [expr {$yc - 0.085}] [expr {$x2 - 0.4}] [expr {$yc + 0.085}]
+    } else {
+        set xc [expr {($x1 + $x2) / 2.0}]
+        paint_rect li [expr {$xc - 0.165}] $y1 [expr {$xc + 0.165}] $y2
+        paint_rect m1 [expr {$xc - 0.145}] $y1 [expr {$xc + 0.145}] $y2
+        paint_rect $contact [expr {$xc - 0.085}] [expr {$y1 + 0.9}] [expr {$xc + 0.085}] [expr {$y2 - 0.9}]
+        paint_rect viali [expr {$xc - 0.085}] [expr {$y1 + 0.9}] [expr {$xc + 0.085}] [expr {$y2 - 0.9}]
+    }
+}
+
+proc ring {diff contact x1 y1 x2 y2} {
+    set t 0.5
+    ring_side $diff $contact $x1 $y1 $x2 [expr {$y1 + $t}] 1
+    ring_side $diff $contact $x1 [expr {$y2 - $t}] $x2 $y2 1
+    ring_side $diff $contact $x1 $y1 [expr {$x1 + $t}] $y2 0
+    ring_side $diff $contact [expr {$x2 - $t}] $y1 $x2 $y2 0
+}
+
+# Device placement
+
+# Place a device by the bottom edge of its diffusion, and record its terminals as boxes
+# in um: s and d are the left and right strips on metal1, g the gate contact on metal1.
+proc place {name kind w l x bottom gate} {
+    global terminal
+    set top [expr {$gate eq "top"}]
+    set key "$kind $w $l $gate"
+    if {![info exists ::made($key)]} {
+        set ::made($key) [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_g5v0d10v5 \
+            w $w l $l nf 1 guard 0 topc $top botc [expr {!$top}]]
+    }
+
+    # Find the origin from the generator's geometry
+    if {$kind eq "nfet"} {
+        set shift 0.155
+        set gap 0.16
+        set reach 0.39
+    } else {
+        set shift 0.18
+        set gap 0.205
+        set reach 0.435
+    }
+    if {$top} {
+        set y [expr {$bottom + $w / 2.0 + $shift}]
+    } else {
+        set y [expr {$bottom + $w / 2.0 - $shift}]
+    }
+    box values [u $x] [u $y] [u $x] [u $y]
+    getcell $::made($key) child 0 0 parent [u $x] [u $y]
+    identify $name
+
+    set half [expr {$l / 2.0}]
+    set upper [expr {$bottom + $w}]
+    if {$top} {
+        set gate_box [list [expr {$x - $half + 0.02}] [expr {$upper + $gap}] [expr {$x + $half - 0.02}] [expr {$upper + $reach}]]
+    } else {
+        set gate_box [list [expr {$x - $half + 0.02}] [expr {$bottom - $reach}] [expr {$x + $half - 0.02}] [expr {$bottom - $gap}]]
+    }
+    set terminal($name,s) [list [expr {$x - $half - 0.26}] $bottom [expr {$x - $half - 0.03}] $upper]
+    set terminal($name,d) [list [expr {$x + $half + 0.03}] $bottom [expr {$x + $half + 0.26}] $upper]
+    set terminal($name,g) $gate_box
+}
+
+proc centre {box} {
+    lassign $box x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
+# Stacks
+
+# Place a column of devices from the bottom up, the gates of each pair of rows facing each
+# other, and return the top of its poly. Facing gates need room for both contacts and the
+# poly between them, rows back to back only for their poly ends.
+proc place_column {names kind w l x bottom} {
+    set facing [expr {$kind eq "nfet" ? 1.2 : 1.3}]
+    set index 0
+    foreach name $names {
+        if {$index % 2 == 0} {
+            place $name $kind $w $l $x $bottom top
+            set top [expr {$bottom + $w + $facing / 2.0}]
+            set bottom [expr {$bottom + $w + $facing}]
+        } else {
+            place $name $kind $w $l $x $bottom bottom
+            set top [expr {$bottom + $w + 0.13}]
+            set bottom [expr {$bottom + $w + 0.8}]
+        }
+        incr index
+    }
+    return $top
+}
+
+# Join each row of a chain in a column to the next: rows with facing gates around the right
+# end, rows back to back straight up at the left end
+proc join_chain {rows first last} {
+    for {set i $first} {$i < $last} {incr i} {
+        if {$i % 2 == 0} {
+            join_around [lindex $rows $i] [lindex $rows [expr {$i + 1}]]
+        } else {
+            join_straight [lindex $rows $i] [lindex $rows [expr {$i + 1}]] s
+        }
+    }
+}
+
+# Merge the facing gate contacts of each pair of rows, and return the centre of each strip
+proc gate_strips {names} {
+    global terminal
+    set ys {}
+    for {set i 0} {$i < [llength $names]} {incr i 2} {
+        set lower [lindex $names $i]
+        if {$i + 1 < [llength $names]} {
+            lappend ys [join_gates $lower [lindex $names [expr {$i + 1}]]]
+        } else {
+            lappend ys [lindex [centre $terminal($lower,g)] 1]
+        }
+    }
+    return $ys
+}
+
+# Join gate strips with a metal2 line at their right end
+proc gate_line {name ys} {
+    global terminal
+    set x [expr {[lindex $terminal($name,g) 2] - 0.2}]
+    foreach y $ys {
+        via1 $x $y
+    }
+    paint_rect m2 [expr {$x - 0.14}] [lindex $ys 0] [expr {$x + 0.14}] [lindex $ys end]
+    return $x
+}
+
+# Strap the free end of the last row of a chain to a ring side: the left strip after an
+# even count of rows, else the right one
+proc strap_end {names left right} {
+    set last [lindex $names end]
+    if {[llength $names] % 2 == 0} {
+        strap $last s $left
+    } else {
+        strap $last d $right
+    }
+}
+
+# Join two strips of rows that are back to back, straight up
+proc join_straight {lower upper pin} {
+    global terminal
+    lassign $terminal($lower,$pin) x1 y1
+    lassign $terminal($upper,$pin) - - x2 y2
+    paint_rect m1 $x1 $y1 $x2 $y2
+}
+
+# Join the right strips of two rows with facing gates, outside the end of the gate contacts
+proc join_around {lower upper} {
+    global terminal
+    lassign $terminal($lower,d) x1 y1
+    lassign $terminal($upper,d) - - - y2
+    lassign $terminal($lower,g) - - gate_right
+    paint_rect m1 $x1 $y1 [expr {$gate_right + 0.42}] [lindex $terminal($lower,d) 3]
+    paint_rect m1 $x1 [lindex $terminal($upper,d) 1] [expr {$gate_right + 0.42}] $y2
+    paint_rect m1 [expr {$gate_right + 0.16}] $y1 [expr {$gate_right + 0.42}] $y2
+}
+
+# Merge the gate contacts of two rows with facing gates into one strip
+proc join_gates {lower upper} {
+    global terminal
+    lassign $terminal($lower,g) x1 y1 x2
+    lassign $terminal($upper,g) - - - y2
+    paint_rect m1 $x1 $y1 $x2 $y2
+    return [expr {($y1 + $y2) / 2.0}]
+}
+
+# Tie the left strip of a device to its gate contact, as for the diode at the top of a stack
+proc tie_diode {name} {
+    global terminal
+    lassign $terminal($name,s) left bottom - top
+    lassign $terminal($name,g) gate_left gate_bottom - gate_top
+    paint_rect m1 $left [expr {min($bottom, $gate_bottom)}] [expr {$gate_left + 0.3}] [expr {max($top, $gate_top)}]
+}
+
+# Run a strip of a device sideways onto a ring side at x
+proc strap {name pin x} {
+    global terminal
+    lassign $terminal($name,$pin) x1 y1 x2 y2
+    paint_rect m1 [expr {min($x, $x1)}] $y1 [expr {max($x, $x2)}] $y2
+}
+
+proc port_label {name layer x y index} {
+    box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
+    label $name c $layer
+    port make $index
+}
+
+load cascode_bias -silent
+tech unlock *
+
+# Check the sizing
+set bias_w [size mnb w]
+set bias_l [size mnb l]
+set n_stack [size mnb stack]
+set p_stack [size mpb stack]
+foreach device {mnb mn3 mpb} {
+    if {[size $device units] != 1} {
+        error "cascode_bias: $device must be one unit, not [size $device units]"
+    }
+}
+if {[size mn3 stack] != $n_stack || [size mn3 w] != $bias_w || [size mn3 l] != $bias_l} {
+    error "cascode_bias: MN3 must be a copy of MNB, with the same stack and size"
+}
+if {$bias_w > 1.0 || [size mpb w] > 1.0} {
+    error "cascode_bias: the stacks are drawn for devices of at most 1 um width"
+}
+
+# Floorplan
+# Keep devices 1.2 um inside the rings, so that the thick-oxide marker of the devices
+# leaves no gap under 0.7 um to that of the ring
+set ring_width 0.5
+set clearance 1.2
+set mpb_l [size mpb l]
+set x [expr {$ring_width + $clearance + max($bias_l, $mpb_l) / 2.0 + 0.29}]
+set width [expr {2.0 * $x}]
+set nmnb {}
+set nmn3 {}
+set nmpb {}
+for {set i 1} {$i <= $n_stack} {incr i} {
+    lappend nmnb xmnb$i
+    set nmn3 [linsert $nmn3 0 xmn3$i]
+}
+for {set i 1} {$i <= $p_stack} {incr i} {
+    lappend nmpb xmpb$i
+}
+
+# Place the NMOS column
+# MNB takes the lower rows, from the diode up, and MN3 the upper ones, from vss up, so that
+# the drain of MN31 at the top lies next to the PMOS column and pc stays clear of the rest.
+puts "cascode_bias: placing the NMOS column"
+set rows [concat $nmnb $nmn3]
+set n_top [place_column $rows nfet $bias_w $bias_l $x [expr {$ring_width + $clearance + 0.13}]]
+set nmos_top [expr {$n_top + $clearance + $ring_width}]
+
+# Wire the NMOS column
+join_chain $rows 0 [expr {$n_stack - 1}]
+join_chain $rows $n_stack [expr {2 * $n_stack - 1}]
+tie_diode xmnb1
+strap_end $nmnb 0.25 [expr {$width - 0.25}]
+set first_mn3 [lindex $rows $n_stack]
+if {$n_stack % 2 == 0} {
+    strap $first_mn3 s 0.25
+} else {
+    strap $first_mn3 d [expr {$width - 0.25}]
+}
+set nc_ys [gate_strips $rows]
+set nc_x [gate_line xmnb1 $nc_ys]
+
+# Bring nc out at the left end of the middle gate strip, over its own metal1
+set nc_port_y [lindex $nc_ys [expr {[llength $nc_ys] / 2}]]
+set nc_port_x [expr {[lindex $terminal(xmnb1,g) 0] + 0.5}]
+paint_rect m2 $nc_port_x [expr {$nc_port_y - 0.13}] $nc_x [expr {$nc_port_y + 0.13}]
+port_via $nc_port_x $nc_port_y
+ring mvpsd mvpsc 0 0 $width $nmos_top
+
+# Place the PMOS column
+puts "cascode_bias: placing the PMOS column"
+set nwell_bottom [expr {$nmos_top + 1.6}]
+set pring_bottom [expr {$nwell_bottom + 0.4}]
+set p_top [place_column $nmpb pfet [size mpb w] $mpb_l $x [expr {$pring_bottom + $ring_width + $clearance + 0.13}]]
+set pring_top [expr {$p_top + $clearance + $ring_width}]
+
+# Wire the PMOS column
+join_chain $nmpb 0 [expr {$p_stack - 1}]
+tie_diode xmpb1
+strap_end $nmpb 0.25 [expr {$width - 0.25}]
+set pc_ys [gate_strips $nmpb]
+if {[llength $pc_ys] > 1} {
+    gate_line xmpb1 $pc_ys
+}
+ring mvnsd mvnsc 0 $pring_bottom $width $pring_top
+paint_rect nwell -0.4 $nwell_bottom [expr {$width + 0.4}] [expr {$pring_top + 0.4}]
+
+# Take pc from the drain of MN31 up to the diode of MPB, and bring it out between the rings
+lassign [centre $terminal(xmn31,s)] pc_x pc_low
+lassign [centre $terminal(xmpb1,s)] - pc_high
+via1 $pc_x $pc_low
+via1 $pc_x $pc_high
+paint_rect m2 [expr {$pc_x - 0.14}] $pc_low [expr {$pc_x + 0.14}] $pc_high
+set pc_port_y [expr {($nmos_top + $nwell_bottom) / 2.0}]
+port_via $pc_x $pc_port_y
+
+# Label ports
+port_label vdd m1 0.25 [expr {($pring_bottom + $pring_top) / 2.0}] 1
+port_label vss m1 0.25 [expr {$nmos_top / 2.0}] 2
+port_label nc m3 $nc_port_x $nc_port_y 3
+port_label pc m3 $pc_x $pc_port_y 4
+
+# Write views
+select top cell
+file mkdir $mag_dir $gds_dir
+gds write $gds_dir/cascode_bias.gds
+save $mag_dir/cascode_bias
+foreach cell [cellname list allcells] {
+    if {[string match sky130_fd_pr__* $cell]} {
+        load $cell
+        save $mag_dir/$cell
+    }
+}
+puts "cascode_bias: wrote $mag_dir/cascode_bias.mag and $gds_dir/cascode_bias.gds"
+quit -noprompt
