@@ -67,15 +67,15 @@ proc ring {diff contact x1 y1 x2 y2} {
 
 # Device placement
 
-# Place a device by the bottom edge of its diffusion, and record its terminals as boxes
-# in um: s and d are the left and right strips on metal1, g the gate contact on metal1.
-proc place {name kind w l x bottom gate} {
+# Place a device by the bottom edge of its diffusion, with its gate contact on top, and
+# record its terminals as boxes in um: s and d are the left and right strips on metal1, g
+# the gate contact on metal1.
+proc place {name kind w l x bottom} {
     global terminal
-    set top [expr {$gate eq "top"}]
-    set key "$kind $w $l $gate"
+    set key "$kind $w $l"
     if {![info exists ::made($key)]} {
         set ::made($key) [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_g5v0d10v5 \
-            w $w l $l nf 1 guard 0 topc $top botc [expr {!$top}]]
+            w $w l $l nf 1 guard 0 topc 1 botc 0]
     }
 
     # Find the origin from the generator's geometry
@@ -88,25 +88,16 @@ proc place {name kind w l x bottom gate} {
         set gap 0.205
         set reach 0.435
     }
-    if {$top} {
-        set y [expr {$bottom + $w / 2.0 + $shift}]
-    } else {
-        set y [expr {$bottom + $w / 2.0 - $shift}]
-    }
+    set y [expr {$bottom + $w / 2.0 + $shift}]
     box values [u $x] [u $y] [u $x] [u $y]
     getcell $::made($key) child 0 0 parent [u $x] [u $y]
     identify $name
 
     set half [expr {$l / 2.0}]
     set upper [expr {$bottom + $w}]
-    if {$top} {
-        set gate_box [list [expr {$x - $half + 0.02}] [expr {$upper + $gap}] [expr {$x + $half - 0.02}] [expr {$upper + $reach}]]
-    } else {
-        set gate_box [list [expr {$x - $half + 0.02}] [expr {$bottom - $reach}] [expr {$x + $half - 0.02}] [expr {$bottom - $gap}]]
-    }
     set terminal($name,s) [list [expr {$x - $half - 0.26}] $bottom [expr {$x - $half - 0.03}] $upper]
     set terminal($name,d) [list [expr {$x + $half + 0.03}] $bottom [expr {$x + $half + 0.26}] $upper]
-    set terminal($name,g) $gate_box
+    set terminal($name,g) [list [expr {$x - $half + 0.02}] [expr {$upper + $gap}] [expr {$x + $half - 0.02}] [expr {$upper + $reach}]]
 }
 
 proc centre {box} {
@@ -116,55 +107,57 @@ proc centre {box} {
 
 # Stacks
 
-# Place a column of devices from the bottom up, the gates of each pair of rows facing each
-# other, and return the top of its poly. Facing gates need room for both contacts and the
-# poly between them, rows back to back only for their poly ends.
+# Place a column of devices from the bottom up, each with its gate contact on top, and
+# return the top of the last gate contact. Each row sits as close over the one below as the
+# spacing of their poly allows, so that Magic closes the thick-oxide marker between them.
+# Rows with facing gate contacts would leave a gap in the marker with notches that fail
+# its spacing.
 proc place_column {names kind w l x bottom} {
-    set facing [expr {$kind eq "nfet" ? 1.2 : 1.3}]
-    set index 0
+    set step [expr {$w + ($kind eq "nfet" ? 0.85 : 0.9)}]
     foreach name $names {
-        if {$index % 2 == 0} {
-            place $name $kind $w $l $x $bottom top
-            set top [expr {$bottom + $w + $facing / 2.0}]
-            set bottom [expr {$bottom + $w + $facing}]
-        } else {
-            place $name $kind $w $l $x $bottom bottom
-            set top [expr {$bottom + $w + 0.13}]
-            set bottom [expr {$bottom + $w + 0.8}]
-        }
-        incr index
+        place $name $kind $w $l $x $bottom
+        set bottom [expr {$bottom + $step}]
     }
-    return $top
+    return [lindex $::terminal([lindex $names end],g) 3]
 }
 
-# Join each row of a chain in a column to the next: rows with facing gates around the right
-# end, rows back to back straight up at the left end
+# Join each row of a chain in a column to the next, around the ends of the gate contacts,
+# at the right end after the first row and then alternately
 proc join_chain {rows first last} {
+    global terminal
     for {set i $first} {$i < $last} {incr i} {
+        set lower [lindex $rows $i]
+        set upper [lindex $rows [expr {$i + 1}]]
         if {$i % 2 == 0} {
-            join_around [lindex $rows $i] [lindex $rows [expr {$i + 1}]]
+            set pin d
+            lassign $terminal($lower,g) - - gate_end
+            set x1 [expr {$gate_end + 0.16}]
+            set x2 [expr {$gate_end + 0.42}]
         } else {
-            join_straight [lindex $rows $i] [lindex $rows [expr {$i + 1}]] s
+            set pin s
+            lassign $terminal($lower,g) gate_end
+            set x1 [expr {$gate_end - 0.42}]
+            set x2 [expr {$gate_end - 0.16}]
         }
+        lassign $terminal($lower,$pin) sx1 y1 sx2 y1_top
+        lassign $terminal($upper,$pin) - y2_bottom - y2
+        paint_rect m1 [expr {min($x1, $sx1)}] $y1 [expr {max($x2, $sx2)}] $y1_top
+        paint_rect m1 [expr {min($x1, $sx1)}] $y2_bottom [expr {max($x2, $sx2)}] $y2
+        paint_rect m1 $x1 $y1 $x2 $y2
     }
 }
 
-# Merge the facing gate contacts of each pair of rows, and return the centre of each strip
-proc gate_strips {names} {
+# Return the centre of the gate contact of each row
+proc gate_ys {names} {
     global terminal
     set ys {}
-    for {set i 0} {$i < [llength $names]} {incr i 2} {
-        set lower [lindex $names $i]
-        if {$i + 1 < [llength $names]} {
-            lappend ys [join_gates $lower [lindex $names [expr {$i + 1}]]]
-        } else {
-            lappend ys [lindex [centre $terminal($lower,g)] 1]
-        }
+    foreach name $names {
+        lappend ys [lindex [centre $terminal($name,g)] 1]
     }
     return $ys
 }
 
-# Join gate strips with a metal2 line at their right end
+# Join gate contacts with a metal2 line at their right end
 proc gate_line {name ys} {
     global terminal
     set x [expr {[lindex $terminal($name,g) 2] - 0.2}]
@@ -186,40 +179,12 @@ proc strap_end {names left right} {
     }
 }
 
-# Join two strips of rows that are back to back, straight up
-proc join_straight {lower upper pin} {
-    global terminal
-    lassign $terminal($lower,$pin) x1 y1
-    lassign $terminal($upper,$pin) - - x2 y2
-    paint_rect m1 $x1 $y1 $x2 $y2
-}
-
-# Join the right strips of two rows with facing gates, outside the end of the gate contacts
-proc join_around {lower upper} {
-    global terminal
-    lassign $terminal($lower,d) x1 y1
-    lassign $terminal($upper,d) - - - y2
-    lassign $terminal($lower,g) - - gate_right
-    paint_rect m1 $x1 $y1 [expr {$gate_right + 0.42}] [lindex $terminal($lower,d) 3]
-    paint_rect m1 $x1 [lindex $terminal($upper,d) 1] [expr {$gate_right + 0.42}] $y2
-    paint_rect m1 [expr {$gate_right + 0.16}] $y1 [expr {$gate_right + 0.42}] $y2
-}
-
-# Merge the gate contacts of two rows with facing gates into one strip
-proc join_gates {lower upper} {
-    global terminal
-    lassign $terminal($lower,g) x1 y1 x2
-    lassign $terminal($upper,g) - - - y2
-    paint_rect m1 $x1 $y1 $x2 $y2
-    return [expr {($y1 + $y2) / 2.0}]
-}
-
 # Tie the left strip of a device to its gate contact, as for the diode at the top of a stack
 proc tie_diode {name} {
     global terminal
-    lassign $terminal($name,s) left bottom - top
-    lassign $terminal($name,g) gate_left gate_bottom - gate_top
-    paint_rect m1 $left [expr {min($bottom, $gate_bottom)}] [expr {$gate_left + 0.3}] [expr {max($top, $gate_top)}]
+    lassign $terminal($name,s) left bottom
+    lassign $terminal($name,g) gate_left - - gate_top
+    paint_rect m1 $left $bottom [expr {$gate_left + 0.3}] $gate_top
 }
 
 # Run a strip of a device sideways onto a ring side at x
@@ -256,10 +221,13 @@ if {$bias_w > 1.0 || [size mpb w] > 1.0} {
 }
 
 # Floorplan
-# Keep devices 1.2 um inside the rings, so that the thick-oxide marker of the devices
-# leaves no gap under 0.7 um to that of the ring
+# Keep the diffusion of the devices 0.37 um inside the rings, the least spacing to a tap,
+# and the gate contacts of the top rows 0.21 um. Magic then closes the thick-oxide marker
+# between the devices and the rings. Start the n-well 0.15 um above the p-tap ring for the
+# same reason, with its tap ring 0.65 um inside, so that the two taps stay 0.8 um apart.
 set ring_width 0.5
-set clearance 1.2
+set clearance 0.37
+set gate_clearance 0.21
 set mpb_l [size mpb l]
 set x [expr {$ring_width + $clearance + max($bias_l, $mpb_l) / 2.0 + 0.29}]
 set width [expr {2.0 * $x}]
@@ -279,8 +247,8 @@ for {set i 1} {$i <= $p_stack} {incr i} {
 # the drain of MN31 at the top lies next to the PMOS column and pc stays clear of the rest.
 puts "cascode_bias: placing the NMOS column"
 set rows [concat $nmnb $nmn3]
-set n_top [place_column $rows nfet $bias_w $bias_l $x [expr {$ring_width + $clearance + 0.13}]]
-set nmos_top [expr {$n_top + $clearance + $ring_width}]
+set n_top [place_column $rows nfet $bias_w $bias_l $x [expr {$ring_width + $clearance}]]
+set nmos_top [expr {$n_top + $gate_clearance + $ring_width}]
 
 # Wire the NMOS column
 join_chain $rows 0 [expr {$n_stack - 1}]
@@ -293,10 +261,10 @@ if {$n_stack % 2 == 0} {
 } else {
     strap $first_mn3 d [expr {$width - 0.25}]
 }
-set nc_ys [gate_strips $rows]
+set nc_ys [gate_ys $rows]
 set nc_x [gate_line xmnb1 $nc_ys]
 
-# Bring nc out at the left end of the middle gate strip, over its own metal1
+# Bring nc out on metal3 at the left end of a middle gate contact, over its own metal1
 set nc_port_y [lindex $nc_ys [expr {[llength $nc_ys] / 2}]]
 set nc_port_x [expr {[lindex $terminal(xmnb1,g) 0] + 0.5}]
 paint_rect m2 $nc_port_x [expr {$nc_port_y - 0.13}] $nc_x [expr {$nc_port_y + 0.13}]
@@ -305,36 +273,37 @@ ring mvpsd mvpsc 0 0 $width $nmos_top
 
 # Place the PMOS column
 puts "cascode_bias: placing the PMOS column"
-set nwell_bottom [expr {$nmos_top + 1.6}]
-set pring_bottom [expr {$nwell_bottom + 0.4}]
-set p_top [place_column $nmpb pfet [size mpb w] $mpb_l $x [expr {$pring_bottom + $ring_width + $clearance + 0.13}]]
-set pring_top [expr {$p_top + $clearance + $ring_width}]
+set nwell_bottom [expr {$nmos_top + 0.15}]
+set pring_bottom [expr {$nwell_bottom + 0.65}]
+set p_top [place_column $nmpb pfet [size mpb w] $mpb_l $x [expr {$pring_bottom + $ring_width + $clearance}]]
+set pring_top [expr {$p_top + $gate_clearance + $ring_width}]
 
 # Wire the PMOS column
 join_chain $nmpb 0 [expr {$p_stack - 1}]
 tie_diode xmpb1
 strap_end $nmpb 0.25 [expr {$width - 0.25}]
-set pc_ys [gate_strips $nmpb]
+set pc_ys [gate_ys $nmpb]
 if {[llength $pc_ys] > 1} {
     gate_line xmpb1 $pc_ys
 }
 ring mvnsd mvnsc 0 $pring_bottom $width $pring_top
 paint_rect nwell -0.4 $nwell_bottom [expr {$width + 0.4}] [expr {$pring_top + 0.4}]
 
-# Take pc from the drain of MN31 up to the diode of MPB, and bring it out between the rings
+# Take pc on metal3 from the drain of MN31 up to the diode of MPB
+# Metal3 keeps metal2 free over the rings, where the core runs its vss and vdd to them.
 lassign [centre $terminal(xmn31,s)] pc_x pc_low
 lassign [centre $terminal(xmpb1,s)] - pc_high
-via1 $pc_x $pc_low
-via1 $pc_x $pc_high
-paint_rect m2 [expr {$pc_x - 0.14}] $pc_low [expr {$pc_x + 0.14}] $pc_high
-set pc_port_y [expr {($nmos_top + $nwell_bottom) / 2.0}]
-port_via $pc_x $pc_port_y
+foreach y [list $pc_low $pc_high] {
+    via1 $pc_x $y
+    port_via $pc_x $y
+}
+paint_rect m3 [expr {$pc_x - 0.2}] $pc_low [expr {$pc_x + 0.2}] $pc_high
 
-# Label ports
-port_label vdd m1 0.25 [expr {($pring_bottom + $pring_top) / 2.0}] 1
-port_label vss m1 0.25 [expr {$nmos_top / 2.0}] 2
+# Label ports, vss and vdd on the top side of their rings
+port_label vdd m1 [expr {$width - 1.0}] [expr {$pring_top - 0.25}] 1
+port_label vss m1 1.0 [expr {$nmos_top - 0.25}] 2
 port_label nc m3 $nc_port_x $nc_port_y 3
-port_label pc m3 $pc_x $pc_port_y 4
+port_label pc m3 $pc_x $pc_high 4
 
 # Write views
 select top cell

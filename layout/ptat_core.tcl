@@ -398,9 +398,37 @@ reach_track vdd $y_c2_vdd_high $pg_end
 # Run vss along the top of the NMOS region, from the PMOS-side spine lines
 reach_track vss $y_c2_vss $spine_x(pc)
 
+# Place the cascode bias
+# Place it right of the cascode row, with the top side of its p-tap ring under the vss track
+# of the channel, which ties it. Keep 1 um of room to the ring of the core, so that the
+# thick-oxide markers of the two stay 0.7 um apart.
+puts "ptat_core: placing the cascode bias"
+set bias [cell_ports cascode_bias {vdd vss nc pc}]
+load ptat_core
+lassign [dict get $bias bbox] bias_left bias_bottom bias_right bias_top
+set bias_x [expr {[lindex $terminal(xmns,d) 2] + 1.5 - $bias_left}]
+set bias_y [expr {$y_c2_vss - [lindex [dict get $bias vss] 1]}]
+if {$bias_y + $bias_bottom < $y_c1_nc + 0.6} {
+    error "the cascode bias reaches down into the channel above the pair row"
+}
+box values [u $bias_x] [u $bias_y] [u $bias_x] [u $bias_y]
+getcell cascode_bias child 0 0 parent [u $bias_x] [u $bias_y]
+identify xbias
+foreach port {vdd vss nc pc} {
+    lassign [dict get $bias $port] x y
+    set bias_${port}_x [expr {$bias_x + $x}]
+    set bias_${port}_y [expr {$bias_y + $y}]
+}
+via1 $bias_vss_x $y_c2_vss
+
+# Take nc from its track up to the bias on metal3
+reach_track nc $y_c1_nc $bias_nc_x
+via2 $bias_nc_x $y_c1_nc
+paint_rect m3 [expr {$bias_nc_x - 0.2}] [expr {$y_c1_nc - 0.2}] [expr {$bias_nc_x + 0.2}] $bias_nc_y
+
 # Place RB
 puts "ptat_core: placing RB"
-set nmos_top [expr {$y_c2_vss + 0.8}]
+set nmos_top [expr {max($y_c2_vss + 0.8, $bias_y + $bias_top + 1.0)}]
 set rb_y [expr {$nmos_top - 0.6 - $rb_height / 2.0}]
 if {$rb_y - $rb_height / 2.0 < 1.2} {
     set shift [expr {1.2 - ($rb_y - $rb_height / 2.0)}]
@@ -452,7 +480,7 @@ if {$rb_segments % 2 == 0} {
 }
 
 # Close the NMOS region with its ring
-set right_edge [expr {max([lindex $terminal(xpair[expr {$pair_count - 1}],d) 2], [lindex $terminal(xmns,d) 2]) + 1.2}]
+set right_edge [expr {max([lindex $terminal(xpair[expr {$pair_count - 1}],d) 2] + 1.2, $bias_x + $bias_right + 1.5)}]
 ring mvpsd mvpsc 0 0 $right_edge [expr {$nmos_top + 0.5}]
 foreach y [list $y_vss $y_c2_vss] {
     reach_track vss $y [expr {$right_edge - 0.25}]
@@ -534,50 +562,13 @@ foreach y [list $y_p_vdd $y_p2_vdd $y_m_vdd] {
     via1 [expr {$pmos_right - 0.65}] $y
 }
 
-# Place the cascode bias
-# Place it right of both rings, at a height where its p-tap ring faces the NMOS ring and
-# its n-tap ring the PMOS ring, so that short metal1 straps tie them.
-puts "ptat_core: placing the cascode bias"
-set bias [cell_ports cascode_bias {vdd vss nc pc}]
-load ptat_core
-lassign [dict get $bias bbox] bias_left
-lassign [dict get $bias vss] bias_vss_x bias_vss_y
-lassign [dict get $bias vdd] bias_vdd_x bias_vdd_y
-lassign [dict get $bias nc] bias_nc_x bias_nc_y
-lassign [dict get $bias pc] bias_pc_x bias_pc_y
-set core_right [expr {max($right_edge, $pmos_right)}]
-set bias_x [expr {$core_right + 2.5 - $bias_left}]
-set low [expr {max(0.75 - $bias_vss_y, $pring_bottom + 0.75 - $bias_vdd_y)}]
-set high [expr {min($nmos_top - 0.25 - $bias_vss_y, $pring_top - 0.75 - $bias_vdd_y)}]
-if {$low > $high} {
-    error "the rings of the cascode bias cannot both face the rings of the core"
-}
-set bias_y $low
-box values [u $bias_x] [u $bias_y] [u $bias_x] [u $bias_y]
-getcell cascode_bias child 0 0 parent [u $bias_x] [u $bias_y]
-identify xbias
-
-# Tie the rings of the cascode bias to those of the core
-set y [expr {$bias_y + $bias_vss_y}]
-paint_rect m1 [expr {$right_edge - 0.25}] [expr {$y - 0.15}] [expr {$bias_x + $bias_vss_x}] [expr {$y + 0.15}]
-set y [expr {$bias_y + $bias_vdd_y}]
-paint_rect m1 [expr {$pmos_right - 0.65}] [expr {$y - 0.15}] [expr {$bias_x + $bias_vdd_x}] [expr {$y + 0.15}]
-
-# Take nc and pc from their tracks through metal3 jogs in the gap to the ports of the bias
-# The nc jog lies nearer the bias, so that the two jogs cross only if pc comes down to nc.
-set pc_jog [expr {$core_right + 0.8}]
-set nc_jog [expr {$core_right + 1.7}]
-set nc_end [expr {$bias_y + $bias_nc_y}]
-set pc_end [expr {$bias_y + $bias_pc_y}]
-if {$pc_end < max($y_c1_nc, $nc_end) + 0.8} {
-    error "the pc port of the cascode bias lies too low to reach it past nc"
-}
-foreach {net track_y jog end_x end_y} [list nc $y_c1_nc $nc_jog $bias_nc_x $nc_end pc $y_p_pc $pc_jog $bias_pc_x $pc_end] {
-    reach_track $net $track_y $jog
-    via2 $jog $track_y
-    paint_rect m3 [expr {$jog - 0.2}] [expr {min($track_y, $end_y) - 0.2}] [expr {$jog + 0.2}] [expr {max($track_y, $end_y) + 0.2}]
-    paint_rect m3 [expr {$jog - 0.2}] [expr {$end_y - 0.2}] [expr {$bias_x + $end_x + 0.2}] [expr {$end_y + 0.2}]
-}
+# Tie the cascode bias up to the n-tap ring, and take pc down to it on metal3
+via1 $bias_vdd_x $bias_vdd_y
+via1 $bias_vdd_x [expr {$pring_bottom + 0.25}]
+paint_rect m2 [expr {$bias_vdd_x - 0.14}] $bias_vdd_y [expr {$bias_vdd_x + 0.14}] [expr {$pring_bottom + 0.25}]
+reach_track pc $y_p_pc $bias_pc_x
+via2 $bias_pc_x $y_p_pc
+paint_rect m3 [expr {$bias_pc_x - 0.2}] $bias_pc_y [expr {$bias_pc_x + 0.2}] [expr {$y_p_pc + 0.2}]
 
 # Draw tracks and spine
 puts "ptat_core: drawing tracks and spine"
