@@ -14,6 +14,7 @@ The sizes of every device are in `design/ptat_core.toml`. The schematic `schemat
 | pc | output | PMOS cascode bias, for the cascodes of those copies |
 | nc | output | NMOS cascode bias |
 | ng | output | NMOS gate line of MN1 |
+| rb | probe | top of RB, for benches that probe the loop |
 
 ## Circuit
 
@@ -150,18 +151,34 @@ In the old cell the rising step coupled through MCS into su and fired MNI, which
 
 ## Layout
 
-`make layout` runs `layout/ptat_core.tcl` in Magic and writes `build/mag/ptat_core.mag` and `build/gds/ptat_core.gds`. The script places every device with the kit's generators and wires them on a fixed grid of tracks.
+`make layout` runs `layout/cascode_bias.tcl` and then `layout/ptat_core.tcl` in Magic. Both read the sizes from `build/sizing/bias_ref.json`. The first writes the cell `cascode_bias` to `build/mag` and `build/gds`, and the second places that cell as the instance xbias and writes `ptat_core`, so the GDS of the core holds the bias as a subcell. Both scripts place every device with the kit's generators and wire them on a fixed grid of tracks.
 
 | Group | Arrangement |
 |---|---|
 | MN1 and MN2 | one row of eleven units, four MN2 on each side of MN1 and a dummy at each end, all with the same source-to-drain direction |
 | PMOS mirror | one row of MP1, MP2, MP3, MP2, MP1 with a dummy at each end, gates facing down |
-| RB | eight equal segments in a serpentine with a dummy segment at each side, so both of its ends lie at the top |
-| NMOS cascodes, bias and start-up | one row of MNC2, MNI, MNC1 and MNS with their gates facing down, then MN3 stacked over MNB |
-| PMOS cascodes, bias and leaker | one row of MPC2, MPC1, MPB and MPL |
+| RB | eleven equal segments in a serpentine with a dummy segment at each side, left of the spine |
+| NMOS cascodes and start-up | one row of MNC2, MNI, MNC1 and MNS with their gates facing down |
+| Cascode bias | the cell cascode_bias, right of the NMOS cascode row inside the p-tap ring of the core |
+| PMOS cascodes and leaker | one row of MPC2, MPC1 and MPL |
 | Wiring | metal1 at the devices, metal2 tracks in channels between the rows, and one metal3 line per net in a spine beside RB |
 
-A p-tap ring on metal1 holds the NMOS devices and RB and is the only tie of the substrate, to vss. An n-tap ring in one n-well holds all PMOS devices and is tied to vdd. Dummies have gate, source and drain on their supply. Every port is labelled on metal. The top net of RB carries the label rb and the start-up node the label su, so a bench can probe both under a layout fault. The other end of RB is vss.
+RB starts at the top of its first segment. With an even count of segments its far end lies at the top as well, and with an odd count, as in this sizing, at the bottom. The script ties the far end and the dummy segments to the ring on either side. The p-tap rings, the core's around the NMOS devices and RB and the cascode bias's around its NMOS column, are the only ties of the substrate, all to vss. An n-tap ring in the core's n-well holds the PMOS devices of the core, the cascode bias has its own n-well and n-tap ring, and both rings are tied to vdd. Dummies have gate, source and drain on their supply. Every port is labelled on metal. The start-up node carries the label su, so a bench can probe it under a layout fault. The other end of RB is vss.
+
+### Cascode bias cell
+
+The cell `cascode_bias` holds the three stacks of the bias. Each stack is a chain of series devices of 0.42 um by 20 um, three for MNB and MN3 and two for MPB in this sizing, and the script takes the counts from the sizing. The devices lie one above the other in two columns, with every gate contact on top. Each device is joined to the next around the end of its gate contact, at the right and the left end in turn.
+
+| Port | Layer | Place |
+|---|---|---|
+| vdd | metal1 | top side of the n-tap ring |
+| vss | metal1 | top side of the p-tap ring |
+| nc | metal3 | left end of a middle gate contact of the NMOS column |
+| pc | metal3 | top of the pc line, at the drain of the diode MPB1 |
+
+The NMOS column holds MNB1 to MNB3 from the diode up, and MN33 to MN31 above them, so that the pc drain of MN31 lies next to the PMOS column. A metal2 line joins the gate contacts of the NMOS column at their right end, and pc rises on metal3 at the left end. The PMOS column of MPB1 and MPB2 sits in its own n-well above. The rows stand 0.85 um apart, near the least spacing of their poly, and the devices 0.37 um inside the rings, so that Magic closes the thick-oxide marker over the whole column. In a first arrangement, rows with facing gate contacts left gaps in that marker, whose notches failed its spacing rule or made the GDS that Magic wrote for the cell disagree with that of its devices.
+
+In the core, the vss track at the top of the channel above the NMOS cascode row runs over the top side of the bias's p-tap ring and is tied to it. A metal2 line ties the n-tap ring of the bias up to the n-tap ring of the core. nc comes on metal3 from its track above the pair row, and pc on metal3 from its track below the PMOS cascode row.
 
 ### Order of the tracks
 
@@ -170,16 +187,16 @@ No track of a PMOS-side net (pg, pc, a1, a2) runs beside a track of an NMOS-side
 | Place | Order |
 |---|---|
 | Inside the pair row | vss, rb, d2, d1, and the ng gate bus above |
-| Channel above the pair row | ng, su, nc, vss |
-| Channel above the NMOS cascode row | vdd, pg, vdd, d2, d1, ng, su, vss, pc |
+| Channel above the pair row | ng, su, nc |
+| Channel above the NMOS cascode row | vdd, pg, vdd, d2, d1, ng, su, vss |
 | Channel below the PMOS cascode row | ng, su, vdd, pc, a1, a2, pg |
 | Channel above the PMOS cascode row | pc, vdd |
 | Mirror row | pg gate bus below, a2, a1 and vdd inside the row, nc above under the vdd ring |
 | Spine | rb, d1, d2, ng, su, nc, vdd, pg, pc, a1, a2 |
 
-One adjacency between device strips remains, where the ng drain of MPC1 faces the pc strip of MPB1 about 2 um away. Summed over the C lines of the extracted netlist from `signoff run signoff/bias_ref.toml`, the capacitance between the two sides fell from 15.31 fF to 2.60 fF. The largest pairs left are nc to pg at 0.59 fF and ng to pc at 0.53 fF, against a2 to nc at 3.86 fF and pg to su at 3.46 fF before.
+Inside the cascode bias, nc and pc meet only at MN31, whose gate is nc and whose drain is pc. Summed over the C lines of the extracted netlist from `signoff run signoff/bias_ref.toml`, the capacitance between the two sides fell from 15.31 fF in the first layout to 2.60 fF in the layout with the bias drawn inline. The largest pairs left were nc to pg at 0.59 fF and ng to pc at 0.53 fF, against a2 to nc at 3.86 fF and pg to su at 3.46 fF before. In the layout of the tool's sizing with the cascode bias as a subcell, the run `signoff run signoff/bias_ref.toml --only drc,lvs,pex` gives 2.32 fF between the two sides, with nc to pg at 0.59 fF, d2 to pg at 0.36 fF and nc to pc at 0.26 fF.
 
-The supply transfer from vdd to IP at 100 kHz comes from the bench core. The schematic figures are from `signoff sim signoff/bias_ref.toml core --schematic`, the new layout's from `signoff run signoff/bias_ref.toml`, and the old layout's from `signoff sim signoff/bias_ref.toml core` in the checkout of commit 151ec15 with the new bench.
+The supply transfer from vdd to IP at 100 kHz comes from the bench core. The table below is that of the hand-sized cell for 100 nA. The schematic figures are from `signoff sim signoff/bias_ref.toml core --schematic`, the new layout's from `signoff run signoff/bias_ref.toml`, and the old layout's from `signoff sim signoff/bias_ref.toml core` in the checkout of commit 151ec15 with the new bench.
 
 | Corner | Schematic (%/V) | Old layout (%/V) | New layout (%/V) | New layout against schematic |
 |---|---|---|---|---|
@@ -189,9 +206,18 @@ The supply transfer from vdd to IP at 100 kHz comes from the bench core. The sch
 | ss_cold_res_low | 3.70 | 21.13 | 8.44 | 2.28 |
 | ff_hot_res_high | 2.78 | 16.25 | 6.11 | 2.20 |
 
-The aim was the extracted figure within twice the schematic's, and the layout misses it by 10 to 16 %. Part of the gap is not wiring. The schematic's devices carry no junction areas, and the extracted netlist at tt with every wiring capacitor taken out still gives 4.48 %/V, against 4.50 %/V for the old layout. That leaves 1.7 %/V for the wiring, which now adds 2.5 %/V. Removing each remaining capacitor in turn, in runs outside the project's benches on a layout one step before this one (7.04 %/V), showed pg to vss (1.0 fF, partly the mirror gates near the edge of the n-well) worth 0.93 %/V, nc to pg worth 0.56 %/V, mostly inside MNC2 and MP3, and ng and nc to vdd worth 0.37 and 0.28 %/V, from the drains of MPC1 and MP3 in the n-well. A gate capacitor of about 48 fF from pg to vdd and another from ng to vss, added to the extracted netlist in a run outside the benches, lowered the figure only from 7.01 to 6.97 %/V. At 10 Hz the extracted and schematic figures agree within 1 %, so the DC row line cannot see this.
+For the tool's sizing, at about 53 nA, only tt was run. `signoff sim signoff/bias_ref.toml core --schematic --corner tt` gives 5.57 %/V and `signoff sim signoff/bias_ref.toml core --corner tt` on the layout with the cascode bias as a subcell gives 14.82 %/V, 2.66 times the schematic. The first layout of commit a84b76d, with the bias cell outside the rings of the core, gave 14.78 %/V in the same bench, so the place of the cell does not decide the figure.
 
-`signoff run signoff/bias_ref.toml` passes drc (the kit's KLayout deck and Magic's full rules), lvs (29 devices and 6 ports match, with device sizes) and pex for ptat_core. The cell is 92.2 um by 37.2 um, 3434.3 um2, with 368.7 fF of extracted wiring capacitance.
+The aim was the extracted figure within twice the schematic's, and the layout of the hand-sized cell missed it by 10 to 16 %. Part of the gap is not wiring. The schematic's devices carry no junction areas, and the extracted netlist at tt with every wiring capacitor taken out still gives 4.48 %/V, against 4.50 %/V for the old layout. That leaves 1.7 %/V for the wiring, which now adds 2.5 %/V. Removing each remaining capacitor in turn, in runs outside the project's benches on a layout one step before this one (7.04 %/V), showed pg to vss (1.0 fF, partly the mirror gates near the edge of the n-well) worth 0.93 %/V, nc to pg worth 0.56 %/V, mostly inside MNC2 and MP3, and ng and nc to vdd worth 0.37 and 0.28 %/V, from the drains of MPC1 and MP3 in the n-well. A gate capacitor of about 48 fF from pg to vdd and another from ng to vss, added to the extracted netlist in a run outside the benches, lowered the figure only from 7.01 to 6.97 %/V. At 10 Hz the extracted and schematic figures agree within 1 %, so the DC row line cannot see this.
+
+`signoff run signoff/bias_ref.toml --only drc,lvs,pex` passes drc (the kit's KLayout deck and Magic's full rules), lvs (with device sizes) and pex for both cells.
+
+| Cell | Size | Area | Extracted wiring capacitance | LVS |
+|---|---|---|---|---|
+| ptat_core | 95.8 um by 42.3 um | 4056.6 um2 | 401.0 fF | 34 devices and 7 ports match |
+| cascode_bias | 23.1 um by 14.7 um | 320.9 um2 | 52.3 fF | 8 devices and 4 ports match |
+
+The hand-sized cell for 100 nA, with shorter RB segments and the bias drawn inline, was 92.2 um by 37.2 um, 3434.3 um2, with 368.7 fF.
 
 ## Measured figures
 
@@ -225,6 +251,6 @@ Every bench voids its run when IP at the operating point is under 30 nA, so a lo
 ## Open findings
 
 - Below 125 C the zero state is decided by leakage under the simulator's floor. At tt the always-on leakage of MPL is 1.26 times that of MNS with a floor of 1 fS, and at -40 C the two are equal at the floor, so ngspice rests su at half the rail. MNI still injects there at every corner. Whether su rises as far in silicon at -40 C depends on the junction leakage of su, which the kit's model puts below the simulator's floor.
-- The supply transfer at 100 kHz of the new layout is 2.2 to 2.3 times the schematic's, against an aim of twice (see Order of the tracks).
+- The supply transfer at 100 kHz of the layout is 2.66 times the schematic's at tt for the tool's sizing, and was 2.2 to 2.3 times for the hand-sized cell, against an aim of twice (see Order of the tracks).
 - With the documented temperature coefficients applied, RB falls by about 20 % at 125 C. A run of the bench core_op on the schematic at ff_hot and 3.8 V with every RB segment shortened to 0.795 of its length raises IP from 154.6 nA to 195.0 nA (`test_startup_static_current_with_rb_at_125_c`). An earlier run outside the project's benches raised the core current from 472 nA to 595 nA. This is case C1 in `doc/design_review.rst`.
-- The cell is 92 um by 37 um, and the left part of the n-well above RB holds no device.
+- The cell is 96 um by 42 um. The left part of the n-well above RB holds no device, and neither does the NMOS region above the cascode bias, whose height RB sets.
