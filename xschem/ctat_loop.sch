@@ -9,7 +9,7 @@ T {Written by pacebias schematics from build/sizing/bias_ref.json. Change the sp
 T {Emitter copy and PNP} -40 -110 0 0 0.4 0.4 {}
 T {Amplifier} -40 350 0 0 0.4 0.4 {}
 T {Follower and RC} -40 810 0 0 0.4 0.4 {}
-T {Dummies} 1520 810 0 0 0.4 0.4 {}
+T {Dummies} -40 1910 0 0 0.4 0.4 {}
 N 20 -30 20 -50 {lab=vdd}
 N -20 0 -40 0 {lab=pg}
 N 20 30 20 50 {lab=e}
@@ -242,9 +242,21 @@ N 1100 1560 1120 1560 {lab=vss}
 N 1180 1530 1180 1510 {lab=rc_58}
 N 1180 1590 1180 1610 {lab=vss}
 N 1200 1560 1220 1560 {lab=vss}
-N 1560 890 1560 870 {lab=vss}
-N 1560 950 1560 970 {lab=vss}
-N 1580 920 1600 920 {lab=vss}
+N 20 1990 20 1970 {lab=t}
+N -20 2020 -40 2020 {lab=t}
+N 20 2050 20 2070 {lab=t}
+N 20 2020 40 2020 {lab=t}
+N 200 1990 200 1970 {lab=vss}
+N 160 2020 140 2020 {lab=vss}
+N 200 2050 200 2070 {lab=vss}
+N 200 2020 220 2020 {lab=vss}
+N 380 1990 380 1970 {lab=vdd}
+N 340 2020 320 2020 {lab=vdd}
+N 380 2050 380 2070 {lab=vdd}
+N 380 2020 400 2020 {lab=vdd}
+N 540 1990 540 1970 {lab=vss}
+N 540 2050 540 2070 {lab=vss}
+N 560 2020 580 2020 {lab=vss}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 30 0 0 {name=p2 lab=vss}
 C {iopin.sym} -200 60 0 0 {name=p3 lab=pg}
@@ -559,7 +571,22 @@ C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1180 1560 2 0 {name=rc59 L=19.73 model=re
 C {lab_pin.sym} 1180 1510 1 0 {name=l230 sig_type=std_logic lab=rc_58}
 C {lab_pin.sym} 1180 1610 3 0 {name=l231 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1560 2 0 {name=l232 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1560 920 2 0 {name=drc L=19.73 model=res_xhigh_po_0p35 mult=2 spiceprefix=X}
-C {lab_pin.sym} 1560 870 1 0 {name=l233 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1560 970 3 0 {name=l234 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1600 920 2 0 {name=l235 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 2020 0 0 {name=dma L=4 W=2 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 20 1970 1 0 {name=l233 sig_type=std_logic lab=t}
+C {lab_pin.sym} -40 2020 0 0 {name=l234 sig_type=std_logic lab=t}
+C {lab_pin.sym} 20 2070 3 0 {name=l235 sig_type=std_logic lab=t}
+C {lab_pin.sym} 40 2020 2 0 {name=l236 sig_type=std_logic lab=t}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 2020 0 0 {name=dmf L=4 W=2 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 200 1970 1 0 {name=l237 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 140 2020 0 0 {name=l238 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 2070 3 0 {name=l239 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 2020 2 0 {name=l240 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 360 2020 0 0 {name=dml L=2 W=1 nf=1 mult=2 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 380 1970 1 0 {name=l241 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 2020 0 0 {name=l242 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 380 2070 3 0 {name=l243 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 400 2020 2 0 {name=l244 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 540 2020 2 0 {name=drc L=19.73 model=res_xhigh_po_0p35 mult=2 spiceprefix=X}
+C {lab_pin.sym} 540 1970 1 0 {name=l245 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 540 2070 3 0 {name=l246 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 580 2020 2 0 {name=l247 sig_type=std_logic lab=vss}
