@@ -10,6 +10,7 @@ The figures in this note come from `make size` at the commit that added the CTAT
     pacebias size design/bias_ref.toml           # the same, with --out and --tables to change the paths
     pacebias predict --corner ss_cold            # IP, IC, the output and the core current at a corner
     pacebias netlist build/sizing/bias_ref.json --out build/netlist/bias_core.spice
+    pacebias schematics build/sizing/bias_ref.json   # the xschem schematics and benches of the core
     pacebias loop --corner ss_cold --vdd 3.8     # phase margin and DC gain of the CTAT loop
 
 `pacebias size` prints a line for the PNP's process check, one line for each pass of the share and for each choice it makes, a line for the CTAT branch at every corner at 2.6 V, and a line that names the corner where the core current comes closest to its bound. When the share has no common window, it prints a line that names the two corners that close it and a line for each corner with its own window and both drifts. A summary line ends the run, which takes about two minutes on eight cores. It refuses a sizing that fails a check and names the device or loop, the corner and the figure. `pacebias predict` takes `--vdd` and `--temp` to leave the corner's own supply and temperature. The temperature must be one of the tables' -40, 27 and 125 C.
@@ -105,7 +106,7 @@ For a share s of IP the tool sets the PTAT copy to s * 200 nA and the CTAT copy 
 
 The sizing places the share once with stacks of three devices in the cascode bias and an emitter copy of two units, which gives IE = IP. At that share it tries two, three and four devices for nc (MNB and MN3) and for pc (MPB), and keeps the pair with the most saturation margin over every corner at 2.6 V. It then places the share again for emitter copies of one, two and four units, IE from IP/2 to 2 IP, and keeps the one with the least worst drift over the PNP's three saturation currents, a smaller emitter current winning between equal drifts. Last it tries sense devices of 0.42 um width and 2 to 20 um length, and keeps the length with the best start-up margin, defined under Start-up.
 
-The sizing chose three devices for nc and two for pc, an emitter copy of one unit (IE = IP/2), and a sense device of 0.42 um by 8 um. RB is 11 segments of 18.445 um and RC 59 segments of 19.69 um. At tt IP is 53.14 nA and IC 75.65 nA.
+The sizing chose three devices for nc and two for pc, an emitter copy of one unit (IE = IP/2), and a sense device of 0.42 um by 8 um. Before the trim RB is 11 segments of 18.445 um and RC 59 segments of 19.69 um, and at tt IP is 53.14 nA and IC 75.65 nA. The trim, below, sets the lengths that the sizing file holds.
 
 | Emitter copy | Window of the share | Share | Worst drift | Over the three saturation currents |
 |---|---|---|---|---|
@@ -116,6 +117,22 @@ The sizing chose three devices for nc and two for pc, an emitter copy of one uni
 The emitter current moves the window by about 0.02 for each factor of two and leaves the drifts within 0.02 points, so the choice saves 27 nA of core current at tt more than it flattens the drift.
 
 The amplifier and the follower are sized for the loop's phase margin, from the study in Loop stability below. Their operating points are solved on the tables with each device's VSB, as for every other device.
+
+### Trim
+
+The tables carry a fraction of a percent of interpolation error, so the tool trims RB and RC from one ngspice run of the schematic (review finding R7). After the choices above it writes the schematics into `build/sizing/bias_ref_trim/`, netlists the core with xschem, and runs the operating point at tt, 27 C and 3.2 V with the bench load on the output. Rulers of RB and RC, as in the bench predict, read IP and IC.
+
+The run gives three errors: IP against the model, IC against the model, and the common error of the copies into the output. The tool sizes RB and RC in the model for the currents that, with these errors, put the share's split of the output on 200 nA, and keeps the segment count wherever the new length stays within 20 um. It expects the trimmed output from the same errors and refuses a trim whose expected output misses 200 nA by more than 1 %. A run that fails stops the sizing with ngspice's error line, and the untrimmed sizes are never written. The sizing file keeps the run's currents and the untrimmed lengths under `trim`. The drifts and the share window are those of the sizing before the trim, which moves RB and RC by under 0.1 %.
+
+| Figure at tt | Before the trim | After the trim |
+|---|---|---|
+| RB | 11 x 18.445 um | 11 x 18.46 um |
+| RC | 59 x 19.69 um | 59 x 19.73 um |
+| IP in ngspice | 53.085 nA | |
+| IC in ngspice | 75.661 nA | |
+| Output in ngspice | 200.346 nA | 200.00 nA expected |
+
+These figures come from the trim lines of `make size` at the commit that adds the trim. The test `test_trim_brings_a_long_rb_back_in_a_second_run` runs the trim on a sizing with RB 5 % long, whose output is 197.16 nA, and simulates the trimmed schematic as a second run: 200.06 nA, against 200.06 nA expected.
 
 ## Share of IP
 
@@ -232,7 +249,7 @@ ff_hot with the documented coefficients binds, at 806.6 nA, which the tool print
 
 `pacebias predict --bench` is the command of the bench predict. It takes the corner from SIGNOFF_CORNER, SIGNOFF_VDD and SIGNOFF_TEMP and the resistor setting from the limits file by the corner's name, and refuses a name that the file lacks. It simulates $SIGNOFF_NETLIST with $SIGNOFF_HEADER, loads each output with the bench load, and measures IP and IC with rulers: each ruler is a copy of RB or RC, as sized, driven by the voltage of the net rb or rc. It prints `error_pct` for IP, IC, the output and the core current.
 
-The test `test_prediction_matches_ngspice_on_the_netlist` runs it on the netlist that `pacebias netlist` writes from the sizing, at every locked corner, with the models loaded as signoff loads them:
+The test `test_prediction_matches_ngspice_on_the_netlist` runs it at every locked corner, with the models loaded as signoff loads them, on two netlists of the trimmed sizing: the flat netlist that `pacebias netlist` writes, and xschem's netlist of the schematic `bias_core`. Both give the same errors to the last printed digit:
 
 | Corner | IP | IC | Output | Core current |
 |---|---|---|---|---|
@@ -242,7 +259,7 @@ The test `test_prediction_matches_ngspice_on_the_netlist` runs it on the netlist
 | ss_cold_res_low | +0.30 % | -0.02 % | -0.17 % | +0.06 % |
 | ff_hot_res_high | -0.00 % | -0.04 % | -0.14 % | -0.08 % |
 
-The predicted output is 200.00 nA at tt, and ngspice gives 200.35 nA. The row predict itself is judged on the extracted block once it is drawn.
+After the trim the predicted output at tt is 199.65 nA, and ngspice gives 200.00 nA (199.998 nA) on the schematic. The figures come from `pytest -s tests/test_sizing.py -k prediction_matches` at the commit that writes the schematics from the trimmed sizing. The row predict itself is judged on the extracted block once it is drawn.
 
 ## Checks of the equations
 
@@ -260,83 +277,6 @@ The kit's res_xhigh_po holds a voltage coefficient that turns its resistance neg
 
 The benches of the tool therefore check every node of an operating point against the rails, with 0.5 V to spare, and repeat the run with the next of four convergence settings when a node lies outside: the default, source stepping alone (`noopiter gminsteps=0`), 100 gmin steps, and 500 Newton iterations. A run in which ngspice reports an error also moves on to the next setting, and a run with no setting inside the rails fails. Each bench names the setting that it used. A line that ngspice skips with a warning, such as a resistor without a value, counts as an error. The loop bench and the start-up tests keep the same guard.
 
-## Layout of the CTAT loop
-
-`make build/gds/ctat_loop.gds` runs `layout/ctat_loop.tcl` in Magic on the sizing, and writes `build/mag/ctat_loop.mag` and `build/gds/ctat_loop.gds`. The script takes every size, unit count and dummy count from the sizing, and it refuses with a Tcl error a sizing that it cannot draw: a stack of more than one device, matched devices of unequal size or count, a load and its cascode with unequal counts, an odd count of dummy segments of RC, an even count of segments of RC without dummy segments, a pair narrower than its four tracks, or a PNP other than pnp_05v5_W0p68L0p68.
-
-### Floorplan
-
-The cell has three regions, from the bottom up. A p-tap ring holds RC, the PNP and the NMOS devices. Above it, an n-well with its n-tap ring on vdd holds the load, its cascodes, MPE and MAT. At the top, the pair sits in an n-well of its own, whose n-tap ring is tied to the tail t. A metal3 spine, one line for each net, runs up the left side of all three regions, and metal2 tracks in the channels between the rows take each device to its line.
-
-| Row, from the bottom up | Devices | Gates |
-|---|---|---|
-| RC | the segments of RC in a serpentine, with the dummy segments at both sides | |
-| Follower row | the PNP units, then the units of MNF | fg bus above |
-| Sinks | MF1 and MF2 as ABBA, with mirror_dummies dummies at each end on vss | ng bus above |
-| Folding cascodes | MFC1 and MFC2 as ABBA | nc bus below |
-| Load cascodes | MLC1 and MLC2 as ABBA | pc bus below |
-| Load | ML1 and ML2 as ABBA, with mirror_dummies dummies at each end on vdd | o1 bus above |
-| Emitter copy and tail | the units of MPE, then those of MAT | pg bus below |
-| Pair | MA1 and MA2 as ABBA, with pair_dummies dummies at each end on t | e bus of MA1 above, rc bus of MA2 below |
-
-Each load unit stands over a unit of its cascode, so that ld1 and ld2 join on metal1 between the two rows. With more than one unit a side, a track joins the units of each side as well. In each row of matched devices the two sides alternate as ABBA, repeated for more units, so that both have the same centroid whenever the count is even.
-
-### RC and the PNP
-
-RC is drawn as equal segments of res_xhigh_po side by side, joined alternately at the bottom and the top. The net rc leaves from the top of the first segment. With an odd count of segments the far end lies at the bottom and goes straight to the ring. With an even count it lies at the top and joins the top of the next dummy segment, which is tied to the ring. Each dummy segment is tied to the ring at both of its ends.
-
-The PNP comes from the kit's generator for sky130_fd_pr__pnp_05v5_W0p68L0p68. This is a fixed device, which the generator places as the kit's cell at the box in the cell being drawn, so the script calls `magic::gencell_create` for it. `magic::gencell_makecell`, which the script uses for the MOS devices and RC, leaves an empty cell for a fixed device when Magic runs without a display. A strip of local interconnect joins the base ring to the collector ring, and a contact takes the collector to the vss track. Magic extracts the device as sky130_fd_pr__pnp_05v5_W0p68L0p68 with collector and base on vss and the emitter on e.
-
-The p-tap ring, a tap strip in local interconnect under the follower row and the collector ring of the PNP all tie the substrate to vss, and to no other net. The tap strip keeps every NMOS diffusion within the 15 um that rule LU.2 allows.
-
-### Order of the tracks
-
-No track of a PMOS-side net (pg, pc, o1, ld1, ld2, t, cp) runs beside a track of an NMOS-side net (ng, nc, f1, f2) without a supply track between them, as review finding R11 asks. The tracks run as follows, from the bottom up, and the spine from left to right.
-
-| Place | Order |
-|---|---|
-| Channel above RC | e, vss, rc, cp |
-| Channel above the follower row | fg gate bus, vss, f1, f2 |
-| Channel between the sinks and the folding cascodes | ng gate bus, nc gate bus |
-| Channel above the folding cascodes | f1, f2, vss, fg, o1 |
-| Channel between the load cascodes and the load | o1, fg, ld1 and ld2 for loads of more than one unit, vdd |
-| Channel above the load | o1 gate bus, pg gate bus |
-| Channel above MPE and MAT | vdd, t, e |
-| Pair row | rc gate bus below, t, vdd, f1 and f2 inside the row, e gate bus above |
-| Spine | cp, pg, pc, o1, t, vdd, e, rc, fg, vss, f1, f2, nc, ng |
-
-### Ports
-
-| Port | Label |
-|---|---|
-| vdd | metal1, on the n-tap ring of the vdd well |
-| vss | metal1, on the p-tap ring |
-| pg, pc, nc, ng, cp, e, rc | metal3, at the top of the net's spine line |
-
-### Sign-off
-
-`signoff run signoff/bias_ref.toml --only drc,lvs,pex` on the sizing of this note passes drc (the kit's KLayout deck and Magic's full rules), lvs (77 devices and 9 ports match) and pex for ctat_loop. The cell is 75.6 um by 69.9 um, 5283.1 um2 in the figure area_um2, with 292.1 fF of extracted wiring capacitance. Summed over the capacitors of that extracted netlist, the PMOS-side and the NMOS-side nets share 4.10 fF. Of this, 3.07 fF lies between t and f1 or f2, and 0.60 fF between o1 and f1 or f2, which are the source and drains of the pair and of MFC1 and MFC2 themselves.
-
-The script was also run on copies of the sizing with 60 and 7 segments of RC, two PNP units, one and three units on each side of the pair, two units on each side of the sinks, the load and their cascodes, one and five units of MNF, and no dummies or two at each end of a row, and each copy passed drc and lvs. The layout needs dummies that the circuit lacks, so the topology of the CTAT loop lists them: dma (like MA1, on t, pair_dummies at each end of the pair), dmf (like MF1, on vss) and dml (like ML1, on vdd), each with mirror_dummies at each end of its row. The dummies of the pair have gate, source, drain and body on t, because they sit in the pair's well.
-
-## Layout of the summing stage
-
-`make build/gds/summing_stage.gds` runs `layout/summing_stage.tcl` in Magic, which draws the cell `summing_stage` from the sizing file with the kit's device generators. The 2 um by 8 um units of MPF, MCO and MPO share one row. MPF and MCO sit in the middle in a symmetric, interdigitated order, today MCO, MPF, MCO, with half of MPO's units on each side and the layout setting `mirror_dummies` of dummies at each end, tied to vdd at gate, source and drain. MPF and MCO face their gates down onto the cp bus, into which MPF's drain drops, and MPO faces its gates up onto the pg bus, so the two gate lines lie on opposite sides of the row. The cascodes MCOC and MPOC stand in a second row above, with their gates up onto the pc bus. Metal2 tracks run over the rows, sc, vdd and sp in the first and sp, sc and sum in the second, and a metal3 spine at the left edge holds one line for each of cp, sc, sum, sp, pc and pg. Every device sits in one n-well inside an n-tap ring on vdd. A p-tap ring on vss around the well is the cell's only substrate tie, so vss is a port on metal although no device uses it, and netgen matches it. The schematic lists the dummies as `dms`, so that LVS compares the same devices. The script refuses a sizing that it cannot draw this way: odd counts of both MPF and MCO, an odd count of MPO, a size that differs within a row, or a stack.
-
-| Port | Layer | Place |
-|---|---|---|
-| vdd | metal1 | top left corner of the n-tap ring |
-| vss | metal1 | bottom left corner of the p-tap ring |
-| pg, pc, cp, sum | metal3 | top of the net's spine line |
-
-The run `signoff run signoff/bias_ref.toml --only drc,lvs,pex` on the commit that adds the layout passed drc, lvs and pex for the cell.
-
-| Figure | Value |
-|---|---|
-| summing_stage.area_um2 | 1121.7 |
-| summing_stage.wiring_fF | 176.5, of which 119.0 is the n-well to the substrate between vdd and vss |
-| Coupling from cp to pg | 1.35 fF |
-
 ## Open items
 
-The trim of RB and RC from one ngspice run of the schematic comes with the schematics. The sizes of MD, MO and their cascodes are placeholders until the distribution mirror is sized. The rows tempco, tempco_rtc and ctat_pm are judged once the whole reference is drawn.
+The sizes of MD, MO and their cascodes are placeholders until the distribution mirror is sized. The rows tempco, tempco_rtc, icore, icore_rtc, predict and ctat_pm are judged once the whole reference is drawn. The schematics, netlists and layouts of the cells of the core are described in `doc/cells.md`.

@@ -1,0 +1,124 @@
+# Cells of the core
+
+The core of the bias reference is drawn as four cells, each with its own xschem schematic, xschem netlist and Magic layout, all written from the sizing file `build/sizing/bias_ref.json`. The cell `bias_core` places the first three and adds MD with one cascoded output copy, as a schematic for simulation. The distribution mirror and the top cell `bias_ref` come later.
+
+| Cell | Ports | Holds |
+|---|---|---|
+| cascode_bias | vdd vss nc pc | MNB and MN3 on nc, MPB on pc, each a stack of 0.42 um by 20 um devices |
+| ptat_core | vdd vss pg pc nc ng rb | the PTAT pair with RB, the PMOS mirror, the loop cascodes, the start-up, the dummies and the cell cascode_bias |
+| ctat_loop | vdd vss pg pc nc ng cp e rc | the emitter copy MPE, the PNP, the amplifier, the follower MNF with RC, and the dummies |
+| summing_stage | vdd vss pg pc cp sum | the follower's diode MPF, its copy MCO, the PTAT copy MPO, their cascodes and the dummies |
+| bias_core | vdd vss out | ptat_core, ctat_loop, summing_stage, MD and its output copy MO with their cascodes |
+
+The ports rb, e and rc bring the nets of RB, the emitter and RC to the level above, so that a bench reads them there.
+
+## Schematics
+
+`pacebias schematics build/sizing/bias_ref.json` writes the schematic and the symbol of every cell into `xschem/`, with the kit's symbols from `$PDK_ROOT/sky130A/libs.tech/xschem`. Each group of devices of the topology in `pacebias/netlist.py` is a block of the sheet under its own title. Every pin ends in a short wire with a label of its net, a stack is drawn as a column of its devices, and a resistor as a row of its segments. The schematics say on the sheet that the tool wrote them. Change the specification, the sizing equations or the topology, not the schematic.
+
+To open a schematic, start xschem in that folder with the kit's settings:
+
+    cd xschem && xschem --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc ptat_core.sch
+
+The writer refuses a sizing that lacks a device of the cell or of a cell that it places, a transistor shorter than 0.5 um, longer than 20 um or narrower than 0.42 um, a resistor segment outside 0.5 to 20 um or of a width that the kit has no symbol for, and a PNP other than the kit's two, and names the device and the size.
+
+`make schematics` writes the same files into `build/xschem/`, and `make check-views` compares them with the committed ones and fails on any difference. `make check`, which CI runs, includes it, and signoff's rebuilt check compares them again.
+
+## Netlists
+
+`make netlist` netlists every schematic with xschem in batch mode, as a subcircuit in the kit's LVS format:
+
+    xschem -n -s -q -x --rcfile $PDK_ROOT/sky130A/libs.tech/xschem/xschemrc \
+        --tcl 'set undo_type memory; set top_subckt 1; set lvs_netlist 1' -o ../netlist -N CELL.spice CELL.sch
+
+The run needs the folder `~/.xschem`, which the Makefile creates, and fails when xschem reports a symbol or schematic as missing. The netlists in `build/netlist/` are the schematics that signoff's LVS compares the layouts with.
+
+`pacebias netlist build/sizing/bias_ref.json --cell CELL` writes the same subcircuits from the topology, and without `--cell` the whole core as one flat subcircuit, which the tool's own benches read. The tests in `tests/test_schematic.py` compare xschem's netlist of every cell with the tool's, device for device, with the same names, nets, models, widths, lengths and unit counts, and the flattened `bias_core` of xschem with the flat netlist.
+
+## Layout
+
+`make layout` runs one Magic script a cell under `layout/`, which reads the sizes from the sizing file and refuses a sizing that it cannot draw. Every script draws with the kit's device generators, matched devices interdigitated or common-centroid with dummies, resistors as serpentines of equal segments with a dummy segment at each side, a p-tap ring on vss as the only substrate tie, n-tap rings on the well's supply, and every port labelled on metal. Tracks of PMOS-side nets do not run beside NMOS-side nets without a supply track between them (review finding R11). ptat_core places cascode_bias as a subcell; the layout of both is described in `doc/ptat_core.md`.
+
+### CTAT loop
+
+`make build/gds/ctat_loop.gds` runs `layout/ctat_loop.tcl` in Magic on the sizing, and writes `build/mag/ctat_loop.mag` and `build/gds/ctat_loop.gds`. The script takes every size, unit count and dummy count from the sizing, and it refuses with a Tcl error a sizing that it cannot draw: a stack of more than one device, matched devices of unequal size or count, a load and its cascode with unequal counts, an odd count of dummy segments of RC, an even count of segments of RC without dummy segments, a pair narrower than its four tracks, or a PNP other than pnp_05v5_W0p68L0p68.
+
+#### Floorplan
+
+The cell has three regions, from the bottom up. A p-tap ring holds RC, the PNP and the NMOS devices. Above it, an n-well with its n-tap ring on vdd holds the load, its cascodes, MPE and MAT. At the top, the pair sits in an n-well of its own, whose n-tap ring is tied to the tail t. A metal3 spine, one line for each net, runs up the left side of all three regions, and metal2 tracks in the channels between the rows take each device to its line.
+
+| Row, from the bottom up | Devices | Gates |
+|---|---|---|
+| RC | the segments of RC in a serpentine, with the dummy segments at both sides | |
+| Follower row | the PNP units, then the units of MNF | fg bus above |
+| Sinks | MF1 and MF2 as ABBA, with mirror_dummies dummies at each end on vss | ng bus above |
+| Folding cascodes | MFC1 and MFC2 as ABBA | nc bus below |
+| Load cascodes | MLC1 and MLC2 as ABBA | pc bus below |
+| Load | ML1 and ML2 as ABBA, with mirror_dummies dummies at each end on vdd | o1 bus above |
+| Emitter copy and tail | the units of MPE, then those of MAT | pg bus below |
+| Pair | MA1 and MA2 as ABBA, with pair_dummies dummies at each end on t | e bus of MA1 above, rc bus of MA2 below |
+
+Each load unit stands over a unit of its cascode, so that ld1 and ld2 join on metal1 between the two rows. With more than one unit a side, a track joins the units of each side as well. In each row of matched devices the two sides alternate as ABBA, repeated for more units, so that both have the same centroid whenever the count is even.
+
+#### RC and the PNP
+
+RC is drawn as equal segments of res_xhigh_po side by side, joined alternately at the bottom and the top. The net rc leaves from the top of the first segment. With an odd count of segments the far end lies at the bottom and goes straight to the ring. With an even count it lies at the top and joins the top of the next dummy segment, which is tied to the ring. Each dummy segment is tied to the ring at both of its ends.
+
+The PNP comes from the kit's generator for sky130_fd_pr__pnp_05v5_W0p68L0p68. This is a fixed device, which the generator places as the kit's cell at the box in the cell being drawn, so the script calls `magic::gencell_create` for it. `magic::gencell_makecell`, which the script uses for the MOS devices and RC, leaves an empty cell for a fixed device when Magic runs without a display. A strip of local interconnect joins the base ring to the collector ring, and a contact takes the collector to the vss track. Magic extracts the device as sky130_fd_pr__pnp_05v5_W0p68L0p68 with collector and base on vss and the emitter on e.
+
+The p-tap ring, a tap strip in local interconnect under the follower row and the collector ring of the PNP all tie the substrate to vss, and to no other net. The tap strip keeps every NMOS diffusion within the 15 um that rule LU.2 allows.
+
+#### Order of the tracks
+
+No track of a PMOS-side net (pg, pc, o1, ld1, ld2, t, cp) runs beside a track of an NMOS-side net (ng, nc, f1, f2) without a supply track between them, as review finding R11 asks. The tracks run as follows, from the bottom up, and the spine from left to right.
+
+| Place | Order |
+|---|---|
+| Channel above RC | e, vss, rc, cp |
+| Channel above the follower row | fg gate bus, vss, f1, f2 |
+| Channel between the sinks and the folding cascodes | ng gate bus, nc gate bus |
+| Channel above the folding cascodes | f1, f2, vss, fg, o1 |
+| Channel between the load cascodes and the load | o1, fg, ld1 and ld2 for loads of more than one unit, vdd |
+| Channel above the load | o1 gate bus, pg gate bus |
+| Channel above MPE and MAT | vdd, t, e |
+| Pair row | rc gate bus below, t, vdd, f1 and f2 inside the row, e gate bus above |
+| Spine | cp, pg, pc, o1, t, vdd, e, rc, fg, vss, f1, f2, nc, ng |
+
+#### Ports
+
+| Port | Label |
+|---|---|
+| vdd | metal1, on the n-tap ring of the vdd well |
+| vss | metal1, on the p-tap ring |
+| pg, pc, nc, ng, cp, e, rc | metal3, at the top of the net's spine line |
+
+#### Coupling and other sizings
+
+In the extracted netlist of the commit that adds this layout, the PMOS-side and the NMOS-side nets share 4.10 fF, summed over the capacitors. Of this, 3.07 fF lies between t and f1 or f2, and 0.60 fF between o1 and f1 or f2, which are the source and drains of the pair and of MFC1 and MFC2 themselves.
+
+The script was also run on copies of the sizing with 60 and 7 segments of RC, two PNP units, one and three units on each side of the pair, two units on each side of the sinks, the load and their cascodes, one and five units of MNF, and no dummies or two at each end of a row, and each copy passed drc and lvs. The layout needs dummies that the circuit lacks, so the topology of the CTAT loop lists them: dma (like MA1, on t, pair_dummies at each end of the pair), dmf (like MF1, on vss) and dml (like ML1, on vdd), each with mirror_dummies at each end of its row. The dummies of the pair have gate, source, drain and body on t, because they sit in the pair's well.
+
+### Summing stage
+
+`make build/gds/summing_stage.gds` runs `layout/summing_stage.tcl` in Magic, which draws the cell `summing_stage` from the sizing file with the kit's device generators. The 2 um by 8 um units of MPF, MCO and MPO share one row. MPF and MCO sit in the middle in a symmetric, interdigitated order, today MCO, MPF, MCO, with half of MPO's units on each side and the layout setting `mirror_dummies` of dummies at each end, tied to vdd at gate, source and drain. MPF and MCO face their gates down onto the cp bus, into which MPF's drain drops, and MPO faces its gates up onto the pg bus, so the two gate lines lie on opposite sides of the row. The cascodes MCOC and MPOC stand in a second row above, with their gates up onto the pc bus. Metal2 tracks run over the rows, sc, vdd and sp in the first and sp, sc and sum in the second, and a metal3 spine at the left edge holds one line for each of cp, sc, sum, sp, pc and pg. Every device sits in one n-well inside an n-tap ring on vdd. A p-tap ring on vss around the well is the cell's only substrate tie, so vss is a port on metal although no device uses it, and netgen matches it. The schematic lists the dummies as `dms`, so that LVS compares the same devices. The script refuses a sizing that it cannot draw this way: odd counts of both MPF and MCO, an odd count of MPO, a size that differs within a row, or a stack.
+
+| Port | Layer | Place |
+|---|---|---|
+| vdd | metal1 | top left corner of the n-tap ring |
+| vss | metal1 | bottom left corner of the p-tap ring |
+| pg, pc, cp, sum | metal3 | top of the net's spine line |
+
+Of the wiring capacitance in the extracted netlist of the commit that adds this layout, 119.0 fF is the n-well against the substrate, between vdd and vss, and cp couples to pg by 1.35 fF.
+
+## Sign-off of the cells
+
+`signoff run signoff/bias_ref.toml --only drc,lvs,pex` at the commit that writes the schematics from the trimmed sizing gave these results, with LVS against xschem's netlists:
+
+| Cell | drc | lvs | pex | Area | Wiring capacitance |
+|---|---|---|---|---|---|
+| cascode_bias | pass | pass | pass | 320.9 um2 | 52.3 fF |
+| ptat_core | pass | pass | pass | 4058.1 um2 | 401.0 fF |
+| ctat_loop | pass | pass | pass | 5286.1 um2 | 292.1 fF |
+| summing_stage | pass | pass | pass | 1121.7 um2 | 176.5 fF |
+
+The area of ptat_core includes cascode_bias. The whole run of `make check` gives the same items in CI.
