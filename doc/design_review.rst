@@ -52,8 +52,8 @@ This table follows the findings R1 to R9 of the design review of the bias refere
    * - R7
      - A prediction 5 % high passes its budget yet puts the output out of its window, and a prediction without VSB reads IP about 35 % high.
      - serious
-     - The tables carry VSB from 0 to 1.2 V, the lookups interpolate in it, the tool trims RB and RC from one ngspice run at tt, and the budget is 2 % at tt. The tables, their lookups and the prediction are built, and the prediction uses MN2's VSB; the trim comes with the schematics.
-     - test_stored_point_matches_direct_operating_point, which compares a table point at VSB = 0.3 V with a direct operating point of each device and passes within 0.02 % in ID and gm; test_prediction_matches_ngspice_on_the_netlist, within 0.30 % at every locked corner on the tool's netlist with the CTAT branch on the PNP; rows iout and predict (not run yet).
+     - The tables carry VSB from 0 to 1.2 V, the lookups interpolate in it, the tool trims RB and RC from one ngspice run at tt, and the budget is 2 % at tt. The trim in make size runs xschem's netlist of the schematic bias_core once at tt, where the untrimmed output is 200.346 nA, and trims RB from 11 x 18.445 um to 11 x 18.46 um and RC from 59 x 19.69 um to 59 x 19.73 um. The trimmed schematic gives 199.998 nA in ngspice.
+     - test_stored_point_matches_direct_operating_point, which compares a table point at VSB = 0.3 V with a direct operating point of each device and passes within 0.02 % in ID and gm; the trim lines of make size; test_trim_brings_a_long_rb_back_in_a_second_run, where a sizing with RB 5 % long gives 197.16 nA and its trimmed schematic 200.06 nA; test_prediction_matches_ngspice_on_the_netlist, within 0.31 % at every locked corner on the tool's netlist and on xschem's netlist of the schematic; rows iout and predict (not run yet).
      - open
    * - R8
      - The CI time had no run count behind it.
