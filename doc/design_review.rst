@@ -82,7 +82,7 @@ This table follows the findings R1 to R9 of the design review of the bias refere
    * - R11
      - The supply transfer of IP at 100 kHz is 3.1 %/V in the schematic and 18.6 %/V in the extracted netlist at tt, because PMOS-side and NMOS-side tracks ran side by side with 15.3 fF between them.
      - moderate
-     - The tracks and the metal3 spine are ordered so that a supply track lies between every PMOS-side net and every NMOS-side net. The coupling between the two sides fell from 15.3 fF to 2.6 fF, and the extracted transfer from 5.6 to 6.1 times the schematic's to 2.2 to 2.3 times, against an aim of twice. The extracted junction areas of the devices alone give 1.46 times at tt.
+     - The tracks and the metal3 spine are ordered so that a supply track lies between every PMOS-side net and every NMOS-side net. The coupling between the two sides fell from 15.3 fF to 2.6 fF, and the extracted transfer from 5.6 to 6.1 times the schematic's to 2.2 to 2.3 times, against an aim of twice. The extracted junction areas of the devices alone give 1.46 times at tt. The PTAT core drawn from the tool's sizing, with the cascode bias as a subcell, gives 14.82 %/V against 5.57 %/V in the schematic at tt, 2.66 times, from signoff sim of the bench core with and without --schematic; the other corners were not run on it.
      - The figure transfer_100khz_pct_per_v of the bench core at every corner, schematic against extracted, in the PTAT core design note.
      - open
    * - R12
