@@ -89,7 +89,7 @@ layout: $(CELLS:%=build/gds/%.gds)
 # Draw each cell from the sizing, after the cells that it places
 build/gds/ptat_core.gds: build/gds/cascode_bias.gds
 
-build/gds/%.gds: layout/%.tcl $(SIZING)
+build/gds/%.gds: layout/%.tcl layout/common.tcl $(SIZING)
 	@mkdir -p build/log
 	SIZING=$(SIZING) MAG_DIR=build/mag GDS_DIR=build/gds \
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/log/$*.magic.log 2>&1

@@ -1,109 +1,6 @@
 # Cascode bias layout
 
-package require json
-
-# Read sizes
-set sizes_file $::env(SIZING)
-set handle [open $sizes_file]
-set sizes [json::json2dict [read $handle]]
-close $handle
-set mag_dir $::env(MAG_DIR)
-set gds_dir $::env(GDS_DIR)
-
-proc size {device key} {
-    return [dict get $::sizes mos $device $key]
-}
-
-proc u {x} {
-    return [expr {int(round($x * 200.0))}]
-}
-
-proc paint_rect {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
-
-# Vias
-
-proc via1 {x y} {
-    paint_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    paint_rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    paint_rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-}
-
-# Give the metal3 of a port via the minimum area of metal3 on its own
-proc port_via {x y} {
-    paint_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    paint_rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    paint_rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-}
-
-# Guard ring
-
-proc ring_side {diff contact x1 y1 x2 y2 horizontal} {
-    paint_rect $diff $x1 $y1 $x2 $y2
-    if {$horizontal} {
-        set yc [expr {($y1 + $y2) / 2.0}]
-        paint_rect li $x1 [expr {$yc - 0.165}] $x2 [expr {$yc + 0.165}]
-        paint_rect m1 $x1 [expr {$yc - 0.145}] $x2 [expr {$yc + 0.145}]
-        paint_rect $contact [expr {$x1 + 0.4}] [expr {$yc - 0.085}] [expr {$x2 - 0.4}] [expr {$yc + 0.085}]
-        paint_rect viali [expr {$x1 + 0.4}] [expr {$yc - 0.085}] [expr {$x2 - 0.4}] [expr {$yc + 0.085}]
-    } else {
-        set xc [expr {($x1 + $x2) / 2.0}]
-        paint_rect li [expr {$xc - 0.165}] $y1 [expr {$xc + 0.165}] $y2
-        paint_rect m1 [expr {$xc - 0.145}] $y1 [expr {$xc + 0.145}] $y2
-        paint_rect $contact [expr {$xc - 0.085}] [expr {$y1 + 0.9}] [expr {$xc + 0.085}] [expr {$y2 - 0.9}]
-        paint_rect viali [expr {$xc - 0.085}] [expr {$y1 + 0.9}] [expr {$xc + 0.085}] [expr {$y2 - 0.9}]
-    }
-}
-
-proc ring {diff contact x1 y1 x2 y2} {
-    set t 0.5
-    ring_side $diff $contact $x1 $y1 $x2 [expr {$y1 + $t}] 1
-    ring_side $diff $contact $x1 [expr {$y2 - $t}] $x2 $y2 1
-    ring_side $diff $contact $x1 $y1 [expr {$x1 + $t}] $y2 0
-    ring_side $diff $contact [expr {$x2 - $t}] $y1 $x2 $y2 0
-}
-
-# Device placement
-
-# Place a device by the bottom edge of its diffusion, with its gate contact on top, and
-# record its terminals as boxes in um: s and d are the left and right strips on metal1, g
-# the gate contact on metal1.
-proc place {name kind w l x bottom} {
-    global terminal
-    set key "$kind $w $l"
-    if {![info exists ::made($key)]} {
-        set ::made($key) [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_g5v0d10v5 \
-            w $w l $l nf 1 guard 0 topc 1 botc 0]
-    }
-
-    # Find the origin from the generator's geometry
-    if {$kind eq "nfet"} {
-        set shift 0.155
-        set gap 0.16
-        set reach 0.39
-    } else {
-        set shift 0.18
-        set gap 0.205
-        set reach 0.435
-    }
-    set y [expr {$bottom + $w / 2.0 + $shift}]
-    box values [u $x] [u $y] [u $x] [u $y]
-    getcell $::made($key) child 0 0 parent [u $x] [u $y]
-    identify $name
-
-    set half [expr {$l / 2.0}]
-    set upper [expr {$bottom + $w}]
-    set terminal($name,s) [list [expr {$x - $half - 0.26}] $bottom [expr {$x - $half - 0.03}] $upper]
-    set terminal($name,d) [list [expr {$x + $half + 0.03}] $bottom [expr {$x + $half + 0.26}] $upper]
-    set terminal($name,g) [list [expr {$x - $half + 0.02}] [expr {$upper + $gap}] [expr {$x + $half - 0.02}] [expr {$upper + $reach}]]
-}
-
-proc centre {box} {
-    lassign $box x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # Stacks
 
@@ -115,7 +12,7 @@ proc centre {box} {
 proc place_column {names kind w l x bottom} {
     set step [expr {$w + ($kind eq "nfet" ? 0.85 : 0.9)}]
     foreach name $names {
-        place $name $kind $w $l $x $bottom
+        place_at $name $kind $w $l $x $bottom
         set bottom [expr {$bottom + $step}]
     }
     return [lindex $::terminal([lindex $names end],g) 3]
@@ -179,14 +76,6 @@ proc strap_end {names left right} {
     }
 }
 
-# Tie the left strip of a device to its gate contact, as for the diode at the top of a stack
-proc tie_diode {name} {
-    global terminal
-    lassign $terminal($name,s) left bottom
-    lassign $terminal($name,g) gate_left - - gate_top
-    paint_rect m1 $left $bottom [expr {$gate_left + 0.3}] $gate_top
-}
-
 # Run a strip of a device sideways onto a ring side at x
 proc strap {name pin x} {
     global terminal
@@ -194,14 +83,7 @@ proc strap {name pin x} {
     paint_rect m1 [expr {min($x, $x1)}] $y1 [expr {max($x, $x2)}] $y2
 }
 
-proc port_label {name layer x y index} {
-    box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
-    label $name c $layer
-    port make $index
-}
-
-load cascode_bias -silent
-tech unlock *
+open_cell cascode_bias
 
 # Check the sizing
 set bias_w [size mnb w]
@@ -265,10 +147,11 @@ set nc_ys [gate_ys $rows]
 set nc_x [gate_line xmnb1 $nc_ys]
 
 # Bring nc out on metal3 at the left end of a middle gate contact, over its own metal1
+# Widen the metal3 of its via to 0.5 um, the least area of metal3 that stands alone.
 set nc_port_y [lindex $nc_ys [expr {[llength $nc_ys] / 2}]]
 set nc_port_x [expr {[lindex $terminal(xmnb1,g) 0] + 0.5}]
 paint_rect m2 $nc_port_x [expr {$nc_port_y - 0.13}] $nc_x [expr {$nc_port_y + 0.13}]
-port_via $nc_port_x $nc_port_y
+via2 $nc_port_x $nc_port_y 0.25
 ring mvpsd mvpsc 0 0 $width $nmos_top
 
 # Place the PMOS column
@@ -295,7 +178,7 @@ lassign [centre $terminal(xmn31,s)] pc_x pc_low
 lassign [centre $terminal(xmpb1,s)] - pc_high
 foreach y [list $pc_low $pc_high] {
     via1 $pc_x $y
-    port_via $pc_x $y
+    via2 $pc_x $y 0.25
 }
 paint_rect m3 [expr {$pc_x - 0.2}] $pc_low [expr {$pc_x + 0.2}] $pc_high
 
@@ -305,16 +188,5 @@ port_label vss m1 1.0 [expr {$nmos_top - 0.25}] 2
 port_label nc m3 $nc_port_x $nc_port_y 3
 port_label pc m3 $pc_x $pc_high 4
 
-# Write views
-select top cell
-file mkdir $mag_dir $gds_dir
-gds write $gds_dir/cascode_bias.gds
-save $mag_dir/cascode_bias
-foreach cell [cellname list allcells] {
-    if {[string match sky130_fd_pr__* $cell]} {
-        load $cell
-        save $mag_dir/$cell
-    }
-}
-puts "cascode_bias: wrote $mag_dir/cascode_bias.mag and $gds_dir/cascode_bias.gds"
+write_views cascode_bias
 quit -noprompt

@@ -1,60 +1,8 @@
 # CTAT loop layout
 
-package require json
+source [file join [file dirname [info script]] common.tcl]
 
-# Read sizes
-set sizes_file $::env(SIZING)
-set handle [open $sizes_file]
-set sizes [json::json2dict [read $handle]]
-close $handle
-set mag_dir $::env(MAG_DIR)
-set gds_dir $::env(GDS_DIR)
-
-proc size {device key} {
-    return [dict get $::sizes mos $device $key]
-}
-
-proc u {x} {
-    return [expr {int(round($x * 200.0))}]
-}
-
-proc paint_rect {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
-
-# Vias
-
-proc via1 {x y} {
-    paint_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    paint_rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    paint_rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    paint_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    paint_rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    paint_rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-}
-
-# Guard ring
-
-proc ring_side {diff contact x1 y1 x2 y2 horizontal} {
-    paint_rect $diff $x1 $y1 $x2 $y2
-    if {$horizontal} {
-        set yc [expr {($y1 + $y2) / 2.0}]
-        paint_rect li $x1 [expr {$yc - 0.165}] $x2 [expr {$yc + 0.165}]
-        paint_rect m1 $x1 [expr {$yc - 0.145}] $x2 [expr {$yc + 0.145}]
-        paint_rect $contact [expr {$x1 + 0.4}] [expr {$yc - 0.085}] [expr {$x2 - 0.4}] [expr {$yc + 0.085}]
-        paint_rect viali [expr {$x1 + 0.4}] [expr {$yc - 0.085}] [expr {$x2 - 0.4}] [expr {$yc + 0.085}]
-    } else {
-        set xc [expr {($x1 + $x2) / 2.0}]
-        paint_rect li [expr {$xc - 0.165}] $y1 [expr {$xc + 0.165}] $y2
-        paint_rect m1 [expr {$xc - 0.145}] $y1 [expr {$xc + 0.145}] $y2
-        paint_rect $contact [expr {$xc - 0.085}] [expr {$y1 + 0.9}] [expr {$xc + 0.085}] [expr {$y2 - 0.9}]
-        paint_rect viali [expr {$xc - 0.085}] [expr {$y1 + 0.9}] [expr {$xc + 0.085}] [expr {$y2 - 0.9}]
-    }
-}
+# Taps
 
 # Paint a horizontal tap strip with contacts and local interconnect only, so that metal1 crosses it freely.
 # Stop its contacts 1 um short of its right end, where it merges with a ring.
@@ -65,130 +13,12 @@ proc tap_strip {diff contact x1 y1 x2 y2} {
     paint_rect $contact [expr {$x1 + 0.4}] [expr {$yc - 0.085}] [expr {$x2 - 1.0}] [expr {$yc + 0.085}]
 }
 
-proc ring {diff contact x1 y1 x2 y2} {
-    set t 0.5
-    ring_side $diff $contact $x1 $y1 $x2 [expr {$y1 + $t}] 1
-    ring_side $diff $contact $x1 [expr {$y2 - $t}] $x2 $y2 1
-    ring_side $diff $contact $x1 $y1 [expr {$x1 + $t}] $y2 0
-    ring_side $diff $contact [expr {$x2 - $t}] $y1 $x2 $y2 0
-}
-
 # Device placement
-
-# Record each terminal of a placed device as a box in um: s and d are the
-# source and drain strips on metal1, g the gate contact on metal1.
-proc place {name kind w l x y {gate top}} {
-    global terminal
-    set top [expr {$gate eq "top"}]
-    set key "$kind $w $l $gate"
-    if {![info exists ::made($key)]} {
-        set ::made($key) [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_g5v0d10v5 \
-            w $w l $l nf 1 guard 0 topc $top botc [expr {!$top}]]
-    }
-    box values [u $x] [u $y] [u $x] [u $y]
-    getcell $::made($key) child 0 0 parent [u $x] [u $y]
-    identify $name
-
-    # Place terminals from the generator's geometry
-    lassign [geometry $kind] shift gap reach
-    set half [expr {$l / 2.0}]
-    if {$top} {
-        set bottom [expr {$y - $w / 2.0 - $shift}]
-        set upper [expr {$bottom + $w}]
-        set gate_box [list [expr {$x - $half + 0.02}] [expr {$upper + $gap}] [expr {$x + $half - 0.02}] [expr {$upper + $reach}]]
-    } else {
-        set bottom [expr {$y - $w / 2.0 + $shift}]
-        set upper [expr {$bottom + $w}]
-        set gate_box [list [expr {$x - $half + 0.02}] [expr {$bottom - $reach}] [expr {$x + $half - 0.02}] [expr {$bottom - $gap}]]
-    }
-    set terminal($name,s) [list [expr {$x - $half - 0.26}] $bottom [expr {$x - $half - 0.03}] $upper]
-    set terminal($name,d) [list [expr {$x + $half + 0.03}] $bottom [expr {$x + $half + 0.26}] $upper]
-    set terminal($name,g) $gate_box
-}
-
-# Give the generator's offset of the diffusion and the span of the gate contact beyond it
-proc geometry {kind} {
-    if {$kind eq "nfet"} {
-        return {0.155 0.16 0.39}
-    }
-    return {0.18 0.205 0.435}
-}
-
-# Place a device with the bottom of its diffusion at the given y
-proc place_at {name kind w l x bottom gate} {
-    lassign [geometry $kind] shift
-    if {$gate eq "top"} {
-        set y [expr {$bottom + $w / 2.0 + $shift}]
-    } else {
-        set y [expr {$bottom + $w / 2.0 - $shift}]
-    }
-    place $name $kind $w $l $x $y $gate
-}
-
-# Give the centre of the gate contacts of a row whose diffusion starts at bottom
-proc gate_y {kind w bottom gate} {
-    lassign [geometry $kind] shift gap reach
-    if {$gate eq "top"} {
-        return [expr {$bottom + $w + ($gap + $reach) / 2.0}]
-    }
-    return [expr {$bottom - ($gap + $reach) / 2.0}]
-}
 
 # Give the bottom of the diffusion of a row whose gate contacts are centred at y
 proc bottom_under_gate {kind y} {
     lassign [geometry $kind] shift gap reach
     return [expr {$y + ($gap + $reach) / 2.0}]
-}
-
-# Routing
-
-# Each net has one vertical metal3 line in the spine and metal2 tracks in the
-# channels; reach records how far each track and spine line must run.
-proc reach_track {net y x} {
-    global track
-    if {[info exists track($net,$y)]} {
-        lassign $track($net,$y) low high
-        set track($net,$y) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        set track($net,$y) [list $x $x]
-    }
-}
-
-# Drop a strip of a device onto a track, with metal1 and a via
-proc drop {name pin net y} {
-    global terminal
-    lassign $terminal($name,$pin) x1 y1 x2 y2
-    set xc [expr {($x1 + $x2) / 2.0}]
-    if {$y < $y1} {
-        paint_rect m1 $x1 [expr {$y - 0.1}] $x2 $y2
-    } elseif {$y > $y2} {
-        paint_rect m1 $x1 $y1 $x2 [expr {$y + 0.1}]
-    }
-    via1 $xc $y
-    reach_track $net $y $xc
-}
-
-proc draw_tracks {} {
-    global track spine_x
-    foreach key [array names track] {
-        lassign [split $key ,] net y
-        lassign $track($key) low high
-        if {[info exists spine_x($net)]} {
-            set low [expr {min($low, $spine_x($net))}]
-            set high [expr {max($high, $spine_x($net))}]
-            via2 $spine_x($net) $y
-            lappend ::spine_y($net) $y
-        }
-        paint_rect m2 [expr {$low - 0.16}] [expr {$y - 0.13}] [expr {$high + 0.16}] [expr {$y + 0.13}]
-    }
-
-    # Run each spine line at least 1 um, so that a net with one track still meets the minimum area of metal3
-    foreach net [array names ::spine_y] {
-        set ys [lsort -real $::spine_y($net)]
-        set low [expr {[lindex $ys 0] - 0.17}]
-        set high [expr {max([lindex $ys end] + 0.17, $low + 1.0)}]
-        paint_rect m3 [expr {$spine_x($net) - 0.17}] $low [expr {$spine_x($net) + 0.17}] $high
-    }
 }
 
 # Matched rows
@@ -210,96 +40,7 @@ proc interleave {a b} {
     return $roles
 }
 
-proc with_dummies {dummies inner} {
-    set ends [lrepeat $dummies dummy]
-    return [concat $ends $inner $ends]
-}
-
-# Place a row of units at a pitch, one role a unit, each with the gate side that gates gives for its role
-proc place_row {prefix kind w l x bottom pitch roles gates} {
-    set index 0
-    foreach role $roles {
-        place_at $prefix$index $kind $w $l $x $bottom [dict get $gates $role]
-        set x [expr {$x + $pitch}]
-        incr index
-    }
-}
-
-# Tie the gate, source and drain of a dummy to its supply track
-proc tie_dummy {name net y} {
-    global terminal
-    drop $name s $net $y
-    drop $name d $net $y
-    lassign $terminal($name,g) - gate_bottom - gate_top
-    lassign $terminal($name,s) left strip_bottom - strip_top
-    lassign $terminal($name,d) - - right
-    if {$gate_top > $strip_top} {
-        paint_rect m1 $left $strip_top $right $gate_top
-    } else {
-        paint_rect m1 $left $gate_bottom $right $strip_bottom
-    }
-}
-
-# Drop the source and drain of each unit onto the tracks of the nets that its role names
-proc wire_row {prefix roles nets tracks} {
-    set index 0
-    foreach role $roles {
-        lassign [dict get $nets $role] source drain
-        if {$role eq "dummy"} {
-            tie_dummy $prefix$index $source [dict get $tracks $source]
-        } else {
-            drop $prefix$index s $source [dict get $tracks $source]
-            drop $prefix$index d $drain [dict get $tracks $drain]
-        }
-        incr index
-    }
-}
-
-# Join the gates of the units of the given roles with a metal1 bus, and take it onto a track
-proc gate_bus {prefix roles members net} {
-    global terminal
-    set active {}
-    set index 0
-    foreach role $roles {
-        if {$role in $members} {
-            lappend active $index
-        }
-        incr index
-    }
-    lassign $terminal($prefix[lindex $active 0],g) x1 y1
-    lassign $terminal($prefix[lindex $active end],g) - - x2 y2
-    paint_rect m1 $x1 $y1 $x2 $y2
-    set y [expr {($y1 + $y2) / 2.0}]
-    via1 [expr {$x1 + 0.2}] $y
-    reach_track $net $y [expr {$x1 + 0.2}]
-    return $y
-}
-
-# Give each net of a list a track, from the first y upwards
-proc track_ys {y step nets} {
-    set tracks {}
-    foreach net $nets {
-        dict set tracks $net $y
-        set y [expr {$y + $step}]
-    }
-    return $tracks
-}
-
-proc right_of {prefix count} {
-    global terminal
-    return [lindex $terminal($prefix[expr {$count - 1}],d) 2]
-}
-
-proc port_label {name layer x y index} {
-    box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
-    label $name c $layer
-    if {$index > 0} {
-        port make $index
-    }
-}
-
-load ctat_loop -silent
-tech unlock *
+open_cell ctat_loop
 
 # Check the sizing
 foreach device {mpe mat ma1 ma2 mf1 mf2 mfc1 mfc2 ml1 ml2 mlc1 mlc2 mnf} {
@@ -324,13 +65,7 @@ if {[size mpe w] != [size mat w] || [size mpe l] != [size mat l]} {
 }
 set pair_dummies [dict get $sizes layout pair_dummies]
 set mirror_dummies [dict get $sizes layout mirror_dummies]
-set rc_w [dict get $sizes res rc w]
-set rc_l [dict get $sizes res rc l]
-set rc_segments [dict get $sizes res rc segments]
-set rc_dummies [dict get $sizes res rc dummies]
-if {$rc_dummies % 2 != 0} {
-    error "ctat_loop: RC needs an even count of dummy segments, as many at each side"
-}
+lassign [resistor_sizes rc] rc_w rc_l rc_segments rc_dummies
 if {$rc_segments < 1} {
     error "ctat_loop: RC needs at least one segment"
 }
@@ -345,44 +80,21 @@ if {$q1_device ne "pnp_05v5_W0p68L0p68"} {
 # two groups in every channel (review finding R11).
 set spine_nets {cp pg pc o1 t vdd e rc fg vss f1 f2 nc ng}
 set spine_x0 1.5
-set index 0
-foreach net $spine_nets {
-    set spine_x($net) [expr {$spine_x0 + 0.7 * $index}]
-    incr index
-}
+spine $spine_nets $spine_x0
 set rows_x0 [expr {$spine_x0 + 0.7 * [llength $spine_nets] + 0.6}]
 
 # Place RC
 puts "ctat_loop: placing RC"
-set rc_pitch [expr {$rc_w + 0.85}]
 set rc_height [expr {$rc_l + 4.16}]
 set rc_count [expr {$rc_segments + $rc_dummies}]
 set rc_y [expr {1.2 + $rc_height / 2.0}]
-set rc_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $rc_w]] \
-    w $rc_w l $rc_l nx 1 guard 0]
-set pad_top [expr {$rc_y + $rc_l / 2.0 + 0.08 + 2.0}]
-set pad_bottom [expr {$rc_y - $rc_l / 2.0 - 0.08 - 2.0}]
-for {set i 0} {$i < $rc_count} {incr i} {
-    set x [expr {$spine_x0 + $i * $rc_pitch}]
-    box values [u $x] [u $rc_y] [u $x] [u $rc_y]
-    getcell $rc_cell child 0 0 parent [u $x] [u $rc_y]
-    identify xrc$i
-    set rc_x($i) $x
-}
+place_segments xrc $rc_w $rc_l $spine_x0 $rc_y $rc_count rc_x
+lassign [segment_pads $rc_l $rc_y] pad_bottom pad_top
 
 # Wire RC as a serpentine from its top end at the first segment
 set first [expr {$rc_dummies / 2}]
 set last [expr {$first + $rc_segments - 1}]
-for {set i $first} {$i < $last} {incr i} {
-    if {($i - $first) % 2 == 0} {
-        set y1 $pad_bottom
-        set y2 [expr {$pad_bottom + 0.5}]
-    } else {
-        set y1 [expr {$pad_top - 0.5}]
-        set y2 $pad_top
-    }
-    paint_rect m1 [expr {$rc_x($i) - 0.125}] $y1 [expr {$rc_x([expr {$i + 1}]) + 0.125}] $y2
-}
+serpentine rc_x $first $last $pad_bottom $pad_top
 
 # Tie the dummies to the ring at the bottom
 for {set i 0} {$i < $rc_count} {incr i} {
@@ -485,8 +197,7 @@ ring mvpsd mvpsc 0 0 $right_edge [expr {$nmos_top + 0.5}]
 # Tap the substrate under the follower row from the ring's right side, for latch-up (LU.2)
 tap_strip mvpsd mvpsc [expr {$q1_right + 1.0}] [expr {$n1_bottom - 1.3}] $right_edge [expr {$n1_bottom - 0.8}]
 foreach y [list [dict get $c0 vss] [dict get $c1 vss] [dict get $c3 vss]] {
-    reach_track vss $y [expr {$right_edge - 0.25}]
-    via1 [expr {$right_edge - 0.25}] $y
+    tie_track vss $y [expr {$right_edge - 0.25}]
 }
 
 # PMOS region
@@ -568,10 +279,7 @@ set pring_top [expr {[dict get $c7 e] + 0.8}]
 ring mvnsd mvnsc 0.4 $pring_bottom [expr {$pmos_right - 0.4}] $pring_top
 paint_rect nwell 0 $nwell_bottom $pmos_right [expr {$pring_top + 0.4}]
 foreach y [list [dict get $c5 vdd] [dict get $c7 vdd]] {
-    reach_track vdd $y 0.65
-    reach_track vdd $y [expr {$pmos_right - 0.65}]
-    via1 0.65 $y
-    via1 [expr {$pmos_right - 0.65}] $y
+    tie_track vdd $y 0.65 [expr {$pmos_right - 0.65}]
 }
 
 # Place the pair in a well of its own on the tail, ma1 with its gates up and ma2 with its gates down
@@ -602,36 +310,17 @@ set tring_right [expr {$pair_right + 1.2}]
 set tring_top [expr {$y_eb + 0.6 + 0.5}]
 ring mvnsd mvnsc 0.4 $tring_bottom [expr {$tring_right - 0.4}] $tring_top
 paint_rect nwell 0 $twell_bottom $tring_right [expr {$tring_top + 0.4}]
-set y [dict get $pair_tracks t]
-reach_track t $y 0.65
-reach_track t $y [expr {$tring_right - 0.65}]
-via1 0.65 $y
-via1 [expr {$tring_right - 0.65}] $y
+tie_track t [dict get $pair_tracks t] 0.65 [expr {$tring_right - 0.65}]
 
 # Draw tracks and spine
+# Run each spine line at least 1 um, so that a net with one track still meets the minimum area of metal3.
 puts "ctat_loop: drawing tracks and spine"
-draw_tracks
+draw_tracks 1.0
 
 # Label ports
 port_label vdd m1 0.65 [expr {$pring_top - 0.25}] 1
 port_label vss m1 0.25 0.25 2
-set index 3
-foreach net {pg pc nc ng cp e rc} {
-    set ys [lsort -real $spine_y($net)]
-    port_label $net m3 $spine_x($net) [lindex $ys end] $index
-    incr index
-}
+spine_ports {pg pc nc ng cp e rc} 3
 
-# Write views
-select top cell
-file mkdir $mag_dir $gds_dir
-gds write $gds_dir/ctat_loop.gds
-save $mag_dir/ctat_loop
-foreach cell [cellname list allcells] {
-    if {[string match sky130_fd_pr__* $cell]} {
-        load $cell
-        save $mag_dir/$cell
-    }
-}
-puts "ctat_loop: wrote $mag_dir/ctat_loop.mag and $gds_dir/ctat_loop.gds"
+write_views ctat_loop
 quit -noprompt

@@ -1,141 +1,8 @@
 # PTAT core layout
 
-package require json
-
-# Read sizes
-set sizes_file $::env(SIZING)
-set handle [open $sizes_file]
-set sizes [json::json2dict [read $handle]]
-close $handle
-set mag_dir $::env(MAG_DIR)
-set gds_dir $::env(GDS_DIR)
-
-proc size {device key} {
-    return [dict get $::sizes mos $device $key]
-}
-
-proc u {x} {
-    return [expr {int(round($x * 200.0))}]
-}
-
-proc paint_rect {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
-
-# Vias
-
-proc via1 {x y} {
-    paint_rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    paint_rect m1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    paint_rect m2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    paint_rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-    paint_rect m2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    paint_rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-}
-
-# Guard ring
-
-proc ring_side {diff contact x1 y1 x2 y2 horizontal} {
-    paint_rect $diff $x1 $y1 $x2 $y2
-    if {$horizontal} {
-        set yc [expr {($y1 + $y2) / 2.0}]
-        paint_rect li $x1 [expr {$yc - 0.165}] $x2 [expr {$yc + 0.165}]
-        paint_rect m1 $x1 [expr {$yc - 0.145}] $x2 [expr {$yc + 0.145}]
-        paint_rect $contact [expr {$x1 + 0.4}] [expr {$yc - 0.085}] [expr {$x2 - 0.4}] [expr {$yc + 0.085}]
-        paint_rect viali [expr {$x1 + 0.4}] [expr {$yc - 0.085}] [expr {$x2 - 0.4}] [expr {$yc + 0.085}]
-    } else {
-        set xc [expr {($x1 + $x2) / 2.0}]
-        paint_rect li [expr {$xc - 0.165}] $y1 [expr {$xc + 0.165}] $y2
-        paint_rect m1 [expr {$xc - 0.145}] $y1 [expr {$xc + 0.145}] $y2
-        paint_rect $contact [expr {$xc - 0.085}] [expr {$y1 + 0.9}] [expr {$xc + 0.085}] [expr {$y2 - 0.9}]
-        paint_rect viali [expr {$xc - 0.085}] [expr {$y1 + 0.9}] [expr {$xc + 0.085}] [expr {$y2 - 0.9}]
-    }
-}
-
-proc ring {diff contact x1 y1 x2 y2} {
-    set t 0.5
-    ring_side $diff $contact $x1 $y1 $x2 [expr {$y1 + $t}] 1
-    ring_side $diff $contact $x1 [expr {$y2 - $t}] $x2 $y2 1
-    ring_side $diff $contact $x1 $y1 [expr {$x1 + $t}] $y2 0
-    ring_side $diff $contact [expr {$x2 - $t}] $y1 $x2 $y2 0
-}
-
-# Device placement
-
-# Record each terminal of a placed device as a box in um: s and d are the
-# source and drain strips on metal1, g the gate contact on metal1.
-proc place {name kind w l x y {gate top}} {
-    global terminal
-    set top [expr {$gate eq "top"}]
-    set key "$kind $w $l $gate"
-    if {![info exists ::made($key)]} {
-        set ::made($key) [magic::gencell_makecell sky130::sky130_fd_pr__${kind}_g5v0d10v5 \
-            w $w l $l nf 1 guard 0 topc $top botc [expr {!$top}]]
-    }
-    box values [u $x] [u $y] [u $x] [u $y]
-    getcell $::made($key) child 0 0 parent [u $x] [u $y]
-    identify $name
-
-    # Place terminals from the generator's geometry
-    if {$kind eq "nfet"} {
-        set shift 0.155
-        set gap 0.16
-        set reach 0.39
-    } else {
-        set shift 0.18
-        set gap 0.205
-        set reach 0.435
-    }
-    set half [expr {$l / 2.0}]
-    if {$top} {
-        set bottom [expr {$y - $w / 2.0 - $shift}]
-        set upper [expr {$bottom + $w}]
-        set gate_box [list [expr {$x - $half + 0.02}] [expr {$upper + $gap}] [expr {$x + $half - 0.02}] [expr {$upper + $reach}]]
-    } else {
-        set bottom [expr {$y - $w / 2.0 + $shift}]
-        set upper [expr {$bottom + $w}]
-        set gate_box [list [expr {$x - $half + 0.02}] [expr {$bottom - $reach}] [expr {$x + $half - 0.02}] [expr {$bottom - $gap}]]
-    }
-    set terminal($name,s) [list [expr {$x - $half - 0.26}] $bottom [expr {$x - $half - 0.03}] $upper]
-    set terminal($name,d) [list [expr {$x + $half + 0.03}] $bottom [expr {$x + $half + 0.26}] $upper]
-    set terminal($name,g) $gate_box
-}
-
-proc centre_x {box} {
-    return [expr {([lindex $box 0] + [lindex $box 2]) / 2.0}]
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # Routing
-
-# Each net has one vertical metal3 line in the spine and metal2 tracks in the
-# channels; reach records how far each track and spine line must run.
-proc reach_track {net y x} {
-    global track
-    if {[info exists track($net,$y)]} {
-        lassign $track($net,$y) low high
-        set track($net,$y) [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        set track($net,$y) [list $x $x]
-    }
-}
-
-# Drop a strip of a device onto a track, with metal1 and a via
-proc drop {name pin net y} {
-    global terminal
-    lassign $terminal($name,$pin) x1 y1 x2 y2
-    set xc [expr {($x1 + $x2) / 2.0}]
-    if {$y < $y1} {
-        paint_rect m1 $x1 [expr {$y - 0.1}] $x2 $y2
-    } elseif {$y > $y2} {
-        paint_rect m1 $x1 $y1 $x2 [expr {$y + 0.1}]
-    }
-    via1 $xc $y
-    reach_track $net $y $xc
-}
 
 # Lift a gate contact onto a track at the given x
 proc lift {name net y {x ""}} {
@@ -153,66 +20,6 @@ proc lift {name net y {x ""}} {
     reach_track $net $y $x
 }
 
-proc draw_tracks {} {
-    global track spine_x
-    foreach key [array names track] {
-        lassign [split $key ,] net y
-        lassign $track($key) low high
-        if {[info exists spine_x($net)]} {
-            set low [expr {min($low, $spine_x($net))}]
-            set high [expr {max($high, $spine_x($net))}]
-            via2 $spine_x($net) $y
-            lappend ::spine_y($net) $y
-        }
-        paint_rect m2 [expr {$low - 0.16}] [expr {$y - 0.13}] [expr {$high + 0.16}] [expr {$y + 0.13}]
-    }
-    foreach net [array names ::spine_y] {
-        set ys [lsort -real $::spine_y($net)]
-        paint_rect m3 [expr {$spine_x($net) - 0.17}] [expr {[lindex $ys 0] - 0.17}] \
-            [expr {$spine_x($net) + 0.17}] [expr {[lindex $ys end] + 0.17}]
-    }
-}
-
-# Matched rows
-
-# Place a row of equal units, one role a unit, with a pitch of the length plus 2 um
-proc place_row {prefix kind w l x y roles {gate top}} {
-    set index 0
-    foreach role $roles {
-        place $prefix$index $kind $w $l $x $y $gate
-        set x [expr {$x + $l + 2.0}]
-        incr index
-    }
-}
-
-proc row_roles {dummies inner} {
-    set ends [lrepeat $dummies dummy]
-    return [concat $ends $inner $ends]
-}
-
-# Tie the gate, source and drain of a dummy to its supply track
-proc tie_dummy {name net y} {
-    global terminal
-    drop $name s $net $y
-    drop $name d $net $y
-    lassign $terminal($name,g) - gate_bottom - gate_top
-    lassign $terminal($name,s) left strip_bottom - strip_top
-    lassign $terminal($name,d) - - right
-    if {$gate_top > $strip_top} {
-        paint_rect m1 $left $strip_top $right $gate_top
-    } else {
-        paint_rect m1 $left $gate_bottom $right $strip_bottom
-    }
-}
-
-# Tie the source strip of a device to its gate contact
-proc tie_diode {name} {
-    global terminal
-    lassign $terminal($name,s) left bottom
-    lassign $terminal($name,g) gate_left - - gate_top
-    paint_rect m1 $left $bottom [expr {$gate_left + 0.3}] $gate_top
-}
-
 # Give each net of a channel a track 0.6 um above the last, as the variable y_CHANNEL_NET
 proc channel {name y nets} {
     foreach net $nets {
@@ -222,43 +29,7 @@ proc channel {name y nets} {
     }
 }
 
-# Give each net of a list a track, from the first y upwards
-proc track_ys {y step nets} {
-    set tracks {}
-    foreach net $nets {
-        dict set tracks $net $y
-        set y [expr {$y + $step}]
-    }
-    return $tracks
-}
-
-# Drop the source and drain of each unit onto the tracks of the nets that its role names
-proc wire_row {prefix roles nets tracks} {
-    set index 0
-    foreach role $roles {
-        lassign [dict get $nets $role] source drain
-        if {$role eq "dummy"} {
-            tie_dummy $prefix$index $source [dict get $tracks $source]
-        } else {
-            drop $prefix$index s $source [dict get $tracks $source]
-            drop $prefix$index d $drain [dict get $tracks $drain]
-        }
-        incr index
-    }
-}
-
-# Join the gates of the active units with a metal1 bus, and take it onto a track
-proc gate_bus {prefix roles net} {
-    global terminal
-    set active [lsearch -all -not -exact $roles dummy]
-    lassign $terminal($prefix[lindex $active 0],g) x1 y1
-    lassign $terminal($prefix[lindex $active end],g) - - x2 y2
-    paint_rect m1 $x1 $y1 $x2 $y2
-    set y [expr {($y1 + $y2) / 2.0}]
-    via1 [expr {$x1 + 0.2}] $y
-    reach_track $net $y [expr {$x1 + 0.2}]
-    return [list $y $y2]
-}
+# Placed cells
 
 # Find the ports and the bounding box of a cell saved in the views, in um
 # Magic only reports a label that it cannot find, so start from a box that no label has.
@@ -279,7 +50,7 @@ proc cell_ports {cell ports} {
             units {*}$saved_units
             error "$cell has no label $port"
         }
-        dict set found $port [centre_of $at]
+        dict set found $port [centre $at]
     }
     select top cell
     dict set found bbox [box values]
@@ -287,21 +58,7 @@ proc cell_ports {cell ports} {
     return $found
 }
 
-proc centre_of {box} {
-    lassign $box x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
-}
-
-proc port_label {name layer x y index} {
-    box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
-    label $name c $layer
-    if {$index > 0} {
-        port make $index
-    }
-}
-
-load ptat_core -silent
-tech unlock *
+open_cell ptat_core
 
 # Sizes of the matched rows
 set pair_w [size mn1 w]
@@ -314,16 +71,10 @@ set k [size mn2 units]
 if {$k % 2 != 0 || [size mn1 units] != 1} {
     error "the pair row needs an even count of MN2 units and one MN1 unit"
 }
-set rb_w [dict get $sizes res rb w]
-set rb_l [dict get $sizes res rb l]
-set rb_segments [dict get $sizes res rb segments]
-set rb_dummies [dict get $sizes res rb dummies]
-if {$rb_dummies % 2 != 0} {
-    error "RB needs an even count of dummy segments, one half at each side"
-}
+lassign [resistor_sizes rb] rb_w rb_l rb_segments rb_dummies
 
 # Floorplan
-set rb_pitch [expr {$rb_w + 0.85}]
+set rb_pitch [segment_pitch $rb_w]
 set rb_height [expr {$rb_l + 4.16}]
 set rb_x0 1.5
 set rb_count [expr {$rb_segments + $rb_dummies}]
@@ -331,30 +82,26 @@ set rb_count [expr {$rb_segments + $rb_dummies}]
 # the two groups raised the supply transfer of IP sixfold (review finding R11).
 set spine_nets {rb d1 d2 ng su nc vdd pg pc a1 a2}
 set spine_x0 [expr {$rb_x0 + ($rb_count - 1) * $rb_pitch + 1.3}]
-set index 0
-foreach net $spine_nets {
-    set spine_x($net) [expr {$spine_x0 + 0.7 * $index}]
-    incr index
-}
+spine $spine_nets $spine_x0
 set rows_x0 [expr {$spine_x0 + 0.7 * [llength $spine_nets] + 1.0}]
 
 # Place the pair row
 puts "ptat_core: placing the pair row"
 set half [lrepeat [expr {$k / 2}] mn2]
-set pair_roles [row_roles $pair_dummies [concat $half mn1 $half]]
-set pair_y [expr {1.3 + $pair_w / 2.0 + 0.285}]
-place_row xpair nfet $pair_w $pair_l [expr {$rows_x0 + $pair_l / 2.0 + 0.3}] $pair_y $pair_roles
+set pair_roles [with_dummies $pair_dummies [concat $half mn1 $half]]
+set pair_bottom 1.43
+place_row xpair nfet $pair_w $pair_l [expr {$rows_x0 + $pair_l / 2.0 + 0.3}] $pair_bottom [expr {$pair_l + 2.0}] \
+    $pair_roles {dummy top mn1 top mn2 top}
 set pair_count [llength $pair_roles]
 
 # Wire the pair row
-set pair_bottom [expr {$pair_y - $pair_w / 2.0 - 0.155}]
 set pair_tracks [track_ys [expr {$pair_bottom + 0.35}] 0.7 {vss rb d2 d1}]
 if {[dict get $pair_tracks d1] + 0.35 > $pair_bottom + $pair_w} {
     error "the pair devices are too narrow for four tracks"
 }
 wire_row xpair $pair_roles {dummy {vss vss} mn1 {vss d1} mn2 {rb d2}} $pair_tracks
 set y_vss [dict get $pair_tracks vss]
-lassign [gate_bus xpair $pair_roles ng] y_ng
+set y_ng [gate_bus xpair $pair_roles {mn1 mn2} ng]
 
 # Channel above the pair row, for the gates of the cascode row
 channel c1 [expr {$y_ng + 0.6}] {ng su nc}
@@ -444,31 +191,13 @@ if {$rb_y - $rb_height / 2.0 < 1.2} {
     set rb_y [expr {$rb_y + $shift}]
     set nmos_top [expr {$nmos_top + $shift}]
 }
-set rb_cell [magic::gencell_makecell sky130::sky130_fd_pr__res_xhigh_po_[string map {. p} [format %.2f $rb_w]] \
-    w $rb_w l $rb_l nx 1 guard 0]
-set pad_top [expr {$rb_y + $rb_l / 2.0 + 0.08 + 2.0}]
-set pad_bottom [expr {$rb_y - $rb_l / 2.0 - 0.08 - 2.0}]
-for {set i 0} {$i < $rb_count} {incr i} {
-    set x [expr {$rb_x0 + $i * $rb_pitch}]
-    box values [u $x] [u $rb_y] [u $x] [u $rb_y]
-    getcell $rb_cell child 0 0 parent [u $x] [u $rb_y]
-    identify xrb$i
-    set rb_x($i) $x
-}
+place_segments xrb $rb_w $rb_l $rb_x0 $rb_y $rb_count rb_x
+lassign [segment_pads $rb_l $rb_y] pad_bottom pad_top
 
 # Wire RB as a serpentine
 set first [expr {$rb_dummies / 2}]
 set last [expr {$first + $rb_segments - 1}]
-for {set i $first} {$i < $last} {incr i} {
-    if {($i - $first) % 2 == 0} {
-        set y1 $pad_bottom
-        set y2 [expr {$pad_bottom + 0.5}]
-    } else {
-        set y1 [expr {$pad_top - 0.5}]
-        set y2 $pad_top
-    }
-    paint_rect m1 [expr {$rb_x($i) - 0.125}] $y1 [expr {$rb_x([expr {$i + 1}]) + 0.125}] $y2
-}
+serpentine rb_x $first $last $pad_bottom $pad_top
 via1 $rb_x($first) [expr {$pad_top - 0.3}]
 set y_rb_top [expr {$pad_top - 0.3}]
 reach_track rb $y_rb_top $rb_x($first)
@@ -489,11 +218,10 @@ if {$rb_segments % 2 == 0} {
 }
 
 # Close the NMOS region with its ring
-set right_edge [expr {max([lindex $terminal(xpair[expr {$pair_count - 1}],d) 2] + 1.2, $bias_x + $bias_right + 1.5)}]
+set right_edge [expr {max([right_of xpair $pair_count] + 1.2, $bias_x + $bias_right + 1.5)}]
 ring mvpsd mvpsc 0 0 $right_edge [expr {$nmos_top + 0.5}]
 foreach y [list $y_vss $y_c2_vss] {
-    reach_track vss $y [expr {$right_edge - 0.25}]
-    via1 [expr {$right_edge - 0.25}] $y
+    tie_track vss $y [expr {$right_edge - 0.25}]
 }
 
 # PMOS region
@@ -540,10 +268,10 @@ lift xmpc2 pc $y_p2_pc
 if {[size mp1 units] != 2 || [size mp2 units] != 2 || [size mp3 units] != 1} {
     error "the mirror row is drawn for two units of MP1 and MP2 and one of MP3"
 }
-set mirror_roles [row_roles $mirror_dummies {mp1 mp2 mp3 mp2 mp1}]
+set mirror_roles [with_dummies $mirror_dummies {mp1 mp2 mp3 mp2 mp1}]
 set mirror_bottom [expr {$y_p2_vdd + 0.8}]
-set mirror_y [expr {$mirror_bottom + $mirror_w / 2.0 - 0.18}]
-place_row xmirror pfet $mirror_w $mirror_l [expr {$rows_x0 + $mirror_l / 2.0 + 0.3}] $mirror_y $mirror_roles bottom
+place_row xmirror pfet $mirror_w $mirror_l [expr {$rows_x0 + $mirror_l / 2.0 + 0.3}] $mirror_bottom [expr {$mirror_l + 2.0}] \
+    $mirror_roles {dummy bottom mp1 bottom mp2 bottom mp3 bottom}
 set mirror_count [llength $mirror_roles]
 
 # Wire the mirror row
@@ -557,18 +285,15 @@ set y_m_nc [expr {$mirror_bottom + $mirror_w + 0.55}]
 dict set mirror_tracks nc $y_m_nc
 wire_row xmirror $mirror_roles {dummy {vdd vdd} mp1 {vdd a1} mp2 {vdd a2} mp3 {vdd nc}} $mirror_tracks
 set y_m_vdd [dict get $mirror_tracks vdd]
-gate_bus xmirror $mirror_roles pg
+gate_bus xmirror $mirror_roles {mp1 mp2 mp3} pg
 
 # Close the PMOS region with its ring and well
-set pmos_right [expr {max($right_edge, [lindex $terminal(xmirror[expr {$mirror_count - 1}],d) 2] + 1.2, [lindex $terminal(xmpl,d) 2] + 1.2)}]
+set pmos_right [expr {max($right_edge, [right_of xmirror $mirror_count] + 1.2, [lindex $terminal(xmpl,d) 2] + 1.2)}]
 set pring_top [expr {$y_m_nc + 0.8}]
 ring mvnsd mvnsc 0.4 $pring_bottom [expr {$pmos_right - 0.4}] $pring_top
 paint_rect nwell 0 $nwell_bottom $pmos_right [expr {$pring_top + 0.4}]
 foreach y [list $y_p_vdd $y_p2_vdd $y_m_vdd] {
-    reach_track vdd $y 0.65
-    reach_track vdd $y [expr {$pmos_right - 0.65}]
-    via1 0.65 $y
-    via1 [expr {$pmos_right - 0.65}] $y
+    tie_track vdd $y 0.65 [expr {$pmos_right - 0.65}]
 }
 
 # Tie the cascode bias up to the n-tap ring, and take pc down to it on metal3
@@ -586,25 +311,8 @@ draw_tracks
 # Label ports, and su for benches that probe it
 port_label vdd m1 0.65 [expr {$pring_top - 0.25}] 1
 port_label vss m1 0.25 0.25 2
-set index 3
-foreach net {pg pc nc ng rb} {
-    set ys [lsort -real $spine_y($net)]
-    port_label $net m3 $spine_x($net) [lindex $ys end] $index
-    incr index
-}
-set ys [lsort -real $spine_y(su)]
-port_label su m3 $spine_x(su) [lindex $ys end] 0
+spine_ports {pg pc nc ng rb} 3
+spine_label su 0
 
-# Write views
-select top cell
-file mkdir $mag_dir $gds_dir
-gds write $gds_dir/ptat_core.gds
-save $mag_dir/ptat_core
-foreach cell [cellname list allcells] {
-    if {[string match sky130_fd_pr__* $cell]} {
-        load $cell
-        save $mag_dir/$cell
-    }
-}
-puts "ptat_core: wrote $mag_dir/ptat_core.mag and $gds_dir/ptat_core.gds"
+write_views ptat_core
 quit -noprompt

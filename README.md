@@ -51,7 +51,7 @@ The sizes file holds every device's width, length, parallel units and series sta
 |---|---|
 | `design/` | the specification of the reference, and sizes files of the cells sized outside the tool |
 | `schematic/` | SPICE subcircuits written by `pacebias netlist`; the build compares them with fresh ones |
-| `layout/` | Magic Tcl scripts that draw each cell from its sizes |
+| `layout/` | Magic Tcl scripts that draw each cell from its sizes, and `common.tcl`, the procedures that they share |
 | `benches/` | ngspice decks that signoff runs on the extracted netlists |
 | `signoff/` | the sign-off configuration, the locked specification and the open items |
 | `doc/` | design notes, the guide to the tables with its figures, the table of review findings, and the sizing studies in `doc/study/` with their outputs |

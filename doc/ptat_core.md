@@ -151,7 +151,7 @@ In the old cell the rising step coupled through MCS into su and fired MNI, which
 
 ## Layout
 
-`make layout` runs `layout/cascode_bias.tcl` and then `layout/ptat_core.tcl` in Magic. Both read the sizes from `build/sizing/bias_ref.json`. The first writes the cell `cascode_bias` to `build/mag` and `build/gds`, and the second places that cell as the instance xbias and writes `ptat_core`, so the GDS of the core holds the bias as a subcell. Both scripts place every device with the kit's generators and wire them on a fixed grid of tracks.
+`make layout` runs `layout/cascode_bias.tcl` and then `layout/ptat_core.tcl` in Magic. Both read the sizes from `build/sizing/bias_ref.json`. The first writes the cell `cascode_bias` to `build/mag` and `build/gds`, and the second places that cell as the instance xbias and writes `ptat_core`, so the GDS of the core holds the bias as a subcell. Both scripts place every device with the kit's generators and wire them on a fixed grid of tracks. They take the placement, the tracks, the guard rings and the writing of the views from `layout/common.tcl`, which every layout script sources, so a change there redraws every cell.
 
 | Group | Arrangement |
 |---|---|
