@@ -6,13 +6,14 @@ pacebias sizes the bias circuits of wireless implant ASICs. It is proved on one 
 
 The reference sums two currents, so that its outputs stay flat over temperature. The PTAT loop is a cascoded beta multiplier whose current follows absolute temperature. The CTAT branch holds the emitter-base voltage of the kit's vertical PNP across a resistor, through an amplifier and a source follower, so its current falls with temperature. A summing stage copies a share of each into the diode of a distribution mirror, which drives eight cascoded sinks. Every device is a 5 V transistor, the kit's vertical PNP or a res_xhigh_po resistor, and no ideal element is part of the block.
 
-The first cell and the first steps of the tool are built. The PTAT core, `ptat_core`, is the cascoded beta multiplier with its cascode bias and a static start-up, sized for 100 nA at tt and 27 C, laid out in Magic and run through sign-off. Its design note, `doc/ptat_core.md`, gives the hand sizing, the headroom at the slow, cold corners, the start-up and the measured figures. `pacebias size` sizes the whole core from the specification `design/bias_ref.toml`: the PTAT loop with its cascode bias and start-up, the CTAT branch and the summing stage, with MD and one output copy. Its design note, `doc/sizing.md`, gives the equations, the share of IP with both drifts at every corner, the stability and start-up of the CTAT loop, the checks and the prediction against ngspice. The core is not drawn yet, and neither are the distribution mirror and the top cell `bias_ref`.
+The core is sized, drawn and checked. `pacebias size` sizes it from the specification `design/bias_ref.toml` and trims RB and RC from one ngspice run of its schematic. Its design note, `doc/sizing.md`, gives the equations, the share of IP with both drifts at every corner, the trim, the stability and start-up of the CTAT loop, the checks and the prediction against ngspice. `pacebias schematics` writes the xschem schematics and benches from the sizing, and the Magic scripts draw the four cells of the core from it. `doc/cells.md` describes the cells, their schematics, netlists and layouts, and `doc/ptat_core.md` the PTAT core with its benches. The distribution mirror and the top cell `bias_ref` are not built yet.
 
 | Part | State |
 |---|---|
-| ptat_core | drawn, clean in DRC, LVS and extraction, measured by the benches core, core_ramp and core_release at every corner |
 | gm/ID tables | built by `pacebias tables` for both 5 V devices at five processes and three temperatures; see `doc/tables.md` |
-| core sizing | `pacebias size`, checked at every locked corner, with both drifts within 13.85 % at every corner and a CTAT loop of at least 75 degrees of phase margin, and predicted within 0.3 % of ngspice on its own netlist; see `doc/sizing.md` |
+| core sizing | `pacebias size`, checked at every locked corner, with both drifts within 13.85 % at every corner, a CTAT loop of at least 75 degrees of phase margin, trimmed to 200.00 nA at tt in ngspice on its schematic, and predicted within 0.31 % of ngspice on it; see `doc/sizing.md` |
+| cascode_bias, ptat_core, ctat_loop, summing_stage | schematics written by the tool, netlisted by xschem, drawn from the sizing, clean in DRC, LVS and extraction; see `doc/cells.md` |
+| ptat_core | measured by the benches core, core_ramp and core_release at every corner; see `doc/ptat_core.md` |
 | bias_ref | not built; its rows are open in `signoff/pending` |
 
 ## Setting up and running
@@ -32,27 +33,27 @@ The command line is `pacebias`. It builds and queries the gm/ID tables, sizes th
 |---|---|---|
 | `pacebias tables` | the kit's models | gm/ID tables in `build/tables/` |
 | `pacebias lookup DEVICE PROCESS TEMP ...` | one table | every quantity at a bias point or a target gm/ID |
-| `pacebias size design/bias_ref.toml` | specification, tables | `build/sizing/bias_ref.json`, every size with the predicted operating points |
+| `pacebias size design/bias_ref.toml` | specification, tables | `build/sizing/bias_ref.json`, every size with the predicted operating points and the trim |
 | `pacebias predict --corner NAME` | sizing, tables | IP, IC, the output and the core current at a corner of the limits file |
 | `pacebias predict --bench` | sizing, tables, the SIGNOFF_* variables | the bench predict: `error_pct` of each current against ngspice |
 | `pacebias loop --corner NAME --vdd V` | sizing, tables, the netlist of the core | phase margin, unity-gain frequency and DC gain of the CTAT loop |
 | `pacebias loop --bench` | sizing, tables, the SIGNOFF_* variables | the bench ctat_loop on the extracted reference |
-| `pacebias netlist design/ptat_core.toml --out FILE` | sizes file | SPICE subcircuit of the cell, for LVS and benches |
-| `pacebias netlist build/sizing/bias_ref.json --out FILE` | sizing | SPICE subcircuit `bias_core` of the sized core |
-| `pacebias sizes design/ptat_core.toml --json FILE` | sizes file | the sizes as JSON, for the Magic layout script |
+| `pacebias schematics build/sizing/bias_ref.json` | sizing | xschem schematics, symbols and testbenches in `xschem/`, and the plain bench decks in `benches/` |
+| `pacebias netlist build/sizing/bias_ref.json --out FILE` | sizing | the core as one flat SPICE subcircuit `bias_core`, or with `--cell` one cell with the cells it places |
+| `pacebias netlist SIZES.toml --out FILE` | sizes file | SPICE subcircuit of a cell sized by hand |
+| `pacebias sizes SIZES.toml --json FILE` | sizes file | the sizes as JSON |
 
-`make tables` builds the eighteen tables that sizing reads, `make size` the sizing, `make tables-all` all thirty tables, `make bench-tables` times the build, and `make figures` draws the figures of `doc/tables.md`.
+`make tables` builds the eighteen tables that sizing reads, `make size` the sizing, `make schematics` writes the schematics and benches into `build/`, `make check-views` compares them with the committed ones, `make netlist` netlists the schematics with xschem, `make layout` draws the cells, `make tables-all` builds all thirty tables, `make bench-tables` times the build, and `make figures` draws the figures of `doc/tables.md`.
 
-The sizes file holds every device's width, length, parallel units and series stack, and every resistor's width, segment length, segment count and dummies. The reader refuses a missing key, an unknown key, a garbled file and any value outside the project's device limits, such as a drawn length over 20 um, and names the file and the key. The specification file states the output current, the number of outputs, the supply and temperature ranges, the kit, the core-current budget at tt and the corners by name, and the sizing reads the rest from the limits file. Later releases add the trim and the xschem views.
-
+The sizes file holds every device's width, length, parallel units and series stack, and every resistor's width, segment length, segment count and dummies. The reader refuses a missing key, an unknown key, a garbled file and any value outside the project's device limits, such as a drawn length over 20 um, and names the file and the key. The specification file states the output current, the number of outputs, the supply and temperature ranges, the kit, the core-current budget at tt and the corners by name, and the sizing reads the rest from the limits file. 
 ## Files
 
 | Path | Contents |
 |---|---|
-| `design/` | the specification of the reference, and sizes files of the cells sized outside the tool |
-| `schematic/` | SPICE subcircuits written by `pacebias netlist`; the build compares them with fresh ones |
-| `layout/` | Magic Tcl scripts that draw each cell from its sizes, and `common.tcl`, the procedures that they share |
-| `benches/` | ngspice decks that signoff runs on the extracted netlists |
+| `design/` | the specification of the reference |
+| `xschem/` | the schematics, symbols and testbenches that `pacebias schematics` writes; the build compares them with fresh ones |
+| `layout/` | Magic Tcl scripts that draw each cell from the sizing, and `common.tcl`, the procedures that they share |
+| `benches/` | ngspice decks that signoff runs on the extracted netlists, most of them written by `pacebias schematics` |
 | `signoff/` | the sign-off configuration, the locked specification and the open items |
 | `doc/` | design notes, the guide to the tables with its figures, the table of review findings, and the sizing studies in `doc/study/` with their outputs |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/` and planted faults in `tests/faults/` |
