@@ -58,7 +58,7 @@ $(SIZING): design/bias_ref.toml signoff/bias_ref.limits.toml $(SIZING_SOURCES) |
 views: netlist layout
 
 # Write the schematics and benches into build, where the committed ones are compared with them
-SCHEMATIC_SOURCES := $(addprefix pacebias/,schematic.py netlist.py)
+SCHEMATIC_SOURCES := $(addprefix pacebias/,schematic.py netlist.py benches.py) $(wildcard pacebias/templates/*.spice)
 
 schematics: build/xschem/written
 

@@ -1,11 +1,12 @@
 * Ramp bench: output of the core after a supply ramp from an all-zero state
+* Written by pacebias schematics from build/sizing/bias_ref.json. Change the template pacebias/templates/bias_core_ramp.spice rather than this file.
 
 * Supply, cell and bench load
 vvdd vdd 0 dc {vdd} pwl(0 0 {ramp_us * 1u} {vdd})
 vrail rail 0 dc {vdd} pwl(0 0 {ramp_us * 1u} {vdd})
 xdut vdd 0 out bias_core
 vmout lout out 0
-xload lout lout rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
+xload lout lout rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1
 
 .control
 option method=gear

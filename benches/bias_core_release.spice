@@ -1,11 +1,12 @@
 * Release bench: output of the core after the PTAT loop's zero state is released at a steady rail
+* Written by pacebias schematics from build/sizing/bias_ref.json. Change the template pacebias/templates/bias_core_release.spice rather than this file.
 
 * Supply, cell and bench load
 vvdd vdd 0 {vdd}
 vrail rail 0 {vdd}
 xdut vdd 0 out bias_core
 vmout lout out 0
-xload lout lout rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1
+xload lout lout rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1
 
 * Switches of 1 kohm hold pg at vdd and ng at vss until 1 us
 vhold hold 0 pwl(0 1 1u 1 1.01u 0)

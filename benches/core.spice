@@ -1,4 +1,5 @@
 * Core bench: IP of the PTAT core through a cascoded PMOS copy
+* Written by pacebias schematics from build/sizing/bias_ref.json. Change the template pacebias/templates/core.spice rather than this file.
 
 * Supply, cell and copy
 vvdd vdd 0 dc {vdd} ac 1 pwl(0 {vdd} 1u {vdd})
@@ -9,7 +10,7 @@ xcopy2 c2 pc c1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=1
 vload c2 0 1.0
 
 * The loop also rests at zero current, so the operating point starts from the running state
-.nodeset v(ng)=0.8 v(nc)=1.05
+.nodeset v(ng)=0.74 v(nc)=1.11
 
 .control
 
@@ -21,7 +22,10 @@ option method=gear
 op
 let ip_na = i(vload) * 1e9
 let icore_na = (-i(vvdd) - i(vcopy)) * 1e9
-print ip_na icore_na
+
+* IP against the sizing's prediction at tt, which the row core_ip judges at tt only
+let ip_error_pct = (ip_na / 53.143 - 1) * 100
+print ip_na icore_na ip_error_pct
 
 * Void the run unless the loop runs at the operating point
 if ip_na lt 30

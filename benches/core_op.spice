@@ -1,4 +1,5 @@
 * Operating point of the PTAT core: node voltages and the saturation margin of each device
+* Written by pacebias schematics from build/sizing/bias_ref.json. Change the template pacebias/templates/core_op.spice rather than this file.
 
 * Supply and cell
 vvdd vdd 0 {vdd}
@@ -6,16 +7,16 @@ xdut vdd 0 pg pc nc ng rb ptat_core
 
 * Replicas of the sense device MNS, with its gate on ng and on vss, and of the leaker MPL
 * Each drain sits at half the rail on its own source, which reads the current that the device
-* of the cell could carry. The sizes are those of design/ptat_core.toml, which a test compares.
+* of the cell could carry. The sizes are those of MNS and MPL in the sizing.
 vsense sense 0 {vdd / 2}
-xsense sense ng 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 m=1
+xsense sense ng 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 m=1
 vsense_off sense_off 0 {vdd / 2}
-xsense_off sense_off 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 m=1
+xsense_off sense_off 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 m=1
 vleak leak 0 {vdd / 2}
 xleak leak vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 m=1
 
 * The loop also rests at zero current, so the operating point starts from the running state
-.nodeset v(ng)=0.8 v(nc)=1.05
+.nodeset v(ng)=0.74 v(nc)=1.11
 
 .control
 op
@@ -27,7 +28,7 @@ let ng_v = v(ng)
 let nc_v = v(nc)
 let pg_v = v(pg)
 let pc_v = v(pc)
-let rb_v = v(xdut.rb)
+let rb_v = v(rb)
 let d1_v = v(xdut.d1)
 let d2_v = v(xdut.d2)
 let a1_v = v(xdut.a1)
@@ -35,7 +36,7 @@ let a2_v = v(xdut.a2)
 let su_v = v(xdut.su)
 print ng_v nc_v pg_v pc_v rb_v d1_v d2_v a1_v a2_v su_v
 
-* Drain-source voltage above saturation, and source-body voltage
+* Drain-source voltage above saturation, and source-body voltage, of every device that conducts
 let mn1_margin_v = abs(@m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
 let mn1_vsb_v = abs(@m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[vbs])
 let mn2_margin_v = abs(@m.xdut.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmn2.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
@@ -44,19 +45,23 @@ let mnc1_margin_v = abs(@m.xdut.xmnc1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(
 let mnc1_vsb_v = abs(@m.xdut.xmnc1.msky130_fd_pr__nfet_g5v0d10v5[vbs])
 let mnc2_margin_v = abs(@m.xdut.xmnc2.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmnc2.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
 let mnc2_vsb_v = abs(@m.xdut.xmnc2.msky130_fd_pr__nfet_g5v0d10v5[vbs])
-let mnb1_margin_v = abs(@m.xdut.xmnb1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmnb1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let mnb1_vsb_v = abs(@m.xdut.xmnb1.msky130_fd_pr__nfet_g5v0d10v5[vbs])
-let mnb2_margin_v = abs(@m.xdut.xmnb2.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmnb2.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let mnb2_vsb_v = abs(@m.xdut.xmnb2.msky130_fd_pr__nfet_g5v0d10v5[vbs])
-let mn31_margin_v = abs(@m.xdut.xmn31.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmn31.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let mn31_vsb_v = abs(@m.xdut.xmn31.msky130_fd_pr__nfet_g5v0d10v5[vbs])
-let mn32_margin_v = abs(@m.xdut.xmn32.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmn32.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let mn32_vsb_v = abs(@m.xdut.xmn32.msky130_fd_pr__nfet_g5v0d10v5[vbs])
 let mns_margin_v = abs(@m.xdut.xmns.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmns.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
 let mns_vsb_v = abs(@m.xdut.xmns.msky130_fd_pr__nfet_g5v0d10v5[vbs])
 let mni_margin_v = abs(@m.xdut.xmni.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xmni.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
 let mni_vsb_v = abs(@m.xdut.xmni.msky130_fd_pr__nfet_g5v0d10v5[vbs])
-print mn1_margin_v mn1_vsb_v mn2_margin_v mn2_vsb_v mnc1_margin_v mnc1_vsb_v mnc2_margin_v mnc2_vsb_v mnb1_margin_v mnb1_vsb_v mnb2_margin_v mnb2_vsb_v mn31_margin_v mn31_vsb_v mn32_margin_v mn32_vsb_v mns_margin_v mns_vsb_v mni_margin_v mni_vsb_v
+let mnb1_margin_v = abs(@m.xdut.xbias.xmnb1.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xmnb1.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let mnb1_vsb_v = abs(@m.xdut.xbias.xmnb1.msky130_fd_pr__nfet_g5v0d10v5[vbs])
+let mnb2_margin_v = abs(@m.xdut.xbias.xmnb2.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xmnb2.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let mnb2_vsb_v = abs(@m.xdut.xbias.xmnb2.msky130_fd_pr__nfet_g5v0d10v5[vbs])
+let mnb3_margin_v = abs(@m.xdut.xbias.xmnb3.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xmnb3.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let mnb3_vsb_v = abs(@m.xdut.xbias.xmnb3.msky130_fd_pr__nfet_g5v0d10v5[vbs])
+let mn31_margin_v = abs(@m.xdut.xbias.xmn31.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xmn31.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let mn31_vsb_v = abs(@m.xdut.xbias.xmn31.msky130_fd_pr__nfet_g5v0d10v5[vbs])
+let mn32_margin_v = abs(@m.xdut.xbias.xmn32.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xmn32.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let mn32_vsb_v = abs(@m.xdut.xbias.xmn32.msky130_fd_pr__nfet_g5v0d10v5[vbs])
+let mn33_margin_v = abs(@m.xdut.xbias.xmn33.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xmn33.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
+let mn33_vsb_v = abs(@m.xdut.xbias.xmn33.msky130_fd_pr__nfet_g5v0d10v5[vbs])
+print mn1_margin_v mn1_vsb_v mn2_margin_v mn2_vsb_v mnc1_margin_v mnc1_vsb_v mnc2_margin_v mnc2_vsb_v mns_margin_v mns_vsb_v mni_margin_v mni_vsb_v mnb1_margin_v mnb1_vsb_v mnb2_margin_v mnb2_vsb_v mnb3_margin_v mnb3_vsb_v mn31_margin_v mn31_vsb_v mn32_margin_v mn32_vsb_v mn33_margin_v mn33_vsb_v
 let mp1_margin_v = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let mp1_vsb_v = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vbs])
 let mp2_margin_v = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
@@ -67,10 +72,10 @@ let mpc1_margin_v = abs(@m.xdut.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(
 let mpc1_vsb_v = abs(@m.xdut.xmpc1.msky130_fd_pr__pfet_g5v0d10v5[vbs])
 let mpc2_margin_v = abs(@m.xdut.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let mpc2_vsb_v = abs(@m.xdut.xmpc2.msky130_fd_pr__pfet_g5v0d10v5[vbs])
-let mpb1_margin_v = abs(@m.xdut.xmpb1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmpb1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let mpb1_vsb_v = abs(@m.xdut.xmpb1.msky130_fd_pr__pfet_g5v0d10v5[vbs])
-let mpb2_margin_v = abs(@m.xdut.xmpb2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmpb2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
-let mpb2_vsb_v = abs(@m.xdut.xmpb2.msky130_fd_pr__pfet_g5v0d10v5[vbs])
+let mpb1_margin_v = abs(@m.xdut.xbias.xmpb1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xmpb1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let mpb1_vsb_v = abs(@m.xdut.xbias.xmpb1.msky130_fd_pr__pfet_g5v0d10v5[vbs])
+let mpb2_margin_v = abs(@m.xdut.xbias.xmpb2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xmpb2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
+let mpb2_vsb_v = abs(@m.xdut.xbias.xmpb2.msky130_fd_pr__pfet_g5v0d10v5[vbs])
 print mp1_margin_v mp1_vsb_v mp2_margin_v mp2_vsb_v mp3_margin_v mp3_vsb_v mpc1_margin_v mpc1_vsb_v mpc2_margin_v mpc2_vsb_v mpb1_margin_v mpb1_vsb_v mpb2_margin_v mpb2_vsb_v
 
 * Currents of the start-up in operation
@@ -89,7 +94,9 @@ print sense_na sense_off_pa always_on_pa running_margin zero_margin
 
 * Repeat the off-state currents with a junction conductance floor of 1 fS
 * ngspice puts 1 pS across every junction by default, which outweighs these currents when cold.
-option gmin=1e-15
+* Skip gmin stepping in this run and let source stepping converge: at ss, -40 C and 3.8 V the gmin
+* steps overflow the body expression of an RB segment, which ngspice reports as an error.
+option gmin=1e-15 gminsteps=0
 op
 let sense_off_fs_pa = abs(i(vsense_off)) * 1e12
 let always_on_fs_pa = abs(i(vleak)) * 1e12

@@ -1,4 +1,5 @@
 * Ramp bench: IP of the PTAT core after a supply ramp from an all-zero state
+* Written by pacebias schematics from build/sizing/bias_ref.json. Change the template pacebias/templates/core_ramp.spice rather than this file.
 
 * Supply, cell and copy
 vvdd vdd 0 dc {vdd} pwl(0 0 {ramp_us * 1u} {vdd})
@@ -9,7 +10,7 @@ xcopy2 c2 pc c1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=1
 vload c2 0 1.0
 
 * The loop also rests at zero current, so the operating point starts from the running state
-.nodeset v(ng)=0.8 v(nc)=1.05
+.nodeset v(ng)=0.74 v(nc)=1.11
 
 .control
 option method=gear

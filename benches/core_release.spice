@@ -1,4 +1,5 @@
 * Release bench: IP of the PTAT core after its zero state is released at a steady rail
+* Written by pacebias schematics from build/sizing/bias_ref.json. Change the template pacebias/templates/core_release.spice rather than this file.
 
 * Supply, cell and copy
 vvdd vdd 0 {vdd}
@@ -15,7 +16,7 @@ shold_ng ng 0 hold 0 hold
 .model hold sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
 * The loop also rests at zero current, so the operating point starts from the running state
-.nodeset v(ng)=0.8 v(nc)=1.05
+.nodeset v(ng)=0.74 v(nc)=1.11
 
 .control
 option method=gear

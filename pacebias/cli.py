@@ -6,7 +6,7 @@ import os
 import sys
 from pathlib import Path
 
-from pacebias import __version__, core, kit, loop, netlist, predict, schematic, sizes, sizing, spec, tables
+from pacebias import __version__, benches, core, kit, loop, netlist, predict, schematic, sizes, sizing, spec, tables
 
 
 class CommandError(Exception):
@@ -20,7 +20,7 @@ def main(argv=None) -> int:
         message = arguments.command(arguments)
     except (sizes.SizesError, netlist.NetlistError, tables.TableError, spec.SpecError, core.SizingError,
             sizing.SizingFileError, kit.KitError, predict.PredictError, loop.LoopError, schematic.SchematicError,
-            CommandError) as error:
+            benches.BenchError, CommandError) as error:
         print(f"pacebias: {error}", file=sys.stderr)
         return 2
     print(message)
@@ -202,6 +202,7 @@ def _schematics(arguments) -> str:
     cell_sizes = sizing.to_sizes(data, design, arguments.sizing)
     try:
         written = schematic.write_cells(cell_sizes, arguments.sizing, Path(arguments.out))
+        written += benches.write(data, cell_sizes, arguments.sizing, Path(arguments.out), Path(arguments.benches))
     except OSError as error:
         raise CommandError(f"{error.filename}: {error.strerror or error}") from None
     return f"Wrote {len(written)} files to {arguments.out} and {arguments.benches}"

@@ -30,8 +30,10 @@ PINS = {
 # Turned half a circle, so that the first net of a segment is at the top
 RESISTOR_PINS = {"m": (0, -30), "p": (0, 30), "b": (20, 0)}
 
-# Netlist each cell as a subcircuit in the kit's LVS format, as the Makefile does
+# Netlist each cell as a subcircuit in the kit's LVS format, as the Makefile does, and a testbench
+# as the top level in the kit's simulation format
 XSCHEM_SETTINGS = "set undo_type memory; set top_subckt 1; set lvs_netlist 1"
+XSCHEM_TESTBENCH_SETTINGS = "set undo_type memory"
 XSCHEM_LIMIT_S = 120
 
 STUB = 20
@@ -300,12 +302,16 @@ def write_cells(sizes: Sizes, source: str, folder: Path) -> list[Path]:
     return written
 
 
-def xschem_netlist(schematic: Path, out: Path) -> Path:
-    """Netlist a schematic with xschem in batch mode, as the Makefile does, and refuse a missing symbol."""
+def xschem_netlist(schematic: Path, out: Path, subcircuit: bool = True) -> Path:
+    """Netlist a schematic with xschem in batch mode, as the Makefile does, and refuse a missing symbol.
+
+    Without subcircuit, the schematic is a testbench, netlisted as the top level for a simulation.
+    """
     rcfile = kit.pdk_root() / "sky130A" / "libs.tech" / "xschem" / "xschemrc"
     out.parent.mkdir(parents=True, exist_ok=True)
     (Path.home() / ".xschem").mkdir(parents=True, exist_ok=True)
-    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", XSCHEM_SETTINGS,
+    command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl",
+               XSCHEM_SETTINGS if subcircuit else XSCHEM_TESTBENCH_SETTINGS,
                "-o", str(out.parent.resolve()), "-N", out.name, schematic.name]
     try:
         done = subprocess.run(command, cwd=schematic.parent, capture_output=True, text=True, timeout=XSCHEM_LIMIT_S)

@@ -40,3 +40,12 @@ def schematic_netlist(sized, tmp_path_factory):
     path = schematic.xschem_netlist(folder / "bias_core.sch", folder / "bias_core.spice")
     print(f"netlisted {path} with xschem from {SIZING}")
     return path
+
+
+@pytest.fixture(scope="module")
+def ptat_cell(sized, tmp_path_factory):
+    data, design = sized
+    path = tmp_path_factory.mktemp("netlist") / "ptat_core.spice"
+    path.write_text(netlist.render(sizing.to_sizes(data, design, str(SIZING)), cell="ptat_core"))
+    print(f"wrote {path} from {SIZING}")
+    return path

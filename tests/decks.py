@@ -10,7 +10,6 @@ from pacebias import kit
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 BENCHES = ROOT / "benches"
-SCHEMATIC = ROOT / "schematic" / "ptat_core.spice"
 LIMITS = ROOT / "signoff" / "bias_ref.limits.toml"
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 ERROR = re.compile(r"^\s*(Error|ERROR)\b|error:", re.M)
@@ -51,11 +50,11 @@ def run_bench(folder: Path, bench, cell: Path, corner="tt", vdd=None, **params):
     return figures, log
 
 
-def cell_without(folder: Path, instance: str) -> Path:
-    """Copy the schematic with one instance taken out."""
-    lines = SCHEMATIC.read_text().splitlines()
+def cell_without(cell: Path, folder: Path, instance: str) -> Path:
+    """Copy a cell file with one instance taken out."""
+    lines = cell.read_text().splitlines()
     kept = [line for line in lines if not line.startswith(instance + " ")]
-    assert len(kept) == len(lines) - 1, f"{instance} is not in the schematic"
-    cell = folder / f"ptat_core_without_{instance}.spice"
-    cell.write_text("\n".join(kept) + "\n")
-    return cell
+    assert len(kept) == len(lines) - 1, f"{instance} is not in {cell.name}"
+    out = folder / f"{cell.stem}_without_{instance}.spice"
+    out.write_text("\n".join(kept) + "\n")
+    return out

@@ -31,16 +31,16 @@ def test_version():
 
 def test_sizes_writes_json(tmp_path):
     out = tmp_path / "new" / "ptat_core.json"
-    result = _run("sizes", "design/ptat_core.toml", "--json", out)
+    result = _run("sizes", "tests/cases/ptat_core.toml", "--json", out)
     assert result.returncode == 0
     assert len(result.stdout.splitlines()) == 1
     assert str(out) in result.stdout
-    assert json.loads(out.read_text()) == read(ROOT / "design" / "ptat_core.toml").to_json()
+    assert json.loads(out.read_text()) == read(CASES / "ptat_core.toml").to_json()
 
 
 def test_netlist_writes_subcircuit(tmp_path):
     out = tmp_path / "new" / "ptat_core.spice"
-    result = _run("netlist", "design/ptat_core.toml", "--out", out)
+    result = _run("netlist", "tests/cases/ptat_core.toml", "--out", out)
     assert result.returncode == 0
     assert len(result.stdout.splitlines()) == 1
     assert out.read_text() == (CASES / "ptat_core_expected.spice").read_text()
@@ -53,9 +53,9 @@ ERRORS = [
     (("sizes", CASES / "sizes_l_over.toml", "--json", "{tmp}/out.json"), "pacebias: "),
     (("netlist", CASES / "sizes_w_under.toml", "--out", "{tmp}/out.spice"), "pacebias: "),
     (("netlist", CASES / "netlist_extra_device.toml", "--out", "{tmp}/out.spice"), "pacebias: "),
-    (("netlist", "design/ptat_core.toml", "--out", "{tmp}/blocker/out.spice"), "pacebias: "),
-    (("sizes", "design/ptat_core.toml"), "usage: "),
-    (("lint", "design/ptat_core.toml"), "usage: "),
+    (("netlist", "tests/cases/ptat_core.toml", "--out", "{tmp}/blocker/out.spice"), "pacebias: "),
+    (("sizes", "tests/cases/ptat_core.toml"), "usage: "),
+    (("lint", "tests/cases/ptat_core.toml"), "usage: "),
     ((), "usage: "),
 ]
 

@@ -1,11 +1,10 @@
 """Core benches"""
 
 import math
-import tomllib
 
 import pytest
 
-from decks import CASES, ERROR, ROOT, SCHEMATIC, cell_without, corners, run_bench
+from decks import BENCHES, CASES, ERROR, cell_without, corners, run_bench
 
 
 def ekv_ip(rb_ohm: float, k: int, ispec: float, ut: float) -> float:
@@ -33,30 +32,46 @@ def assert_voided(figures: dict, log: str, name: str):
 
 
 @pytest.fixture(scope="module")
-def running(tmp_path_factory):
-    return run_bench(tmp_path_factory.mktemp("running"), "core", SCHEMATIC, vdd=3.2)
+def running(ptat_cell, tmp_path_factory):
+    return run_bench(tmp_path_factory.mktemp("running"), "core", ptat_cell, vdd=3.2)
 
 
 # Bench core
 
-def test_running_core_meets_hand_calculation(running):
+def test_running_core_meets_hand_calculation(sized, running):
     figures, log = running
     assert not ERROR.search(log), log
+    data, _ = sized
+    mn1, mn2, rb = data["mos"]["mn1"], data["mos"]["mn2"], data["res"]["rb"]
 
-    # Hand values of the kit's nfet_g5v0d10v5 bin for W 3 to 5 um and L 4 to 8 um
+    # Hand values of the kit's nfet_g5v0d10v5 bin for W 3 to 5 um and L 4 to 8 um, which holds MN1
+    assert mn1["device"] == "nfet_g5v0d10v5" and 3 <= mn1["w"] <= 5 and 4 <= mn1["l"] <= 8, mn1
     cox = 3.9 * 8.854e-12 / 1.16e-8
     mobility = 4.47425e-2
     slope = 1.471
     ut = 1.380649e-23 * 300.15 / 1.602177e-19
-    aspect = (4.0 - 2 * 2.1346e-8 * 1e6) / (4.0 - 2 * 7.6507e-8 * 1e6)
-    ispec = 2 * slope * mobility * cox * ut**2 * aspect
+    aspect = (mn1["w"] - 2 * 2.1346e-8 * 1e6) / (mn1["l"] - 2 * 7.6507e-8 * 1e6)
+    ispec = 2 * slope * mobility * cox * ut**2 * aspect * mn1["units"]
 
-    # Hand value of RB, eight segments of res_xhigh_po 0.35 x 13.35 um at 2000 ohm per square
-    width = 0.35 - 0.056 - 0.0672 * (0.69 - 0.35)
-    segment = 2000 * (13.35 - 0.0592) / width + 2 * 188.2 / (width + 1.41)
-    hand = ekv_ip(8 * segment, 8, ispec, ut) * 1e9
+    # Hand value of RB, its segments of res_xhigh_po at 2000 ohm per square
+    assert rb["device"] == "res_xhigh_po", rb
+    width = rb["w"] - 0.056 - 0.0672 * (0.69 - rb["w"])
+    segment = 2000 * (rb["l"] - 0.0592) / width + 2 * 188.2 / (width + 1.41)
+    k = mn2["units"] / mn1["units"]
+    print(f"RB {rb['segments']} segments of {rb['l']:g} um, K = {k:g}")
+    hand = ekv_ip(rb["segments"] * segment, k, ispec, ut) * 1e9
     print(f"IP {figures['ip_na']:.1f} nA in ngspice, {hand:.1f} nA in the hand calculation")
     assert 0.75 < figures["ip_na"] / hand < 1.33
+
+
+def test_running_core_compares_ip_with_the_prediction(sized, running):
+    figures, log = running
+    assert not ERROR.search(log), log
+    data, _ = sized
+    predicted = data["predictions"]["tt"]["ip_na"]
+    print(f"IP {figures['ip_na']:.2f} nA in ngspice, {predicted:g} nA predicted, "
+          f"ip_error_pct {figures['ip_error_pct']:.3f} %")
+    assert figures["ip_error_pct"] == pytest.approx((figures["ip_na"] / predicted - 1) * 100, abs=1e-4)
 
 
 def test_running_core_drifts_with_absolute_temperature(running):
@@ -76,19 +91,18 @@ def test_running_core_slope_is_at_least_the_mean_slope(running):
     assert abs(figures["slope_pct_per_v"]) >= abs(mean) * 0.999
 
 
-def test_supply_transfer_agrees_with_a_transient(running, tmp_path):
+def test_supply_transfer_agrees_with_a_transient(ptat_cell, running, tmp_path):
     figures, _ = running
 
-    # Ripple the rail by 10 mV at 100 kHz and read the ripple of IP over the last two periods
+    # Take the cell, copy and node set of the bench core, with a ripple of 10 mV at 100 kHz on the rail,
+    # and read the ripple of IP over the last two periods
+    core = (BENCHES / "core.spice").read_text()
+    circuit = core[:core.index(".control")].splitlines()[2:]
+    rippled = [line for line in circuit if line.startswith("vvdd ")]
+    assert len(rippled) == 1
+    circuit[circuit.index(rippled[0])] = "vvdd vdd 0 dc 3.2 sin(3.2 10m 100k)"
     bench = tmp_path / "ripple.spice"
-    bench.write_text("""* Supply ripple at 100 kHz
-vvdd vdd 0 dc 3.2 sin(3.2 10m 100k)
-vcopy vdd copy 0
-xdut vdd 0 pg pc nc ng ptat_core
-xcopy1 c1 pg copy vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 m=2
-xcopy2 c2 pc c1 vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 m=1
-vload c2 0 1.0
-.nodeset v(ng)=0.8 v(nc)=1.05
+    bench.write_text("* Supply ripple at 100 kHz\n" + "\n".join(circuit) + """
 .control
 option method=gear
 tran 10n 60u
@@ -99,7 +113,7 @@ print ripple_pct_per_v
 .endc
 .end
 """)
-    ripple, log = run_bench(tmp_path, bench, SCHEMATIC, vdd=3.2)
+    ripple, log = run_bench(tmp_path, bench, ptat_cell, vdd=3.2)
     assert not ERROR.search(log), log
     transient = ripple["ripple_pct_per_v"]
     print(f"{figures['transfer_100khz_pct_per_v']:.3f} %/V in the AC analysis, {transient:.3f} %/V in the transient")
@@ -162,20 +176,20 @@ def test_missing_cell_fails(tmp_path):
 
 # Bench core_ramp
 
-def test_running_core_starts_within_the_ramp(tmp_path):
-    figures, log = run_bench(tmp_path, "core_ramp", SCHEMATIC, vdd=3.2, ramp_us=1)
+def test_running_core_starts_within_the_ramp(ptat_cell, tmp_path):
+    figures, log = run_bench(tmp_path, "core_ramp", ptat_cell, vdd=3.2, ramp_us=1)
     assert not ERROR.search(log), log
     assert figures["t90_us"] < 1.0
 
 
-def test_running_core_starts_within_the_longest_ramp(tmp_path):
-    figures, log = run_bench(tmp_path, "core_ramp", SCHEMATIC, vdd=3.2, ramp_us=1000)
+def test_running_core_starts_within_the_longest_ramp(ptat_cell, tmp_path):
+    figures, log = run_bench(tmp_path, "core_ramp", ptat_cell, vdd=3.2, ramp_us=1000)
     assert not ERROR.search(log), log
     assert figures["t90_us"] < 1.0
 
 
-def test_core_without_injection_stays_stuck(tmp_path):
-    figures, log = run_bench(tmp_path, "core_ramp", cell_without(tmp_path, "xmni"), vdd=3.2, ramp_us=1)
+def test_core_without_injection_stays_stuck(ptat_cell, tmp_path):
+    figures, log = run_bench(tmp_path, "core_ramp", cell_without(ptat_cell, tmp_path, "xmni"), vdd=3.2, ramp_us=1)
     assert not ERROR.search(log), log
     assert figures["t90_us"] == pytest.approx(50.0, abs=0.05)
 
@@ -213,15 +227,15 @@ def test_ramp_bench_fails_on_a_garbled_cell(tmp_path):
 
 # Bench core_release
 
-def test_running_core_leaves_its_zero_state(tmp_path):
-    figures, log = run_bench(tmp_path, "core_release", SCHEMATIC, vdd=3.2)
+def test_running_core_leaves_its_zero_state(ptat_cell, tmp_path):
+    figures, log = run_bench(tmp_path, "core_release", ptat_cell, vdd=3.2)
     assert not ERROR.search(log), log
     assert figures["ip_held_pa"] < 10
     assert figures["release_us"] < 5
 
 
-def test_core_without_injection_stays_in_its_zero_state(tmp_path):
-    figures, log = run_bench(tmp_path, "core_release", cell_without(tmp_path, "xmni"), vdd=3.2)
+def test_core_without_injection_stays_in_its_zero_state(ptat_cell, tmp_path):
+    figures, log = run_bench(tmp_path, "core_release", cell_without(ptat_cell, tmp_path, "xmni"), vdd=3.2)
     assert not ERROR.search(log), log
     assert figures["release_us"] == pytest.approx(100.0, abs=0.05)
 
@@ -272,31 +286,37 @@ def test_release_bench_fails_on_a_garbled_cell(tmp_path):
 
 # Bench core_op
 
-def test_replicas_have_the_sizes_of_the_cell():
-    with open(ROOT / "design" / "ptat_core.toml", "rb") as file:
-        mos = tomllib.load(file)["mos"]
-    text = (ROOT / "benches" / "core_op.spice").read_text()
-    for replica, device in (("xsense", "mns"), ("xsense_off", "mns"), ("xleak", "mpl")):
-        line = next(line for line in text.splitlines() if line.startswith(replica + " "))
-        size = mos[device]
-        assert f"_{size['device']} w={size['w']:g} l={size['l']:g} " in line + " ", line
+REPLICAS = [(bench, replica, device) for bench in ("core", "core_ramp", "core_release")
+            for replica, device in (("xcopy1", "mp1"), ("xcopy2", "mpc1"))]
+REPLICAS += [("core_op", replica, device) for replica, device in (("xsense", "mns"), ("xsense_off", "mns"),
+                                                                  ("xleak", "mpl"))]
+
+
+@pytest.mark.parametrize("bench, replica, device", REPLICAS)
+def test_replicas_have_the_sizes_of_the_cell(sized, bench, replica, device):
+    data, _ = sized
+    size = data["mos"][device]
+    text = (BENCHES / f"{bench}.spice").read_text()
+    line = next(line for line in text.splitlines() if line.startswith(replica + " "))
+    print(f"{bench}: {line}")
+    assert line.endswith(f"_{size['device']} w={size['w']:g} l={size['l']:g} m={size['units']}"), line
 
 
 @pytest.mark.parametrize("corner", sorted(corners()))
-def test_startup_static_current_at_3v8(tmp_path, corner):
-    figures, log = run_bench(tmp_path, "core_op", SCHEMATIC, corner=corner, vdd=3.8)
+def test_startup_static_current_at_3v8(ptat_cell, tmp_path, corner):
+    figures, log = run_bench(tmp_path, "core_op", ptat_cell, corner=corner, vdd=3.8)
     assert not ERROR.search(log), log
     print(f"start-up static current {figures['startup_static_na']:.4f} nA at {corner}")
     assert figures["startup_static_na"] <= 20
     assert figures["mni_leak_pa"] < 0.01 * figures["ip_na"] * 1000
 
 
-def test_startup_static_current_with_rb_at_125_c(tmp_path):
+def test_startup_static_current_with_rb_at_125_c(ptat_cell, tmp_path):
     # Shorten RB by its documented fall at 125 C against 25 C, with the sheet resistance of
     # the low resistor corner: tc1 = -1.47e-3 - 5e-7 * 1700, tc2 = 2.7e-6
     tc1, tc2, rise = -1.47e-3 - 5e-7 * 1700, 2.7e-6, 100
     factor = 1 + tc1 * rise + tc2 * rise**2
-    text = SCHEMATIC.read_text()
+    text = ptat_cell.read_text()
     lines = []
     for line in text.splitlines():
         if line.startswith("xrb"):
@@ -312,15 +332,15 @@ def test_startup_static_current_with_rb_at_125_c(tmp_path):
     assert figures["startup_static_na"] <= 20
 
 
-def test_startup_currents_agree_with_ammeters(tmp_path):
+def test_startup_currents_agree_with_ammeters(ptat_cell, tmp_path):
     # Put a zero-volt source in the source lead of MPL and of MNI, and compare with the probes
-    text = SCHEMATIC.read_text()
+    text = ptat_cell.read_text()
     text = text.replace("xmpl su vdd vdd vdd ", "vampl vdd mpl_source 0\nxmpl su vdd mpl_source vdd ")
     text = text.replace("xmni pg su vss vss ", "vamni mni_source vss 0\nxmni pg su mni_source vss ")
     assert "vampl" in text and "vamni" in text
     cell = tmp_path / "ptat_core_ammeters.spice"
     cell.write_text(text)
-    body = (ROOT / "benches" / "core_op.spice").read_text()
+    body = (BENCHES / "core_op.spice").read_text()
     probes = "print mni_leak_pa mpl_leak_pa startup_static_na"
     assert probes in body
     ammeters = "let ammeter_mpl_pa = abs(i(v.xdut.vampl)) * 1e12\nlet ammeter_mni_pa = abs(i(v.xdut.vamni)) * 1e12\nprint ammeter_mpl_pa ammeter_mni_pa"

@@ -19,18 +19,18 @@ def _lines(text: str, prefix: str) -> list[str]:
 
 def test_ptat_core_matches_expected(monkeypatch):
     monkeypatch.chdir(ROOT)
-    text = render(read("design/ptat_core.toml"))
+    text = render(read("tests/cases/ptat_core.toml"))
     assert text == (CASES / "ptat_core_expected.spice").read_text()
 
 
 def test_header_names_relative_path(monkeypatch, tmp_path):
     monkeypatch.chdir(ROOT)
-    text = render(read(ROOT / "design" / "ptat_core.toml"))
-    assert "from design/ptat_core.toml." in text.splitlines()[1]
+    text = render(read(CASES / "ptat_core.toml"))
+    assert "from tests/cases/ptat_core.toml." in text.splitlines()[1]
 
     # Name only the file when it lies outside the working folder
     monkeypatch.chdir(tmp_path)
-    text = render(read(ROOT / "design" / "ptat_core.toml"))
+    text = render(read(CASES / "ptat_core.toml"))
     assert "from ptat_core.toml." in text.splitlines()[1]
 
 

@@ -9,7 +9,7 @@ from pacebias.sizes import SizesError, read
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-DESIGN = ROOT / "design" / "ptat_core.toml"
+DESIGN = CASES / "ptat_core.toml"
 
 # Case file and the key that its error must name
 FAILING = [

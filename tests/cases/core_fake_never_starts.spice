@@ -1,8 +1,9 @@
 * Stand-in for the PTAT core that never starts in the transient
 
-.subckt ptat_core vdd vss pg pc nc ng
+.subckt ptat_core vdd vss pg pc nc ng rb
 vsg vdd pg dc 1.2 pwl(0 0 1 0)
 vpc pg pc 0.4
 rnc nc vss 1meg
 rng ng vss 1meg
+rrb rb vss 1meg
 .ends ptat_core

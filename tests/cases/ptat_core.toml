@@ -1,4 +1,4 @@
-# Sizes of the PTAT core
+# Sizes of the hand-sized PTAT core of 100 nA, the input of the tests of the sizes file
 
 [cell]
 name = "ptat_core"

@@ -1,0 +1,305 @@
+"""Benches of the core"""
+
+import re
+from importlib import resources
+from pathlib import Path
+
+from pacebias import core
+from pacebias.netlist import (
+    CELL_TOPOLOGIES, KIT_PREFIX, CellInstance, MosInstance, _chain, _display, _mos_model,
+)
+from pacebias.schematic import KIT_LIBRARY, PINS, PITCH_X, SHEET_WIDTH, Sheet, _symbol_pin_y
+from pacebias.sizes import MOS_DEVICES, Sizes
+
+TEMPLATES = resources.files("pacebias") / "templates"
+BENCHES = ("core", "core_op", "core_ramp", "core_release", "bias_core_ramp", "bias_core_release")
+
+# Placeholders of a template, <<kind>> or <<kind:name>>, which no SPICE or ngspice syntax uses
+PLACEHOLDER = re.compile(r"<<(.*?)>>")
+FORM = re.compile(r"^(\w+)(?::(\w+))?$")
+KINDS = {"dut": True, "mos": True, "load": False, "node": True, "predicted": True, "probe": True, "margins": False}
+
+# Corner of the predictions that a bench takes, and the parameters of a simulation in xschem
+CORNER = "tt"
+XSCHEM_RAMP_US = 10
+PARAMETER = re.compile(r"\{\s*([A-Za-z_]\w*)")
+
+# Drawing of a testbench
+SOURCE_PITCH_X = 120
+CELL_WIDTH = 260
+GROUP_PITCH_Y = 400
+CODE_GAP_Y = 200
+
+
+class BenchError(ValueError):
+    """A template or a sizing that a bench cannot be written from"""
+
+
+def write(data: dict, sizes: Sizes, source: str, schematic_folder: Path, deck_folder: Path,
+          templates=TEMPLATES) -> list[Path]:
+    """Write the plain deck and the xschem testbench of every bench of the core."""
+    decks = {name: render(name, data, sizes, source, templates) for name in BENCHES}
+    vdd = Filler("xschem", data, sizes, source, "bias_core").predicted("vdd")
+    testbenches = {name: testbench(name, text, source, float(vdd)) for name, text in decks.items()}
+    schematic_folder.mkdir(parents=True, exist_ok=True)
+    deck_folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name in BENCHES:
+        for path, text in ((deck_folder / f"{name}.spice", decks[name]),
+                           (schematic_folder / f"{name}_tb.sch", testbenches[name])):
+            path.write_text(text)
+            written.append(path)
+    return written
+
+
+def render(name: str, data: dict, sizes: Sizes, source: str, templates=TEMPLATES) -> str:
+    """Fill in the template of a bench from the sizing."""
+    template = templates / f"{name}.spice"
+    try:
+        text = template.read_text()
+    except OSError as error:
+        raise BenchError(f"{template}: {error.strerror or error}") from None
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("* "):
+        raise BenchError(f"{template}: the first line must be the title, a comment")
+
+    # Find the cell under test
+    cells = [match[1] for match in re.finditer(r"<<dut:(\w+)>>", text)]
+    if len(cells) != 1:
+        raise BenchError(f"{template}: holds {len(cells)} placeholders <<dut:CELL>>, not one")
+    cell = cells[0]
+    if cell not in CELL_TOPOLOGIES:
+        raise BenchError(f"{template}: no cell '{cell}' (known: {', '.join(CELL_TOPOLOGIES)})")
+
+    # Replace each placeholder, line by line
+    filled = Filler(name, data, sizes, source, cell)
+    out = [lines[0], f"* Written by pacebias schematics from {_display(source)}. Change the template "
+           f"pacebias/templates/{name}.spice rather than this file."]
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            out.append(PLACEHOLDER.sub(filled, line))
+        except BenchError as error:
+            raise BenchError(f"{template}:{number}: {error}") from None
+        if "<<" in out[-1] or ">>" in out[-1]:
+            raise BenchError(f"{template}:{number}: an unclosed placeholder")
+    return "\n".join(out) + "\n"
+
+
+class Filler:
+    """Values of the placeholders of one bench"""
+
+    def __init__(self, bench: str, data: dict, sizes: Sizes, source: str, cell: str):
+        self.bench, self.data, self.sizes, self.source, self.cell = bench, data, sizes, source, cell
+
+    def __call__(self, match: re.Match) -> str:
+        form = FORM.match(match[1])
+        if form is None or form[1] not in KINDS or KINDS[form[1]] != (form[2] is not None):
+            raise BenchError(f"unknown placeholder {match[0]}")
+        kind, name = form[1], form[2]
+        return getattr(self, kind)(name) if name is not None else getattr(self, kind)()
+
+    def dut(self, cell: str) -> str:
+        nets = ["0" if port == "vss" else port for port in CELL_TOPOLOGIES[cell].ports]
+        return f"xdut {' '.join(nets)} {cell}"
+
+    def mos(self, name: str) -> str:
+        mos = self.sizes.mos.get(name)
+        if mos is None:
+            raise BenchError(f"the bench {self.bench} copies mos.{name}, which {self.source} lacks")
+        if mos.stack != 1:
+            raise BenchError(f"the bench {self.bench} copies mos.{name}, a stack of {mos.stack}, "
+                             "which a copy of one device cannot match")
+        return f"{_mos_model(mos)} m={mos.units}"
+
+    def load(self) -> str:
+        return f"{_mos_model(core.LOAD)} m={core.LOAD.units}"
+
+    def node(self, name: str) -> str:
+        nodes = self._prediction().get("nodes", {})
+        if name not in nodes:
+            raise BenchError(f"{self.source} predicts no voltage of the node {name} at {CORNER}")
+        return f"{nodes[name]:.2f}"
+
+    def predicted(self, name: str) -> str:
+        prediction = self._prediction()
+        if name not in prediction:
+            raise BenchError(f"{self.source} predicts no {name} at {CORNER}")
+        return f"{prediction[name]:g}"
+
+    def probe(self, name: str) -> str:
+        devices = conducting(self.sizes, self.cell, everything=True)
+        if name not in devices:
+            raise BenchError(f"{self.cell} has no device {name}")
+        return devices[name][0][1]
+
+    def margins(self) -> str:
+        lines = []
+        for channel in ("n", "p"):
+            names = []
+            for _, elements in conducting(self.sizes, self.cell).items():
+                if elements[0][2] != channel:
+                    continue
+                for element, path, _ in elements:
+                    lines += [f"let {element}_margin_v = abs({path}[vds]) - abs({path}[vdsat])",
+                              f"let {element}_vsb_v = abs({path}[vbs])"]
+                    names += [f"{element}_margin_v", f"{element}_vsb_v"]
+            if names:
+                lines.append("print " + " ".join(names))
+        return "\n".join(lines)
+
+    def _prediction(self) -> dict:
+        try:
+            return self.data["predictions"][CORNER]
+        except (KeyError, TypeError):
+            raise BenchError(f"{self.source} holds no prediction at {CORNER}") from None
+
+
+def conducting(sizes: Sizes, cell: str, everything=False) -> dict[str, list[tuple[str, str, str]]]:
+    """Give each transistor of a cell, down its subcells, as its elements' names, ngspice paths and channel.
+
+    Without everything, a transistor whose gate is on its source is left out, as it conducts nothing.
+    """
+    found = {}
+
+    def visit(topology, prefix):
+        for group in topology.groups:
+            for instance in group.instances:
+                if isinstance(instance, CellInstance):
+                    visit(CELL_TOPOLOGIES[instance.cell], f"{prefix}{instance.name}.")
+                elif isinstance(instance, MosInstance):
+                    if instance.gate == instance.source and not everything:
+                        continue
+                    mos = sizes.mos.get(instance.name)
+                    if mos is None:
+                        raise BenchError(f"{sizes.source}: {cell} uses mos.{instance.name}, which the file lacks")
+                    count = len(_chain(instance.drain, instance.source, instance.name, mos.stack))
+                    names = [instance.name] if count == 1 else [f"{instance.name}{i}" for i in range(1, count + 1)]
+                    model = f"{KIT_PREFIX}{mos.device}"
+                    found[instance.name] = [(name, f"@m.{prefix}x{name}.m{model}", instance.channel) for name in names]
+
+    visit(CELL_TOPOLOGIES[cell], "xdut.")
+    return found
+
+
+# Testbenches
+
+def testbench(name: str, deck: str, source: str, vdd: float) -> str:
+    """Draw the xschem testbench of a plain deck: its sources, transistors and cell, and the rest as code."""
+    lines = deck.splitlines()
+    sheet = Sheet()
+    sheet.text(lines[0].removeprefix("* "), 0, -560, 0.8)
+    sheet.text(f"Written by pacebias schematics from {_display(source)}. Change the template "
+               f"pacebias/templates/{name}.spice rather than this file.", 0, -500, 0.3)
+
+    # Split the deck into paragraphs and the control block
+    body = lines[2:]
+    if body and body[-1].strip().lower() == ".end":
+        body = body[:-1]
+    start = next((index for index, line in enumerate(body) if line.strip().lower() == ".control"), len(body))
+    paragraphs, current = [], []
+    for line in body[:start]:
+        if line.strip():
+            current.append(line)
+        elif current:
+            paragraphs.append(current)
+            current = []
+    if current:
+        paragraphs.append(current)
+    control = body[start:]
+
+    # Draw each paragraph's elements in a row under its comment, and keep the rest as code
+    code, x, y = [], 0, -300
+    for paragraph in paragraphs:
+        drawn = [line for line in paragraph if _drawable(line)]
+        kept = [line for line in paragraph if line not in drawn]
+        if any(not line.startswith("*") for line in kept):
+            code.append("\n".join(kept))
+        if not drawn:
+            continue
+        heading = " ".join(line.removeprefix("*").strip() for line in paragraph if line.startswith("*"))
+        y += GROUP_PITCH_Y
+        sheet.text(heading, -40, y - 110, 0.4)
+        x = 0
+        for line in drawn:
+            x += _draw(sheet, line, x, y)
+    if control:
+        code.append("\n".join(control).strip("\n"))
+
+    # Place the deck's code, then the corner and parameters for xschem
+    used = sorted({match[1] for line in body[:start] if not line.startswith("*")
+                   for match in PARAMETER.finditer(line)})
+    code_y = y + GROUP_PITCH_Y
+    sheet.component("code_shown.sym", 0, code_y, 0,
+                    f'name=DECK only_toplevel=true value="{_quote(chr(10).join(code))}"')
+    parameters = _parameters(name, used, vdd)
+    side = SHEET_WIDTH + 200
+    sheet.text("For a simulation in xschem at tt only. signoff runs the plain deck, with the kit's models, "
+               "the corner's parameters and the cell's netlist of its own.", side, -300, 0.3)
+    sheet.component(f"{KIT_LIBRARY}/corner.sym", side, -200, 0, "name=CORNER only_toplevel=true corner=tt")
+    sheet.component("code_shown.sym", side + 200, -200, 0,
+                    f'name=PARAMETERS only_toplevel=true value="{_quote(parameters)}"')
+    return sheet.render()
+
+
+def _parameters(name: str, used: list[str], vdd: float) -> str:
+    values = {"vdd": vdd, "ramp_us": XSCHEM_RAMP_US}
+    unknown = [parameter for parameter in used if parameter not in values]
+    if unknown:
+        raise BenchError(f"the bench {name} uses the parameter {', '.join(unknown)}, which a testbench "
+                         "cannot set for xschem")
+    return ".param " + " ".join(f"{parameter}={value:g}" for parameter, value in values.items() if parameter in used)
+
+
+def _drawable(line: str) -> bool:
+    words = line.split()
+    if not words or line.startswith(("*", ".", "+")):
+        return False
+    kind = words[0][0].lower()
+    if kind in "vi":
+        return len(words) >= 3 and "." not in words[1] + words[2]
+    if kind != "x":
+        return False
+    plain = [word for word in words[1:] if "=" not in word]
+    nets = plain[:-1]
+    if not plain or any("." in net for net in nets):
+        return False
+    if plain[-1] in CELL_TOPOLOGIES:
+        return len(nets) == len(CELL_TOPOLOGIES[plain[-1]].ports)
+    parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+    return (plain[-1].removeprefix(KIT_PREFIX) in MOS_DEVICES and len(nets) == 4
+            and set(parameters) <= {"w", "l", "m"} and {"w", "l"} <= set(parameters))
+
+
+def _draw(sheet: Sheet, line: str, x: float, y: float) -> float:
+    """Draw one element of a deck at x, and give the width that it takes."""
+    words = line.split()
+    name = words[0]
+    kind = name[0].lower()
+    if kind in "vi":
+        symbol = "vsource" if kind == "v" else "isource"
+        value = " ".join(words[3:])
+        sheet.component(f"{symbol}.sym", x, y, 0, f'name={name} value="{_quote(value)}"')
+        sheet.pins(x, y, PINS[symbol], {"p": words[1], "m": words[2]})
+        return SOURCE_PITCH_X
+    plain = [word for word in words[1:] if "=" not in word]
+    model, nets = plain[-1], plain[:-1]
+    if model in CELL_TOPOLOGIES:
+        sheet.component(f"{model}.sym", x + 80, y, 0, f"name={name}")
+        for index, net in enumerate(nets):
+            sheet.label(x, y + _symbol_pin_y(index, len(nets)), -1, 0, net)
+        return CELL_WIDTH
+    device = model.removeprefix(KIT_PREFIX)
+    parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+    units = parameters.get("m", "1")
+    # Name the element without its x, which the kit's symbol puts back as its prefix
+    sheet.component(f"{KIT_LIBRARY}/{device}.sym", x, y, 0,
+                    f"name={name[1:]} L={parameters['l']} W={parameters['w']} nf=1 mult={units} "
+                    f"model={device} spiceprefix=X")
+    sheet.pins(x, y, PINS["nfet" if device.startswith("nfet") else "pfet"], dict(zip("dgsb", nets)))
+    return PITCH_X
+
+
+def _quote(text: str) -> str:
+    """Escape a text for a quoted attribute value, and then for the braces of the xschem file."""
+    value = text.replace("\\", "\\\\").replace('"', '\\"')
+    return value.replace("\\", "\\\\").replace("{", "\\{").replace("}", "\\}")

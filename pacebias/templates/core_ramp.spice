@@ -1,0 +1,49 @@
+* Ramp bench: IP of the PTAT core after a supply ramp from an all-zero state
+
+* Supply, cell and copy
+vvdd vdd 0 dc {vdd} pwl(0 0 {ramp_us * 1u} {vdd})
+vcopy vdd copy 0
+<<dut:ptat_core>>
+xcopy1 c1 pg copy vdd <<mos:mp1>>
+xcopy2 c2 pc c1 vdd <<mos:mpc1>>
+vload c2 0 1.0
+
+* The loop also rests at zero current, so the operating point starts from the running state
+.nodeset v(ng)=<<node:ng>> v(nc)=<<node:nc>>
+
+.control
+option method=gear
+
+* Operating point at the corner
+op
+let ip_na = i(vload) * 1e9
+print ip_na
+
+* Void the run unless the loop runs at the operating point
+if ip_na lt 30
+  echo "Error: IP is under 30 nA at the operating point, so the loop rests at zero"
+end
+set ip_corner = "$&ip_na"
+
+* Ramp from an all-zero state and follow IP for 50 us after the end of the ramp
+* Start from the operating point at zero supply, not with uic, because under uic ngspice takes
+* the .nodeset values as the initial state. Take the time step from the length, so that the 1 ms
+* ramp runs in a few thousand steps.
+let coefficients = @vvdd[pwl]
+let ramp = coefficients[2]
+let stop = ramp + 50u
+let step = stop / 5000
+set ramp = "$&ramp"
+set stop = "$&stop"
+set step = "$&step"
+tran $step $stop
+
+* Time from the end of the ramp until IP stays above 90 %, or the whole 50 us when it never does
+let io = i(vload)
+let threshold = 0.9 * $ip_corner * 1e-9
+let below = time * (io lt threshold)
+let after_ramp = (vecmax(below) - $ramp) * 1e6
+let t90_us = (after_ramp + abs(after_ramp)) / 2
+print t90_us
+.endc
+.end

@@ -37,9 +37,12 @@ The command line is `pacebias`. It builds and queries the gm/ID tables, sizes th
 | `pacebias predict --bench` | sizing, tables, the SIGNOFF_* variables | the bench predict: `error_pct` of each current against ngspice |
 | `pacebias loop --corner NAME --vdd V` | sizing, tables, the netlist of the core | phase margin, unity-gain frequency and DC gain of the CTAT loop |
 | `pacebias loop --bench` | sizing, tables, the SIGNOFF_* variables | the bench ctat_loop on the extracted reference |
-| `pacebias netlist design/ptat_core.toml --out FILE` | sizes file | SPICE subcircuit of the cell, for LVS and benches |
+| `pacebias netlist tests/cases/ptat_core.toml --out FILE` | sizes file | SPICE subcircuit of the cell |
 | `pacebias netlist build/sizing/bias_ref.json --out FILE` | sizing | SPICE subcircuit `bias_core` of the sized core |
-| `pacebias sizes design/ptat_core.toml --json FILE` | sizes file | the sizes as JSON, for the Magic layout script |
+| `pacebias sizes tests/cases/ptat_core.toml --json FILE` | sizes file | the sizes as JSON |
+| `pacebias schematics build/sizing/bias_ref.json` | sizing | xschem schematics, symbols and testbenches in `xschem/`, and the plain decks of the benches in `benches/` |
+
+To change a bench, edit its template in `pacebias/templates/` and run `make schematics`. The placeholders in `<<` and `>>` take the cell's instance, the sizes of the replicas and the predicted node voltages from the sizing. Each testbench `xschem/NAME_tb.sch` also holds the kit's corner and the parameters `vdd` and `ramp_us`, so that you can simulate it in xschem at tt, while signoff runs the plain deck `benches/NAME.spice`.
 
 `make tables` builds the eighteen tables that sizing reads, `make size` the sizing, `make tables-all` all thirty tables, `make bench-tables` times the build, and `make figures` draws the figures of `doc/tables.md`.
 
@@ -49,10 +52,10 @@ The sizes file holds every device's width, length, parallel units and series sta
 
 | Path | Contents |
 |---|---|
-| `design/` | the specification of the reference, and sizes files of the cells sized outside the tool |
-| `schematic/` | SPICE subcircuits written by `pacebias netlist`; the build compares them with fresh ones |
+| `design/` | the specification of the reference |
+| `xschem/` | xschem schematics and symbols of the core's cells, and a testbench of each bench, written by `pacebias schematics`; `make check-views` compares them with fresh ones |
 | `layout/` | Magic Tcl scripts that draw each cell from its sizes, and `common.tcl`, the procedures that they share |
-| `benches/` | ngspice decks that signoff runs on the extracted netlists |
+| `benches/` | ngspice decks that signoff runs on the extracted netlists; `pacebias schematics` writes all but `ctat_loop.spice` from the templates in `pacebias/templates/` |
 | `signoff/` | the sign-off configuration, the locked specification and the open items |
 | `doc/` | design notes, the guide to the tables with its figures, the table of review findings, and the sizing studies in `doc/study/` with their outputs |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/` and planted faults in `tests/faults/` |
