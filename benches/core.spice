@@ -24,7 +24,7 @@ let ip_na = i(vload) * 1e9
 let icore_na = (-i(vvdd) - i(vcopy)) * 1e9
 
 * IP against the sizing's prediction at tt, which the row core_ip judges at tt only
-let ip_error_pct = (ip_na / 53.143 - 1) * 100
+let ip_error_pct = (ip_na / 53.1 - 1) * 100
 print ip_na icore_na ip_error_pct
 
 * Void the run unless the loop runs at the operating point
