@@ -17,6 +17,7 @@ BENCHES = ("core", "core_op", "core_ramp", "core_release", "bias_core_ramp", "bi
 # Placeholders of a template, <<kind>> or <<kind:name>>, which no SPICE or ngspice syntax uses
 PLACEHOLDER = re.compile(r"<<(.*?)>>")
 FORM = re.compile(r"^(\w+)(?::(\w+))?$")
+# Kinds of placeholder, each with whether it takes a name
 KINDS = {"dut": True, "mos": True, "load": False, "node": True, "predicted": True, "probe": True, "margins": False}
 
 # Corner of the predictions that a bench takes, and the parameters of a simulation in xschem
@@ -28,7 +29,6 @@ PARAMETER = re.compile(r"\{\s*([A-Za-z_]\w*)")
 SOURCE_PITCH_X = 120
 CELL_WIDTH = 260
 GROUP_PITCH_Y = 400
-CODE_GAP_Y = 200
 
 
 class BenchError(ValueError):
@@ -39,8 +39,10 @@ def write(data: dict, sizes: Sizes, source: str, schematic_folder: Path, deck_fo
           templates=TEMPLATES) -> list[Path]:
     """Write the plain deck and the xschem testbench of every bench of the core."""
     decks = {name: render(name, data, sizes, source, templates) for name in BENCHES}
-    vdd = Filler("xschem", data, sizes, source, "bias_core").predicted("vdd")
-    testbenches = {name: testbench(name, text, source, float(vdd)) for name, text in decks.items()}
+    vdd = float(prediction(data, source).get("vdd", 0.0))
+    if not vdd > 0:
+        raise BenchError(f"{source} predicts no supply at {CORNER}")
+    testbenches = {name: testbench(name, text, source, vdd) for name, text in decks.items()}
     schematic_folder.mkdir(parents=True, exist_ok=True)
     deck_folder.mkdir(parents=True, exist_ok=True)
     written = []
@@ -115,31 +117,33 @@ class Filler:
         return f"{_mos_model(core.LOAD)} m={core.LOAD.units}"
 
     def node(self, name: str) -> str:
-        nodes = self._prediction().get("nodes", {})
+        nodes = prediction(self.data, self.source).get("nodes", {})
         if name not in nodes:
             raise BenchError(f"{self.source} predicts no voltage of the node {name} at {CORNER}")
         return f"{nodes[name]:.2f}"
 
     def predicted(self, name: str) -> str:
-        prediction = self._prediction()
-        if name not in prediction:
+        values = prediction(self.data, self.source)
+        if name not in values:
             raise BenchError(f"{self.source} predicts no {name} at {CORNER}")
-        return f"{prediction[name]:g}"
+        return f"{values[name]:g}"
 
     def probe(self, name: str) -> str:
-        devices = conducting(self.sizes, self.cell, everything=True)
-        if name not in devices:
-            raise BenchError(f"{self.cell} has no device {name}")
-        return devices[name][0][1]
+        found = [entry for entry in transistors(self.sizes, self.cell) if entry[0] == name]
+        if not found:
+            raise BenchError(f"{self.cell} has no transistor {name}")
+        return found[0][2][0]
 
     def margins(self) -> str:
+        # Leave out a transistor with its gate on its source, which conducts nothing
         lines = []
-        for channel in ("n", "p"):
+        for wanted in ("n", "p"):
             names = []
-            for _, elements in conducting(self.sizes, self.cell).items():
-                if elements[0][2] != channel:
+            for _, instance, paths in transistors(self.sizes, self.cell):
+                if instance.channel != wanted or instance.gate == instance.source:
                     continue
-                for element, path, _ in elements:
+                for path in paths:
+                    element = path.split(".")[-2].removeprefix("x")
                     lines += [f"let {element}_margin_v = abs({path}[vds]) - abs({path}[vdsat])",
                               f"let {element}_vsb_v = abs({path}[vbs])"]
                     names += [f"{element}_margin_v", f"{element}_vsb_v"]
@@ -147,19 +151,18 @@ class Filler:
                 lines.append("print " + " ".join(names))
         return "\n".join(lines)
 
-    def _prediction(self) -> dict:
-        try:
-            return self.data["predictions"][CORNER]
-        except (KeyError, TypeError):
-            raise BenchError(f"{self.source} holds no prediction at {CORNER}") from None
+
+def prediction(data: dict, source: str) -> dict:
+    """Give the sizing's prediction at the corner that the benches take."""
+    try:
+        return data["predictions"][CORNER]
+    except (KeyError, TypeError):
+        raise BenchError(f"{source} holds no prediction at {CORNER}") from None
 
 
-def conducting(sizes: Sizes, cell: str, everything=False) -> dict[str, list[tuple[str, str, str]]]:
-    """Give each transistor of a cell, down its subcells, as its elements' names, ngspice paths and channel.
-
-    Without everything, a transistor whose gate is on its source is left out, as it conducts nothing.
-    """
-    found = {}
+def transistors(sizes: Sizes, cell: str) -> list[tuple[str, MosInstance, list[str]]]:
+    """Give each transistor of a cell, down its subcells, with the ngspice path of each device of its stack."""
+    found = []
 
     def visit(topology, prefix):
         for group in topology.groups:
@@ -167,15 +170,13 @@ def conducting(sizes: Sizes, cell: str, everything=False) -> dict[str, list[tupl
                 if isinstance(instance, CellInstance):
                     visit(CELL_TOPOLOGIES[instance.cell], f"{prefix}{instance.name}.")
                 elif isinstance(instance, MosInstance):
-                    if instance.gate == instance.source and not everything:
-                        continue
                     mos = sizes.mos.get(instance.name)
                     if mos is None:
                         raise BenchError(f"{sizes.source}: {cell} uses mos.{instance.name}, which the file lacks")
                     count = len(_chain(instance.drain, instance.source, instance.name, mos.stack))
                     names = [instance.name] if count == 1 else [f"{instance.name}{i}" for i in range(1, count + 1)]
                     model = f"{KIT_PREFIX}{mos.device}"
-                    found[instance.name] = [(name, f"@m.{prefix}x{name}.m{model}", instance.channel) for name in names]
+                    found.append((instance.name, instance, [f"@m.{prefix}x{name}.m{model}" for name in names]))
 
     visit(CELL_TOPOLOGIES[cell], "xdut.")
     return found
@@ -210,8 +211,11 @@ def testbench(name: str, deck: str, source: str, vdd: float) -> str:
     # Draw each paragraph's elements in a row under its comment, and keep the rest as code
     code, x, y = [], 0, -300
     for paragraph in paragraphs:
-        drawn = [line for line in paragraph if _drawable(line)]
-        kept = [line for line in paragraph if line not in drawn]
+        # Keep an element that continues on a + line as code, with its continuation
+        continued = [following.startswith("+") for following in paragraph[1:]] + [False]
+        chosen = [_drawable(line) and not more for line, more in zip(paragraph, continued)]
+        drawn = [line for line, draw in zip(paragraph, chosen) if draw]
+        kept = [line for line, draw in zip(paragraph, chosen) if not draw]
         if any(not line.startswith("*") for line in kept):
             code.append("\n".join(kept))
         if not drawn:

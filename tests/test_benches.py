@@ -141,15 +141,16 @@ def test_comparison_sees_a_changed_control_line(written):
     assert statements(text)["control"] != statements(deck(folder, "core"))["control"]
 
 
-def test_testbench_escapes_quotes_braces_and_backslashes(written, tmp_path):
-    folder, _ = written
-    text = ("* Escapes\n* Written for a test\nvvdd vdd 0 {vdd}\nrload vdd 0 1k\n\n.control\n"
+def test_testbench_escapes_quotes_braces_and_backslashes(tmp_path):
+    text = ("* Escapes\n* Written for a test\nvvdd vdd 0 {vdd}\nrload vdd 0 1k\n"
+            "vpulse p 0 pulse(0 {vdd} 1u\n+ 1n 1n 1u 2u)\n\n.control\n"
             'echo "a {b} c"\nlet x = 1 \\ 2\nset y = "$&x"\n.endc\n.end\n')
     (tmp_path / "escapes_tb.sch").write_text(benches.testbench("escapes", text, SOURCE, 3.2))
     netlist = schematic.xschem_netlist(tmp_path / "escapes_tb.sch", tmp_path / "escapes_tb.spice", subcircuit=False)
     found = statements(netlist.read_text())
     assert found["control"] == ['echo "a {b} c"', "let x = 1 \\ 2", 'set y = "$&x"']
-    assert "rload vdd 0 1k" in netlist.read_text()
+    assert found["elements"] == statements(text)["elements"]
+    assert "vpulse p 0 pulse(0 {vdd} 1u\n+ 1n 1n 1u 2u)" in netlist.read_text()
 
 
 def test_testbench_notes_the_blocks_for_xschem(written):
