@@ -130,9 +130,16 @@ class Filler:
 
     def probe(self, name: str) -> str:
         found = [entry for entry in transistors(self.sizes, self.cell) if entry[0] == name]
-        if not found:
-            raise BenchError(f"{self.cell} has no transistor {name}")
-        return found[0][2][0]
+        if found:
+            return found[0][2][0]
+
+        # Probe a transistor that the sizing holds but the topology lacks, as a planted fault leaves it,
+        # where it would sit in the cell. The bench then fails when it runs, rather than the build.
+        mos = self.sizes.mos.get(name)
+        if mos is None:
+            raise BenchError(f"{self.cell} has no transistor {name}, and {self.source} no mos.{name}")
+        element = name if mos.stack == 1 else f"{name}1"
+        return f"@m.xdut.x{element}.m{KIT_PREFIX}{mos.device}"
 
     def margins(self) -> str:
         # Leave out a transistor with its gate on its source, which conducts nothing

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from pacebias import benches, schematic, sizing
+from pacebias import benches, netlist, schematic, sizing
 from pacebias.sizes import Mos
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -224,6 +224,25 @@ def test_margins_follow_the_stacks(sizing_data):
     assert "let ip_na = abs(@m.xdut.xmn11.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e9" in text
     assert "mnb1_margin_v" not in text
     assert "mpl_margin_v" not in text
+
+
+def test_probe_of_a_transistor_out_of_the_topology(sizing_data, monkeypatch):
+    data, sizes = sizing_data
+    topology = netlist.CELL_TOPOLOGIES["ptat_core"]
+    groups = tuple(netlist.Group(group.title, tuple(instance for instance in group.instances
+                                                    if getattr(instance, "name", "") != "mni"))
+                   for group in topology.groups)
+    monkeypatch.setitem(netlist.CELL_TOPOLOGIES, "ptat_core", replace(topology, groups=groups))
+    text = benches.render("core_op", data, sizes, SOURCE)
+    assert "let mni_leak_pa = abs(@m.xdut.xmni.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e12" in text
+    assert "mni_margin_v" not in text
+
+
+def test_probe_of_an_unknown_transistor_fails(sizing_data, tmp_path):
+    data, sizes = sizing_data
+    (tmp_path / "core_op.spice").write_text("* Bench\n\n<<dut:ptat_core>>\n.control\nlet x = <<probe:mnx>>[id]\n.endc\n")
+    with pytest.raises(benches.BenchError, match=f"core_op.spice:5: ptat_core has no transistor mnx, and {SOURCE} no mos.mnx"):
+        benches.render("core_op", data, sizes, SOURCE, templates=tmp_path)
 
 
 # Refused sizings and templates
