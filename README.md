@@ -40,20 +40,23 @@ The command line is `pacebias`. It builds and queries the gm/ID tables, sizes th
 | `pacebias loop --bench` | sizing, tables, the SIGNOFF_* variables | the bench ctat_loop on the extracted reference |
 | `pacebias schematics build/sizing/bias_ref.json` | sizing | xschem schematics, symbols and testbenches in `xschem/`, and the plain bench decks in `benches/` |
 | `pacebias netlist build/sizing/bias_ref.json --out FILE` | sizing | the core as one flat SPICE subcircuit `bias_core`, or with `--cell` one cell with the cells it places |
-| `pacebias netlist SIZES.toml --out FILE` | sizes file | SPICE subcircuit of a cell sized by hand |
+| `pacebias netlist SIZES.toml --out FILE` | sizes file | SPICE subcircuit of a cell sized by hand, such as `tests/cases/ptat_core.toml` |
 | `pacebias sizes SIZES.toml --json FILE` | sizes file | the sizes as JSON |
+
+To change a bench, edit its template in `pacebias/templates/` and run `make schematics`. The placeholders in `<<` and `>>` take the cell's instance, the sizes of the replicas and the predicted node voltages from the sizing. Each testbench `xschem/NAME_tb.sch` also holds the kit's corner and the parameters `vdd` and `ramp_us`, so that you can simulate it in xschem at tt, while signoff runs the plain deck `benches/NAME.spice`.
 
 `make tables` builds the eighteen tables that sizing reads, `make size` the sizing, `make schematics` writes the schematics and benches into `build/`, `make check-views` compares them with the committed ones, `make netlist` netlists the schematics with xschem, `make layout` draws the cells, `make tables-all` builds all thirty tables, `make bench-tables` times the build, and `make figures` draws the figures of `doc/tables.md`.
 
-The sizes file holds every device's width, length, parallel units and series stack, and every resistor's width, segment length, segment count and dummies. The reader refuses a missing key, an unknown key, a garbled file and any value outside the project's device limits, such as a drawn length over 20 um, and names the file and the key. The specification file states the output current, the number of outputs, the supply and temperature ranges, the kit, the core-current budget at tt and the corners by name, and the sizing reads the rest from the limits file. 
+The sizes file holds every device's width, length, parallel units and series stack, and every resistor's width, segment length, segment count and dummies. The reader refuses a missing key, an unknown key, a garbled file and any value outside the project's device limits, such as a drawn length over 20 um, and names the file and the key. The specification file states the output current, the number of outputs, the supply and temperature ranges, the kit, the core-current budget at tt and the corners by name, and the sizing reads the rest from the limits file.
+
 ## Files
 
 | Path | Contents |
 |---|---|
 | `design/` | the specification of the reference |
-| `xschem/` | the schematics, symbols and testbenches that `pacebias schematics` writes; the build compares them with fresh ones |
+| `xschem/` | xschem schematics and symbols of the core's cells, and a testbench of each bench, written by `pacebias schematics`; `make check-views` compares them with fresh ones |
 | `layout/` | Magic Tcl scripts that draw each cell from the sizing, and `common.tcl`, the procedures that they share |
-| `benches/` | ngspice decks that signoff runs on the extracted netlists, most of them written by `pacebias schematics` |
+| `benches/` | ngspice decks that signoff runs on the extracted netlists; `pacebias schematics` writes all but `ctat_loop.spice` from the templates in `pacebias/templates/` |
 | `signoff/` | the sign-off configuration, the locked specification and the open items |
 | `doc/` | design notes, the guide to the tables with its figures, the table of review findings, and the sizing studies in `doc/study/` with their outputs |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/` and planted faults in `tests/faults/` |
