@@ -163,6 +163,25 @@ def test_steep_rise_wins_over_gentle_fall(tmp_path):
     assert figures["slope_pct_per_v"] > 0
 
 
+def test_temperature_points_stay_on_the_running_state_at_ss_cold(ptat_cell, tmp_path):
+    figures, log = run_bench(tmp_path, "core", ptat_cell, corner="ss_cold", vdd=2.6)
+    assert not ERROR.search(log), log
+    print(f"IP {figures['ip_room_na']:.2f} nA at 27 C, drift {figures['drift_cold_pct']:+.2f} % at -40 C "
+          f"and {figures['drift_hot_pct']:+.2f} % at 125 C")
+    assert 0.5 < figures["ip_room_na"] / figures["ip_na"] < 2
+    assert -40 < figures["drift_cold_pct"] < 0 < figures["drift_hot_pct"] < 60
+
+
+def test_temperature_point_outside_the_rails_voids_the_run(ptat_cell, tmp_path):
+    # Step gmin as ngspice does by default, which settles the point at 27 C at ss_cold outside the rails
+    text = (BENCHES / "core.spice").read_text()
+    assert "option gminsteps=100\n" in text
+    bench = tmp_path / "core_default_gmin.spice"
+    bench.write_text(text.replace("option gminsteps=100\n", ""))
+    figures, log = run_bench(tmp_path, bench, ptat_cell, corner="ss_cold", vdd=2.6)
+    assert "Error: the operating point at 27 C leaves the rails" in log
+
+
 def test_loop_resting_at_zero_voids_the_run(tmp_path):
     figures, log = run_bench(tmp_path, "core", CASES / "core_fake_stuck.spice", vdd=3.2)
     assert ERROR.search(log)

@@ -73,9 +73,10 @@ let icore_na = (-i(vvdd) - i(vcopy)) * 1e9
 let ip_error_pct = (ip_na / 53.1 - 1) * 100
 print ip_na icore_na ip_error_pct
 
-* Void the run unless the loop runs at the operating point
-if ip_na lt 30
-  echo \\"Error: IP is under 30 nA at the operating point, so the loop rests at zero\\"
+* Void the run unless the loop runs at the operating point, with IP at half the prediction at tt at least
+let ip_least_na = 53.1 / 2
+if ip_na lt ip_least_na
+  echo \\"Error: IP is under half the IP predicted at tt at the operating point, so the loop rests at zero\\"
 end
 set ip_corner = \\"$&ip_na\\"
 
@@ -132,19 +133,34 @@ let step_down_settle_us = (outside_down + abs(outside_down)) / 2
 print step_up_pct step_up_settle_us step_down_pct step_down_settle_us
 
 * Temperature at the process and supply of the corner
+* Step gmin in a hundred steps. With the default ten the point at 27 C at ss_cold settled with pg at
+* -0.55 V and IP at 16.6 uA. Void the run if a point still leaves the rails.
+option gminsteps=100
 option temp=27
 op
 let ip_room_na = i(vload) * 1e9
+let outside = (v(pg) lt -0.1) + (v(pg) gt v(vdd) + 0.1) + (v(ng) lt -0.1) + (v(ng) gt v(vdd) + 0.1)
+if outside gt 0
+  echo \\"Error: the operating point at 27 C leaves the rails\\"
+end
 print ip_room_na
 set ip_room = \\"$&ip_room_na\\"
 option temp=-40
 op
 let ip_cold_na = i(vload) * 1e9
+let outside = (v(pg) lt -0.1) + (v(pg) gt v(vdd) + 0.1) + (v(ng) lt -0.1) + (v(ng) gt v(vdd) + 0.1)
+if outside gt 0
+  echo \\"Error: the operating point at -40 C leaves the rails\\"
+end
 let drift_cold_pct = (ip_cold_na / $ip_room - 1) * 100
 print ip_cold_na drift_cold_pct
 option temp=125
 op
 let ip_hot_na = i(vload) * 1e9
+let outside = (v(pg) lt -0.1) + (v(pg) gt v(vdd) + 0.1) + (v(ng) lt -0.1) + (v(ng) gt v(vdd) + 0.1)
+if outside gt 0
+  echo \\"Error: the operating point at 125 C leaves the rails\\"
+end
 let drift_hot_pct = (ip_hot_na / $ip_room - 1) * 100
 print ip_hot_na drift_hot_pct
 .endc"}

@@ -19,9 +19,10 @@ op
 let ip_na = i(vload) * 1e9
 print ip_na
 
-* Void the run unless the loop runs at the operating point
-if ip_na lt 30
-  echo "Error: IP is under 30 nA at the operating point, so the loop rests at zero"
+* Void the run unless the loop runs at the operating point, with IP at half the prediction at tt at least
+let ip_least_na = <<predicted:ip_na>> / 2
+if ip_na lt ip_least_na
+  echo "Error: IP is under half the IP predicted at tt at the operating point, so the loop rests at zero"
 end
 set ip_corner = "$&ip_na"
 
