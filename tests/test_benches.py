@@ -137,7 +137,7 @@ def test_comparison_sees_a_changed_size(written):
 
 def test_comparison_sees_a_changed_control_line(written):
     folder, netlists = written
-    text = netlists["core"].read_text().replace("if ip_na lt 30", "if ip_na lt 20")
+    text = netlists["core"].read_text().replace("if ip_na lt ip_least_na", "if ip_na gt ip_least_na")
     assert statements(text)["control"] != statements(deck(folder, "core"))["control"]
 
 

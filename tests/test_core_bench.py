@@ -280,15 +280,19 @@ def test_release_just_past_the_row_reads_over_50_us(tmp_path):
     assert 50.9 < figures["release_us"] < 51.2
 
 
-def test_release_bench_voids_ip_just_under_30_na(tmp_path):
-    figures, log = run_bench(tmp_path, "core_release", CASES / "core_fake_ip_29na.spice", vdd=3.2)
-    assert 25 < figures["ip_na"] < 30
+def test_release_bench_voids_ip_just_under_half_the_prediction(sized, tmp_path):
+    half = sized[0]["predictions"]["tt"]["ip_na"] / 2
+    figures, log = run_bench(tmp_path, "core_release", CASES / "core_fake_ip_under_half.spice", vdd=3.2)
+    print(f"IP {figures['ip_na']:.2f} nA against half the prediction, {half:.2f} nA")
+    assert 0.99 * half < figures["ip_na"] < half
     assert ERROR.search(log)
 
 
-def test_release_bench_keeps_ip_just_over_30_na(tmp_path):
-    figures, log = run_bench(tmp_path, "core_release", CASES / "core_fake_ip_31na.spice", vdd=3.2)
-    assert 30 < figures["ip_na"] < 35
+def test_release_bench_keeps_ip_just_over_half_the_prediction(sized, tmp_path):
+    half = sized[0]["predictions"]["tt"]["ip_na"] / 2
+    figures, log = run_bench(tmp_path, "core_release", CASES / "core_fake_ip_over_half.spice", vdd=3.2)
+    print(f"IP {figures['ip_na']:.2f} nA against half the prediction, {half:.2f} nA")
+    assert half < figures["ip_na"] < 1.03 * half
     assert not ERROR.search(log), log
 
 
