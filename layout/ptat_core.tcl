@@ -20,6 +20,16 @@ proc lift {name net y {x ""}} {
     reach_track $net $y $x
 }
 
+# Draw a shield line of a supply on metal3 from y1 to y2, tied by a via2 to each of its tracks
+# at the given ys
+proc shield_line {net x y1 y2 ties} {
+    paint_rect m3 [expr {$x - 0.17}] [expr {$y1 - 0.17}] [expr {$x + 0.17}] [expr {$y2 + 0.17}]
+    foreach y $ties {
+        reach_track $net $y $x
+        via2 $x $y
+    }
+}
+
 # Give each net of a channel a track 0.6 um above the last, as the variable y_CHANNEL_NET
 proc channel {name y nets} {
     foreach net $nets {
@@ -78,9 +88,11 @@ set rb_pitch [segment_pitch $rb_w]
 set rb_height [expr {$rb_l + 4.16}]
 set rb_x0 1.5
 set rb_count [expr {$rb_segments + $rb_dummies}]
-# Keep a vdd line between the NMOS-side and the PMOS-side spine lines. Coupling between
-# the two groups raised the supply transfer of IP sixfold (review finding R11).
-set spine_nets {rb d1 d2 ng su nc vdd pg pc a1 a2}
+# Keep a vss line beside the NMOS-side spine lines and a vdd line beside the PMOS-side ones.
+# Coupling between the two groups raised the supply transfer of IP sixfold, and a vdd line
+# beside nc or a vss fringe on pg still raises it (review finding R11). The lines shield_vss,
+# shield_pg and shield_edge are shields, drawn apart from the tracks.
+set spine_nets {rb d1 d2 ng su nc shield_vss vdd pg shield_pg pc a1 a2 shield_edge}
 set spine_x0 [expr {$rb_x0 + ($rb_count - 1) * $rb_pitch + 1.3}]
 spine $spine_nets $spine_x0
 set rows_x0 [expr {$spine_x0 + 0.7 * [llength $spine_nets] + 1.0}]
@@ -275,8 +287,7 @@ place_row xmirror pfet $mirror_w $mirror_l [expr {$rows_x0 + $mirror_l / 2.0 + 0
 set mirror_count [llength $mirror_roles]
 
 # Wire the mirror row
-# Turn the gates down and run nc above the row, clear of the gate poly. A PMOS-side
-# net at the top edge of the n-well couples to the substrate outside it.
+# Turn the gates down, and take nc up from the drain of MP3, clear of the gate poly.
 set mirror_tracks [track_ys [expr {$mirror_bottom + 0.35}] 0.65 {a2 a1 vdd}]
 if {[dict get $mirror_tracks vdd] + 0.2 > $mirror_bottom + $mirror_w} {
     error "the mirror devices are too narrow for three tracks"
@@ -287,14 +298,38 @@ wire_row xmirror $mirror_roles {dummy {vdd vdd} mp1 {vdd a1} mp2 {vdd a2} mp3 {v
 set y_m_vdd [dict get $mirror_tracks vdd]
 gate_bus xmirror $mirror_roles {mp1 mp2 mp3} pg
 
+# Run vdd on metal1 under the pg gate bus, tied to the vdd track above it
+# Without it the bus faces open field on that side, which the extraction takes as
+# coupling to the substrate, vss.
+set first_gate $terminal(xmirror$mirror_dummies,g)
+set last_gate $terminal(xmirror[expr {$mirror_count - $mirror_dummies - 1}],g)
+set bus_left [expr {[lindex $first_gate 0] - 0.3}]
+set bus_right [expr {[lindex $last_gate 2] + 0.3}]
+paint_rect m1 $bus_left [expr {$y_p2_vdd - 0.13}] $bus_right [expr {$y_p2_vdd + 0.13}]
+for {set x [expr {$bus_left + 0.2}]} {$x < $bus_right} {set x [expr {$x + 5.0}]} {
+    via1 $x $y_p2_vdd
+}
+via1 [expr {$bus_right - 0.2}] $y_p2_vdd
+
 # Close the PMOS region with its ring and well
+# Start the well between the vss and the vdd line of the spine, so that the NMOS-side
+# spine lines run over the substrate and the PMOS-side ones over the well.
 set pmos_right [expr {max($right_edge, [right_of xmirror $mirror_count] + 1.2, [lindex $terminal(xmpl,d) 2] + 1.2)}]
 set pring_top [expr {$y_m_nc + 0.8}]
-ring mvnsd mvnsc 0.4 $pring_bottom [expr {$pmos_right - 0.4}] $pring_top
-paint_rect nwell 0 $nwell_bottom $pmos_right [expr {$pring_top + 0.4}]
+set well_left [expr {($spine_x(shield_vss) + $spine_x(vdd)) / 2.0}]
+ring mvnsd mvnsc [expr {$well_left + 0.4}] $pring_bottom [expr {$pmos_right - 0.4}] $pring_top
+paint_rect nwell $well_left $nwell_bottom $pmos_right [expr {$pring_top + 0.4}]
 foreach y [list $y_p_vdd $y_p2_vdd $y_m_vdd] {
-    tie_track vdd $y 0.65 [expr {$pmos_right - 0.65}]
+    tie_track vdd $y [expr {$well_left + 0.65}] [expr {$pmos_right - 0.65}]
 }
+
+# Take nc from the drain of MP3 over the n-tap ring to a track above the well
+# Inside the well nc coupled to vdd over the whole length of the mirror row.
+lassign $track(nc,$y_m_nc) nc_x
+unset track(nc,$y_m_nc)
+set y_nc_top [expr {$pring_top + 0.4 + 0.8}]
+paint_rect m2 [expr {$nc_x - 0.14}] $y_m_nc [expr {$nc_x + 0.14}] $y_nc_top
+reach_track nc $y_nc_top $nc_x
 
 # Tie the cascode bias up to the n-tap ring, and take pc down to it on metal3
 via1 $bias_vdd_x $bias_vdd_y
@@ -304,12 +339,20 @@ reach_track pc $y_p_pc $bias_pc_x
 via2 $bias_pc_x $y_p_pc
 paint_rect m3 [expr {$bias_pc_x - 0.2}] $bias_pc_y [expr {$bias_pc_x + 0.2}] [expr {$y_p_pc + 0.2}]
 
+# Draw the shield lines of the spine
+# The vss line lies beside nc as far as nc rises, over the substrate. The vdd line beside pg covers pg from the
+# channel above the NMOS cascode row to the mirror, and the vdd line at the edge covers a2.
+shield_line vss $spine_x(shield_vss) $y_vss $y_nc_top [list $y_vss]
+shield_line vdd $spine_x(shield_pg) $y_c2_vdd_low $y_m_vdd \
+    [list $y_c2_vdd_low $y_c2_vdd_high $y_p_vdd $y_p2_vdd $y_m_vdd]
+shield_line vdd $spine_x(shield_edge) $y_p_vdd $y_m_vdd [list $y_p_vdd $y_p2_vdd $y_m_vdd]
+
 # Draw tracks and spine
 puts "ptat_core: drawing tracks and spine"
 draw_tracks
 
 # Label ports, and su for benches that probe it
-port_label vdd m1 0.65 [expr {$pring_top - 0.25}] 1
+port_label vdd m1 [expr {$well_left + 0.65}] [expr {$pring_top - 0.25}] 1
 port_label vss m1 0.25 0.25 2
 spine_ports {pg pc nc ng rb} 3
 spine_label su 0
