@@ -30,6 +30,19 @@ proc shield_line {net x y1 y2 ties} {
     }
 }
 
+# Take the lower end of a strip down on metal3 to a track at y
+proc sink {name pin net y} {
+    global terminal
+    lassign $terminal($name,$pin) x1 y1 x2
+    set x [expr {($x1 + $x2) / 2.0}]
+    set top [expr {$y1 + 0.2}]
+    via1 $x $top
+    via2 $x $top
+    paint_rect m3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$top + 0.17}]
+    via2 $x $y
+    reach_track $net $y $x
+}
+
 # Give each net of a channel a track 0.6 um above the last, as the variable y_CHANNEL_NET
 proc channel {name y nets} {
     foreach net $nets {
@@ -241,12 +254,12 @@ puts "ptat_core: placing the PMOS rows"
 set nwell_bottom [expr {$nmos_top + 0.5 + 1.6}]
 set pring_bottom [expr {$nwell_bottom + 0.4}]
 
-# Channel below the PMOS cascode row, ng and su under vdd
-channel p [expr {$pring_bottom + 0.9}] {ng su vdd pc a1 a2 pg}
+# Channel below the PMOS cascode row
+channel p [expr {$pring_bottom + 0.9}] {vdd pc a1 a2 pg}
 set prow2_bottom [expr {$y_p_pg + 0.55}]
 
 # Place the PMOS cascodes and the leaker
-# MPC2 comes first, so that the ng strip of MPC1 crosses neither a2 nor pg.
+# MPC2 comes first, so that the ng line of MPC1 crosses neither a2 nor pg.
 set pc_w [size mpc1 w]
 set pc_l [size mpc1 l]
 set pc_y [expr {$prow2_bottom + $pc_w / 2.0 + 0.18}]
@@ -263,11 +276,14 @@ place xmpl pfet [size mpl w] [size mpl l] $x [expr {$prow2_bottom + [size mpl w]
 drop xmpc2 s a2 $y_p_a2
 drop xmpc2 d pg $y_p_pg
 drop xmpc1 s a1 $y_p_a1
-drop xmpc1 d ng $y_p_ng
+
+# Take ng and su straight down to their tracks above the NMOS cascode row
+# A track of theirs in the channel of the n-well coupled them to vdd over its length.
+sink xmpc1 d ng $y_c2_ng
 
 # Wire MPL, its gate tied to its vdd source
 drop xmpl s vdd $y_p_vdd
-drop xmpl d su $y_p_su
+sink xmpl d su $y_c2_su
 tie_diode xmpl
 
 # Channel above the PMOS cascode row, vdd between pc and the mirror gates
