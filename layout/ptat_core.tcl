@@ -339,13 +339,16 @@ foreach y [list $y_p_vdd $y_p2_vdd $y_m_vdd] {
     tie_track vdd $y [expr {$well_left + 0.65}] [expr {$pmos_right - 0.65}]
 }
 
-# Take nc from the drain of MP3 over the n-tap ring to a track above the well
+# Take nc from the drain of MP3 over the n-tap ring to a track above the well, with a vss
+# track between it and the well
 # Inside the well nc coupled to vdd over the whole length of the mirror row.
 lassign $track(nc,$y_m_nc) nc_x
 unset track(nc,$y_m_nc)
-set y_nc_top [expr {$pring_top + 0.4 + 0.8}]
+set y_vss_top [expr {$pring_top + 0.4 + 0.8}]
+set y_nc_top [expr {$y_vss_top + 0.6}]
 paint_rect m2 [expr {$nc_x - 0.14}] $y_m_nc [expr {$nc_x + 0.14}] $y_nc_top
 reach_track nc $y_nc_top $nc_x
+reach_track vss $y_vss_top [expr {$nc_x - 0.6}]
 
 # Tie the cascode bias up to the n-tap ring, and take pc down to it on metal3
 via1 $bias_vdd_x $bias_vdd_y
@@ -358,7 +361,7 @@ paint_rect m3 [expr {$bias_pc_x - 0.2}] $bias_pc_y [expr {$bias_pc_x + 0.2}] [ex
 # Draw the shield lines of the spine
 # The vss line lies beside nc as far as nc rises, over the substrate. The vdd line beside pg covers pg from the
 # channel above the NMOS cascode row to the mirror, and the vdd line at the edge covers a2.
-shield_line vss $spine_x(shield_vss) $y_vss $y_nc_top [list $y_vss]
+shield_line vss $spine_x(shield_vss) $y_vss $y_nc_top [list $y_vss $y_vss_top]
 shield_line vdd $spine_x(shield_pg) $y_c2_vdd_low $y_m_vdd \
     [list $y_c2_vdd_low $y_c2_vdd_high $y_p_vdd $y_p2_vdd $y_m_vdd]
 shield_line vdd $spine_x(shield_edge) $y_p_vdd $y_m_vdd [list $y_p_vdd $y_p2_vdd $y_m_vdd]
