@@ -281,6 +281,12 @@ drop xmpc1 s a1 $y_p_a1
 # A track of theirs in the channel of the n-well coupled them to vdd over its length.
 sink xmpc1 d ng $y_c2_ng
 
+# Flank the ng line with vss lines from the vss track, so that it faces no open field in the well
+lassign [centre $terminal(xmpc1,d)] ng_x
+foreach x [list [expr {$ng_x - 0.7}] [expr {$ng_x + 0.7}]] {
+    shield_line vss $x $y_c2_vss [expr {[lindex $terminal(xmpc1,d) 1] + 0.2}] [list $y_c2_vss]
+}
+
 # Wire MPL, its gate tied to its vdd source
 drop xmpl s vdd $y_p_vdd
 sink xmpl d su $y_c2_su
