@@ -254,8 +254,11 @@ puts "ptat_core: placing the PMOS rows"
 set nwell_bottom [expr {$nmos_top + 0.5 + 1.6}]
 set pring_bottom [expr {$nwell_bottom + 0.4}]
 
-# Channel below the PMOS cascode row
-channel p [expr {$pring_bottom + 0.9}] {vdd pc a1 a2 pg}
+# Channel below the PMOS cascode row, su under vdd
+# Keep su in the well. Its coupling to vdd barely moves the supply transfer, and in the
+# simulator it lifts su on a rising rail at ss_cold, where the leakages that should lift it
+# lie under the floor of the simulator.
+channel p [expr {$pring_bottom + 0.9}] {su vdd pc a1 a2 pg}
 set prow2_bottom [expr {$y_p_pg + 0.55}]
 
 # Place the PMOS cascodes and the leaker
@@ -277,8 +280,8 @@ drop xmpc2 s a2 $y_p_a2
 drop xmpc2 d pg $y_p_pg
 drop xmpc1 s a1 $y_p_a1
 
-# Take ng and su straight down to their tracks above the NMOS cascode row
-# A track of theirs in the channel of the n-well coupled them to vdd over its length.
+# Take ng straight down to its track above the NMOS cascode row
+# A track of ng in the channel of the n-well coupled it to vdd over its length.
 sink xmpc1 d ng $y_c2_ng
 
 # Flank the ng line with vss lines from the vss track, so that it faces no open field in the well
@@ -289,7 +292,7 @@ foreach x [list [expr {$ng_x - 0.7}] [expr {$ng_x + 0.7}]] {
 
 # Wire MPL, its gate tied to its vdd source
 drop xmpl s vdd $y_p_vdd
-sink xmpl d su $y_c2_su
+drop xmpl d su $y_p_su
 tie_diode xmpl
 
 # Channel above the PMOS cascode row, vdd between pc and the mirror gates
