@@ -103,8 +103,8 @@ set rb_x0 1.5
 set rb_count [expr {$rb_segments + $rb_dummies}]
 # Keep a vss line beside the NMOS-side spine lines and a vdd line beside the PMOS-side ones.
 # Coupling between the two groups raised the supply transfer of IP sixfold, and a vdd line
-# beside nc or a vss fringe on pg still raises it (review finding R11). The lines shield_vss,
-# shield_pg and shield_edge are shields, drawn apart from the tracks.
+# beside nc or open field beside pg still raised it (review finding R11). The lines
+# shield_vss, shield_pg and shield_edge are shields, drawn apart from the tracks.
 set spine_nets {rb d1 d2 ng su nc shield_vss vdd pg shield_pg pc a1 a2 shield_edge}
 set spine_x0 [expr {$rb_x0 + ($rb_count - 1) * $rb_pitch + 1.3}]
 spine $spine_nets $spine_x0
@@ -368,8 +368,9 @@ via2 $bias_pc_x $y_p_pc
 paint_rect m3 [expr {$bias_pc_x - 0.2}] $bias_pc_y [expr {$bias_pc_x + 0.2}] [expr {$y_p_pc + 0.2}]
 
 # Draw the shield lines of the spine
-# The vss line lies beside nc as far as nc rises, over the substrate. The vdd line beside pg covers pg from the
-# channel above the NMOS cascode row to the mirror, and the vdd line at the edge covers a2.
+# The vss line lies beside nc as far as nc rises, over the substrate. The vdd line beside pg
+# covers pg from the channel above the NMOS cascode row to the mirror, and the vdd line at
+# the edge covers a2.
 shield_line vss $spine_x(shield_vss) $y_vss $y_nc_top [list $y_vss $y_vss_top]
 shield_line vdd $spine_x(shield_pg) $y_c2_vdd_low $y_m_vdd \
     [list $y_c2_vdd_low $y_c2_vdd_high $y_p_vdd $y_p2_vdd $y_m_vdd]
