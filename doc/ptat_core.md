@@ -161,9 +161,9 @@ In the old cell the rising step coupled through MCS into su and fired MNI, which
 | NMOS cascodes and start-up | one row of MNC2, MNI, MNC1 and MNS with their gates facing down |
 | Cascode bias | the cell cascode_bias, right of the NMOS cascode row inside the p-tap ring of the core |
 | PMOS cascodes and leaker | one row of MPC2, MPC1 and MPL |
-| Wiring | metal1 at the devices, metal2 tracks in channels between the rows, and one metal3 line per net in a spine beside RB |
+| Wiring | metal1 at the devices, metal2 tracks in channels between the rows, one metal3 line per net in a spine beside RB with shield lines of vss and vdd, and ng on metal3 straight down from MPC1 |
 
-RB starts at the top of its first segment. With an even count of segments its far end lies at the top as well, and with an odd count, as in this sizing, at the bottom. The script ties the far end and the dummy segments to the ring on either side. The p-tap rings, the core's around the NMOS devices and RB and the cascode bias's around its NMOS column, are the only ties of the substrate, all to vss. An n-tap ring in the core's n-well holds the PMOS devices of the core, the cascode bias has its own n-well and n-tap ring, and both rings are tied to vdd. Dummies have gate, source and drain on their supply. Every port is labelled on metal. The start-up node carries the label su, so a bench can probe it under a layout fault. The other end of RB is vss.
+RB starts at the top of its first segment. With an even count of segments its far end lies at the top as well, and with an odd count, as in this sizing, at the bottom. The script ties the far end and the dummy segments to the ring on either side. The p-tap rings, the core's around the NMOS devices and RB and the cascode bias's around its NMOS column, are the only ties of the substrate, all to vss. An n-tap ring in the core's n-well holds the PMOS devices of the core, the cascode bias has its own n-well and n-tap ring, and both rings are tied to vdd. The core's n-well starts inside the spine, between its vss and vdd lines, so that the NMOS-side spine lines run over the substrate and the PMOS-side ones over the well. Dummies have gate, source and drain on their supply. Every port is labelled on metal. The start-up node carries the label su, so a bench can probe it under a layout fault. The other end of RB is vss.
 
 ### Cascode bias cell
 
@@ -182,19 +182,23 @@ In the core, the vss track at the top of the channel above the NMOS cascode row 
 
 ### Order of the tracks
 
-No track of a PMOS-side net (pg, pc, a1, a2) runs beside a track of an NMOS-side net (ng, nc, rb, su, d1, d2) without a supply track between them. In the first layout, nc ran beside a2 in the mirror row, and pg beside su both in a channel and in the spine, which put 15.3 fF between the two sides and raised the supply transfer of IP at 100 kHz six times (review finding R11). The tracks now run as follows, from the bottom up, and the spine from left to right.
+No track of a PMOS-side net (pg, pc, a1, a2) runs beside a track of an NMOS-side net (ng, nc, rb, su, d1, d2) without a supply track between them. The supply beside a net is its own side's where the layout allows, vss beside an NMOS-side net and vdd beside a PMOS-side net, and NMOS-side wiring leaves the n-well by the shortest way. In the first layout, nc ran beside a2 in the mirror row, and pg beside su both in a channel and in the spine, which put 15.3 fF between the two sides and raised the supply transfer of IP at 100 kHz six times (review finding R11). The tracks now run as follows, from the bottom up, and the spine from left to right.
 
 | Place | Order |
 |---|---|
 | Inside the pair row | vss, rb, d2, d1, and the ng gate bus above |
 | Channel above the pair row | ng, su, nc |
 | Channel above the NMOS cascode row | vdd, pg, vdd, d2, d1, ng, su, vss |
-| Channel below the PMOS cascode row | ng, su, vdd, pc, a1, a2, pg |
+| From the PMOS cascode row down | ng on metal3 from the drain of MPC1 to its track above the NMOS cascode row, between two vss lines |
+| Channel below the PMOS cascode row | su, vdd, pc, a1, a2, pg |
 | Channel above the PMOS cascode row | pc, vdd |
-| Mirror row | pg gate bus below, a2, a1 and vdd inside the row, nc above under the vdd ring |
-| Spine | rb, d1, d2, ng, su, nc, vdd, pg, pc, a1, a2 |
+| Mirror row | vdd on metal1 and the pg gate bus below, a2, a1 and vdd inside the row |
+| Above the n-well | vss, then nc, which rises from the drain of MP3 over the n-tap ring |
+| Spine | rb, d1, d2, ng, su, nc, vss, vdd, pg, vdd, pc, a1, a2, vdd |
 
-Inside the cascode bias, nc and pc meet only at MN31, whose gate is nc and whose drain is pc. Summed over the C lines of the extracted netlist from `signoff run signoff/bias_ref.toml`, the capacitance between the two sides fell from 15.31 fF in the first layout to 2.60 fF in the layout with the bias drawn inline. The largest pairs left were nc to pg at 0.59 fF and ng to pc at 0.53 fF, against a2 to nc at 3.86 fF and pg to su at 3.46 fF before. In the layout of the tool's sizing with the cascode bias as a subcell, the run `signoff run signoff/bias_ref.toml --only drc,lvs,pex` gives 2.32 fF between the two sides, with nc to pg at 0.59 fF, d2 to pg at 0.36 fF and nc to pc at 0.26 fF.
+Inside the cascode bias, nc and pc meet only at MN31, whose gate is nc and whose drain is pc. Summed over the C lines of the netlist that `signoff run signoff/bias_ref.toml --only drc,lvs,pex` extracts, the signal nets of the two sides share 2.04 fF, and the signal nets of each side and the other side's supply 8.41 fF. The layout before this change, at commit 03ea088, gave 2.35 fF and 16.79 fF. The largest pairs were nc to vdd at 8.25 fF, su to vdd at 2.76 fF and pg to vss at 1.87 fF, and are now su to vdd at 3.14 fF, pc to vss at 1.50 fF and pg to vss at 1.17 fF.
+
+#### Supply transfer
 
 The supply transfer from vdd to IP at 100 kHz comes from the bench core. The table below is that of the hand-sized cell for 100 nA. The schematic figures are from `signoff sim signoff/bias_ref.toml core --schematic`, the new layout's from `signoff run signoff/bias_ref.toml`, and the old layout's from `signoff sim signoff/bias_ref.toml core` in the checkout of commit 151ec15 with the new bench.
 
@@ -206,18 +210,58 @@ The supply transfer from vdd to IP at 100 kHz comes from the bench core. The tab
 | ss_cold_res_low | 3.70 | 21.13 | 8.44 | 2.28 |
 | ff_hot_res_high | 2.78 | 16.25 | 6.11 | 2.20 |
 
-For the tool's sizing, at about 53 nA, only tt was run. `signoff sim signoff/bias_ref.toml core --schematic --corner tt` gives 5.57 %/V and `signoff sim signoff/bias_ref.toml core --corner tt` on the layout with the cascode bias as a subcell gives 14.82 %/V, 2.66 times the schematic. The first layout of commit a84b76d, with the bias cell outside the rings of the core, gave 14.78 %/V in the same bench, so the place of the cell does not decide the figure.
+For the tool's sizing, at about 53 nA, the figures come from `signoff sim signoff/bias_ref.toml core --corner CORNER`, with `--schematic` for the schematic. The layout before is that of commit 03ea088, with the cascode bias as a subcell.
 
-The aim was the extracted figure within twice the schematic's, and the layout of the hand-sized cell missed it by 10 to 16 %. Part of the gap is not wiring. The schematic's devices carry no junction areas, and the extracted netlist at tt with every wiring capacitor taken out still gives 4.48 %/V, against 4.50 %/V for the old layout. That leaves 1.7 %/V for the wiring, which now adds 2.5 %/V. Removing each remaining capacitor in turn, in runs outside the project's benches on a layout one step before this one (7.04 %/V), showed pg to vss (1.0 fF, partly the mirror gates near the edge of the n-well) worth 0.93 %/V, nc to pg worth 0.56 %/V, mostly inside MNC2 and MP3, and ng and nc to vdd worth 0.37 and 0.28 %/V, from the drains of MPC1 and MP3 in the n-well. A gate capacitor of about 48 fF from pg to vdd and another from ng to vss, added to the extracted netlist in a run outside the benches, lowered the figure only from 7.01 to 6.97 %/V. At 10 Hz the extracted and schematic figures agree within 1 %, so the DC row line cannot see this.
+| Corner | Schematic (%/V) | Layout before (%/V) | Layout now (%/V) | Now against schematic |
+|---|---|---|---|---|
+| tt | 5.58 | 14.83 | 11.51 | 2.06 |
+| ss_cold | 9.08 | 25.09 | 18.90 | 2.08 |
+| ff_hot | 3.63 | 9.21 | 7.21 | 1.98 |
+
+The aim is the extracted figure within twice the schematic's. The layout now meets it at ff_hot and misses it by 3 to 4 % at tt and ss_cold. The same runs give IP of 53.07 nA at tt, 36.29 nA at ss_cold and 81.57 nA at ff_hot, against 53.07, 36.29 and 81.59 nA before, and the largest 50 mV slope is unchanged at 0.136, 0.150 and 0.138 %/V. At 10 Hz the extracted and schematic figures agree within 1 %, so the DC row line cannot see the transfer.
+
+#### Where the gap comes from
+
+Runs outside the project's benches, with ngspice and the kit's models in the bench's circuit, found the cause. They took the coupling capacitors out of copies of the extracted netlist one at a time or in groups, and added one capacitor of 1 fF at a time to the schematic. pg is the sensitive node. At tt, 1 fF from pg to vss, su or nc raises the schematic's transfer by 1.7 %/V, 1 fF from ng to vdd by 0.50 %/V, and 1 fF from nc to vdd by only 0.07 %/V. 1 fF from d2 to vdd lowers it by 1.7 %/V. In the layout before this change the largest term was therefore pg to vss, whose 1.87 fF were worth 3.2 %/V, and not nc to vdd, whose 8.25 fF were worth 1.1 %/V. The capacitance from pg to vss came in about equal parts from the pg spine line, whose right side faced open field over the NMOS region, from the gate bus of the mirror, and from the drains of MNC2 and MNI. That from nc to vdd came mostly from its track over the mirror row inside the n-well, about 4.8 fF, and from its spine line beside the vdd line.
+
+The layout now differs from the one before in these points.
+
+- A vss line lies between nc and the vdd line of the spine, a vdd line on the other side of pg, and a vdd line beside a2 at the edge of the spine.
+- The n-well starts between the vss and vdd lines of the spine, so that ng, su and nc rise over the substrate.
+- nc leaves the drain of MP3 over the n-tap ring to a track above the well, with a vss track between it and the well.
+- ng runs from the drain of MPC1 straight down on metal3 to its track above the NMOS cascode row, between two vss lines, and no longer along the channel in the well.
+- A vdd line of metal1 runs under the gate bus of the mirror.
+
+Magic assigns a share of the capacitance of wiring inside the n-well to the substrate, even far from the edge of the well, unless a line of the same layer runs on each side. In test cells extracted outside the project's benches, a metal3 line 10 um long in the middle of a large n-well put 31 % of its capacitance on the substrate and none with a line on each side, and one mirror unit alone in such a well put 0.17 fF of its gate on the substrate, against 2.44 fF on the well. The shield lines use this. The gate contacts of the mirror, which the kit's generator draws, keep their share.
+
+Part of the gap is not wiring. The schematic's devices carry no junction areas, and the extracted netlist with every wiring capacitor taken out still gives 8.19 %/V at tt, 13.72 %/V at ss_cold and 5.03 %/V at ff_hot, 1.38 to 1.51 times the schematic. These junctions are physical and needed. The drain of MNC2 is pg on the substrate, 1.16 um2 with 8.58 um of edge, and its junction alone is worth 1.75 %/V at tt. The drain of MPC1, ng in the n-well, is worth 0.44 %/V, and that of MNI, pg again, 0.25 %/V. The wiring now adds 3.3 %/V at tt, against 6.6 %/V before. Of this, pg to vss is 1.17 fF worth 2.0 %/V. A Magic extraction outside the benches, with pg cut at its spine line, puts about 0.47 fF of it on the metal of the drains of MNC2 and MNI over the substrate, about 0.37 fF on the gate contacts of the mirror and about 0.15 fF on the pg spine line over the NMOS region. nc to pg is 0.45 fF worth 0.80 %/V, most of it between gate and drain metal inside MNC2, whose gate is nc and drain pg, and inside MP3, whose gate is pg and drain nc.
+
+Two further steps were tried and not kept. A layout that took pg straight up from MNC2 and MNI on metal3, with no track in the channel and no spine line, shared only 7.3 fF between the two sides, signal and supply nets together, but gave 11.84 %/V at tt, because it also lost the 0.56 fF between d2 and the vdd track beside pg that lower the transfer. Taking su out of the well as well as ng lowered su to vdd from 2.76 to 1.44 fF, worth only about 0.05 %/V, and left the cell at zero for the whole 50 us after every ramp of the bench core_ramp at ss_cold. In the simulator at -40 C the leakages that should lift su lie under the floor of the simulator (see Open findings), so on a rising rail su rises only through its coupling to vdd. su therefore keeps its track in the well.
+
+Drawing MNC2 as two fingers that share the pg drain would halve its drain junction. The extracted netlist with MNC2 as two devices of 2 um sharing a drain of 0.58 um2, in a run outside the benches, gave 10.51 %/V at tt, 17.39 %/V at ss_cold and 6.67 %/V at ff_hot, 1.84 to 1.92 times the schematic. A layout draws one device for each unit of the sizing, so this needs MNC2 as two units of 2 um in the sizing, and is left open.
+
+#### Start-up of the new layout
+
+The benches core_release and core_ramp ran on the extracted netlist with `signoff sim signoff/bias_ref.toml core_release --corner CORNER` and the same for core_ramp, before and after this change.
+
+| Corner | Release at 2.6 / 3.8 V, before (us) | Release at 2.6 / 3.8 V, now (us) | t90 for ramps of 1, 10, 100, 1000 us, before (us) | Same, now (us) |
+|---|---|---|---|---|
+| tt | 3.06 / 5.81 | 3.00 / 5.80 | 4.06, 1.90, 0, 0 | 4.09, 1.88, 0, 0 |
+| ss_cold | 3.82 / 8.68 | 3.83 / 8.62 | 19.26, 18.71, 13.56, 0 | 18.30, 17.75, 12.72, 0 |
+| ff_hot | 3.13 / 4.35 | 3.11 / 4.34 | 3.99, 0, 0, 0 | 4.00, 0, 0, 0 |
+
+At ss_cold the ramps of 1, 10 and 100 us miss the 10 us of the row core_startup, on the layout before as on this one. The schematic reaches 90 % before the end of every ramp there.
+
+#### Size
 
 `signoff run signoff/bias_ref.toml --only drc,lvs,pex` passes drc (the kit's KLayout deck and Magic's full rules), lvs (with device sizes) and pex for both cells.
 
 | Cell | Size | Area | Extracted wiring capacitance | LVS |
 |---|---|---|---|---|
-| ptat_core | 95.8 um by 42.3 um | 4056.6 um2 | 401.0 fF | 34 devices and 7 ports match |
-| cascode_bias | 23.1 um by 14.7 um | 320.9 um2 | 52.3 fF | 8 devices and 4 ports match |
+| ptat_core | 98.0 um by 43.3 um | 4242.0 um2 | 371.2 fF | 34 devices and 7 ports match |
+| cascode_bias | 23.1 um by 13.9 um | 320.9 um2 | 52.3 fF | 8 devices and 4 ports match |
 
-The hand-sized cell for 100 nA, with shorter RB segments and the bias drawn inline, was 92.2 um by 37.2 um, 3434.3 um2, with 368.7 fF.
+The same run on the layout before this change gave 95.8 um by 42.3 um, 4058.1 um2 and 401.0 fF for ptat_core. The hand-sized cell for 100 nA, with shorter RB segments and the bias drawn inline, was 92.2 um by 37.2 um, 3434.3 um2, with 368.7 fF.
 
 ## Measured figures
 
@@ -251,6 +295,7 @@ Every bench voids its run when IP at the operating point is under 30 nA, so a lo
 ## Open findings
 
 - Below 125 C the zero state is decided by leakage under the simulator's floor. At tt the always-on leakage of MPL is 1.26 times that of MNS with a floor of 1 fS, and at -40 C the two are equal at the floor, so ngspice rests su at half the rail. MNI still injects there at every corner. Whether su rises as far in silicon at -40 C depends on the junction leakage of su, which the kit's model puts below the simulator's floor.
-- The supply transfer at 100 kHz of the layout is 2.66 times the schematic's at tt for the tool's sizing, and was 2.2 to 2.3 times for the hand-sized cell, against an aim of twice (see Order of the tracks).
+- The supply transfer at 100 kHz of the layout is 2.06 times the schematic's at tt, 2.08 times at ss_cold and 1.98 times at ff_hot for the tool's sizing, against an aim of twice. The drain junction of MNC2 on pg is the largest single term. Drawing MNC2 as two units that share the drain would bring the figure to 1.84 to 1.92 times, but needs a change of the sizing (see Order of the tracks).
+- On a ramp of 1 to 100 us at ss_cold, the extracted cell takes 12.7 to 18.3 us to reach 90 %, against the 10 us of the row core_startup. The layout before this change took 13.6 to 19.3 us. In the simulator, su rises on a rising rail only through its coupling to vdd at -40 C.
 - With the documented temperature coefficients applied, RB falls by about 20 % at 125 C. A run of the bench core_op on the schematic at ff_hot and 3.8 V with every RB segment shortened to 0.795 of its length raises IP from 154.6 nA to 195.0 nA (`test_startup_static_current_with_rb_at_125_c`). An earlier run outside the project's benches raised the core current from 472 nA to 595 nA. This is case C1 in `doc/design_review.rst`.
 - The cell is 96 um by 42 um. The left part of the n-well above RB holds no device, and neither does the NMOS region above the cascode bias, whose height RB sets.
