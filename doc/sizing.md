@@ -1,6 +1,6 @@
 # Sizing of the core
 
-`pacebias size` sizes the core of the bias reference from a specification. The core holds the PTAT loop with its cascode bias and start-up, the CTAT branch on the kit's vertical PNP, the summing stage, the diode MD of the distribution mirror and one cascoded copy of MD as its output. The tool measures the PNP in ngspice, solves the sizing equations on the gm/ID tables, chooses the share of IP, the stacks of the cascode bias, the emitter current and the length of the sense device, checks headroom, the CTAT branch, start-up, leakage and core current at every corner, and writes the sizing with its predicted operating points. This note gives the circuit, the equations, the chosen share with both drifts, the checks, the stability and start-up of the CTAT loop, and how the prediction compares with ngspice.
+`pacebias size` sizes the core of the bias reference from a specification. The core holds the PTAT loop with its cascode bias and start-up, the CTAT branch on the kit's vertical PNP, the summing stage, the diode MD of the distribution mirror and one cascoded copy of MD as its output. The tool measures the PNP in ngspice, solves the sizing equations on the gm/ID tables, chooses the share of IP, the stacks of the cascode bias, the emitter current and the length of the sense device, trims RB and RC from one ngspice run of the schematic, checks headroom, the CTAT branch, start-up, leakage and core current at every corner, and writes the sizing with its predicted operating points. This note gives the circuit, the equations, the chosen share with both drifts, the trim, the checks, the stability and start-up of the CTAT loop, and how the prediction compares with ngspice.
 
 The figures in this note come from `make size` at the commit that added the CTAT branch on the PNP, which runs `pacebias size design/bias_ref.toml` on the tables that `make tables` builds, unless a section names another run. The tests named in a section were run with `pytest -s` on that sizing.
 
