@@ -1,8 +1,10 @@
 # PTAT core
 
-The PTAT core is the first cell of the bias reference. It is the cascoded beta multiplier that sets the current IP, which rises with absolute temperature. The summing stage of the reference will copy a share of IP through the PMOS gate line and its cascode bias, so the cell brings both out. This note gives the circuit, the hand sizing for IP = 100 nA at tt and 27 C, the headroom at the slow, cold corners, the start-up, the layout, and the figures that the benches measured on the extracted netlist.
+The PTAT core is the cell ptat_core of the bias reference. It is the cascoded beta multiplier that sets the current IP, which rises with absolute temperature, together with its cascode bias and its start-up. The CTAT loop and the summing stage copy IP through the PMOS gate line pg with cascodes on pc, and the CTAT loop takes its sinks from ng and their cascodes from nc, so the cell brings out all four lines. This note gives the circuit, a hand check of IP, the headroom at the slow, cold corners, the start-up, the layout, and the figures that the benches measure.
 
-The sizes of every device are in `design/ptat_core.toml`. The schematic `schematic/ptat_core.spice` is written from that file by `pacebias netlist`, and the layout script `layout/ptat_core.tcl` reads the same file, so a size is changed in one place only.
+`pacebias size` sizes the cell as part of the whole reference, so IP is the share of the output that the sizing chooses (see the note Sizing of the core). Every size comes from the sizing file `build/sizing/bias_ref.json`. `pacebias schematics build/sizing/bias_ref.json` writes the schematic `xschem/ptat_core.sch` and the benches in `benches/`, and `make netlist` netlists the schematic with xschem for LVS. `pacebias netlist build/sizing/bias_ref.json --cell ptat_core --out FILE` writes the same subcircuit from the tool's topology, which the tests simulate. The layout script `layout/ptat_core.tcl` reads the same sizing file. To change a size, you change the specification or the sizing, never a view. The hand-sized cell of 100 nA that came before survives only as `tests/cases/ptat_core.toml`, a test input of the sizes file reader, the netlist writer and the command line.
+
+Unless a section names another run, every figure in this note comes from a run at commit 3d14b12 on the current sizing, in which IP is predicted at 53.1 nA at tt and RB is 11 segments of 18.46 um.
 
 ## Ports
 
@@ -10,29 +12,41 @@ The sizes of every device are in `design/ptat_core.toml`. The schematic `schemat
 |---|---|---|
 | vdd | supply | rectified rail, 2.6 V to 3.8 V |
 | vss | supply | ground and the only substrate tie |
-| pg | output | PMOS gate line, for copies of IP |
-| pc | output | PMOS cascode bias, for the cascodes of those copies |
-| nc | output | NMOS cascode bias |
-| ng | output | NMOS gate line of MN1 |
-| rb | probe | top of RB, for benches that probe the loop |
+| pg | output | PMOS gate line, for the copies of IP in the CTAT loop and the summing stage |
+| pc | output | PMOS cascode bias, for the cascodes of those copies and of the CTAT loop's load |
+| nc | output | NMOS cascode bias, for the folding cascodes of the CTAT loop |
+| ng | output | NMOS gate line of MN1, for the sinks of the CTAT loop |
+| rb | probe | top of RB, which the bench predict copies onto a ruler to read IP |
 
 ## Circuit
 
-MN1 is a diode and MN2 is K = 8 units of the same device with RB in its source. The PMOS mirror MP1 and MP2 forces equal currents into the two branches, so RB carries the difference of the two gate-source voltages and IP follows the thermal voltage. Both sides are cascoded: MNC1 and MNC2 above the NMOS pair, MPC1 and MPC2 below the PMOS mirror. The diodes are wide-swing connections, so MN1 takes its gate from the drain of MNC1 and MP2 from the drain of MPC2. Every transistor is an nfet_g5v0d10v5 or pfet_g5v0d10v5, and RB is a res_xhigh_po.
+MN1 is a diode and MN2 is K = 8 units of the same device with RB in its source. The PMOS mirror MP1 and MP2 forces equal currents into the two branches, so RB carries the difference of the two gate-source voltages and IP follows the thermal voltage. Both sides are cascoded, by MNC1 and MNC2 above the NMOS pair and by MPC1 and MPC2 below the PMOS mirror. The diodes are wide-swing connections, so MN1 takes its gate from the drain of MNC1 and MP2 from the drain of MPC2. Every transistor is an nfet_g5v0d10v5 or a pfet_g5v0d10v5, and RB is a res_xhigh_po.
 
-The cascode bias is a chain of two branches at IP/2. MP3, one unit of the PMOS mirror, drives the NMOS diode MNB, which gives nc. MN3, a copy of MNB, draws the same current through the PMOS diode MPB, which gives pc. MNB, MN3 and MPB are each a stack of two devices of 20 um, because the weak diodes need 40 um of length and the kit's models stop at 20 um. The issue that asked for this cell named one bias branch. A single series branch cannot hold both nc, which must follow vss, and pc, which must follow vdd, at a current copied from the loop, so the bias takes two. Driving the P side from MNB also breaks a deadlock at start-up, because pc then falls as soon as the injection pulls pg down, before MN1 conducts.
+| Group | Devices | Size in the current sizing |
+|---|---|---|
+| PTAT pair | MN1, MN2 | 4 um by 4 um, one unit for MN1 and eight for MN2 |
+| PTAT resistor | RB | 11 segments of 0.35 um by 18.46 um |
+| PMOS mirror | MP1, MP2, MP3 | 2 um by 8 um, two units each for MP1 and MP2 and one for MP3 |
+| Loop cascodes | MNC1, MNC2, MPC1, MPC2 | 4 um by 1 um |
+| Cascode bias | MNB, MN3, MPB | stacks of 0.42 um by 20 um, three devices for MNB and MN3 and two for MPB |
+| Start-up | MNS, MPL, MNI | see Start-up |
+| Dummies | dmn, dmp, drb | two units like MN1 on vss, two like MP1 on vdd, and a segment of RB at each side on vss |
+
+The trim sets the segment length of RB and may change its segment count, so take the sizes that you build from the sizing file rather than from this table.
+
+The cascode bias is the cell cascode_bias, which ptat_core places as the instance xbias. It is a chain of two branches at IP/2. MP3, half of MP1, drives the NMOS diode stack MNB, which gives nc. MN3, a copy of MNB, draws the same current through the PMOS diode stack MPB, which gives pc. The weak diodes need more length than the kit's models give one device, so each is a stack, and the sizing chooses the counts that leave the most saturation margin at 2.6 V (Sizing of the core, under Dimensioning and choices). A single series branch cannot hold both nc, which must follow vss, and pc, which must follow vdd, at a current copied from the loop, so the bias takes two. Driving the P side from MNB also breaks a deadlock at start-up, because pc then falls as soon as the injection pulls pg down, before MN1 conducts.
 
 The start-up is static and has three devices, the sense device MNS, the leaker MPL and the injection device MNI. The section Start-up below describes it.
 
-## Hand sizing
+## Hand check of IP
 
-IP is set by the pair and RB. In the EKV model, with the sources of both NMOS devices referred to the substrate, the pair and the mirror give
+The tool sizes RB for the share of IP that it chooses and then trims it from one ngspice run of the schematic (Sizing of the core, under Trim). You can check the result by hand. In the EKV model, with the sources of both NMOS devices referred to the substrate, the pair and the mirror give
 
 IP * RB = UT * (F(IP / Ispec) - F(IP / (K * Ispec))), with F(i) = 2 ln(exp(sqrt(i)) - 1)
 
 which reduces to IP * RB = UT ln K in weak inversion. The slope factor cancels because MN2's body stays on vss, so the body effect of MN2 is already in the equation.
 
-The hand values come from the kit's model of nfet_g5v0d10v5 in the bin for W 3 to 5 um and L 4 to 8 um.
+The hand values come from the kit's model of nfet_g5v0d10v5 in the bin for W 3 to 5 um and L 4 to 8 um, which holds MN1.
 
 | Quantity | Value | Source |
 |---|---|---|
@@ -41,35 +55,38 @@ The hand values come from the kit's model of nfet_g5v0d10v5 in the bin for W 3 t
 | slope factor n | 1.47 | 1 + k1 / (2 sqrt(0.88 V)), k1 = 0.883 |
 | W/L of one unit | 1.03 | 4 um by 4 um, less wint and lint |
 | Ispec | 270 nA | 2 n mobility Cox UT^2 W/L at 27 C |
-| RB | 786 kohm | eight segments of 0.35 um by 13.35 um at 2000 ohm per square, with the model's width loss and head resistance |
+| K | 8 | units of MN2 over those of MN1 |
+| RB | 1495 kohm | 11 segments of 0.35 um by 18.46 um at 2000 ohm per square, with the model's width loss and head resistance |
 
-With these values the equation gives IP = 80.8 nA. The weak-inversion form alone gives UT ln 8 / RB = 68 nA. The segment length of RB was then set to 13.35 um from three schematic runs at tt, because the hand equation leaves out the moderate-inversion shape of the real device. The run `signoff sim signoff/bias_ref.toml core --corner tt` on the extracted netlist gives IP = 100.06 nA, which is 1.24 times the hand value. The test `test_running_core_meets_hand_calculation` in `tests/test_core_bench.py` repeats this comparison on the schematic and fails outside 0.75 to 1.33, so it catches a factor of two either way.
+With these values the equation gives IP = 40.5 nA, and the weak-inversion form alone gives UT ln 8 / RB = 36.0 nA. The bench core on the extracted netlist at tt gives 1.31 times the EKV value (see Measured figures). The test `test_running_core_meets_hand_calculation` in `tests/test_core_bench.py` computes the same hand value from the sizing file and compares it with the bench core on the tool's netlist at tt. It fails outside 0.75 to 1.33, so it catches a factor of two either way, and in `pytest -s -v tests/test_core_bench.py` it passes at the same ratio of 1.31.
 
-The same run also gives a check of the temperature dependence. A current proportional to absolute temperature changes by -22.3 % at -40 C and +32.7 % at 125 C against 27 C. The extracted netlist at tt gives -21.7 % and +31.4 %, and the test `test_running_core_drifts_with_absolute_temperature` holds the schematic within 5 points of these hand values.
+The same runs check the temperature dependence. A current proportional to absolute temperature changes by -22.3 % at -40 C and by +32.7 % at 125 C against 27 C. At tt the extracted cell comes within 0.8 points of the first and 1.9 points of the second, and the tool's netlist within 0.8 and 2.8 points. The test `test_running_core_drifts_with_absolute_temperature` holds the tool's netlist within 5 points of these hand values.
 
 ## Headroom at 2.6 V
 
-The table gives each device's drain-source voltage above saturation, |VDS| - |VDSAT|, and its source-body voltage at ss, -40 C and 2.6 V with resistors high (ss_cold) and low (ss_cold_res_low). It comes from `signoff sim signoff/bias_ref.toml core_op --schematic --corner ss_cold` and the same with `--corner ss_cold_res_low`, which run the bench `benches/core_op.spice` on the schematic, because device names in the extracted netlist are renumbered.
+The table gives each device's drain-source voltage above saturation, |VDS| - |VDSAT|, and its source-body voltage, at ss, -40 C and 2.6 V with resistors high (ss_cold) and low (ss_cold_res_low). It comes from `signoff sim signoff/bias_ref.toml core_op --schematic --corner ss_cold` and the same with `--corner ss_cold_res_low`, which run the bench `benches/core_op.spice` on the schematic, because the extracted netlist renumbers the devices.
 
 | Device | Branch | Margin ss_cold (V) | VSB ss_cold (V) | Margin ss_cold_res_low (V) | VSB ss_cold_res_low (V) |
 |---|---|---|---|---|---|
-| MP1 | 1 | 0.218 | 0 | 0.251 | 0 |
-| MPC1 | 1 | 1.386 | 0.295 | 1.327 | 0.338 |
-| MNC1 | 1 | 0.593 | 0.251 | 0.582 | 0.273 |
-| MN1 | 1 | 0.208 | 0 | 0.227 | 0 |
-| MP2 | 2 | 0.216 | 0 | 0.249 | 0 |
-| MPC2 | 2 | 0.857 | 0.293 | 0.828 | 0.336 |
-| MNC2 | 2 | 1.122 | 0.252 | 1.081 | 0.274 |
-| MN2 | 2 | 0.159 | 0.062 | 0.180 | 0.061 |
-| MP3 | nc bias | 1.351 | 0 | 1.299 | 0 |
-| MNB1 | nc bias | 0.957 | 0.066 | 0.969 | 0.075 |
-| MN31 | pc bias | 0.895 | 0.066 | 0.798 | 0.074 |
-| MPB1 | pc bias | 1.143 | 0.104 | 1.157 | 0.119 |
-| MNI | start-up | 1.380 | 0 | 1.363 | 0 |
+| MP1 | 1 | 0.165 | 0 | 0.187 | 0 |
+| MPC1 | 1 | 1.485 | 0.227 | 1.442 | 0.255 |
+| MNC1 | 1 | 0.564 | 0.254 | 0.557 | 0.273 |
+| MN1 | 1 | 0.216 | 0 | 0.234 | 0 |
+| MP2 | 2 | 0.163 | 0 | 0.185 | 0 |
+| MPC2 | 2 | 0.897 | 0.224 | 0.881 | 0.253 |
+| MNC2 | 2 | 1.153 | 0.255 | 1.118 | 0.274 |
+| MN2 | 2 | 0.162 | 0.062 | 0.181 | 0.062 |
+| MP3 | nc bias | 1.389 | 0 | 1.344 | 0 |
+| MNB1 | nc bias | 0.947 | 0.088 | 0.959 | 0.099 |
+| MN31 | pc bias | 1.022 | 0.088 | 0.947 | 0.099 |
+| MPB1 | pc bias | 1.116 | 0.078 | 1.128 | 0.089 |
+| MNI | start-up | 1.413 | 0 | 1.398 | 0 |
 
-The lower device of each bias stack (MNB2, MN32 and MPB2) works in the linear region, as the source end of one long device does. MNS works at zero drain voltage and MPL is off, both by design. None of them is in the table. The start-up change left every figure of the table as it was. The smallest margin of a device that must be saturated is MN2's 0.159 V at ss_cold, against a saturation voltage of about four thermal voltages, 80 mV at -40 C. In the same run the loop needs VSG(MP2) + VSDSAT(MPC2) + VGS(MN1) + VDSSAT(MNC1) = 1.193 + 0.043 + 0.877 + 0.034 = 2.15 V, so 0.45 V of the 2.6 V rail is spare.
+MNB1, MN31 and MPB1 are the devices at the drain end of their stacks, on nc or pc. The other devices of the stacks (MNB2, MNB3, MN32, MN33 and MPB2) work in the linear region, as the source end of one long device does. MNS works at zero drain voltage and MPL is off, both by design. None of them is in the table. The smallest margin of a device that must be saturated is MN2's 0.162 V at ss_cold, against a saturation voltage of about four thermal voltages, 80 mV at -40 C.
 
-The nc bias also decides the margin of MNC1 at the fast, hot corners, where ng falls to 0.63 V. The run `signoff sim signoff/bias_ref.toml core_op --schematic --corner ff_hot` gives MNC1 a margin of 0.126 V, the smallest of any saturated device in any corner.
+The run `signoff sim signoff/bias_ref.toml core_op --schematic --at vdd=3.8` shows which margins follow the rail. From 2.6 V to 3.8 V the margins of MNC2, MPC1, MP3, MN31 and MNI grow by 1.18 to 1.20 V at both corners, and every other margin moves by less than 15 mV. The smallest margins, those of MN2, MP1 and MP2, are therefore set by the bias stacks and the loop, not by the rail.
+
+At the fast, hot corners ng falls to 0.59 V, and the nc bias decides the margin of MNC1, whose source sits at nc less its VGS. The run `signoff sim signoff/bias_ref.toml core_op --schematic --corner ff_hot` gives MNC1 a margin of 0.087 V at VSB = 0.441 V. This is the smallest margin of any saturated device in any run of this section, and ff_hot_res_high gives 0.106 V. The sizing refuses a margin under 0.05 V (Sizing of the core, under Headroom).
 
 ## Start-up
 
@@ -79,41 +96,41 @@ The loop has a second state in which no current flows, with pg at vdd and ng at 
 
 | Device | Size | Connection | Job |
 |---|---|---|---|
-| MNS | nfet_g5v0d10v5, 0.42 um by 4 um | drain su, gate ng, source vss | senses IP as a copy of MN1 |
+| MNS | nfet_g5v0d10v5, 0.42 um by 8 um | drain su, gate ng, source vss | senses IP as a copy of MN1 |
 | MPL | pfet_g5v0d10v5, 4 um by 0.5 um | drain su, gate, source and body vdd | always-on current into su, its own off-state leakage |
 | MNI | nfet_g5v0d10v5, 0.42 um by 1 um | drain pg, gate su, source vss | injects into pg while su is high |
 
-In the zero state MNS has its gate at 0 V and carries less than MPL leaks, so su rises and MNI pulls pg down. That turns on the PMOS mirror and MP3, nc rises, MN3 pulls pc down, and the loop runs. Once ng has risen, MNS can carry about a tenth of IP, far more than MPL leaks, so it pulls su to within a millivolt of vss and MNI turns off. MNS then works at zero drain voltage, and the start-up draws only the leakage of MPL and MNI. The start-up capacitor of the first cell, MCS, is gone. It coupled su to vdd only while the rail rose, so a loop that lost its operating point at a steady rail stayed at 2 to 3.5 pA (review finding R10).
+In the zero state MNS has its gate at 0 V and carries less than MPL leaks, so su rises and MNI pulls pg down. That turns on the PMOS mirror and MP3, nc rises, MN3 pulls pc down, and the loop runs. Once ng has risen, MNS can carry far more than MPL leaks, so it pulls su to within a millivolt of vss and MNI turns off. MNS then works at zero drain voltage, and the start-up draws only the leakage of MPL and MNI. The sizing chooses the length of MNS for the best start-up margin over every corner (Sizing of the core, under Start-up). The first cell's start-up capacitor, MCS, is gone, because it coupled su to vdd only while the rail rose (review finding R10).
 
-MPL is a ratio of leakages rather than a biased current source, because no bias near threshold exists before the loop runs. A pfet_g5v0d10v5 of 0.42 um by 20 um with its gate on vss would draw 0.87 uA at ss_cold and 2.0 uA at ff_hot, a hundred times the budget of the start-up. MPL is wide and short, so that its leakage outweighs that of MNS, which is narrow and long.
+MPL is a ratio of leakages rather than a biased current source, because no bias near threshold exists before the loop runs. A pfet_g5v0d10v5 of 0.42 um by 20 um with its gate and drain on vss would draw 0.87 uA at ss_cold and 2.0 uA at ff_hot, up to a hundred times the 20 nA that the start-up may draw. Those figures come from a run outside the project's benches, one such device at each corner's own supply in ngspice with the kit's models. MPL is wide and short, so that its leakage outweighs that of MNS, which is narrow and long.
 
 ### Sense and always-on currents
 
-The bench `benches/core_op.spice` holds replicas of MNS and MPL beside the cell, each with its drain at half the rail on a source of its own. The replica of MNS has its gate on ng in one copy and on vss in the other, which is MNS in operation and in the zero state. The test `test_replicas_have_the_sizes_of_the_cell` holds the replica sizes to the sizes file. The figures come from `signoff sim signoff/bias_ref.toml core_op --schematic`, at the corner's own supply.
+The bench `benches/core_op.spice` holds replicas of MNS and MPL beside the cell, each with its drain at half the rail on a source of its own. The replica of MNS has its gate on ng in one copy and on vss in the other, which is MNS in operation and in the zero state. The test `test_replicas_have_the_sizes_of_the_cell` holds the replica sizes to the sizing file. The figures come from `signoff sim signoff/bias_ref.toml core_op --schematic`, at every locked corner at its own supply.
 
 | Corner | Sense current in operation | Always-on current | Margin in operation | Sense current in the zero state | Margin in the zero state | Same, 1 fS floor |
 |---|---|---|---|---|---|---|
-| tt | 12.7 nA | 1.61 pA | 7900 | 1.61 pA | 1.00 | 1.26 |
-| ss_cold | 6.32 nA | 1.31 pA | 4800 | 1.31 pA | 1.00 | 1.00 |
-| ff_hot | 23.7 nA | 27.9 pA | 850 | 3.27 pA | 8.5 | 19.0 |
-| ss_cold_res_low | 8.38 nA | 1.31 pA | 6400 | 1.31 pA | 1.00 | 1.00 |
-| ff_hot_res_high | 17.7 nA | 20.8 pA | 850 | 2.66 pA | 7.8 | 14.4 |
+| tt | 3.63 nA | 1.61 pA | 2250 | 1.61 pA | 1.00 | 1.32 |
+| ss_cold | 1.86 nA | 1.31 pA | 1420 | 1.31 pA | 1.00 | 1.00 |
+| ff_hot | 6.44 nA | 27.9 pA | 231 | 2.15 pA | 13.0 | 105 |
+| ss_cold_res_low | 2.44 nA | 1.31 pA | 1860 | 1.31 pA | 1.00 | 1.00 |
+| ff_hot_res_high | 4.82 nA | 20.8 pA | 231 | 1.54 pA | 13.5 | 79.6 |
 
-Below 125 C both off-state currents lie under the conductance of 1 pS that ngspice puts across every junction (gmin), so the margin in the zero state reads 1. The last column repeats the off-state currents with that floor at 1 fS in the same run. At -40 C both currents stay under even that floor. In ngspice su therefore rests at half the rail in the zero state at tt and when cold, which still turns MNI on, and at the full rail when hot. The release figures below come from that behaviour. In silicon at -40 C the junctions of su decide, and the drain of MPL is about ten times as wide as that of MNS. This is an open finding.
+Below 125 C both off-state currents lie under the conductance of 1 pS that ngspice puts across every junction (gmin), so the margin in the zero state reads 1. The last column repeats the off-state currents with that floor at 1 fS in the same run. At -40 C the two currents are still equal to four digits with that floor, so the simulator rather than the devices sets them. In ngspice su therefore rests at half the rail in the zero state at tt and when cold, which still turns MNI on, and at the full rail when hot. The release figures in Release, ramps and rail steps come from that behaviour. In silicon at -40 C the junctions of su decide, and the drain of MPL is about ten times as wide as that of MNS. This is an open finding.
 
 ### Static current and leakage
 
-The start-up's static current is the leakage of MPL from vdd into su plus the leakage of MNI from pg. The run `signoff sim signoff/bias_ref.toml core_op --schematic --at vdd=3.8` gives it at 3.8 V, and the test `test_startup_static_current_at_3v8` holds it at 20 nA or less at every locked corner.
+The start-up's static current is the leakage of MPL from vdd into su plus the leakage of MNI from pg. The run `signoff sim signoff/bias_ref.toml core_op --schematic --at vdd=3.8` gives it at 3.8 V, and the test `test_startup_static_current_at_3v8` holds it at 20 nA or less, and the leakage of MNI under 1 % of IP, at every locked corner.
 
 | Corner | MPL (pA) | MNI (pA) | Static current (nA) | IP (nA) |
 |---|---|---|---|---|
-| tt | 0.012 | 0.197 | 0.0002 | 100.1 |
-| ss_cold | 0.0000003 | 0.0002 | 0.0000002 | 68.3 |
-| ff_hot | 59.4 | 48.6 | 0.108 | 154.6 |
-| ss_cold_res_low | 0.0000003 | 0.0002 | 0.0000002 | 92.1 |
-| ff_hot_res_high | 59.4 | 48.7 | 0.108 | 113.8 |
+| tt | 0.012 | 0.198 | 0.0002 | 53.19 |
+| ss_cold | 3.4e-7 | 2.5e-4 | 2.5e-7 | 36.34 |
+| ff_hot | 59.4 | 49.1 | 0.109 | 81.09 |
+| ss_cold_res_low | 3.4e-7 | 2.5e-4 | 2.5e-7 | 48.89 |
+| ff_hot_res_high | 59.4 | 49.3 | 0.109 | 60.07 |
 
-The leakage of MNI, 48.6 pA at ff_hot, is 0.03 % of IP, against the 1 % that the start-up may take. With every RB segment shortened to 0.795 of its length, which is RB at 125 C with the documented coefficients and the sheet resistance of the low resistor corner, IP at ff_hot and 3.8 V rises to 195.0 nA and the static current stays at 0.108 nA (`test_startup_static_current_with_rb_at_125_c`). The start-up holds no resistor. The test `test_startup_currents_agree_with_ammeters` puts a zero-volt source in the source lead of MPL and of MNI and finds the same currents as the bench's device probes.
+The leakage of MNI at ff_hot is 0.06 % of IP. With every RB segment shortened to 0.795 of its length, which is RB at 125 C with the documented coefficients and the sheet resistance of the low resistor corner, IP at ff_hot and 3.8 V rises to 102.0 nA and the static current stays at 0.108 nA (`test_startup_static_current_with_rb_at_125_c`). The start-up holds no resistor. The test `test_startup_currents_agree_with_ammeters` puts a zero-volt source in the source lead of MPL and of MNI at ff_hot and 3.8 V, and finds the same currents as the bench's device probes to four digits. The tests ran with `pytest -s -v tests/test_core_bench.py`, in which all 49 tests of the core benches pass.
 
 ### Release, ramps and rail steps
 
@@ -265,37 +282,50 @@ The same run on the layout before this change gave 95.8 um by 42.3 um, 4058.1 um
 
 ## Measured figures
 
-These figures come from the bench `benches/core.spice` on the extracted netlist at every locked corner, in the run `signoff run signoff/bias_ref.toml`. Each corner runs at its own process, resistor corner and supply. The temperature columns keep the corner's process and supply and change only the temperature.
+These figures come from the bench `benches/core.spice` on the extracted netlist at every locked corner, in the run `signoff sim signoff/bias_ref.toml core`. Each corner runs at its own process, resistor corner and supply. The temperature columns keep the corner's process and supply and change only the temperature. The column against the prediction compares IP with the IP that the sizing file predicts at the same corner.
 
-| Corner | IP (nA) | Core current (nA) | IP at 2.6 / 3.2 / 3.8 V (nA) | Largest 50 mV slope (%/V) | IP at 27 C (nA) | -40 C against 27 C | 125 C against 27 C |
-|---|---|---|---|---|---|---|---|
-| tt | 100.06 | 307.2 | 100.03 / 100.07 / 100.11 | 0.110 | 100.06 | -21.7 % | +31.4 % |
-| ss_cold | 68.20 | 209.2 | 68.20 / 68.24 / 68.28 | 0.124 | 87.08 | -21.7 % | +31.2 % |
-| ff_hot | 154.85 | 474.0 | 154.65 / 154.69 / 154.74 | 0.102 | 117.71 | -21.8 % | +31.5 % |
-| ss_cold_res_low | 92.02 | 281.2 | 92.02 / 92.06 / 92.11 | 0.098 | 117.68 | -21.8 % | +31.5 % |
-| ff_hot_res_high | 114.22 | 346.6 | 114.22 / 114.26 / 114.31 | 0.138 | 87.05 | -21.7 % | +31.2 % |
+| Corner | IP (nA) | Against the prediction | Core current (nA) | IP at 2.6 / 3.2 / 3.8 V (nA) | Largest 50 mV slope (%/V) | IP at 27 C (nA) | -40 C against 27 C | 125 C against 27 C |
+|---|---|---|---|---|---|---|---|---|
+| tt | 53.10 | -0.01 % | 164.4 | 53.05 / 53.07 / 53.10 | 0.136 | 53.10 | -21.6 % | +30.7 % |
+| ss_cold | 36.29 | -0.22 % | 112.2 | 36.29 / 36.31 / 36.34 | 0.150 | 46.23 | -21.5 % | +30.7 % |
+| ff_hot | 81.57 | +0.77 % | 251.7 | 81.50 / 81.53 / 81.57 | 0.138 | 62.36 | -21.6 % | +30.9 % |
+| ss_cold_res_low | 48.84 | -0.27 % | 150.4 | 48.84 / 48.87 / 48.89 | 0.123 | 62.31 | -21.6 % | +30.7 % |
+| ff_hot_res_high | 60.46 | +0.93 % | 184.4 | 60.47 / 60.49 / 60.53 | 0.178 | 46.23 | -21.5 % | +30.8 % |
 
-IP and the core current in the first columns are at the corner's own temperature and supply. The core current is the current into the cell's vdd pin, which carries IP twice and the bias at IP/2 twice, so it stays near 3.07 times IP.
+IP and the core current in the first columns are at the corner's own temperature and supply. The core current is the current into the cell's vdd pin. It carries IP in each branch of the loop and about IP/2 in each branch of the cascode bias, so it stays between 3.05 and 3.10 times IP.
 
-The project's own rows in `signoff/bias_ref.toml` judge these benches on every run. The worst figures below are from the same CI run.
+The same bench on the schematic, `signoff sim signoff/bias_ref.toml core --schematic`, gives the same IP within 0.01 % at 27 C and -40 C, and 0.57 % to 0.80 % less at 125 C. The difference at 125 C is the leakage of the drain and source junctions, which the extraction adds and the schematic lacks. A run outside the project's benches solved the operating point of the bench core at tt on the extracted netlist of the run above, with and without the junction areas and perimeters of its devices. At 27 C both give 53.07 nA. At 125 C IP is 69.40 nA with the junctions and 68.94 nA without them, against 68.93 nA on the schematic.
 
-| Row | Figure | Limit | Worst in the run |
+The bench also prints the supply transfer at 10 Hz and 100 kHz, which Supply transfer under Layout compares with the schematic, and the excursions of IP on a rail step, which Release, ramps and rail steps gives.
+
+The project's own rows in `signoff/bias_ref.toml` judge these benches on the extracted netlist. The worst figures of core_ip and core_line below are from the run above, and those of core_startup and core_release from `signoff sim signoff/bias_ref.toml core_ramp` and `signoff sim signoff/bias_ref.toml core_release` at the same commit.
+
+| Row | Figure | Limit | Result |
 |---|---|---|---|
-| core_ip | core.ip_na at tt | 90 to 110 nA | 100.06 nA |
-| core_line | core.slope_pct_per_v | -1 to 1 %/V | 0.138 %/V at ff_hot_res_high |
-| core_startup | core_ramp.t90_us, ramps of 1, 10, 100 and 1000 us | at most 10 us | 2.28 us at ss_cold, 1 us ramp |
-| core_release | core_release.release_us at 2.6 V and 3.8 V | at most 50 us | 5.11 us at ss_cold, 3.8 V |
+| core_ip | core.ip_error_pct at tt | -10 to 10 % | -0.006 %, met |
+| core_line | core.slope_pct_per_v | -1 to 1 %/V | 0.178 %/V at ff_hot_res_high, met |
+| core_startup | core_ramp.t90_us, ramps of 1, 10, 100 and 1000 us | at most 10 us | missed at ss_cold and ss_cold_res_low, see Open findings |
+| core_release | core_release.release_us at 2.6 V and 3.8 V | at most 50 us | met at every corner and both supplies |
 
 ## How the benches measure
 
-The bench core ramps the supply from 2.5 V to 3.85 V over 13.5 ms in a transient for the line figures, and samples IP at each 50 mV from 2.6 V. A DC sweep of this loop is not used, because in the extracted netlist some sweep points converge to the zero-current state, or to a false state with pg below ground, after the resistor model of res_xhigh_po overflows during Newton steps. The ramp adds a charging current of about 0.07 % of IP that is the same at every sample, so it cancels in the slope. The supply transfer comes from AC analyses at 10 Hz and 100 kHz, relative to IP at the operating point. The test `test_supply_transfer_agrees_with_a_transient` ripples the rail by 10 mV at 100 kHz in a transient of the schematic and finds the same 3.08 %/V.
+`pacebias schematics` writes the benches core, core_op, core_ramp and core_release from their templates in `pacebias/templates/` and the sizing. The sizing gives the sizes of the copy and of the replicas, the starting values of ng and nc and the IP predicted at tt, and the topology gives the devices whose margins core_op prints. To change a bench, you edit its template and run `make schematics`.
 
-Every bench voids its run when IP at the operating point is under 30 nA, so a loop that rests at zero there fails instead of passing. The ramp and release benches print the whole time that they follow IP, 50 us after the ramp or 100 us after the release, when IP never stays above 90 %, so a stuck cell fails on its figure. The transients use Gear's method. With the trapezoidal rule, the load current of the copy rang from point to point in a test with an ideal stand-in for the cell, and the low points kept a settled current below the 90 % line. The ramp bench takes its time step as a 5000th of the transient, so that the 1 ms ramp runs in a few seconds. It starts the transient from the operating point at zero supply and not with `uic`, because under `uic` ngspice takes the bench's `.nodeset` values as the initial state. Until the sizing of the core's CTAT branch found this, the bench started from ng at 0.8 V and nc at 1.05 V, and the loop seemed to start without its injection device on every ramp. From a true zero state, the cell without MNI stays at zero after a 1 us ramp at tt and 3.2 V (`test_core_without_injection_stays_stuck`), and the cell with it reaches 90 % before the end of ramps of 1 us and 1 ms at tt.
+The bench core reads IP through a cascoded copy of MP1 and MPC1 into a load at 1 V. It prints ip_error_pct, IP against the IP that the sizing predicts at tt, at every corner. The row core_ip reads it at tt only, so at the other corners the figure shows the spread of IP over process and temperature and is not an error.
+
+For the line figures the bench ramps the supply from 2.5 V to 3.85 V over 13.5 ms in a transient, and samples IP at each 50 mV from 2.6 V. A DC sweep of this loop is not used, because in the extracted netlist some sweep points converge to the zero-current state, or to a false state with pg below ground, after the resistor model of res_xhigh_po overflows during Newton steps. The ramp adds a small charging current that is the same at every sample, so it cancels in the slope. The supply transfer comes from AC analyses at 10 Hz and 100 kHz, relative to IP at the operating point. The test `test_supply_transfer_agrees_with_a_transient` ripples the rail by 10 mV at 100 kHz in a transient of the tool's netlist at tt, and finds 5.578 %/V against 5.573 %/V in the AC analysis.
+
+The temperature points step gmin in a hundred steps, because with ngspice's default of ten the point at 27 C at ss_cold settles with pg below ground. A point with pg or ng more than 0.1 V outside the rails voids the run (`test_temperature_point_outside_the_rails_voids_the_run`).
+
+The benches core, core_ramp and core_release void their run when IP at the operating point is under half the IP predicted at tt, so a loop that rests at zero there fails instead of passing. The line is the same at every corner, and IP at ss_cold, the lowest, is 1.37 times it. The tests `test_release_bench_voids_ip_just_under_half_the_prediction` and `test_release_bench_keeps_ip_just_over_half_the_prediction` hold the line with stand-ins for the cell just under and just over it. The ramp and release benches print the whole time that they follow IP, 50 us after the ramp or 100 us after the release, when IP never stays above 90 %, so a stuck cell fails on its figure.
+
+The transients use Gear's method. With the trapezoidal rule, the load current of the copy rang from point to point in a test with an ideal stand-in for the cell, and the low points kept a settled current below the 90 % line. The ramp bench takes its time step as a 5000th of the transient, so that the 1 ms ramp runs in a few seconds. It starts the transient from the operating point at zero supply and not with `uic`, because under `uic` ngspice takes the bench's `.nodeset` values as the initial state, and the loop then seems to start without its injection device. From a true zero state, the tool's netlist without MNI stays at zero after a 1 us ramp at tt and 3.2 V (`test_core_without_injection_stays_stuck`), and with MNI it reaches 90 % before the end of ramps of 1 us and 1 ms at tt (`test_running_core_starts_within_the_ramp` and `test_running_core_starts_within_the_longest_ramp`).
 
 ## Open findings
 
-- Below 125 C the zero state is decided by leakage under the simulator's floor. At tt the always-on leakage of MPL is 1.26 times that of MNS with a floor of 1 fS, and at -40 C the two are equal at the floor, so ngspice rests su at half the rail. MNI still injects there at every corner. Whether su rises as far in silicon at -40 C depends on the junction leakage of su, which the kit's model puts below the simulator's floor.
-- The supply transfer at 100 kHz of the layout is 2.06 times the schematic's at tt, 2.08 times at ss_cold and 1.98 times at ff_hot for the tool's sizing, against an aim of twice. The drain junction of MNC2 on pg is the largest single term. Drawing MNC2 as two units that share the drain would bring the figure to 1.84 to 1.92 times, but needs a change of the sizing (see Order of the tracks).
-- On a ramp of 1 to 100 us at ss_cold, the extracted cell takes 12.7 to 18.3 us to reach 90 %, against the 10 us of the row core_startup. The layout before this change took 13.6 to 19.3 us. In the simulator, su rises on a rising rail only through its coupling to vdd at -40 C.
-- With the documented temperature coefficients applied, RB falls by about 20 % at 125 C. A run of the bench core_op on the schematic at ff_hot and 3.8 V with every RB segment shortened to 0.795 of its length raises IP from 154.6 nA to 195.0 nA (`test_startup_static_current_with_rb_at_125_c`). An earlier run outside the project's benches raised the core current from 472 nA to 595 nA. This is case C1 in `doc/design_review.rst`.
-- The cell is 96 um by 42 um. The left part of the n-well above RB holds no device, and neither does the NMOS region above the cascode bias, whose height RB sets.
+- Below 125 C the zero state is decided by leakage under the simulator's floor. At tt the always-on leakage of MPL barely exceeds that of MNS with a floor of 1 fS, and at -40 C the two are equal at the floor, so ngspice rests su at half the rail (Sense and always-on currents). MNI still injects there at every corner. Whether su rises as far in silicon at -40 C depends on the junction leakage of su, which the kit's model puts below the simulator's floor.
+- The row core_startup fails on the extracted netlist. In `signoff sim signoff/bias_ref.toml core_ramp`, the ramps of 1, 10 and 100 us take 18.3, 17.8 and 12.7 us after the end of the ramp to reach 90 % at ss_cold, and 16.5, 16.0 and 10.7 us at ss_cold_res_low, against the 10 us of the row. The same bench on the schematic, with `--schematic --corner ss_cold,ss_cold_res_low`, reaches 90 % before the end of every ramp at both corners. The row is not in `signoff/pending`, so a full `signoff run` fails on it. In the simulator at -40 C su rises on a rising rail only through its coupling to vdd, as Where the gap comes from, under Layout, explains.
+- The supply transfer at 100 kHz of the extracted cell is 2.06 times the schematic's at tt, 2.08 times at ss_cold, 2.09 times at ss_cold_res_low, 1.98 times at ff_hot and 1.97 times at ff_hot_res_high, in the two runs of Measured figures, against an aim of twice. Where the gap comes from, under Layout, names the drain junction of MNC2 on pg as the largest single term, and a change of the sizing that would shrink it.
+- With the documented temperature coefficients applied, RB falls by about 20 % at 125 C, and IP at ff_hot and 3.8 V rises by about a quarter (Static current and leakage). This is case C1 of the review findings, and the note Sizing of the core gives the core current of the whole reference with these coefficients under Core current.
+- The hand check of IP passes `test_running_core_meets_hand_calculation` at a ratio of 1.31, 1.5 % under the test's upper bound of 1.33. The runs do not show which part of the real device's current the EKV hand value leaves out, and a sizing with a slightly larger ratio would fail the test without a fault in the cell.
+- In the layout that `make layout` draws from the current sizing, seen in KLayout, the PMOS cascodes and MPL sit at the left end of the n-well, and much of the well under the mirror row holds no device, nor does the NMOS region right of the cascode bias. Size under Layout gives the area.
