@@ -16,7 +16,7 @@ This table follows the findings R1 to R9 of the design review of the bias refere
    * - R1
      - With cascodes on its own devices, the CTAT loop needs VGS5 plus a body-affected VGS6 plus two PMOS saturation voltages, which does not fit in 2.6 V at ss and -40 C with low resistors.
      - serious
-     - The CTAT branch's own devices are not cascoded apart from its amplifier, the copy of IC into MD is, and the tool checks headroom with each device's VSB at ss_cold and ss_cold_res_low. Since the branch holds VEB of the PNP across RC, the tool also refuses a branch with less than 0.2 V to spare at 2.6 V; it keeps 0.758 V at ss_cold_res_low. For the PTAT loop the same check was worked from the bench core_op at both corners, and every saturated device keeps at least 0.159 V of margin.
+     - The CTAT branch's own devices are not cascoded apart from its amplifier, the copy of IC into MD is, and the tool checks headroom with each device's VSB at ss_cold and ss_cold_res_low. Since the branch holds VEB of the PNP across RC, the tool also refuses a branch with less than 0.2 V to spare at 2.6 V; it keeps 0.758 V at ss_cold_res_low. For the PTAT loop as the tool sizes it, the bench core_op on the schematic at both corners gives every saturated device at least 0.162 V of margin (MN2 at ss_cold), as the PTAT core design note records.
      - test_headroom_refused_at_ss_cold_res_low_for_a_sizing_that_fits_at_ss_cold and test_headroom_refused_at_ss_cold_for_a_sizing_that_fits_at_ss_cold_res_low, which refuse MLC2 and MCO by name; test_branch_spare_just_past_the_limit; rows line and tempco at ss_cold_res_low (not run yet); the headroom tables in the PTAT core and sizing design notes.
      - open
    * - R2
