@@ -20,8 +20,8 @@ proc lift {name net y {x ""}} {
     reach_track $net $y $x
 }
 
-# Draw a shield line of a supply on metal3 from y1 to y2, tied by a via2 to each of its tracks
-# at the given ys
+# Draw a line of a net on metal3 beside other wiring, from y1 to y2, tied by a via2 to each of
+# the net's tracks at the given ys
 proc shield_line {net x y1 y2 ties} {
     paint_rect m3 [expr {$x - 0.17}] [expr {$y1 - 0.17}] [expr {$x + 0.17}] [expr {$y2 + 0.17}]
     foreach y $ties {
@@ -105,7 +105,7 @@ set rb_count [expr {$rb_segments + $rb_dummies}]
 # Coupling between the two groups raised the supply transfer of IP sixfold, and a vdd line
 # beside nc or open field beside pg still raised it (review finding R11). The lines
 # shield_vss, shield_pg and shield_edge are shields, drawn apart from the tracks.
-set spine_nets {rb d1 d2 ng su nc shield_vss vdd pg shield_pg pc a1 a2 shield_edge}
+set spine_nets {rb d1 d2 ng nc shield_vss vdd pg shield_pg pc a1 a2 shield_edge}
 set spine_x0 [expr {$rb_x0 + ($rb_count - 1) * $rb_pitch + 1.3}]
 spine $spine_nets $spine_x0
 set rows_x0 [expr {$spine_x0 + 0.7 * [llength $spine_nets] + 1.0}]
@@ -129,7 +129,8 @@ set y_vss [dict get $pair_tracks vss]
 set y_ng [gate_bus xpair $pair_roles {mn1 mn2} ng]
 
 # Channel above the pair row, for the gates of the cascode row
-channel c1 [expr {$y_ng + 0.6}] {ng su nc}
+# Leave a free track between ng and nc, whose coupling slows the release of the zero state
+channel c1 [expr {$y_ng + 0.6}] {ng free nc}
 
 # Place the cascode and start-up row
 # Turn the gates down, so that pg leaves MNC2 and MNI in the channel above, next to the
@@ -153,15 +154,13 @@ place xmns nfet [size mns w] [size mns l] $x [expr {$cascode_y + ($cascode_w - [
 lift xmns ng $y_c1_ng
 lift xmnc1 nc $y_c1_nc
 lift xmnc2 nc $y_c1_nc
-lift xmni su $y_c1_su
 
 # Channel above the cascode row, pg between vdd tracks and vss at the top
 set row2_top [lindex $terminal(xmnc1,d) 3]
-channel c2 [expr {$row2_top + 0.6}] {vdd_low pg vdd_high d2 d1 ng su vss}
+channel c2 [expr {$row2_top + 0.6}] {vdd_low pg vdd_high d2 d1 ng vss}
 
 # Wire the strips of the cascode and start-up row
-drop xmns s vss $y_c2_vss
-drop xmns d su $y_c2_su
+drop xmns d vss $y_c2_vss
 drop xmnc1 s d1 $y_c2_d1
 drop xmnc1 d ng $y_c2_ng
 drop xmnc2 s d2 $y_c2_d2
@@ -170,6 +169,17 @@ drop xmnc2 d pg $y_c2_pg
 # Take pg from the left strip of MNI, beside MNC2, and vss from the right one
 drop xmni s pg $y_c2_pg
 drop xmni d vss $y_c2_vss
+
+# Take su from the left strip of MNS, where its metal3 line passes
+lassign [centre $terminal(xmns,s)] su_x su_low
+via1 $su_x $su_low
+via2 $su_x $su_low
+
+# Join the gate of MNI to that strip on metal2, across the strips of MNC1
+lassign [centre $terminal(xmni,g)] gate_x gate_y
+via1 $gate_x $gate_y
+paint_rect m2 [expr {$gate_x - 0.16}] [expr {$gate_y - 0.13}] [expr {$su_x + 0.16}] [expr {$gate_y + 0.13}]
+paint_rect m2 [expr {$su_x - 0.16}] [expr {$gate_y - 0.13}] [expr {$su_x + 0.16}] $su_low
 
 # Run vdd on both sides of pg as far as pg reaches, tied by the vdd spine line
 lassign $track(pg,$y_c2_pg) - pg_end
@@ -254,11 +264,8 @@ puts "ptat_core: placing the PMOS rows"
 set nwell_bottom [expr {$nmos_top + 0.5 + 1.6}]
 set pring_bottom [expr {$nwell_bottom + 0.4}]
 
-# Channel below the PMOS cascode row, su under vdd
-# Keep su in the well. Its coupling to vdd barely moves the supply transfer, and in the
-# simulator it lifts su on a rising rail at ss_cold, where the leakages that should lift it
-# lie under the floor of the simulator.
-channel p [expr {$pring_bottom + 0.9}] {su vdd pc a1 a2 pg}
+# Channel below the PMOS cascode row
+channel p [expr {$pring_bottom + 0.9}] {vdd pc a1 a2 pg}
 set prow2_bottom [expr {$y_p_pg + 0.55}]
 
 # Place the PMOS cascodes and the leaker
@@ -271,8 +278,13 @@ place xmpc2 pfet [size mpc2 w] [size mpc2 l] $x $pc_y
 set x [expr {$x + $pc_l + 1.6}]
 place xmpc1 pfet $pc_w $pc_l $x $pc_y
 
-# Put MPL at the end of the row, so that its su drain faces no PMOS-side strip
-set x [expr {$x + $pc_l / 2.0 + [size mpl l] / 2.0 + 1.6}]
+# Put MPL at the end of the row, so that its su drain faces no PMOS-side strip, with that
+# drain above the su strip of MNS
+set mpl_x [expr {$su_x - [size mpl l] / 2.0 - 0.145}]
+if {$mpl_x < $x + $pc_l / 2.0 + [size mpl l] / 2.0 + 1.6} {
+    error "MPL is too long for its drain to sit above the su strip of MNS"
+}
+set x $mpl_x
 place xmpl pfet [size mpl w] [size mpl l] $x [expr {$prow2_bottom + [size mpl w] / 2.0 + 0.18}]
 
 # Wire the PMOS cascode row
@@ -292,8 +304,30 @@ foreach x [list [expr {$ng_x - 0.7}] [expr {$ng_x + 0.7}]] {
 
 # Wire MPL, its gate tied to its vdd source
 drop xmpl s vdd $y_p_vdd
-drop xmpl d su $y_p_su
 tie_diode xmpl
+
+# Run su on metal3 from the channel under the cascode row up along the drain of MPL
+# At -40 C the leakage of MPL lies under the floor of the simulator, so on a rail rising from
+# zero su rises only by its coupling to vdd against that to the nets that rest at zero. On long
+# tracks beside ng and vss, su stayed too low for the loop to start within the row core_startup.
+lassign $terminal(xmpl,d) - drain_bottom - drain_top
+set su_high [expr {$drain_bottom + 0.2}]
+set line_bottom [expr {$y_c1_nc + 0.6}]
+set line_top [expr {$drain_top - 0.2}]
+via1 $su_x $su_high
+via2 $su_x $su_high
+paint_rect m3 [expr {$su_x - 0.17}] [expr {$line_bottom - 0.17}] [expr {$su_x + 0.17}] [expr {$line_top + 0.17}]
+
+# Run nc beside su on the right over its whole length, and on the left up to the channel
+# above the cascode row, with vdd on the left from there up
+# nc jumps first when the loop leaves a held zero state, so it lifts su and MNI drives harder.
+# With vdd on both sides instead, the release took twice as long at ss_cold and 3.8 V, and
+# the loop started at most 1.3 us sooner after a ramp.
+set left [expr {$su_x - 0.7}]
+set right [expr {$su_x + 0.7}]
+shield_line nc $right $y_c1_nc $line_top [list $y_c1_nc]
+shield_line nc $left $y_c1_nc [expr {$y_c2_vss - 1.0}] [list $y_c1_nc]
+shield_line vdd $left [expr {$y_c2_vss - 0.3}] $line_top [list $y_p_vdd]
 
 # Channel above the PMOS cascode row, vdd between pc and the mirror gates
 set prow2_top [expr {$pc_y + $pc_w / 2.0 - 0.18 + 0.435}]
@@ -384,7 +418,7 @@ draw_tracks
 port_label vdd m1 [expr {$well_left + 0.65}] [expr {$pring_top - 0.25}] 1
 port_label vss m1 0.25 0.25 2
 spine_ports {pg pc nc ng rb} 3
-spine_label su 0
+port_label su m3 $su_x $su_high 0
 
 write_views ptat_core
 quit -noprompt
