@@ -125,7 +125,7 @@ Three benches measure the start-up on the extracted netlist, and `signoff run` j
 | core_ramp | ramps the rail from an all-zero state in 1, 10, 100 or 1000 us and prints the time from the end of the ramp until IP stays above 90 % | core_startup, at most 10 us |
 | core | steps the running cell's rail from 2.6 V to 3.8 V in 1 us and back, and prints the largest excursion of IP and the time until it is back within 2 % | reported only |
 
-The release and ramp figures come from `signoff run signoff/bias_ref.toml` on the extracted netlist, in the clean-clone CI run of the commit that added the core's CTAT branch on the PNP. That commit also made the ramp bench start from a true zero state; the release figures are the same as in the runs before it. Held, IP is 2.0 to 4.3 pA at every corner.
+The figures below are those of the hand-sized cell for 100 nA. The section Start-up node, under Layout, gives those of the cell drawn from the tool's sizing. The release and ramp figures come from `signoff run signoff/bias_ref.toml` on the extracted netlist, in the clean-clone CI run of the commit that added the core's CTAT branch on the PNP. That commit also made the ramp bench start from a true zero state; the release figures are the same as in the runs before it. Held, IP is 2.0 to 4.3 pA at every corner.
 
 | Corner | Release at 2.6 V (us) | Release at 3.8 V (us) | t90, 1 us ramp (us) | t90, 10 us ramp (us) | t90, 100 and 1000 us ramps (us) |
 |---|---|---|---|---|---|
@@ -161,7 +161,7 @@ In the old cell the rising step coupled through MCS into su and fired MNI, which
 | NMOS cascodes and start-up | one row of MNC2, MNI, MNC1 and MNS with their gates facing down |
 | Cascode bias | the cell cascode_bias, right of the NMOS cascode row inside the p-tap ring of the core |
 | PMOS cascodes and leaker | one row of MPC2, MPC1 and MPL |
-| Wiring | metal1 at the devices, metal2 tracks in channels between the rows, one metal3 line per net in a spine beside RB with shield lines of vss and vdd, and ng on metal3 straight down from MPC1 |
+| Wiring | metal1 at the devices, metal2 tracks in channels between the rows, one metal3 line per net in a spine beside RB with shield lines of vss and vdd, ng on metal3 straight down from MPC1, and su on metal3 from the NMOS cascode row up to MPL between lines of nc and vdd |
 
 RB starts at the top of its first segment. With an even count of segments its far end lies at the top as well, and with an odd count, as in this sizing, at the bottom. The script ties the far end and the dummy segments to the ring on either side. The p-tap rings, the core's around the NMOS devices and RB and the cascode bias's around its NMOS column, are the only ties of the substrate, all to vss. An n-tap ring in the core's n-well holds the PMOS devices of the core, the cascode bias has its own n-well and n-tap ring, and both rings are tied to vdd. The core's n-well starts inside the spine, between its vss and vdd lines, so that the NMOS-side spine lines run over the substrate and the PMOS-side ones over the well. Dummies have gate, source and drain on their supply. Every port is labelled on metal. The start-up node carries the label su, so a bench can probe it under a layout fault. The other end of RB is vss.
 
@@ -182,21 +182,22 @@ In the core, the vss track at the top of the channel above the NMOS cascode row 
 
 ### Order of the tracks
 
-No track of a PMOS-side net (pg, pc, a1, a2) runs beside a track of an NMOS-side net (ng, nc, rb, su, d1, d2) without a supply track between them. The supply beside a net is its own side's where the layout allows, vss beside an NMOS-side net and vdd beside a PMOS-side net, and NMOS-side wiring leaves the n-well by the shortest way. In the first layout, nc ran beside a2 in the mirror row, and pg beside su both in a channel and in the spine, which put 15.3 fF between the two sides and raised the supply transfer of IP at 100 kHz six times (review finding R11). The tracks now run as follows, from the bottom up, and the spine from left to right.
+No track of a PMOS-side net (pg, pc, a1, a2) runs beside a track of an NMOS-side net (ng, nc, rb, su, d1, d2) without a supply track between them. The supply beside a net is its own side's where the layout allows, vss beside an NMOS-side net and vdd beside a PMOS-side net, and NMOS-side wiring leaves the n-well by the shortest way. In the first layout, nc ran beside a2 in the mirror row, and pg beside su both in a channel and in the spine, which put 15.3 fF between the two sides and raised the supply transfer of IP at 100 kHz six times (review finding R11). The start-up node su is the one NMOS-side net with vdd beside it, for the reason that the section Start-up node gives. The tracks now run as follows, from the bottom up, and the spine and the start-up lines from left to right.
 
 | Place | Order |
 |---|---|
 | Inside the pair row | vss, rb, d2, d1, and the ng gate bus above |
-| Channel above the pair row | ng, su, nc |
-| Channel above the NMOS cascode row | vdd, pg, vdd, d2, d1, ng, su, vss |
+| Channel above the pair row | ng, a free track, nc |
+| Channel above the NMOS cascode row | vdd, pg, vdd, d2, d1, ng, vss |
+| Start-up lines, on metal3 from the channel above the pair row up to the drain of MPL | nc up to the channel above the NMOS cascode row and vdd from there up, su, nc |
 | From the PMOS cascode row down | ng on metal3 from the drain of MPC1 to its track above the NMOS cascode row, between two vss lines |
-| Channel below the PMOS cascode row | su, vdd, pc, a1, a2, pg |
+| Channel below the PMOS cascode row | vdd, pc, a1, a2, pg |
 | Channel above the PMOS cascode row | pc, vdd |
 | Mirror row | vdd on metal1 and the pg gate bus below, a2, a1 and vdd inside the row |
 | Above the n-well | vss, then nc, which rises from the drain of MP3 over the n-tap ring |
-| Spine | rb, d1, d2, ng, su, nc, vss, vdd, pg, vdd, pc, a1, a2, vdd |
+| Spine | rb, d1, d2, ng, nc, vss, vdd, pg, vdd, pc, a1, a2, vdd |
 
-Inside the cascode bias, nc and pc meet only at MN31, whose gate is nc and whose drain is pc. Summed over the C lines of the netlist that `signoff run signoff/bias_ref.toml --only drc,lvs,pex` extracts, the signal nets of the two sides share 2.04 fF, and the signal nets of each side and the other side's supply 8.41 fF. The layout before this change, at commit 03ea088, gave 2.35 fF and 16.79 fF. The largest pairs were nc to vdd at 8.25 fF, su to vdd at 2.76 fF and pg to vss at 1.87 fF, and are now su to vdd at 3.14 fF, pc to vss at 1.50 fF and pg to vss at 1.17 fF.
+Inside the cascode bias, nc and pc meet only at MN31, whose gate is nc and whose drain is pc. Summed over the C lines of the netlist that `signoff run signoff/bias_ref.toml --only drc,lvs,pex` extracts, the signal nets of the two sides share 1.94 fF, and the signal nets of each side and the other side's supply 8.72 fF. The layout of commit 03ea088, before the shield lines, gave 2.35 fF and 16.79 fF, and that of commit f39c495, before su took its own lines, 2.01 fF and 8.40 fF. The largest pairs were nc to vdd at 8.25 fF, su to vdd at 2.76 fF and pg to vss at 1.87 fF at commit 03ea088, and are now su to vdd at 3.00 fF, pc to vss at 1.53 fF, nc to vdd at 1.41 fF and pg to vss at 1.21 fF.
 
 #### Supply transfer
 
@@ -210,15 +211,17 @@ The supply transfer from vdd to IP at 100 kHz comes from the bench core. The tab
 | ss_cold_res_low | 3.70 | 21.13 | 8.44 | 2.28 |
 | ff_hot_res_high | 2.78 | 16.25 | 6.11 | 2.20 |
 
-For the tool's sizing, at about 53 nA, the figures come from `signoff sim signoff/bias_ref.toml core --corner CORNER`, with `--schematic` for the schematic. The layout before is that of commit 03ea088, with the cascode bias as a subcell.
+For the tool's sizing, at about 53 nA, the figures come from `signoff sim signoff/bias_ref.toml core --corner CORNER`, with `--schematic` for the schematic. The layout of commit 03ea088 has the cascode bias as a subcell, that of commit f39c495 adds the shield lines that the next section lists, with su in the channels and the spine, and the layout now gives su its own lines. The figures of the schematic, of commit f39c495 and of the layout now come from runs at every locked corner without `--corner`.
 
-| Corner | Schematic (%/V) | Layout before (%/V) | Layout now (%/V) | Now against schematic |
-|---|---|---|---|---|
-| tt | 5.58 | 14.83 | 11.51 | 2.06 |
-| ss_cold | 9.08 | 25.09 | 18.90 | 2.08 |
-| ff_hot | 3.63 | 9.21 | 7.21 | 1.98 |
+| Corner | Schematic (%/V) | Commit 03ea088 (%/V) | Commit f39c495 (%/V) | Layout now (%/V) | Now against schematic |
+|---|---|---|---|---|---|
+| tt | 5.57 | 14.83 | 11.50 | 11.44 | 2.05 |
+| ss_cold | 9.08 | 25.09 | 18.90 | 18.82 | 2.07 |
+| ff_hot | 3.64 | 9.21 | 7.21 | 7.17 | 1.97 |
+| ss_cold_res_low | 6.75 | not run | 14.08 | 14.02 | 2.08 |
+| ff_hot_res_high | 5.06 | not run | 9.99 | 9.94 | 1.96 |
 
-The aim is the extracted figure within twice the schematic's. The layout now meets it at ff_hot and misses it by 3 to 4 % at tt and ss_cold. The same runs give IP of 53.07 nA at tt, 36.29 nA at ss_cold and 81.57 nA at ff_hot, against 53.07, 36.29 and 81.59 nA before, and the largest 50 mV slope is unchanged at 0.136, 0.150 and 0.138 %/V. At 10 Hz the extracted and schematic figures agree within 1 %, so the DC row line cannot see the transfer.
+The aim is the extracted figure within twice the schematic's. The layout now meets it at ff_hot and misses it by 2.6 % at tt and 3.7 % at ss_cold. The same runs give IP of 53.07 nA at tt, 36.29 nA at ss_cold and 81.57 nA at ff_hot, against 53.07, 36.29 and 81.59 nA at commit 03ea088, and the largest 50 mV slope is unchanged at 0.136, 0.150 and 0.138 %/V. At 10 Hz the extracted and schematic figures agree within 1 %, so the DC row line cannot see the transfer.
 
 #### Where the gap comes from
 
@@ -227,7 +230,7 @@ Runs outside the project's benches, with ngspice and the kit's models in the ben
 The layout now differs from the one before in these points.
 
 - A vss line lies between nc and the vdd line of the spine, a vdd line on the other side of pg, and a vdd line beside a2 at the edge of the spine.
-- The n-well starts between the vss and vdd lines of the spine, so that ng, su and nc rise over the substrate.
+- The n-well starts between the vss and vdd lines of the spine, so that ng, su and nc rise over the substrate. su has since left the spine.
 - nc leaves the drain of MP3 over the n-tap ring to a track above the well, with a vss track between it and the well.
 - ng runs from the drain of MPC1 straight down on metal3 to its track above the NMOS cascode row, between two vss lines, and no longer along the channel in the well.
 - A vdd line of metal1 runs under the gate bus of the mirror.
@@ -236,21 +239,31 @@ Magic assigns a share of the capacitance of wiring inside the n-well to the subs
 
 Part of the gap is not wiring. The schematic's devices carry no junction areas, and the extracted netlist with every wiring capacitor taken out still gives 8.19 %/V at tt, 13.72 %/V at ss_cold and 5.03 %/V at ff_hot, 1.38 to 1.51 times the schematic. These junctions are physical and needed. The drain of MNC2 is pg on the substrate, 1.16 um2 with 8.58 um of edge, and its junction alone is worth 1.75 %/V at tt. The drain of MPC1, ng in the n-well, is worth 0.44 %/V, and that of MNI, pg again, 0.25 %/V. The wiring now adds 3.3 %/V at tt, against 6.6 %/V before. Of this, pg to vss is 1.17 fF worth 2.0 %/V. A Magic extraction outside the benches, with pg cut at its spine line, puts about 0.47 fF of it on the metal of the drains of MNC2 and MNI over the substrate, about 0.37 fF on the gate contacts of the mirror and about 0.15 fF on the pg spine line over the NMOS region. nc to pg is 0.45 fF worth 0.80 %/V, most of it between gate and drain metal inside MNC2, whose gate is nc and drain pg, and inside MP3, whose gate is pg and drain nc.
 
-Two further steps were tried and not kept. A layout that took pg straight up from MNC2 and MNI on metal3, with no track in the channel and no spine line, shared only 7.3 fF between the two sides, signal and supply nets together, but gave 11.84 %/V at tt, because it also lost the 0.56 fF between d2 and the vdd track beside pg that lower the transfer. Taking su out of the well as well as ng lowered su to vdd from 2.76 to 1.44 fF, worth only about 0.05 %/V, and left the cell at zero for the whole 50 us after every ramp of the bench core_ramp at ss_cold. In the simulator at -40 C the leakages that should lift su lie under the floor of the simulator (see Open findings), so on a rising rail su rises only through its coupling to vdd. su therefore keeps its track in the well.
+Two further steps were tried and not kept. A layout that took pg straight up from MNC2 and MNI on metal3, with no track in the channel and no spine line, shared only 7.3 fF between the two sides, signal and supply nets together, but gave 11.84 %/V at tt, because it also lost the 0.56 fF between d2 and the vdd track beside pg that lower the transfer. Taking su out of the well as well as ng lowered su to vdd from 2.76 to 1.44 fF, worth only about 0.05 %/V, and left the cell at zero for the whole 50 us after every ramp of the bench core_ramp at ss_cold. In the simulator at -40 C the leakages that should lift su lie under the floor of the simulator (see Open findings), so on a rising rail su rises only through its coupling to vdd. su therefore kept its track in the well, until it took the lines that the section Start-up node describes.
 
 Drawing MNC2 as two fingers that share the pg drain would halve its drain junction. The extracted netlist with MNC2 as two devices of 2 um sharing a drain of 0.58 um2, in a run outside the benches, gave 10.51 %/V at tt, 17.39 %/V at ss_cold and 6.67 %/V at ff_hot, 1.84 to 1.92 times the schematic. A layout draws one device for each unit of the sizing, so this needs MNC2 as two units of 2 um in the sizing, and is left open.
 
-#### Start-up of the new layout
+#### Start-up node
 
-The benches core_release and core_ramp ran on the extracted netlist with `signoff sim signoff/bias_ref.toml core_release --corner CORNER` and the same for core_ramp, before and after this change.
+su runs on metal3 from the channel above the pair row straight up to the drain of MPL. On the way a via stack joins it to the left strip of MNS, and a metal2 line from the gate of MNI, across the strips of MNC1, joins that strip. An nc line runs beside su on the right over its whole length, and on the left up to the channel above the NMOS cascode row. A vdd line runs on its left from there up. su has no track in a channel and no line in the spine.
 
-| Corner | Release at 2.6 / 3.8 V, before (us) | Release at 2.6 / 3.8 V, now (us) | t90 for ramps of 1, 10, 100, 1000 us, before (us) | Same, now (us) |
+On a rail that rises from zero, the loop and MNS are off. At -40 C the leakage of MPL lies under the floor of the simulator, so su rises only by the division of its capacitance between vdd and the nets that rest at zero. At commit f39c495 su ran in three channels and the spine beside ng, nc and a vss track, and its wiring put 3.14 fF on vdd against 11.47 fF on vss, ng and nc. su reached 0.85 V at the end of a 1 us ramp at ss_cold, against 1.78 V in the schematic, and MNI pulled pg down too slowly for the row core_startup. The lines now put 3.00 fF on vdd against 0.97 fF on vss and 0.26 fF on ng, and su reaches 1.66 V. These voltages come from a copy of the deck core_ramp with a probe of su, run outside the benches on the netlists of `signoff sim signoff/bias_ref.toml core_ramp --corner ss_cold`, with and without `--schematic`.
+
+The nc lines serve the release of a held zero state. When the switches let go, nc jumps first, and its 3.65 fF to su lift su, so MNI drives harder. A first version of this layout, with vdd lines on both sides of su, no nc beside it and no free track between ng and nc, reached 90 % at most 1.3 us sooner after a ramp, but took 6.11 us and 19.16 us to release at ss_cold, 1.6 and 2.1 times the figures below. On a ramp nc rests at zero like ng, but with su clear of vss and ng its coupling to nc costs little.
+
+The benches core_ramp and core_release ran on the extracted netlist with `signoff sim signoff/bias_ref.toml core_ramp` and `signoff sim signoff/bias_ref.toml core_release` at every locked corner, at commit f39c495 and now.
+
+| Corner | Release at 2.6 / 3.8 V, f39c495 (us) | Release at 2.6 / 3.8 V, now (us) | t90 for ramps of 1, 10, 100, 1000 us, f39c495 (us) | Same, now (us) |
 |---|---|---|---|---|
-| tt | 3.06 / 5.81 | 3.00 / 5.80 | 4.06, 1.90, 0, 0 | 4.09, 1.88, 0, 0 |
-| ss_cold | 3.82 / 8.68 | 3.83 / 8.62 | 19.26, 18.71, 13.56, 0 | 18.30, 17.75, 12.72, 0 |
-| ff_hot | 3.13 / 4.35 | 3.11 / 4.34 | 3.99, 0, 0, 0 | 4.00, 0, 0, 0 |
+| tt | 3.00 / 5.80 | 3.08 / 5.96 | 4.10, 1.88, 0, 0 | 3.58, 0, 0, 0 |
+| ss_cold | 3.83 / 8.62 | 3.83 / 9.13 | 18.30, 17.75, 12.72, 0 | 3.72, 1.30, 0, 0 |
+| ff_hot | 3.11 / 4.34 | 3.12 / 4.40 | 4.00, 0, 0, 0 | 3.59, 0, 0, 0 |
+| ss_cold_res_low | 3.06 / 6.20 | 3.10 / 6.42 | 16.50, 15.95, 10.74, 0 | 3.03, 0.63, 0, 0 |
+| ff_hot_res_high | 3.70 / 5.67 | 3.74 / 5.74 | 3.73, 0.80, 0, 0 | 3.50, 0, 0, 0 |
 
-At ss_cold the ramps of 1, 10 and 100 us miss the 10 us of the row core_startup, on the layout before as on this one. The schematic reaches 90 % before the end of every ramp there.
+Every ramp at every corner now reaches 90 % within 3.8 us of its end, against the 10 us of the row core_startup. The release is up to 6 % slower than at commit f39c495, 9.13 us against 8.62 us at ss_cold and 3.8 V, where the row allows 50 us. In runs outside the benches on copies of the extracted netlist, each femtofarad of coupling on su, ng or nc moved the release by a few percent either way, and no layout tried matched the release of commit f39c495 at every corner while keeping every ramp under 5 us.
+
+In operation MNS holds su near vss, and on a rising step of the rail it has to carry the current that the coupling to vdd brings. On the rising step of the bench core, su now peaks at 332 mV at ss_cold, 200 mV at tt and 86 mV at ff_hot, against 229, 156 and 86 mV at commit f39c495. These peaks come from a copy of the deck core with a probe of su, run outside the benches on the netlists of `signoff sim signoff/bias_ref.toml core`. A DC sweep of MNI alone at ss_cold, with 2.6 V on its drain, finds its current under 1 pA above the floor of the simulator at 350 mV and first at 1 nA near 0.71 V, so MNI stays off. The excursions of IP on the step are those of commit f39c495 within 0.2 points, +30.1 % and -28.7 % at ss_cold against +30.1 % and -28.8 %.
 
 #### Size
 
@@ -258,10 +271,10 @@ At ss_cold the ramps of 1, 10 and 100 us miss the 10 us of the row core_startup,
 
 | Cell | Size | Area | Extracted wiring capacitance | LVS |
 |---|---|---|---|---|
-| ptat_core | 98.0 um by 43.3 um | 4242.0 um2 | 371.2 fF | 34 devices and 7 ports match |
+| ptat_core | 97.2 um by 42.7 um | 4153.3 um2 | 364.0 fF | 34 devices and 7 ports match |
 | cascode_bias | 23.1 um by 13.9 um | 320.9 um2 | 52.3 fF | 8 devices and 4 ports match |
 
-The same run on the layout before this change gave 95.8 um by 42.3 um, 4058.1 um2 and 401.0 fF for ptat_core. The hand-sized cell for 100 nA, with shorter RB segments and the bias drawn inline, was 92.2 um by 37.2 um, 3434.3 um2, with 368.7 fF.
+The same run gave 98.0 um by 43.3 um, 4242.0 um2 and 371.2 fF for ptat_core at commit f39c495, and 95.8 um by 42.3 um, 4058.1 um2 and 401.0 fF at commit 03ea088. The hand-sized cell for 100 nA, with shorter RB segments and the bias drawn inline, was 92.2 um by 37.2 um, 3434.3 um2, with 368.7 fF.
 
 ## Measured figures
 
@@ -295,7 +308,8 @@ Every bench voids its run when IP at the operating point is under 30 nA, so a lo
 ## Open findings
 
 - Below 125 C the zero state is decided by leakage under the simulator's floor. At tt the always-on leakage of MPL is 1.26 times that of MNS with a floor of 1 fS, and at -40 C the two are equal at the floor, so ngspice rests su at half the rail. MNI still injects there at every corner. Whether su rises as far in silicon at -40 C depends on the junction leakage of su, which the kit's model puts below the simulator's floor.
-- The supply transfer at 100 kHz of the layout is 2.06 times the schematic's at tt, 2.08 times at ss_cold and 1.98 times at ff_hot for the tool's sizing, against an aim of twice. The drain junction of MNC2 on pg is the largest single term. Drawing MNC2 as two units that share the drain would bring the figure to 1.84 to 1.92 times, but needs a change of the sizing (see Order of the tracks).
-- On a ramp of 1 to 100 us at ss_cold, the extracted cell takes 12.7 to 18.3 us to reach 90 %, against the 10 us of the row core_startup. The layout before this change took 13.6 to 19.3 us. In the simulator, su rises on a rising rail only through its coupling to vdd at -40 C.
+- The supply transfer at 100 kHz of the layout is 2.05 times the schematic's at tt, 2.07 times at ss_cold and 1.97 times at ff_hot for the tool's sizing, against an aim of twice. The drain junction of MNC2 on pg is the largest single term. Drawing MNC2 as two units that share the drain would bring the figure to 1.84 to 1.92 times, but needs a change of the sizing (see Order of the tracks).
+- In the simulator at -40 C, su rises on a rising rail only through its coupling to vdd, so the start after a ramp hangs on the wiring of su (see Start-up node). The release of a held zero state at ss_cold and 3.8 V takes 9.13 us, 6 % longer than at commit f39c495.
+- The operating point of the benches core and core_ramp at tt, which starts from `.nodeset v(ng)=0.74 v(nc)=1.11`, settles in a false state for some extracted netlists with the same devices and nets. Copies of the deck run outside the benches found IP at 0.05 nA with rb at 32 kV, the false state of review finding R16, for netlists that differed from a good one only in the order of the device lines or in one added capacitor of 2 aF. Several layouts of su that kept ng and nc apart in the spine gave such netlists. The same copies settle at 53.07 nA with `v(pg)=2.3` or `v(pc)=2.0` added to the nodeset. The netlist of the layout now settles correctly at every corner.
 - With the documented temperature coefficients applied, RB falls by about 20 % at 125 C. A run of the bench core_op on the schematic at ff_hot and 3.8 V with every RB segment shortened to 0.795 of its length raises IP from 154.6 nA to 195.0 nA (`test_startup_static_current_with_rb_at_125_c`). An earlier run outside the project's benches raised the core current from 472 nA to 595 nA. This is case C1 in `doc/design_review.rst`.
-- The cell is 96 um by 42 um. The left part of the n-well above RB holds no device, and neither does the NMOS region above the cascode bias, whose height RB sets.
+- The cell is 97 um by 43 um. The left part of the n-well above RB holds no device, and neither does the NMOS region above the cascode bias, whose height RB sets.
