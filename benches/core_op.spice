@@ -15,8 +15,10 @@ xsense_off sense_off 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 m=1
 vleak leak 0 {vdd / 2}
 xleak leak vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 m=1
 
-* The loop also rests at zero current, so the operating point starts from the running state
-.nodeset v(ng)=0.74 v(nc)=1.11
+* The loop also rests at zero current, so the operating point starts from the running state.
+* Set the PMOS lines too. With ng and nc alone, some extracted netlists of the same circuit settled
+* in the false state of review finding R16, with IP at 0.05 nA and rb at 32 kV.
+.nodeset v(ng)=0.74 v(nc)=1.11 v(pg)=2.17 v(pc)=1.86
 
 .control
 op

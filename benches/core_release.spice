@@ -15,8 +15,10 @@ shold_pg vdd pg hold 0 hold
 shold_ng ng 0 hold 0 hold
 .model hold sw vt=0.5 vh=0.1 ron=1k roff=1e15
 
-* The loop also rests at zero current, so the operating point starts from the running state
-.nodeset v(ng)=0.74 v(nc)=1.11
+* The loop also rests at zero current, so the operating point starts from the running state.
+* Set the PMOS lines too. With ng and nc alone, some extracted netlists of the same circuit settled
+* in the false state of review finding R16, with IP at 0.05 nA and rb at 32 kV.
+.nodeset v(ng)=0.74 v(nc)=1.11 v(pg)=2.17 v(pc)=1.86
 
 .control
 option method=gear

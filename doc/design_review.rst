@@ -82,7 +82,7 @@ This table follows the findings R1 to R9 of the design review of the bias refere
    * - R11
      - The supply transfer of IP at 100 kHz is 3.1 %/V in the schematic and 18.6 %/V in the extracted netlist at tt, because PMOS-side and NMOS-side tracks ran side by side with 15.3 fF between them.
      - moderate
-     - The tracks and the metal3 spine are ordered so that a supply track lies between every PMOS-side net and every NMOS-side net. The coupling between the two sides fell from 15.3 fF to 2.6 fF, and the extracted transfer from 5.6 to 6.1 times the schematic's to 2.2 to 2.3 times, against an aim of twice. For the PTAT core drawn from the tool's sizing, the layout of commit 03ea088 gave 14.83, 25.09 and 9.21 %/V at tt, ss_cold and ff_hot, 2.53 to 2.76 times the schematic. The largest term was not nc to vdd (8.25 fF, worth 1.1 %/V at tt) but pg to vss (1.87 fF, worth 3.2 %/V), because pg is the sensitive node. 1 fF from pg to vss, su or nc adds 1.7 %/V to the schematic's transfer at tt, and 1 fF from nc to vdd adds 0.07 %/V. Shield lines of vss beside the NMOS-side and of vdd beside the PMOS-side spine lines, the n-well edge inside the spine, nc taken over the n-well and ng straight down out of it now give 11.51, 18.90 and 7.21 %/V, 2.06, 2.08 and 1.98 times. The device junctions alone give 1.47 times at tt, and the drain junction of MNC2 on pg is the largest of them, worth 1.75 %/V. MNC2 as two units sharing that drain would give 1.84 to 1.92 times, which needs a change of the sizing.
+     - The tracks and the metal3 spine are ordered so that a supply track lies between every PMOS-side net and every NMOS-side net. The coupling between the two sides fell from 15.3 fF to 2.6 fF, and the extracted transfer from 5.6 to 6.1 times the schematic's to 2.2 to 2.3 times, against an aim of twice. For the PTAT core drawn from the tool's sizing, the layout of commit 03ea088 gave 14.83, 25.09 and 9.21 %/V at tt, ss_cold and ff_hot, 2.53 to 2.76 times the schematic. The largest term was not nc to vdd (8.25 fF, worth 1.1 %/V at tt) but pg to vss (1.87 fF, worth 3.2 %/V), because pg is the sensitive node. 1 fF from pg to vss, su or nc adds 1.7 %/V to the schematic's transfer at tt, and 1 fF from nc to vdd adds 0.07 %/V. Shield lines of vss beside the NMOS-side and of vdd beside the PMOS-side spine lines, the n-well edge inside the spine, nc taken over the n-well and ng straight down out of it gave 11.51, 18.90 and 7.21 %/V, 2.06, 2.08 and 1.98 times. With su moved off the channels for the start-up after a ramp, the bench core gives 11.44, 18.82 and 7.17 %/V, 2.05, 2.07 and 1.97 times. The device junctions alone give 1.47 times at tt, and the drain junction of MNC2 on pg is the largest of them, worth 1.75 %/V. MNC2 as two units sharing that drain would give 1.84 to 1.92 times, which needs a change of the sizing.
      - The figure transfer_100khz_pct_per_v of the bench core at every corner, schematic against extracted, in the PTAT core design note.
      - open
    * - R12

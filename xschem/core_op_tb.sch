@@ -71,8 +71,10 @@ C {lab_pin.sym} 740 450 1 0 {name=l24 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 680 500 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 740 550 3 0 {name=l26 sig_type=std_logic lab=leak}
 C {lab_pin.sym} 760 500 2 0 {name=l27 sig_type=std_logic lab=vdd}
-C {code_shown.sym} 0 900 0 0 {name=DECK only_toplevel=true value="* The loop also rests at zero current, so the operating point starts from the running state
-.nodeset v(ng)=0.74 v(nc)=1.11
+C {code_shown.sym} 0 900 0 0 {name=DECK only_toplevel=true value="* The loop also rests at zero current, so the operating point starts from the running state.
+* Set the PMOS lines too. With ng and nc alone, some extracted netlists of the same circuit settled
+* in the false state of review finding R16, with IP at 0.05 nA and rb at 32 kV.
+.nodeset v(ng)=0.74 v(nc)=1.11 v(pg)=2.17 v(pc)=1.86
 .control
 op
 let ip_na = abs(@m.xdut.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]) * 1e9

@@ -56,8 +56,10 @@ C {lab_pin.sym} 720 100 2 0 {name=l19 sig_type=std_logic lab=vdd}
 C {vsource.sym} 860 100 0 0 {name=vload value="1.0"}
 C {lab_pin.sym} 860 50 1 0 {name=l20 sig_type=std_logic lab=c2}
 C {lab_pin.sym} 860 150 3 0 {name=l21 sig_type=std_logic lab=0}
-C {code_shown.sym} 0 500 0 0 {name=DECK only_toplevel=true value="* The loop also rests at zero current, so the operating point starts from the running state
-.nodeset v(ng)=0.74 v(nc)=1.11
+C {code_shown.sym} 0 500 0 0 {name=DECK only_toplevel=true value="* The loop also rests at zero current, so the operating point starts from the running state.
+* Set the PMOS lines too. With ng and nc alone, some extracted netlists of the same circuit settled
+* in the false state of review finding R16, with IP at 0.05 nA and rb at 32 kV.
+.nodeset v(ng)=0.74 v(nc)=1.11 v(pg)=2.17 v(pc)=1.86
 .control
 option method=gear
 

@@ -8,8 +8,10 @@ xcopy1 c1 pg copy vdd <<mos:mp1>>
 xcopy2 c2 pc c1 vdd <<mos:mpc1>>
 vload c2 0 1.0
 
-* The loop also rests at zero current, so the operating point starts from the running state
-.nodeset v(ng)=<<node:ng>> v(nc)=<<node:nc>>
+* The loop also rests at zero current, so the operating point starts from the running state.
+* Set the PMOS lines too. With ng and nc alone, some extracted netlists of the same circuit settled
+* in the false state of review finding R16, with IP at 0.05 nA and rb at 32 kV.
+.nodeset v(ng)=<<node:ng>> v(nc)=<<node:nc>> v(pg)=<<node:pg>> v(pc)=<<node:pc>>
 
 .control
 

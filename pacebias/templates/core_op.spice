@@ -14,8 +14,10 @@ xsense_off sense_off 0 0 0 <<mos:mns>>
 vleak leak 0 {vdd / 2}
 xleak leak vdd vdd vdd <<mos:mpl>>
 
-* The loop also rests at zero current, so the operating point starts from the running state
-.nodeset v(ng)=<<node:ng>> v(nc)=<<node:nc>>
+* The loop also rests at zero current, so the operating point starts from the running state.
+* Set the PMOS lines too. With ng and nc alone, some extracted netlists of the same circuit settled
+* in the false state of review finding R16, with IP at 0.05 nA and rb at 32 kV.
+.nodeset v(ng)=<<node:ng>> v(nc)=<<node:nc>> v(pg)=<<node:pg>> v(pc)=<<node:pc>>
 
 .control
 op

@@ -311,18 +311,18 @@ The same bench on the schematic, `signoff sim signoff/bias_ref.toml core --schem
 
 The bench also prints the supply transfer at 10 Hz and 100 kHz, which Supply transfer under Layout compares with the schematic, and the excursions of IP on a rail step, which Release, ramps and rail steps gives.
 
-The project's own rows in `signoff/bias_ref.toml` judge these benches on the extracted netlist. The worst figures of core_ip and core_line below are from the run above, and those of core_startup and core_release from `signoff sim signoff/bias_ref.toml core_ramp` and `signoff sim signoff/bias_ref.toml core_release` at the same commit.
+The project's own rows in `signoff/bias_ref.toml` judge these benches on the extracted netlist. The worst figures of core_ip and core_line below are from the run above, and those of core_startup and core_release from `signoff sim signoff/bias_ref.toml core_ramp` and `signoff sim signoff/bias_ref.toml core_release` at the commit that sets pg and pc in the benches' nodesets, on the layout with su moved off the channels. That run gives the same IP as the run above to 0.01 %.
 
 | Row | Figure | Limit | Result |
 |---|---|---|---|
 | core_ip | core.ip_error_pct at tt | -10 to 10 % | -0.006 %, met |
 | core_line | core.slope_pct_per_v | -1 to 1 %/V | 0.178 %/V at ff_hot_res_high, met |
-| core_startup | core_ramp.t90_us, ramps of 1, 10, 100 and 1000 us | at most 10 us | missed at ss_cold and ss_cold_res_low, see Open findings |
-| core_release | core_release.release_us at 2.6 V and 3.8 V | at most 50 us | met at every corner and both supplies |
+| core_startup | core_ramp.t90_us, ramps of 1, 10, 100 and 1000 us | at most 10 us | 3.72 us at ss_cold with the 1 us ramp, met |
+| core_release | core_release.release_us at 2.6 V and 3.8 V | at most 50 us | 9.13 us at ss_cold and 3.8 V, met |
 
 ## How the benches measure
 
-`pacebias schematics` writes the benches core, core_op, core_ramp and core_release from their templates in `pacebias/templates/` and the sizing. The sizing gives the sizes of the copy and of the replicas, the starting values of ng and nc and the IP predicted at tt, and the topology gives the devices whose margins core_op prints. To change a bench, you edit its template and run `make schematics`.
+`pacebias schematics` writes the benches core, core_op, core_ramp and core_release from their templates in `pacebias/templates/` and the sizing. The sizing gives the sizes of the copy and of the replicas, the starting values of ng, nc, pg and pc and the IP predicted at tt, and the topology gives the devices whose margins core_op prints. To change a bench, you edit its template and run `make schematics`.
 
 The bench core reads IP through a cascoded copy of MP1 and MPC1 into a load at 1 V. It prints ip_error_pct, IP against the IP that the sizing predicts at tt, at every corner. The row core_ip reads it at tt only, so at the other corners the figure shows the spread of IP over process and temperature and is not an error.
 
