@@ -193,8 +193,8 @@ def test_nodeset_equals_the_prediction(sizing_data, written, name):
     assert len(cards) == 1
     found = {node: float(value) for node, value in NODESET.findall(cards[0])}
     nodes = data["predictions"]["tt"]["nodes"]
-    print(f"{name}: {found}, predicted {nodes['ng']} and {nodes['nc']}")
-    assert found == {"ng": round(nodes["ng"], 2), "nc": round(nodes["nc"], 2)}
+    print(f"{name}: {found}, predicted {[nodes[node] for node in ('ng', 'nc', 'pg', 'pc')]}")
+    assert found == {node: round(nodes[node], 2) for node in ("ng", "nc", "pg", "pc")}
 
 
 def test_core_compares_ip_with_the_prediction(sizing_data, written):
