@@ -35,6 +35,10 @@ The run needs the folder `~/.xschem`, which the Makefile creates, and fails when
 
 `pacebias netlist build/sizing/bias_ref.json --cell CELL` writes the same subcircuits from the topology, and without `--cell` the whole core as one flat subcircuit, which the tool's own benches read. The tests in `tests/test_schematic.py` compare xschem's netlist of every cell with the tool's, device for device, with the same names, nets, models, widths, lengths and unit counts, and the flattened `bias_core` of xschem with the flat netlist.
 
+## Benches
+
+`pacebias schematics` also writes the benches of the core. The benches core, core_op, core_ramp and core_release of ptat_core, and bias_core_ramp and bias_core_release of the whole core, are written twice from the templates in `pacebias/templates/`: as the plain ngspice decks in `benches/` that signoff runs, and as xschem testbenches `xschem/NAME_tb.sch` beside the schematics. The sizing gives the cell's instance, the sizes of the copies and replicas, the IP predicted at tt and the nodeset of ng, nc, pg and pc from the prediction at tt. A testbench draws the sources, the copies and the cell, and keeps the rest of the deck, with its control block, in a code block. It also holds the kit's corner and the parameters vdd and ramp_us, so that you can simulate it in xschem at tt. The tests in `tests/test_benches.py` netlist each testbench with xschem and compare its elements and control block with the plain deck. The deck `benches/ctat_loop.spice` is not a bench of its own but the part of the loop bench that `pacebias loop` completes, and it stays written by hand.
+
 ## Layout
 
 `make layout` runs one Magic script a cell under `layout/`, which reads the sizes from the sizing file and refuses a sizing that it cannot draw. Every script draws with the kit's device generators, matched devices interdigitated or common-centroid with dummies, resistors as serpentines of equal segments with a dummy segment at each side, a p-tap ring on vss as the only substrate tie, n-tap rings on the well's supply, and every port labelled on metal. Tracks of PMOS-side nets do not run beside NMOS-side nets without a supply track between them (review finding R11). ptat_core places cascode_bias as a subcell; the layout of both is described in `doc/ptat_core.md`.
@@ -112,13 +116,13 @@ Of the wiring capacitance in the extracted netlist of the commit that adds this 
 
 ## Sign-off of the cells
 
-`signoff run signoff/bias_ref.toml --only drc,lvs,pex` at the commit that writes the schematics from the trimmed sizing gave these results, with LVS against xschem's netlists:
+The clean-clone CI run of commit 9a7c2b2 (`.ci/run`, which runs `make check` and `signoff run signoff/bias_ref.toml`) gave these results, with LVS against xschem's netlists:
 
 | Cell | drc | lvs | pex | Area | Wiring capacitance |
 |---|---|---|---|---|---|
 | cascode_bias | pass | pass | pass | 320.9 um2 | 52.3 fF |
-| ptat_core | pass | pass | pass | 4058.1 um2 | 401.0 fF |
+| ptat_core | pass | pass | pass | 4153.3 um2 | 364.0 fF |
 | ctat_loop | pass | pass | pass | 5286.1 um2 | 292.1 fF |
 | summing_stage | pass | pass | pass | 1121.7 um2 | 176.5 fF |
 
-The area of ptat_core includes cascode_bias. The whole run of `make check` gives the same items in CI.
+The area of ptat_core includes cascode_bias. The same run passed the rebuilt check, which compares the committed schematics, symbols, testbenches and bench decks with the ones that the build wrote.
