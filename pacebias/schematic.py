@@ -5,7 +5,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from pacebias import kit
-
 from pacebias.netlist import (
     CELL_TOPOLOGIES, BipolarInstance, CellInstance, Group, MosDummy, MosInstance, NetlistError,
     ResistorDummy, ResistorInstance, Topology, _chain, _check_devices, _resistor_model, _subcells,
@@ -16,7 +15,6 @@ from pacebias.sizes import (
 
 VERSION = "v {xschem version=3.4.7 file_version=1.2}"
 KIT_LIBRARY = "sky130_fd_pr"
-PNP_DEVICES = ("pnp_05v5_W0p68L0p68", "pnp_05v5_W3p40L3p40")
 
 # Pins of the kit's symbols, unrotated
 PINS = {
@@ -170,9 +168,9 @@ def check(sizes: Sizes, cell: str):
                     raise SchematicError(f"{sizes.source}: res.{instance.name} needs at least one segment")
             elif isinstance(instance, BipolarInstance):
                 bipolar = sizes.bipolars[instance.name]
-                if bipolar.device not in PNP_DEVICES:
+                if bipolar.device not in kit.PNP_DEVICES:
                     raise SchematicError(f"{sizes.source}: bjt.{instance.name} is a {bipolar.device}, "
-                                         f"which is none of {', '.join(PNP_DEVICES)}")
+                                         f"which is none of {', '.join(kit.PNP_DEVICES)}")
 
 
 def _within(sizes: Sizes, name: str, key: str, value: float, minimum, maximum):
