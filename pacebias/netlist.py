@@ -278,7 +278,9 @@ def render(sizes: Sizes, topology: Topology | None = None, cell: str | None = No
 
     # Write each subcircuit
     for name, body in cells:
-        lines += ["", f".subckt {name} {' '.join(body.ports)}"]
+        lines.append("")
+        start = len(lines)
+        lines.append(f".subckt {name} {' '.join(body.ports)}")
         for group in body.groups:
             group_lines = []
             for instance in group.instances:
@@ -286,7 +288,7 @@ def render(sizes: Sizes, topology: Topology | None = None, cell: str | None = No
             if group_lines:
                 lines += ["", f"* {group.title}", *group_lines]
         lines += ["", f".ends {name}"]
-        _check_unique(sizes, lines[lines.index(f".subckt {name} {' '.join(body.ports)}"):])
+        _check_unique(sizes, lines[start:])
     return "\n".join(lines) + "\n"
 
 

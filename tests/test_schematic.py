@@ -196,3 +196,10 @@ def test_unknown_pnp_is_refused(sizes):
 def test_unknown_cell_is_refused(sizes):
     with pytest.raises(schematic.SchematicError, match="no schematic for cell 'nokit_cell'"):
         schematic.cell_schematic(sizes, "nokit_cell", SOURCE)
+
+
+def test_makefile_netlists_with_the_same_settings():
+    text = (ROOT / "Makefile").read_text()
+    found = re.search(r"^XSCHEM_SETTINGS := (.*)$", text, re.M)
+    assert found is not None, "the Makefile names no XSCHEM_SETTINGS"
+    assert found[1] == schematic.XSCHEM_SETTINGS

@@ -40,7 +40,7 @@ The command line is `pacebias`. It builds and queries the gm/ID tables, sizes th
 | `pacebias loop --bench` | sizing, tables, the SIGNOFF_* variables | the bench ctat_loop on the extracted reference |
 | `pacebias schematics build/sizing/bias_ref.json` | sizing | xschem schematics, symbols and testbenches in `xschem/`, and the plain bench decks in `benches/` |
 | `pacebias netlist build/sizing/bias_ref.json --out FILE` | sizing | the core as one flat SPICE subcircuit `bias_core`, or with `--cell` one cell with the cells it places |
-| `pacebias netlist SIZES.toml --out FILE` | sizes file | SPICE subcircuit of a cell sized by hand, such as `tests/cases/ptat_core.toml` |
+| `pacebias netlist SIZES.toml --out FILE` | sizes file | SPICE subcircuit of a cell whose sizes a sizes file gives, such as `tests/cases/ptat_core.toml` |
 | `pacebias sizes SIZES.toml --json FILE` | sizes file | the sizes as JSON |
 
 To change a bench, edit its template in `pacebias/templates/` and run `make schematics`. The placeholders in `<<` and `>>` take the cell's instance, the sizes of the replicas and the predicted node voltages from the sizing. Each testbench `xschem/NAME_tb.sch` also holds the kit's corner and the parameters `vdd` and `ramp_us`, so that you can simulate it in xschem at tt, while signoff runs the plain deck `benches/NAME.spice`.

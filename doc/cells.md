@@ -37,7 +37,7 @@ The run needs the folder `~/.xschem`, which the Makefile creates, and fails when
 
 ## Benches
 
-`pacebias schematics` also writes the benches of the core. The benches core, core_op, core_ramp and core_release of ptat_core, and bias_core_ramp and bias_core_release of the whole core, are written twice from the templates in `pacebias/templates/`: as the plain ngspice decks in `benches/` that signoff runs, and as xschem testbenches `xschem/NAME_tb.sch` beside the schematics. The sizing gives the cell's instance, the sizes of the copies and replicas, the IP predicted at tt and the nodeset of ng, nc, pg and pc from the prediction at tt. A testbench draws the sources, the copies and the cell, and keeps the rest of the deck, with its control block, in a code block. It also holds the kit's corner and the parameters vdd and ramp_us, so that you can simulate it in xschem at tt. The tests in `tests/test_benches.py` netlist each testbench with xschem and compare its elements and control block with the plain deck. The deck `benches/ctat_loop.spice` is not a bench of its own but the part of the loop bench that `pacebias loop` completes, and it stays written by hand.
+`pacebias schematics` also writes the benches of the core. The benches core, core_op, core_ramp and core_release of ptat_core, and bias_core_ramp and bias_core_release of the whole core, are written twice from the templates in `pacebias/templates/`: as the plain ngspice decks in `benches/` that signoff runs, and as xschem testbenches `xschem/NAME_tb.sch` beside the schematics. The sizing gives the cell's instance, the sizes of the copies and replicas, the IP predicted at tt and the nodeset of ng, nc, pg and pc from the prediction at tt. A testbench draws the sources, the copies and the cell, and keeps the rest of the deck, with its control block, in a code block. It also holds the kit's corner and the parameters vdd and ramp_us, so that you can simulate it in xschem at tt. The tests in `tests/test_benches.py` netlist each testbench with xschem and compare its elements and control block with the plain deck. The deck `benches/ctat_loop.spice` is not a bench of its own but the part of the loop bench that `pacebias loop` completes, so it is committed as it is and not written from a template.
 
 ## Layout
 

@@ -40,7 +40,7 @@ The start-up is static and has three devices, the sense device MNS, the leaker M
 
 ## Hand check of IP
 
-The tool sizes RB for the share of IP that it chooses and then trims it from one ngspice run of the schematic (Sizing of the core, under Trim). You can check the result by hand. In the EKV model, with the sources of both NMOS devices referred to the substrate, the pair and the mirror give
+The tool sizes RB for the share of IP that it chooses and then trims it from one ngspice run of the schematic (Sizing of the core, under Trim). The EKV model gives a check of the result. In that model, with the sources of both NMOS devices referred to the substrate, the pair and the mirror give
 
 IP * RB = UT * (F(IP / Ispec) - F(IP / (K * Ispec))), with F(i) = 2 ln(exp(sqrt(i)) - 1)
 
