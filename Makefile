@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 # fault, builds from its own files and not from the checkout that the editable install names.
 PACEBIAS := $(PYTHON) -m pacebias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CELLS := cascode_bias ptat_core ctat_loop summing_stage
+CELLS := cascode_bias ptat_core ctat_loop summing_stage mirror
 
 .PHONY: all check test tables tables-all bench-tables figures size views schematics check-views netlist layout signoff lock clean
 
@@ -49,7 +49,7 @@ size: $(SIZING)
 # sizing's sources. The trim corrects the tables' error, which a change of the drawing alone does not
 # move, so such a change remakes the views and keeps the sizing. Run make -B size after a change of
 # the topology.
-SIZING_SOURCES := $(addprefix pacebias/,core.py sizing.py trim.py predict.py kit.py spec.py tables.py sizes.py)
+SIZING_SOURCES := $(addprefix pacebias/,core.py mirror.py sizing.py trim.py predict.py kit.py spec.py tables.py sizes.py)
 
 $(SIZING): design/bias_ref.toml signoff/bias_ref.limits.toml $(SIZING_SOURCES) | tables
 	$(PACEBIAS) size $< --out $@
@@ -76,7 +76,7 @@ check-views: build/xschem/written
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_SETTINGS := set undo_type memory; set top_subckt 1; set lvs_netlist 1
 
-netlist: $(CELLS:%=build/netlist/%.spice) build/netlist/bias_core.spice
+netlist: $(CELLS:%=build/netlist/%.spice) build/netlist/bias_core.spice build/netlist/bias_ref.spice
 
 build/netlist/%.spice: build/xschem/written
 	@mkdir -p build/netlist $(HOME)/.xschem

@@ -177,9 +177,9 @@ def transistors(sizes: Sizes, cell: str) -> list[tuple[str, MosInstance, list[st
                 if isinstance(instance, CellInstance):
                     visit(CELL_TOPOLOGIES[instance.cell], f"{prefix}{instance.name}.")
                 elif isinstance(instance, MosInstance):
-                    mos = sizes.mos.get(instance.name)
+                    mos = sizes.mos.get(instance.sized)
                     if mos is None:
-                        raise BenchError(f"{sizes.source}: {cell} uses mos.{instance.name}, which the file lacks")
+                        raise BenchError(f"{sizes.source}: {cell} uses mos.{instance.sized}, which the file lacks")
                     count = len(_chain(instance.drain, instance.source, instance.name, mos.stack))
                     names = [instance.name] if count == 1 else [f"{instance.name}{i}" for i in range(1, count + 1)]
                     model = f"{KIT_PREFIX}{mos.device}"

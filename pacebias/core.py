@@ -175,7 +175,7 @@ def _vsb(value):
 _TABLES: dict = {}
 
 
-def _table(device, process, temp, folder) -> tables.Table:
+def load_table(device, process, temp, folder) -> tables.Table:
     key = (device, process, float(temp), str(folder))
     if key not in _TABLES:
         _TABLES[key] = tables.load(device, process, temp, folder)
@@ -188,7 +188,7 @@ class Models:
     def __init__(self, devices: dict[str, Mos], process: str, temp: float, folder="build/tables"):
         self.devices = {}
         for name, mos in {**devices, "load": LOAD}.items():
-            table = _table(mos.device, process, temp, folder)
+            table = load_table(mos.device, process, temp, folder)
             self.devices[name] = Transistor(mos, table.slice(mos.l, mos.w))
 
     def __getattr__(self, name) -> Transistor:

@@ -21,6 +21,12 @@ class MosInstance:
     source: str
     body: str
     channel: str
+    like: str = ""
+
+    @property
+    def sized(self) -> str:
+        """Name of the sizing entry that the device takes its size from"""
+        return self.like or self.name
 
 
 @dataclass(frozen=True)
@@ -199,7 +205,36 @@ OUTPUT_COPY = Group("MD and the output copy", (
     MosInstance("moc", "out", "nc", "do", "vss", "n"),
 ))
 
-# Core of the bias reference: the cells above, MD and one cascoded copy of it as the output
+OUTPUTS = 8
+OUTPUT_PORTS = tuple(f"out{index}" for index in range(1, OUTPUTS + 1))
+
+# Every sink takes the size of mo and every sink cascode that of moc. The dummies of the sink
+# row and of the cascode row have gate, source and drain on vss.
+MIRROR = Topology(
+    title="Distribution mirror",
+    ports=("vss", "nc", "sum") + OUTPUT_PORTS,
+    groups=(
+        Group("MD and its cascode", (
+            MosInstance("md", "dd", "sum", "vss", "vss", "n"),
+            MosInstance("mdc", "sum", "nc", "dd", "vss", "n"),
+        )),
+        Group("Sinks", tuple(
+            MosInstance(f"mo{index}", f"do{index}", "sum", "vss", "vss", "n", like="mo")
+            for index in range(1, OUTPUTS + 1)
+        )),
+        Group("Sink cascodes", tuple(
+            MosInstance(f"moc{index}", f"out{index}", "nc", f"do{index}", "vss", "n", like="moc")
+            for index in range(1, OUTPUTS + 1)
+        )),
+        Group("Dummies", (
+            MosDummy("dmo", "mo", "vss", "mirror_dummies"),
+            MosDummy("dmc", "moc", "vss", "mirror_dummies"),
+        )),
+    ),
+)
+
+# Core of the bias reference: the cells above, MD and one cascoded copy of it as the output.
+# The trim runs it, and the whole reference has the mirror in place of the copy.
 BIAS_CORE_CELLS = Topology(
     title="Core of the bias reference",
     ports=("vdd", "vss", "out"),
@@ -214,6 +249,17 @@ BIAS_CORE_CELLS = Topology(
             CellInstance("xsum", "summing_stage", SUMMING_STAGE.ports),
         )),
         OUTPUT_COPY,
+    ),
+)
+
+
+BIAS_REF = Topology(
+    title="Bias reference",
+    ports=("vdd", "vss") + OUTPUT_PORTS,
+    groups=BIAS_CORE_CELLS.groups[:3] + (
+        Group("Distribution mirror", (
+            CellInstance("xmirror", "mirror", MIRROR.ports),
+        )),
     ),
 )
 
@@ -244,14 +290,17 @@ CELL_TOPOLOGIES = {
     "ptat_core": PTAT_CORE,
     "ctat_loop": CTAT_LOOP,
     "summing_stage": SUMMING_STAGE,
+    "mirror": MIRROR,
     "bias_core": BIAS_CORE_CELLS,
+    "bias_ref": BIAS_REF,
 }
 
 # The netlist of the core is flat, as benches and the loop break read it, like an extracted netlist
-TOPOLOGIES = dict(CELL_TOPOLOGIES, bias_core=flatten(BIAS_CORE_CELLS, CELL_TOPOLOGIES))
+TOPOLOGIES = dict(CELL_TOPOLOGIES, bias_core=flatten(BIAS_CORE_CELLS, CELL_TOPOLOGIES),
+                  bias_ref=flatten(BIAS_REF, CELL_TOPOLOGIES))
 
-# Cells that the layout draws, below the top cell of the core
-CORE_CELLS = ("cascode_bias", "ptat_core", "ctat_loop", "summing_stage")
+# Cells that the layout draws, below the top cell
+CORE_CELLS = ("cascode_bias", "ptat_core", "ctat_loop", "summing_stage", "mirror")
 
 
 def render(sizes: Sizes, topology: Topology | None = None, cell: str | None = None) -> str:
@@ -320,7 +369,7 @@ def _check_devices(sizes: Sizes, cell: str, topologies: list[Topology], strict: 
         for group in topology.groups:
             for instance in group.instances:
                 if isinstance(instance, MosInstance):
-                    used["mos"].append(instance.name)
+                    used["mos"].append(instance.sized)
                 elif isinstance(instance, ResistorInstance):
                     used["res"].append(instance.name)
                 elif isinstance(instance, BipolarInstance):
@@ -343,10 +392,10 @@ def _check_devices(sizes: Sizes, cell: str, topologies: list[Topology], strict: 
             for instance in group.instances:
                 if not isinstance(instance, MosInstance):
                     continue
-                device = sizes.mos[instance.name].device
+                device = sizes.mos[instance.sized].device
                 if CHANNELS[device] != instance.channel:
                     raise NetlistError(
-                        f"{sizes.source}: mos.{instance.name} is a {device}, "
+                        f"{sizes.source}: mos.{instance.sized} is a {device}, "
                         f"but {cell} uses it as an {instance.channel}-channel device"
                     )
 
@@ -368,7 +417,7 @@ def _expand(instance, sizes: Sizes) -> list[str]:
     if isinstance(instance, CellInstance):
         return [f"{instance.name} {' '.join(instance.nets)} {instance.cell}"]
     if isinstance(instance, MosInstance):
-        return _mos_lines(instance, sizes.mos[instance.name])
+        return _mos_lines(instance, sizes.mos[instance.sized])
     if isinstance(instance, ResistorInstance):
         return _resistor_lines(instance, sizes.resistors[instance.name])
     if isinstance(instance, BipolarInstance):

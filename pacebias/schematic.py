@@ -149,14 +149,14 @@ def check(sizes: Sizes, cell: str):
     for group in topology.groups:
         for instance in group.instances:
             if isinstance(instance, MosInstance):
-                mos = sizes.mos[instance.name]
-                _within(sizes, f"mos.{instance.name}", "w", mos.w, MOS_W_MIN, None)
-                _within(sizes, f"mos.{instance.name}", "l", mos.l, MOS_L_MIN, MOS_L_MAX)
+                mos = sizes.mos[instance.sized]
+                _within(sizes, f"mos.{instance.sized}", "w", mos.w, MOS_W_MIN, None)
+                _within(sizes, f"mos.{instance.sized}", "l", mos.l, MOS_L_MIN, MOS_L_MAX)
                 if mos.device not in MOS_DEVICES:
-                    raise SchematicError(f"{sizes.source}: mos.{instance.name} is a {mos.device}, "
+                    raise SchematicError(f"{sizes.source}: mos.{instance.sized} is a {mos.device}, "
                                          f"which is none of {', '.join(MOS_DEVICES)}")
                 if mos.units < 1 or mos.stack < 1:
-                    raise SchematicError(f"{sizes.source}: mos.{instance.name} needs at least one unit "
+                    raise SchematicError(f"{sizes.source}: mos.{instance.sized} needs at least one unit "
                                          "and one device in its stack")
             elif isinstance(instance, ResistorInstance):
                 resistor = sizes.resistors[instance.name]
@@ -204,7 +204,7 @@ def _group_size(group: Group, sizes: Sizes) -> tuple[float, float]:
 
 def _instance_size(instance, sizes: Sizes) -> tuple[float, float]:
     if isinstance(instance, MosInstance):
-        return PITCH_X, PITCH_Y * sizes.mos[instance.name].stack
+        return PITCH_X, PITCH_Y * sizes.mos[instance.sized].stack
     if isinstance(instance, ResistorInstance):
         segments = sizes.resistors[instance.name].segments
         rows = -(-segments // SEGMENTS_PER_ROW)
@@ -230,7 +230,7 @@ def _draw_group(sheet: Sheet, group: Group, sizes: Sizes, x: float, y: float):
 
 def _draw_instance(sheet: Sheet, instance, sizes: Sizes, x: float, y: float):
     if isinstance(instance, MosInstance):
-        mos = sizes.mos[instance.name]
+        mos = sizes.mos[instance.sized]
         kind = "nfet" if instance.channel == "n" else "pfet"
         nets = _chain(instance.drain, instance.source, instance.name, mos.stack)
         names = [instance.name] if mos.stack == 1 else [f"{instance.name}{i}" for i in range(1, mos.stack + 1)]

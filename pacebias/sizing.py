@@ -5,7 +5,7 @@ import math
 from dataclasses import replace
 from pathlib import Path
 
-from pacebias import core, kit, trim
+from pacebias import core, kit, mirror, trim
 from pacebias.sizes import Bipolar, Cell, Layout, Mos, Resistor, Sizes
 
 CORE_CELL = "bias_core"
@@ -31,8 +31,12 @@ def size(specification, folder="build/tables", log=print, run_folder=Path("build
     log(f"size: the kit's PNP gives {same} VEB at tt, ss and ff, {1e3 * spread:.2f} mV apart at most "
         f"over the measured currents and temperatures")
 
-    # Place the share of IP, choose the cascode bias at that share, and place the share again
+    # Size MD and the sinks of the distribution mirror
     devices = core.base_devices()
+    sink = _size_mirror(spec, folder, log)
+    devices.update(md=replace(sink.sink, name="md"), mo=sink.sink)
+
+    # Place the share of IP, choose the cascode bias at that share, and place the share again
     design, curves, choice = _centre_share(devices, INITIAL_SHARE, drift_limit, spec, folder, log)
     devices = choose_bias(devices, design.share, spec, folder, log)
     design, curves, choice = choose_emitter(devices, design.share, drift_limit, spec, folder, log)
@@ -61,12 +65,17 @@ def size(specification, folder="build/tables", log=print, run_folder=Path("build
 
     # Check every corner at both ends of the supply
     predictions, headroom, startups, branches, icore, leaks = {}, {}, {}, {}, {}, {}
+    lines = {}
     for corner in spec.corners:
         for vdd in (spec.vdd_min, spec.vdd_max):
             m, solution = core.solve_design(design, core.conditions_at(corner, vdd=vdd), folder)
             core.check_headroom(m, solution, corner.name)
             found = core.check_startup(m, solution, corner.name)
+            line = lines.setdefault(corner.name, {"startup_us": None, "rout_gohm": []})
+            line["rout_gohm"].append(_round(1e-9 * mirror.output_resistance(m, solution)))
             if vdd == spec.vdd_min:
+                where = f"{corner.name} and {vdd:g} V"
+                line["startup_us"] = _round(1e6 * mirror.check_startup(m, solution, spec.outputs, where))
                 headroom[corner.name] = _least_margin(m, solution)
                 startups[corner.name] = found
                 branches[corner.name] = core.check_branch(m, solution, corner.name)
@@ -90,8 +99,23 @@ def size(specification, folder="build/tables", log=print, run_folder=Path("build
         f"RC {design.resistors['rc'].segments} x {design.resistors['rc'].l:g} um, at {spec.nominal.name} "
         f"IP {nominal['ip_na']:.2f} nA, IC {nominal['ic_na']:.2f} nA, output {nominal['iout_na']:.2f} nA")
     data = _to_json(spec, design, choice, drifts, predictions, headroom, startups, branches, icore, leaks)
+    data["mirror"] = {"gm_id": _round(sink.gm_id), "pair_error_pct": _round(100 * sink.pair_error),
+                      "pair_budget_pct": 100 * mirror.PAIR_BUDGET, "startup_budget_us": 1e6 * mirror.STARTUP_BUDGET_S,
+                      "corners": lines}
     data["trim"] = trimmed.record
     return data
+
+
+def _size_mirror(spec, folder, log) -> mirror.Choice:
+    """Size the sink at the typical corner, with its start-up budget at the slow, cold corner."""
+    slow = min((corner for corner in spec.corners if corner.process == "ss"), key=lambda corner: corner.temp,
+               default=None)
+    if slow is None:
+        raise core.SizingError(f"{spec.source}: reference.corners holds no slow corner for the mirror's start-up")
+    nominal = spec.nominal
+    typical = core.load_table(mirror.DEVICE, nominal.process, nominal.temp, folder)
+    cold = core.load_table(mirror.DEVICE, slow.process, slow.temp, folder)
+    return mirror.size(1e-9 * spec.iout_na, spec.outputs, typical, cold, log)
 
 
 INITIAL_SHARE = 0.28

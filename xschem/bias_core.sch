@@ -84,12 +84,12 @@ C {lab_pin.sym} 680 -10 0 0 {name=l19 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 680 10 0 0 {name=l20 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 680 30 0 0 {name=l21 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 680 50 0 0 {name=l22 sig_type=std_logic lab=sum}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1050 0 0 0 {name=md1 L=20 W=2 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1050 0 0 0 {name=md1 L=20 W=1 nf=1 mult=3 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1070 -50 1 0 {name=l23 sig_type=std_logic lab=dd}
 C {lab_pin.sym} 1010 0 0 0 {name=l24 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1070 50 3 0 {name=l25 sig_type=std_logic lab=md_1}
 C {lab_pin.sym} 1090 0 2 0 {name=l26 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1050 160 0 0 {name=md2 L=20 W=2 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1050 160 0 0 {name=md2 L=20 W=1 nf=1 mult=3 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1070 110 1 0 {name=l27 sig_type=std_logic lab=md_1}
 C {lab_pin.sym} 1010 160 0 0 {name=l28 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1070 210 3 0 {name=l29 sig_type=std_logic lab=vss}
@@ -99,12 +99,12 @@ C {lab_pin.sym} 1250 -50 1 0 {name=l31 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1190 0 0 0 {name=l32 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1250 50 3 0 {name=l33 sig_type=std_logic lab=dd}
 C {lab_pin.sym} 1270 0 2 0 {name=l34 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1410 0 0 0 {name=mo1 L=20 W=2 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1410 0 0 0 {name=mo1 L=20 W=1 nf=1 mult=3 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1430 -50 1 0 {name=l35 sig_type=std_logic lab=do}
 C {lab_pin.sym} 1370 0 0 0 {name=l36 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1430 50 3 0 {name=l37 sig_type=std_logic lab=mo_1}
 C {lab_pin.sym} 1450 0 2 0 {name=l38 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1410 160 0 0 {name=mo2 L=20 W=2 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1410 160 0 0 {name=mo2 L=20 W=1 nf=1 mult=3 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1430 110 1 0 {name=l39 sig_type=std_logic lab=mo_1}
 C {lab_pin.sym} 1370 160 0 0 {name=l40 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1430 210 3 0 {name=l41 sig_type=std_logic lab=vss}
