@@ -18,7 +18,7 @@ xleak leak vdd vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 m=1
 * The loop also rests at zero current, so the operating point starts from the running state.
 * Set the PMOS lines too. With ng and nc alone, some extracted netlists of the same circuit settled
 * in the false state of review finding R16, with IP at 0.05 nA and rb at 32 kV.
-.nodeset v(ng)=0.74 v(nc)=1.11 v(pg)=2.17 v(pc)=1.86
+.nodeset v(ng)=0.73 v(nc)=1.03 v(pg)=2.18 v(pc)=1.89
 
 .control
 op
@@ -55,15 +55,11 @@ let mnb1_margin_v = abs(@m.xdut.xbias.xmnb1.msky130_fd_pr__nfet_g5v0d10v5[vds]) 
 let mnb1_vsb_v = abs(@m.xdut.xbias.xmnb1.msky130_fd_pr__nfet_g5v0d10v5[vbs])
 let mnb2_margin_v = abs(@m.xdut.xbias.xmnb2.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xmnb2.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
 let mnb2_vsb_v = abs(@m.xdut.xbias.xmnb2.msky130_fd_pr__nfet_g5v0d10v5[vbs])
-let mnb3_margin_v = abs(@m.xdut.xbias.xmnb3.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xmnb3.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let mnb3_vsb_v = abs(@m.xdut.xbias.xmnb3.msky130_fd_pr__nfet_g5v0d10v5[vbs])
 let mn31_margin_v = abs(@m.xdut.xbias.xmn31.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xmn31.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
 let mn31_vsb_v = abs(@m.xdut.xbias.xmn31.msky130_fd_pr__nfet_g5v0d10v5[vbs])
 let mn32_margin_v = abs(@m.xdut.xbias.xmn32.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xmn32.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
 let mn32_vsb_v = abs(@m.xdut.xbias.xmn32.msky130_fd_pr__nfet_g5v0d10v5[vbs])
-let mn33_margin_v = abs(@m.xdut.xbias.xmn33.msky130_fd_pr__nfet_g5v0d10v5[vds]) - abs(@m.xdut.xbias.xmn33.msky130_fd_pr__nfet_g5v0d10v5[vdsat])
-let mn33_vsb_v = abs(@m.xdut.xbias.xmn33.msky130_fd_pr__nfet_g5v0d10v5[vbs])
-print mn1_margin_v mn1_vsb_v mn2_margin_v mn2_vsb_v mnc1_margin_v mnc1_vsb_v mnc2_margin_v mnc2_vsb_v mns_margin_v mns_vsb_v mni_margin_v mni_vsb_v mnb1_margin_v mnb1_vsb_v mnb2_margin_v mnb2_vsb_v mnb3_margin_v mnb3_vsb_v mn31_margin_v mn31_vsb_v mn32_margin_v mn32_vsb_v mn33_margin_v mn33_vsb_v
+print mn1_margin_v mn1_vsb_v mn2_margin_v mn2_vsb_v mnc1_margin_v mnc1_vsb_v mnc2_margin_v mnc2_vsb_v mns_margin_v mns_vsb_v mni_margin_v mni_vsb_v mnb1_margin_v mnb1_vsb_v mnb2_margin_v mnb2_vsb_v mn31_margin_v mn31_vsb_v mn32_margin_v mn32_vsb_v
 let mp1_margin_v = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vdsat])
 let mp1_vsb_v = abs(@m.xdut.xmp1.msky130_fd_pr__pfet_g5v0d10v5[vbs])
 let mp2_margin_v = abs(@m.xdut.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vds]) - abs(@m.xdut.xmp2.msky130_fd_pr__pfet_g5v0d10v5[vdsat])

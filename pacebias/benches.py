@@ -12,13 +12,19 @@ from pacebias.schematic import KIT_LIBRARY, PINS, PITCH_X, SHEET_WIDTH, Sheet, _
 from pacebias.sizes import MOS_DEVICES, Sizes
 
 TEMPLATES = resources.files("pacebias") / "templates"
-BENCHES = ("core", "core_op", "core_ramp", "core_release", "bias_core_ramp", "bias_core_release")
+BENCHES = ("core", "core_op", "core_ramp", "core_release", "bias_core_ramp", "bias_core_release",
+           "dc", "line", "temp", "startup", "mc", "rout", "ripple")
 
 # Placeholders of a template, <<kind>> or <<kind:name>>, which no SPICE or ngspice syntax uses
 PLACEHOLDER = re.compile(r"<<(.*?)>>")
 FORM = re.compile(r"^(\w+)(?::(\w+))?$")
+OUTPUT = re.compile(r"^out\d+$")
 # Kinds of placeholder, each with whether it takes a name
-KINDS = {"dut": True, "mos": True, "load": False, "node": True, "predicted": True, "probe": True, "margins": False}
+KINDS = {"dut": True, "mos": True, "load": False, "node": True, "predicted": True, "probe": True, "margins": False,
+         "loads": False, "outputs": False, "count": False, "running": False}
+
+# Nets of RB and RC that a bench reads to tell the running state from the zero state
+RESISTOR_NETS = ("rb", "rc")
 
 # Corner of the predictions that a bench takes, and the parameters of a simulation in xschem
 CORNER = "tt"
@@ -115,6 +121,35 @@ class Filler:
 
     def load(self) -> str:
         return f"{_mos_model(core.LOAD)} m={core.LOAD.units}"
+
+    def output_indices(self) -> list[str]:
+        ports = [port for port in CELL_TOPOLOGIES[self.cell].ports if OUTPUT.match(port)]
+        if not ports:
+            raise BenchError(f"the bench {self.bench} drives {self.cell}, which has no output")
+        return [port.removeprefix("out") for port in ports]
+
+    def loads(self) -> str:
+        lines = []
+        for index in self.output_indices():
+            lines += [f"vm{index} l{index} out{index} 0 ac 0", f"xload{index} l{index} l{index} rail rail {self.load()}"]
+        return "\n".join(lines)
+
+    def outputs(self) -> str:
+        return " ".join(self.output_indices())
+
+    def count(self) -> str:
+        return str(len(self.output_indices()))
+
+    def running(self) -> str:
+        # Compare voltages, as the current of a resistor in an extracted netlist cannot be probed. A
+        # resistor corner moves both by the same factor, under 15 %.
+        lines = ["* Void the run unless RB and RC each hold half the voltage that the tool predicts at tt"]
+        for net in RESISTOR_NETS:
+            least = float(self.node(net)) / 2
+            lines += [f"let {net}_v = v(xdut.{net})", f"print {net}_v", f"if {net}_v lt {least:g}",
+                      f'  echo "Error: {net.upper()} holds under {least:g} V, half its prediction, '
+                      'so the block rests at zero"', "end"]
+        return "\n".join(lines)
 
     def node(self, name: str) -> str:
         nodes = prediction(self.data, self.source).get("nodes", {})

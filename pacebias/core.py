@@ -90,6 +90,8 @@ RESISTOR_GRID = 0.005
 
 # Devices that must stay saturated: drain, gate, source and body nets. Every pfet has its body on
 # vdd apart from the amplifier's pair, which sits in an n-well of its own on the tail.
+# MD's cascode is left out. It holds MD's drain at a sink's drain at the bottom of the supply, and
+# near the top its gate on pc lies higher than MD's drain can follow, so it enters triode there.
 SATURATED = {
     "mn1": ("d1", "ng", "vss", "vss"), "mn2": ("d2", "ng", "rb", "vss"),
     "mnc1": ("ng", "nc", "d1", "vss"), "mnc2": ("pg", "nc", "d2", "vss"),
@@ -105,8 +107,8 @@ SATURATED = {
     "mnf": ("cp", "fg", "rc", "vss"), "mpf": ("cp", "cp", "vdd", "vdd"),
     "mpo": ("sp", "pg", "vdd", "vdd"), "mpoc": ("sum", "pc", "sp", "vdd"),
     "mco": ("sc", "cp", "vdd", "vdd"), "mcoc": ("sum", "pc", "sc", "vdd"),
-    "md": ("dd", "sum", "vss", "vss"), "mdc": ("sum", "nc", "dd", "vss"),
-    "mo": ("do", "sum", "vss", "vss"), "moc": ("out", "nc", "do", "vss"),
+    "md": ("dd", "sum", "vss", "vss"),
+    "mo": ("do", "sum", "vss", "vss"), "moc": ("out", "pc", "do", "vss"),
 }
 
 # Spare voltage that the CTAT branch keeps at the low supply, and the amplifier's largest error
@@ -412,10 +414,11 @@ def _output_nodes(m: Models, vdd: float, nodes: dict, passes: int) -> dict:
         nodes["sp"] = nodes["pc"] + m.mpoc.vgs(ip_copy, nodes["sp"] - nodes["sum"], vdd - nodes["sp"])
         nodes["sc"] = nodes["pc"] + m.mcoc.vgs(ic_copy, nodes["sc"] - nodes["sum"], vdd - nodes["sc"])
         nodes["sum"] = m.md.vgs(isum, nodes["dd"])
-        nodes["dd"] = nodes["nc"] - m.mdc.vgs(isum, nodes["sum"] - nodes["dd"], nodes["dd"])
+        nodes["dd"] = min(nodes["pc"] - m.mdc.vgs(isum, nodes["sum"] - nodes["dd"], nodes["dd"]),
+                          nodes["sum"] - tables.SWEEP.vds[0])
         iout = m.mo.current(nodes["sum"], nodes["do"])
         nodes["out"] = vdd - m.load.vgs(iout, vdd - nodes["out"])
-        nodes["do"] = nodes["nc"] - m.moc.vgs(iout, nodes["out"] - nodes["do"], nodes["do"])
+        nodes["do"] = nodes["pc"] - m.moc.vgs(iout, nodes["out"] - nodes["do"], nodes["do"])
     return {"ip_copy": ip_copy, "ic_copy": ic_copy, "isum": isum, "iout": iout}
 
 

@@ -135,7 +135,7 @@ def output_resistance(m: Models, solution: Solution) -> float:
     sink, cascode = m.mo, m.moc
     gds_sink = sink.scale * sink.data.value("gds", nodes["sum"], nodes["do"], 0.0)
     ro_sink = sink.mos.stack / gds_sink
-    vgs, vds, vsb = nodes["nc"] - nodes["do"], nodes["out"] - nodes["do"], nodes["do"]
+    vgs, vds, vsb = nodes["pc"] - nodes["do"], nodes["out"] - nodes["do"], nodes["do"]
     point = {quantity: cascode.scale * cascode.data.value(quantity, vgs, vds, vsb) for quantity in ("gm", "gmb", "gds")}
     ro_cascode = 1.0 / point["gds"]
     return ro_sink * (1 + (point["gm"] + point["gmb"]) * ro_cascode) + ro_cascode

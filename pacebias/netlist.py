@@ -200,9 +200,9 @@ SUMMING_STAGE = Topology(
 
 OUTPUT_COPY = Group("MD and the output copy", (
     MosInstance("md", "dd", "sum", "vss", "vss", "n"),
-    MosInstance("mdc", "sum", "nc", "dd", "vss", "n"),
+    MosInstance("mdc", "sum", "pc", "dd", "vss", "n"),
     MosInstance("mo", "do", "sum", "vss", "vss", "n"),
-    MosInstance("moc", "out", "nc", "do", "vss", "n"),
+    MosInstance("moc", "out", "pc", "do", "vss", "n"),
 ))
 
 OUTPUTS = 8
@@ -210,20 +210,23 @@ OUTPUT_PORTS = tuple(f"out{index}" for index in range(1, OUTPUTS + 1))
 
 # Every sink takes the size of mo and every sink cascode that of moc. The dummies of the sink
 # row and of the cascode row have gate, source and drain on vss.
+# The cascodes take their gate from pc, which follows the rail, so that a sink's drain rises with the
+# rail and the cascode never holds the whole output swing. With the gate on nc the cascode held 2.5 V
+# at 3.8 V, and its impact ionisation current held the output resistance at 5.5 Gohm.
 MIRROR = Topology(
     title="Distribution mirror",
-    ports=("vss", "nc", "sum") + OUTPUT_PORTS,
+    ports=("vss", "pc", "sum") + OUTPUT_PORTS,
     groups=(
         Group("MD and its cascode", (
             MosInstance("md", "dd", "sum", "vss", "vss", "n"),
-            MosInstance("mdc", "sum", "nc", "dd", "vss", "n"),
+            MosInstance("mdc", "sum", "pc", "dd", "vss", "n"),
         )),
         Group("Sinks", tuple(
             MosInstance(f"mo{index}", f"do{index}", "sum", "vss", "vss", "n", like="mo")
             for index in range(1, OUTPUTS + 1)
         )),
         Group("Sink cascodes", tuple(
-            MosInstance(f"moc{index}", f"out{index}", "nc", f"do{index}", "vss", "n", like="moc")
+            MosInstance(f"moc{index}", f"out{index}", "pc", f"do{index}", "vss", "n", like="moc")
             for index in range(1, OUTPUTS + 1)
         )),
         Group("Dummies", (

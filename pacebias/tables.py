@@ -88,7 +88,7 @@ class Sweep:
     vgs_stop: float = 3.3
     vgs_step: float = 0.025
     vds: tuple = (0.05, 0.1, 0.2, 0.3, 0.5, 0.8, 1.2, 1.8, 2.5, 3.3, 3.8)
-    vsb: tuple = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
+    vsb: tuple = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.4, 1.6, 1.8, 2.0, 2.2, 2.4)
 
     def vgs(self) -> np.ndarray:
         count = round(self.vgs_stop / self.vgs_step)

@@ -58,3 +58,13 @@ def cell_without(cell: Path, folder: Path, instance: str) -> Path:
     out = folder / f"{cell.stem}_without_{instance}.spice"
     out.write_text("\n".join(kept) + "\n")
     return out
+
+
+def values(log: str) -> dict:
+    """Read every value that a run printed, by name, in the order printed."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found.setdefault(match[1], []).append(float(match[2]))
+    return found

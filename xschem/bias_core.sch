@@ -41,7 +41,7 @@ N 1030 160 1010 160 {lab=sum}
 N 1070 190 1070 210 {lab=vss}
 N 1070 160 1090 160 {lab=vss}
 N 1250 -30 1250 -50 {lab=sum}
-N 1210 0 1190 0 {lab=nc}
+N 1210 0 1190 0 {lab=pc}
 N 1250 30 1250 50 {lab=dd}
 N 1250 0 1270 0 {lab=vss}
 N 1430 -30 1430 -50 {lab=do}
@@ -53,7 +53,7 @@ N 1390 160 1370 160 {lab=sum}
 N 1430 190 1430 210 {lab=vss}
 N 1430 160 1450 160 {lab=vss}
 N 1610 -30 1610 -50 {lab=out}
-N 1570 0 1550 0 {lab=nc}
+N 1570 0 1550 0 {lab=pc}
 N 1610 30 1610 50 {lab=do}
 N 1610 0 1630 0 {lab=vss}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
@@ -96,7 +96,7 @@ C {lab_pin.sym} 1070 210 3 0 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1090 160 2 0 {name=l30 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1230 0 0 0 {name=mdc L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1250 -50 1 0 {name=l31 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 1190 0 0 0 {name=l32 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1190 0 0 0 {name=l32 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1250 50 3 0 {name=l33 sig_type=std_logic lab=dd}
 C {lab_pin.sym} 1270 0 2 0 {name=l34 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1410 0 0 0 {name=mo1 L=20 W=1 nf=1 mult=3 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -111,6 +111,6 @@ C {lab_pin.sym} 1430 210 3 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1450 160 2 0 {name=l42 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1590 0 0 0 {name=moc L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1610 -50 1 0 {name=l43 sig_type=std_logic lab=out}
-C {lab_pin.sym} 1550 0 0 0 {name=l44 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1550 0 0 0 {name=l44 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1610 50 3 0 {name=l45 sig_type=std_logic lab=do}
 C {lab_pin.sym} 1630 0 2 0 {name=l46 sig_type=std_logic lab=vss}

@@ -33,7 +33,7 @@ N 700 10 680 10 {lab=pc}
 N 700 30 680 30 {lab=cp}
 N 700 50 680 50 {lab=sum}
 N 1050 -100 1030 -100 {lab=vss}
-N 1050 -80 1030 -80 {lab=nc}
+N 1050 -80 1030 -80 {lab=pc}
 N 1050 -60 1030 -60 {lab=sum}
 N 1050 -40 1030 -40 {lab=out1}
 N 1050 -20 1030 -20 {lab=out2}
@@ -80,7 +80,7 @@ C {lab_pin.sym} 680 30 0 0 {name=l21 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 680 50 0 0 {name=l22 sig_type=std_logic lab=sum}
 C {mirror.sym} 1130 0 0 0 {name=xmirror}
 C {lab_pin.sym} 1030 -100 0 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1030 -80 0 0 {name=l24 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1030 -80 0 0 {name=l24 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1030 -60 0 0 {name=l25 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1030 -40 0 0 {name=l26 sig_type=std_logic lab=out1}
 C {lab_pin.sym} 1030 -20 0 0 {name=l27 sig_type=std_logic lab=out2}

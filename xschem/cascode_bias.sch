@@ -14,24 +14,16 @@ N 20 30 20 50 {lab=mnb_1}
 N 20 0 40 0 {lab=vss}
 N 20 130 20 110 {lab=mnb_1}
 N -20 160 -40 160 {lab=nc}
-N 20 190 20 210 {lab=mnb_2}
+N 20 190 20 210 {lab=vss}
 N 20 160 40 160 {lab=vss}
-N 20 290 20 270 {lab=mnb_2}
-N -20 320 -40 320 {lab=nc}
-N 20 350 20 370 {lab=vss}
-N 20 320 40 320 {lab=vss}
 N 200 -30 200 -50 {lab=pc}
 N 160 0 140 0 {lab=nc}
 N 200 30 200 50 {lab=mn3_1}
 N 200 0 220 0 {lab=vss}
 N 200 130 200 110 {lab=mn3_1}
 N 160 160 140 160 {lab=nc}
-N 200 190 200 210 {lab=mn3_2}
+N 200 190 200 210 {lab=vss}
 N 200 160 220 160 {lab=vss}
-N 200 290 200 270 {lab=mn3_2}
-N 160 320 140 320 {lab=nc}
-N 200 350 200 370 {lab=vss}
-N 200 320 220 320 {lab=vss}
 N 470 -30 470 -50 {lab=vdd}
 N 430 0 410 0 {lab=pc}
 N 470 30 470 50 {lab=mpb_1}
@@ -52,35 +44,25 @@ C {lab_pin.sym} 40 0 2 0 {name=l4 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 160 0 0 {name=mnb2 L=20 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 110 1 0 {name=l5 sig_type=std_logic lab=mnb_1}
 C {lab_pin.sym} -40 160 0 0 {name=l6 sig_type=std_logic lab=nc}
-C {lab_pin.sym} 20 210 3 0 {name=l7 sig_type=std_logic lab=mnb_2}
+C {lab_pin.sym} 20 210 3 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 160 2 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 320 0 0 {name=mnb3 L=20 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 20 270 1 0 {name=l9 sig_type=std_logic lab=mnb_2}
-C {lab_pin.sym} -40 320 0 0 {name=l10 sig_type=std_logic lab=nc}
-C {lab_pin.sym} 20 370 3 0 {name=l11 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 40 320 2 0 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 0 0 0 {name=mn31 L=20 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 200 -50 1 0 {name=l13 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 140 0 0 0 {name=l14 sig_type=std_logic lab=nc}
-C {lab_pin.sym} 200 50 3 0 {name=l15 sig_type=std_logic lab=mn3_1}
-C {lab_pin.sym} 220 0 2 0 {name=l16 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 -50 1 0 {name=l9 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 140 0 0 0 {name=l10 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 200 50 3 0 {name=l11 sig_type=std_logic lab=mn3_1}
+C {lab_pin.sym} 220 0 2 0 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 160 0 0 {name=mn32 L=20 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 200 110 1 0 {name=l17 sig_type=std_logic lab=mn3_1}
-C {lab_pin.sym} 140 160 0 0 {name=l18 sig_type=std_logic lab=nc}
-C {lab_pin.sym} 200 210 3 0 {name=l19 sig_type=std_logic lab=mn3_2}
-C {lab_pin.sym} 220 160 2 0 {name=l20 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 320 0 0 {name=mn33 L=20 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 200 270 1 0 {name=l21 sig_type=std_logic lab=mn3_2}
-C {lab_pin.sym} 140 320 0 0 {name=l22 sig_type=std_logic lab=nc}
-C {lab_pin.sym} 200 370 3 0 {name=l23 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 220 320 2 0 {name=l24 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 200 110 1 0 {name=l13 sig_type=std_logic lab=mn3_1}
+C {lab_pin.sym} 140 160 0 0 {name=l14 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 200 210 3 0 {name=l15 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 220 160 2 0 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 450 0 0 0 {name=mpb2 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 470 -50 1 0 {name=l25 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 410 0 0 0 {name=l26 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 470 50 3 0 {name=l27 sig_type=std_logic lab=mpb_1}
-C {lab_pin.sym} 490 0 2 0 {name=l28 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 470 -50 1 0 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 410 0 0 0 {name=l18 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 470 50 3 0 {name=l19 sig_type=std_logic lab=mpb_1}
+C {lab_pin.sym} 490 0 2 0 {name=l20 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 450 160 0 0 {name=mpb1 L=20 W=0.42 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
-C {lab_pin.sym} 470 110 1 0 {name=l29 sig_type=std_logic lab=mpb_1}
-C {lab_pin.sym} 410 160 0 0 {name=l30 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 470 210 3 0 {name=l31 sig_type=std_logic lab=pc}
-C {lab_pin.sym} 490 160 2 0 {name=l32 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 470 110 1 0 {name=l21 sig_type=std_logic lab=mpb_1}
+C {lab_pin.sym} 410 160 0 0 {name=l22 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 470 210 3 0 {name=l23 sig_type=std_logic lab=pc}
+C {lab_pin.sym} 490 160 2 0 {name=l24 sig_type=std_logic lab=vdd}

@@ -69,7 +69,7 @@ shold_ng ng 0 hold 0 hold
 * The loop also rests at zero current, so the operating point starts from the running state.
 * Set the PMOS lines too. With ng and nc alone, some extracted netlists of the same circuit settled
 * in the false state of review finding R16, with IP at 0.05 nA and rb at 32 kV.
-.nodeset v(ng)=0.74 v(nc)=1.11 v(pg)=2.17 v(pc)=1.86
+.nodeset v(ng)=0.73 v(nc)=1.03 v(pg)=2.18 v(pc)=1.89
 .control
 option method=gear
 
@@ -80,7 +80,7 @@ let ip_na = i(vload) * 1e9
 print ip_na
 
 * Void the run unless the loop runs at the operating point, with IP at half the prediction at tt at least
-let ip_least_na = 53.1 / 2
+let ip_least_na = 45.324 / 2
 if ip_na lt ip_least_na
   echo \\"Error: IP is under half the IP predicted at tt at the operating point, so the loop rests at zero\\"
 end

@@ -59,7 +59,7 @@ C {lab_pin.sym} 860 150 3 0 {name=l21 sig_type=std_logic lab=0}
 C {code_shown.sym} 0 500 0 0 {name=DECK only_toplevel=true value="* The loop also rests at zero current, so the operating point starts from the running state.
 * Set the PMOS lines too. With ng and nc alone, some extracted netlists of the same circuit settled
 * in the false state of review finding R16, with IP at 0.05 nA and rb at 32 kV.
-.nodeset v(ng)=0.74 v(nc)=1.11 v(pg)=2.17 v(pc)=1.86
+.nodeset v(ng)=0.73 v(nc)=1.03 v(pg)=2.18 v(pc)=1.89
 .control
 
 * Integrate with Gear's method. With the trapezoidal rule the load current of the copy rang from point
@@ -72,11 +72,11 @@ let ip_na = i(vload) * 1e9
 let icore_na = (-i(vvdd) - i(vcopy)) * 1e9
 
 * IP against the sizing's prediction at tt, which the row core_ip judges at tt only
-let ip_error_pct = (ip_na / 53.1 - 1) * 100
+let ip_error_pct = (ip_na / 45.324 - 1) * 100
 print ip_na icore_na ip_error_pct
 
 * Void the run unless the loop runs at the operating point, with IP at half the prediction at tt at least
-let ip_least_na = 53.1 / 2
+let ip_least_na = 45.324 / 2
 if ip_na lt ip_least_na
   echo \\"Error: IP is under half the IP predicted at tt at the operating point, so the loop rests at zero\\"
 end

@@ -266,7 +266,7 @@ C {iopin.sym} -200 150 0 0 {name=p6 lab=ng}
 C {iopin.sym} -200 180 0 0 {name=p7 lab=cp}
 C {iopin.sym} -200 210 0 0 {name=p8 lab=e}
 C {iopin.sym} -200 240 0 0 {name=p9 lab=rc}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=mpe L=8 W=2 nf=1 mult=1 model=pfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 0 0 0 {name=mpe L=8 W=2 nf=1 mult=4 model=pfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 -50 1 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -40 0 0 0 {name=l2 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 20 50 3 0 {name=l3 sig_type=std_logic lab=e}
@@ -335,239 +335,239 @@ C {lab_pin.sym} 20 870 1 0 {name=l52 sig_type=std_logic lab=cp}
 C {lab_pin.sym} -40 920 0 0 {name=l53 sig_type=std_logic lab=fg}
 C {lab_pin.sym} 20 970 3 0 {name=l54 sig_type=std_logic lab=rc}
 C {lab_pin.sym} 40 920 2 0 {name=l55 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 920 2 0 {name=rc1 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 920 2 0 {name=rc1 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 180 870 1 0 {name=l56 sig_type=std_logic lab=rc}
 C {lab_pin.sym} 180 970 3 0 {name=l57 sig_type=std_logic lab=rc_1}
 C {lab_pin.sym} 220 920 2 0 {name=l58 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 280 920 2 0 {name=rc2 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 280 920 2 0 {name=rc2 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 280 870 1 0 {name=l59 sig_type=std_logic lab=rc_1}
 C {lab_pin.sym} 280 970 3 0 {name=l60 sig_type=std_logic lab=rc_2}
 C {lab_pin.sym} 320 920 2 0 {name=l61 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 920 2 0 {name=rc3 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 920 2 0 {name=rc3 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 380 870 1 0 {name=l62 sig_type=std_logic lab=rc_2}
 C {lab_pin.sym} 380 970 3 0 {name=l63 sig_type=std_logic lab=rc_3}
 C {lab_pin.sym} 420 920 2 0 {name=l64 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 920 2 0 {name=rc4 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 920 2 0 {name=rc4 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 480 870 1 0 {name=l65 sig_type=std_logic lab=rc_3}
 C {lab_pin.sym} 480 970 3 0 {name=l66 sig_type=std_logic lab=rc_4}
 C {lab_pin.sym} 520 920 2 0 {name=l67 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 920 2 0 {name=rc5 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 920 2 0 {name=rc5 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 580 870 1 0 {name=l68 sig_type=std_logic lab=rc_4}
 C {lab_pin.sym} 580 970 3 0 {name=l69 sig_type=std_logic lab=rc_5}
 C {lab_pin.sym} 620 920 2 0 {name=l70 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 680 920 2 0 {name=rc6 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 680 920 2 0 {name=rc6 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 680 870 1 0 {name=l71 sig_type=std_logic lab=rc_5}
 C {lab_pin.sym} 680 970 3 0 {name=l72 sig_type=std_logic lab=rc_6}
 C {lab_pin.sym} 720 920 2 0 {name=l73 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 780 920 2 0 {name=rc7 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 780 920 2 0 {name=rc7 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 780 870 1 0 {name=l74 sig_type=std_logic lab=rc_6}
 C {lab_pin.sym} 780 970 3 0 {name=l75 sig_type=std_logic lab=rc_7}
 C {lab_pin.sym} 820 920 2 0 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 880 920 2 0 {name=rc8 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 880 920 2 0 {name=rc8 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 880 870 1 0 {name=l77 sig_type=std_logic lab=rc_7}
 C {lab_pin.sym} 880 970 3 0 {name=l78 sig_type=std_logic lab=rc_8}
 C {lab_pin.sym} 920 920 2 0 {name=l79 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 980 920 2 0 {name=rc9 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 980 920 2 0 {name=rc9 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 980 870 1 0 {name=l80 sig_type=std_logic lab=rc_8}
 C {lab_pin.sym} 980 970 3 0 {name=l81 sig_type=std_logic lab=rc_9}
 C {lab_pin.sym} 1020 920 2 0 {name=l82 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 920 2 0 {name=rc10 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 920 2 0 {name=rc10 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1080 870 1 0 {name=l83 sig_type=std_logic lab=rc_9}
 C {lab_pin.sym} 1080 970 3 0 {name=l84 sig_type=std_logic lab=rc_10}
 C {lab_pin.sym} 1120 920 2 0 {name=l85 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1180 920 2 0 {name=rc11 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1180 920 2 0 {name=rc11 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1180 870 1 0 {name=l86 sig_type=std_logic lab=rc_10}
 C {lab_pin.sym} 1180 970 3 0 {name=l87 sig_type=std_logic lab=rc_11}
 C {lab_pin.sym} 1220 920 2 0 {name=l88 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1280 920 2 0 {name=rc12 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1280 920 2 0 {name=rc12 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1280 870 1 0 {name=l89 sig_type=std_logic lab=rc_11}
 C {lab_pin.sym} 1280 970 3 0 {name=l90 sig_type=std_logic lab=rc_12}
 C {lab_pin.sym} 1320 920 2 0 {name=l91 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 1080 2 0 {name=rc13 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 1080 2 0 {name=rc13 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 180 1030 1 0 {name=l92 sig_type=std_logic lab=rc_12}
 C {lab_pin.sym} 180 1130 3 0 {name=l93 sig_type=std_logic lab=rc_13}
 C {lab_pin.sym} 220 1080 2 0 {name=l94 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 280 1080 2 0 {name=rc14 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 280 1080 2 0 {name=rc14 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 280 1030 1 0 {name=l95 sig_type=std_logic lab=rc_13}
 C {lab_pin.sym} 280 1130 3 0 {name=l96 sig_type=std_logic lab=rc_14}
 C {lab_pin.sym} 320 1080 2 0 {name=l97 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 1080 2 0 {name=rc15 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 1080 2 0 {name=rc15 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 380 1030 1 0 {name=l98 sig_type=std_logic lab=rc_14}
 C {lab_pin.sym} 380 1130 3 0 {name=l99 sig_type=std_logic lab=rc_15}
 C {lab_pin.sym} 420 1080 2 0 {name=l100 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 1080 2 0 {name=rc16 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 1080 2 0 {name=rc16 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 480 1030 1 0 {name=l101 sig_type=std_logic lab=rc_15}
 C {lab_pin.sym} 480 1130 3 0 {name=l102 sig_type=std_logic lab=rc_16}
 C {lab_pin.sym} 520 1080 2 0 {name=l103 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 1080 2 0 {name=rc17 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 1080 2 0 {name=rc17 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 580 1030 1 0 {name=l104 sig_type=std_logic lab=rc_16}
 C {lab_pin.sym} 580 1130 3 0 {name=l105 sig_type=std_logic lab=rc_17}
 C {lab_pin.sym} 620 1080 2 0 {name=l106 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 680 1080 2 0 {name=rc18 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 680 1080 2 0 {name=rc18 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 680 1030 1 0 {name=l107 sig_type=std_logic lab=rc_17}
 C {lab_pin.sym} 680 1130 3 0 {name=l108 sig_type=std_logic lab=rc_18}
 C {lab_pin.sym} 720 1080 2 0 {name=l109 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 780 1080 2 0 {name=rc19 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 780 1080 2 0 {name=rc19 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 780 1030 1 0 {name=l110 sig_type=std_logic lab=rc_18}
 C {lab_pin.sym} 780 1130 3 0 {name=l111 sig_type=std_logic lab=rc_19}
 C {lab_pin.sym} 820 1080 2 0 {name=l112 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 880 1080 2 0 {name=rc20 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 880 1080 2 0 {name=rc20 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 880 1030 1 0 {name=l113 sig_type=std_logic lab=rc_19}
 C {lab_pin.sym} 880 1130 3 0 {name=l114 sig_type=std_logic lab=rc_20}
 C {lab_pin.sym} 920 1080 2 0 {name=l115 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 980 1080 2 0 {name=rc21 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 980 1080 2 0 {name=rc21 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 980 1030 1 0 {name=l116 sig_type=std_logic lab=rc_20}
 C {lab_pin.sym} 980 1130 3 0 {name=l117 sig_type=std_logic lab=rc_21}
 C {lab_pin.sym} 1020 1080 2 0 {name=l118 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 1080 2 0 {name=rc22 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 1080 2 0 {name=rc22 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1080 1030 1 0 {name=l119 sig_type=std_logic lab=rc_21}
 C {lab_pin.sym} 1080 1130 3 0 {name=l120 sig_type=std_logic lab=rc_22}
 C {lab_pin.sym} 1120 1080 2 0 {name=l121 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1180 1080 2 0 {name=rc23 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1180 1080 2 0 {name=rc23 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1180 1030 1 0 {name=l122 sig_type=std_logic lab=rc_22}
 C {lab_pin.sym} 1180 1130 3 0 {name=l123 sig_type=std_logic lab=rc_23}
 C {lab_pin.sym} 1220 1080 2 0 {name=l124 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1280 1080 2 0 {name=rc24 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1280 1080 2 0 {name=rc24 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1030 1 0 {name=l125 sig_type=std_logic lab=rc_23}
 C {lab_pin.sym} 1280 1130 3 0 {name=l126 sig_type=std_logic lab=rc_24}
 C {lab_pin.sym} 1320 1080 2 0 {name=l127 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 1240 2 0 {name=rc25 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 1240 2 0 {name=rc25 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 180 1190 1 0 {name=l128 sig_type=std_logic lab=rc_24}
 C {lab_pin.sym} 180 1290 3 0 {name=l129 sig_type=std_logic lab=rc_25}
 C {lab_pin.sym} 220 1240 2 0 {name=l130 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 280 1240 2 0 {name=rc26 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 280 1240 2 0 {name=rc26 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 280 1190 1 0 {name=l131 sig_type=std_logic lab=rc_25}
 C {lab_pin.sym} 280 1290 3 0 {name=l132 sig_type=std_logic lab=rc_26}
 C {lab_pin.sym} 320 1240 2 0 {name=l133 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 1240 2 0 {name=rc27 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 1240 2 0 {name=rc27 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 380 1190 1 0 {name=l134 sig_type=std_logic lab=rc_26}
 C {lab_pin.sym} 380 1290 3 0 {name=l135 sig_type=std_logic lab=rc_27}
 C {lab_pin.sym} 420 1240 2 0 {name=l136 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 1240 2 0 {name=rc28 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 1240 2 0 {name=rc28 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 480 1190 1 0 {name=l137 sig_type=std_logic lab=rc_27}
 C {lab_pin.sym} 480 1290 3 0 {name=l138 sig_type=std_logic lab=rc_28}
 C {lab_pin.sym} 520 1240 2 0 {name=l139 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 1240 2 0 {name=rc29 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 1240 2 0 {name=rc29 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 580 1190 1 0 {name=l140 sig_type=std_logic lab=rc_28}
 C {lab_pin.sym} 580 1290 3 0 {name=l141 sig_type=std_logic lab=rc_29}
 C {lab_pin.sym} 620 1240 2 0 {name=l142 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 680 1240 2 0 {name=rc30 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 680 1240 2 0 {name=rc30 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 680 1190 1 0 {name=l143 sig_type=std_logic lab=rc_29}
 C {lab_pin.sym} 680 1290 3 0 {name=l144 sig_type=std_logic lab=rc_30}
 C {lab_pin.sym} 720 1240 2 0 {name=l145 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 780 1240 2 0 {name=rc31 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 780 1240 2 0 {name=rc31 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 780 1190 1 0 {name=l146 sig_type=std_logic lab=rc_30}
 C {lab_pin.sym} 780 1290 3 0 {name=l147 sig_type=std_logic lab=rc_31}
 C {lab_pin.sym} 820 1240 2 0 {name=l148 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 880 1240 2 0 {name=rc32 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 880 1240 2 0 {name=rc32 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 880 1190 1 0 {name=l149 sig_type=std_logic lab=rc_31}
 C {lab_pin.sym} 880 1290 3 0 {name=l150 sig_type=std_logic lab=rc_32}
 C {lab_pin.sym} 920 1240 2 0 {name=l151 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 980 1240 2 0 {name=rc33 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 980 1240 2 0 {name=rc33 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 980 1190 1 0 {name=l152 sig_type=std_logic lab=rc_32}
 C {lab_pin.sym} 980 1290 3 0 {name=l153 sig_type=std_logic lab=rc_33}
 C {lab_pin.sym} 1020 1240 2 0 {name=l154 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 1240 2 0 {name=rc34 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 1240 2 0 {name=rc34 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1080 1190 1 0 {name=l155 sig_type=std_logic lab=rc_33}
 C {lab_pin.sym} 1080 1290 3 0 {name=l156 sig_type=std_logic lab=rc_34}
 C {lab_pin.sym} 1120 1240 2 0 {name=l157 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1180 1240 2 0 {name=rc35 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1180 1240 2 0 {name=rc35 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1180 1190 1 0 {name=l158 sig_type=std_logic lab=rc_34}
 C {lab_pin.sym} 1180 1290 3 0 {name=l159 sig_type=std_logic lab=rc_35}
 C {lab_pin.sym} 1220 1240 2 0 {name=l160 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1280 1240 2 0 {name=rc36 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1280 1240 2 0 {name=rc36 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1190 1 0 {name=l161 sig_type=std_logic lab=rc_35}
 C {lab_pin.sym} 1280 1290 3 0 {name=l162 sig_type=std_logic lab=rc_36}
 C {lab_pin.sym} 1320 1240 2 0 {name=l163 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 1400 2 0 {name=rc37 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 1400 2 0 {name=rc37 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 180 1350 1 0 {name=l164 sig_type=std_logic lab=rc_36}
 C {lab_pin.sym} 180 1450 3 0 {name=l165 sig_type=std_logic lab=rc_37}
 C {lab_pin.sym} 220 1400 2 0 {name=l166 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 280 1400 2 0 {name=rc38 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 280 1400 2 0 {name=rc38 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 280 1350 1 0 {name=l167 sig_type=std_logic lab=rc_37}
 C {lab_pin.sym} 280 1450 3 0 {name=l168 sig_type=std_logic lab=rc_38}
 C {lab_pin.sym} 320 1400 2 0 {name=l169 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 1400 2 0 {name=rc39 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 1400 2 0 {name=rc39 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 380 1350 1 0 {name=l170 sig_type=std_logic lab=rc_38}
 C {lab_pin.sym} 380 1450 3 0 {name=l171 sig_type=std_logic lab=rc_39}
 C {lab_pin.sym} 420 1400 2 0 {name=l172 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 1400 2 0 {name=rc40 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 1400 2 0 {name=rc40 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 480 1350 1 0 {name=l173 sig_type=std_logic lab=rc_39}
 C {lab_pin.sym} 480 1450 3 0 {name=l174 sig_type=std_logic lab=rc_40}
 C {lab_pin.sym} 520 1400 2 0 {name=l175 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 1400 2 0 {name=rc41 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 1400 2 0 {name=rc41 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 580 1350 1 0 {name=l176 sig_type=std_logic lab=rc_40}
 C {lab_pin.sym} 580 1450 3 0 {name=l177 sig_type=std_logic lab=rc_41}
 C {lab_pin.sym} 620 1400 2 0 {name=l178 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 680 1400 2 0 {name=rc42 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 680 1400 2 0 {name=rc42 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 680 1350 1 0 {name=l179 sig_type=std_logic lab=rc_41}
 C {lab_pin.sym} 680 1450 3 0 {name=l180 sig_type=std_logic lab=rc_42}
 C {lab_pin.sym} 720 1400 2 0 {name=l181 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 780 1400 2 0 {name=rc43 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 780 1400 2 0 {name=rc43 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 780 1350 1 0 {name=l182 sig_type=std_logic lab=rc_42}
 C {lab_pin.sym} 780 1450 3 0 {name=l183 sig_type=std_logic lab=rc_43}
 C {lab_pin.sym} 820 1400 2 0 {name=l184 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 880 1400 2 0 {name=rc44 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 880 1400 2 0 {name=rc44 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 880 1350 1 0 {name=l185 sig_type=std_logic lab=rc_43}
 C {lab_pin.sym} 880 1450 3 0 {name=l186 sig_type=std_logic lab=rc_44}
 C {lab_pin.sym} 920 1400 2 0 {name=l187 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 980 1400 2 0 {name=rc45 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 980 1400 2 0 {name=rc45 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 980 1350 1 0 {name=l188 sig_type=std_logic lab=rc_44}
 C {lab_pin.sym} 980 1450 3 0 {name=l189 sig_type=std_logic lab=rc_45}
 C {lab_pin.sym} 1020 1400 2 0 {name=l190 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 1400 2 0 {name=rc46 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 1400 2 0 {name=rc46 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1080 1350 1 0 {name=l191 sig_type=std_logic lab=rc_45}
 C {lab_pin.sym} 1080 1450 3 0 {name=l192 sig_type=std_logic lab=rc_46}
 C {lab_pin.sym} 1120 1400 2 0 {name=l193 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1180 1400 2 0 {name=rc47 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1180 1400 2 0 {name=rc47 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1180 1350 1 0 {name=l194 sig_type=std_logic lab=rc_46}
 C {lab_pin.sym} 1180 1450 3 0 {name=l195 sig_type=std_logic lab=rc_47}
 C {lab_pin.sym} 1220 1400 2 0 {name=l196 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1280 1400 2 0 {name=rc48 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1280 1400 2 0 {name=rc48 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1280 1350 1 0 {name=l197 sig_type=std_logic lab=rc_47}
 C {lab_pin.sym} 1280 1450 3 0 {name=l198 sig_type=std_logic lab=rc_48}
 C {lab_pin.sym} 1320 1400 2 0 {name=l199 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 1560 2 0 {name=rc49 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 180 1560 2 0 {name=rc49 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 180 1510 1 0 {name=l200 sig_type=std_logic lab=rc_48}
 C {lab_pin.sym} 180 1610 3 0 {name=l201 sig_type=std_logic lab=rc_49}
 C {lab_pin.sym} 220 1560 2 0 {name=l202 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 280 1560 2 0 {name=rc50 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 280 1560 2 0 {name=rc50 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 280 1510 1 0 {name=l203 sig_type=std_logic lab=rc_49}
 C {lab_pin.sym} 280 1610 3 0 {name=l204 sig_type=std_logic lab=rc_50}
 C {lab_pin.sym} 320 1560 2 0 {name=l205 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 1560 2 0 {name=rc51 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 380 1560 2 0 {name=rc51 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 380 1510 1 0 {name=l206 sig_type=std_logic lab=rc_50}
 C {lab_pin.sym} 380 1610 3 0 {name=l207 sig_type=std_logic lab=rc_51}
 C {lab_pin.sym} 420 1560 2 0 {name=l208 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 1560 2 0 {name=rc52 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 480 1560 2 0 {name=rc52 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 480 1510 1 0 {name=l209 sig_type=std_logic lab=rc_51}
 C {lab_pin.sym} 480 1610 3 0 {name=l210 sig_type=std_logic lab=rc_52}
 C {lab_pin.sym} 520 1560 2 0 {name=l211 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 1560 2 0 {name=rc53 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 580 1560 2 0 {name=rc53 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 580 1510 1 0 {name=l212 sig_type=std_logic lab=rc_52}
 C {lab_pin.sym} 580 1610 3 0 {name=l213 sig_type=std_logic lab=rc_53}
 C {lab_pin.sym} 620 1560 2 0 {name=l214 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 680 1560 2 0 {name=rc54 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 680 1560 2 0 {name=rc54 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 680 1510 1 0 {name=l215 sig_type=std_logic lab=rc_53}
 C {lab_pin.sym} 680 1610 3 0 {name=l216 sig_type=std_logic lab=rc_54}
 C {lab_pin.sym} 720 1560 2 0 {name=l217 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 780 1560 2 0 {name=rc55 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 780 1560 2 0 {name=rc55 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 780 1510 1 0 {name=l218 sig_type=std_logic lab=rc_54}
 C {lab_pin.sym} 780 1610 3 0 {name=l219 sig_type=std_logic lab=rc_55}
 C {lab_pin.sym} 820 1560 2 0 {name=l220 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 880 1560 2 0 {name=rc56 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 880 1560 2 0 {name=rc56 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 880 1510 1 0 {name=l221 sig_type=std_logic lab=rc_55}
 C {lab_pin.sym} 880 1610 3 0 {name=l222 sig_type=std_logic lab=rc_56}
 C {lab_pin.sym} 920 1560 2 0 {name=l223 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 980 1560 2 0 {name=rc57 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 980 1560 2 0 {name=rc57 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 980 1510 1 0 {name=l224 sig_type=std_logic lab=rc_56}
 C {lab_pin.sym} 980 1610 3 0 {name=l225 sig_type=std_logic lab=rc_57}
 C {lab_pin.sym} 1020 1560 2 0 {name=l226 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 1560 2 0 {name=rc58 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1080 1560 2 0 {name=rc58 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1080 1510 1 0 {name=l227 sig_type=std_logic lab=rc_57}
 C {lab_pin.sym} 1080 1610 3 0 {name=l228 sig_type=std_logic lab=rc_58}
 C {lab_pin.sym} 1120 1560 2 0 {name=l229 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1180 1560 2 0 {name=rc59 L=19.73 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1180 1560 2 0 {name=rc59 L=19.67 model=res_xhigh_po_0p35 mult=1 spiceprefix=X}
 C {lab_pin.sym} 1180 1510 1 0 {name=l230 sig_type=std_logic lab=rc_58}
 C {lab_pin.sym} 1180 1610 3 0 {name=l231 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1560 2 0 {name=l232 sig_type=std_logic lab=vss}
@@ -586,7 +586,7 @@ C {lab_pin.sym} 380 1970 1 0 {name=l241 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 320 2020 0 0 {name=l242 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 380 2070 3 0 {name=l243 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 2020 2 0 {name=l244 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 540 2020 2 0 {name=drc L=19.73 model=res_xhigh_po_0p35 mult=2 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 540 2020 2 0 {name=drc L=19.67 model=res_xhigh_po_0p35 mult=2 spiceprefix=X}
 C {lab_pin.sym} 540 1970 1 0 {name=l245 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 540 2070 3 0 {name=l246 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 2020 2 0 {name=l247 sig_type=std_logic lab=vss}

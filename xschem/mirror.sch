@@ -19,7 +19,7 @@ N -20 160 -40 160 {lab=sum}
 N 20 190 20 210 {lab=vss}
 N 20 160 40 160 {lab=vss}
 N 200 -30 200 -50 {lab=sum}
-N 160 0 140 0 {lab=nc}
+N 160 0 140 0 {lab=pc}
 N 200 30 200 50 {lab=dd}
 N 200 0 220 0 {lab=vss}
 N 20 590 20 570 {lab=do1}
@@ -87,35 +87,35 @@ N 1240 780 1220 780 {lab=sum}
 N 1280 810 1280 830 {lab=vss}
 N 1280 780 1300 780 {lab=vss}
 N 20 1210 20 1190 {lab=out1}
-N -20 1240 -40 1240 {lab=nc}
+N -20 1240 -40 1240 {lab=pc}
 N 20 1270 20 1290 {lab=do1}
 N 20 1240 40 1240 {lab=vss}
 N 200 1210 200 1190 {lab=out2}
-N 160 1240 140 1240 {lab=nc}
+N 160 1240 140 1240 {lab=pc}
 N 200 1270 200 1290 {lab=do2}
 N 200 1240 220 1240 {lab=vss}
 N 380 1210 380 1190 {lab=out3}
-N 340 1240 320 1240 {lab=nc}
+N 340 1240 320 1240 {lab=pc}
 N 380 1270 380 1290 {lab=do3}
 N 380 1240 400 1240 {lab=vss}
 N 560 1210 560 1190 {lab=out4}
-N 520 1240 500 1240 {lab=nc}
+N 520 1240 500 1240 {lab=pc}
 N 560 1270 560 1290 {lab=do4}
 N 560 1240 580 1240 {lab=vss}
 N 740 1210 740 1190 {lab=out5}
-N 700 1240 680 1240 {lab=nc}
+N 700 1240 680 1240 {lab=pc}
 N 740 1270 740 1290 {lab=do5}
 N 740 1240 760 1240 {lab=vss}
 N 920 1210 920 1190 {lab=out6}
-N 880 1240 860 1240 {lab=nc}
+N 880 1240 860 1240 {lab=pc}
 N 920 1270 920 1290 {lab=do6}
 N 920 1240 940 1240 {lab=vss}
 N 1100 1210 1100 1190 {lab=out7}
-N 1060 1240 1040 1240 {lab=nc}
+N 1060 1240 1040 1240 {lab=pc}
 N 1100 1270 1100 1290 {lab=do7}
 N 1100 1240 1120 1240 {lab=vss}
 N 1280 1210 1280 1190 {lab=out8}
-N 1240 1240 1220 1240 {lab=nc}
+N 1240 1240 1220 1240 {lab=pc}
 N 1280 1270 1280 1290 {lab=do8}
 N 1280 1240 1300 1240 {lab=vss}
 N 20 1670 20 1650 {lab=vss}
@@ -127,7 +127,7 @@ N 160 1700 140 1700 {lab=vss}
 N 200 1730 200 1750 {lab=vss}
 N 200 1700 220 1700 {lab=vss}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vss}
-C {iopin.sym} -200 30 0 0 {name=p2 lab=nc}
+C {iopin.sym} -200 30 0 0 {name=p2 lab=pc}
 C {iopin.sym} -200 60 0 0 {name=p3 lab=sum}
 C {iopin.sym} -200 90 0 0 {name=p4 lab=out1}
 C {iopin.sym} -200 120 0 0 {name=p5 lab=out2}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 20 210 3 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 160 2 0 {name=l8 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 0 0 0 {name=mdc L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 200 -50 1 0 {name=l9 sig_type=std_logic lab=sum}
-C {lab_pin.sym} 140 0 0 0 {name=l10 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 140 0 0 0 {name=l10 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 200 50 3 0 {name=l11 sig_type=std_logic lab=dd}
 C {lab_pin.sym} 220 0 2 0 {name=l12 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 620 0 0 {name=mo11 L=20 W=1 nf=1 mult=3 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -234,42 +234,42 @@ C {lab_pin.sym} 1280 830 3 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 780 2 0 {name=l76 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1240 0 0 {name=moc1 L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1190 1 0 {name=l77 sig_type=std_logic lab=out1}
-C {lab_pin.sym} -40 1240 0 0 {name=l78 sig_type=std_logic lab=nc}
+C {lab_pin.sym} -40 1240 0 0 {name=l78 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 20 1290 3 0 {name=l79 sig_type=std_logic lab=do1}
 C {lab_pin.sym} 40 1240 2 0 {name=l80 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 1240 0 0 {name=moc2 L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 200 1190 1 0 {name=l81 sig_type=std_logic lab=out2}
-C {lab_pin.sym} 140 1240 0 0 {name=l82 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 140 1240 0 0 {name=l82 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 200 1290 3 0 {name=l83 sig_type=std_logic lab=do2}
 C {lab_pin.sym} 220 1240 2 0 {name=l84 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 1240 0 0 {name=moc3 L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 380 1190 1 0 {name=l85 sig_type=std_logic lab=out3}
-C {lab_pin.sym} 320 1240 0 0 {name=l86 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 320 1240 0 0 {name=l86 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 380 1290 3 0 {name=l87 sig_type=std_logic lab=do3}
 C {lab_pin.sym} 400 1240 2 0 {name=l88 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 540 1240 0 0 {name=moc4 L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 560 1190 1 0 {name=l89 sig_type=std_logic lab=out4}
-C {lab_pin.sym} 500 1240 0 0 {name=l90 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 500 1240 0 0 {name=l90 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 560 1290 3 0 {name=l91 sig_type=std_logic lab=do4}
 C {lab_pin.sym} 580 1240 2 0 {name=l92 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 1240 0 0 {name=moc5 L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 740 1190 1 0 {name=l93 sig_type=std_logic lab=out5}
-C {lab_pin.sym} 680 1240 0 0 {name=l94 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 680 1240 0 0 {name=l94 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 740 1290 3 0 {name=l95 sig_type=std_logic lab=do5}
 C {lab_pin.sym} 760 1240 2 0 {name=l96 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1240 0 0 {name=moc6 L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 1190 1 0 {name=l97 sig_type=std_logic lab=out6}
-C {lab_pin.sym} 860 1240 0 0 {name=l98 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 860 1240 0 0 {name=l98 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 920 1290 3 0 {name=l99 sig_type=std_logic lab=do6}
 C {lab_pin.sym} 940 1240 2 0 {name=l100 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 1240 0 0 {name=moc7 L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1100 1190 1 0 {name=l101 sig_type=std_logic lab=out7}
-C {lab_pin.sym} 1040 1240 0 0 {name=l102 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1040 1240 0 0 {name=l102 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1100 1290 3 0 {name=l103 sig_type=std_logic lab=do7}
 C {lab_pin.sym} 1120 1240 2 0 {name=l104 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 1240 0 0 {name=moc8 L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 1190 1 0 {name=l105 sig_type=std_logic lab=out8}
-C {lab_pin.sym} 1220 1240 0 0 {name=l106 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1220 1240 0 0 {name=l106 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1280 1290 3 0 {name=l107 sig_type=std_logic lab=do8}
 C {lab_pin.sym} 1300 1240 2 0 {name=l108 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1700 0 0 {name=dmo L=20 W=1 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}

@@ -14,9 +14,9 @@ L 4 60 -130 60 130 {}
 B 5 -82.5 -102.5 -77.5 -97.5 {name=vss dir=inout}
 L 7 -80 -100 -60 -100 {}
 T {vss} -55 -106 0 0 0.2 0.2 {}
-B 5 -82.5 -82.5 -77.5 -77.5 {name=nc dir=inout}
+B 5 -82.5 -82.5 -77.5 -77.5 {name=pc dir=inout}
 L 7 -80 -80 -60 -80 {}
-T {nc} -55 -86 0 0 0.2 0.2 {}
+T {pc} -55 -86 0 0 0.2 0.2 {}
 B 5 -82.5 -62.5 -77.5 -57.5 {name=sum dir=inout}
 L 7 -80 -60 -60 -60 {}
 T {sum} -55 -66 0 0 0.2 0.2 {}

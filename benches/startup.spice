@@ -1,0 +1,76 @@
+* Start-up bench: every output after a supply ramp from an all-zero state
+* Written by pacebias schematics from build/sizing/bias_ref.json. Change the template pacebias/templates/startup.spice rather than this file.
+
+* Supply, block and bench loads
+vvdd vdd 0 dc {vdd} pwl(0 0 {ramp_us * 1u} {vdd})
+vrail rail 0 dc {vdd} pwl(0 0 {ramp_us * 1u} {vdd})
+xdut vdd 0 out1 out2 out3 out4 out5 out6 out7 out8 bias_ref
+vm1 l1 out1 0 ac 0
+xload1 l1 l1 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1
+vm2 l2 out2 0 ac 0
+xload2 l2 l2 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1
+vm3 l3 out3 0 ac 0
+xload3 l3 l3 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1
+vm4 l4 out4 0 ac 0
+xload4 l4 l4 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1
+vm5 l5 out5 0 ac 0
+xload5 l5 l5 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1
+vm6 l6 out6 0 ac 0
+xload6 l6 l6 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1
+vm7 l7 out7 0 ac 0
+xload7 l7 l7 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1
+vm8 l8 out8 0 ac 0
+xload8 l8 l8 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1
+
+* Anchor the operating point at the running state that the tool predicts (review finding R4)
+.nodeset v(xdut.ng)=0.73 v(xdut.nc)=1.03 v(xdut.pg)=2.18 v(xdut.pc)=1.89
+
+.control
+option method=gear
+
+* Operating point at the corner, the target of every output
+op
+* Void the run unless RB and RC each hold half the voltage that the tool predicts at tt
+let rb_v = v(xdut.rb)
+print rb_v
+if rb_v lt 0.04
+  echo "Error: RB holds under 0.04 V, half its prediction, so the block rests at zero"
+end
+let rc_v = v(xdut.rc)
+print rc_v
+if rc_v lt 0.34
+  echo "Error: RC holds under 0.34 V, half its prediction, so the block rests at zero"
+end
+set base = $curplot
+let target = vector(8)
+let index = 0
+foreach output 1 2 3 4 5 6 7 8
+  let target[index] = i(vm$output)
+  let index = index + 1
+end
+
+* Ramp from an all-zero state and follow the outputs for 100 us after the end of the ramp
+* Start from the operating point at zero supply, not with uic, because under uic ngspice takes
+* the .nodeset values as the initial state. Take the time step from the length, so that the 1 ms
+* ramp runs in a few thousand steps.
+let coefficients = @vvdd[pwl]
+let ramp = coefficients[2]
+let stop = ramp + 100u
+let step = stop / 5000
+set ramp = "$&ramp"
+set stop = "$&stop"
+set step = "$&step"
+tran $step $stop
+
+* Time from the end of the ramp until each output stays above 90 %, or the whole 100 us when it never does
+let index = 0
+foreach output 1 2 3 4 5 6 7 8
+  let io = i(vm$output)
+  let below = time * (io lt 0.9 * {$base}.target[index])
+  let after_ramp = (vecmax(below) - $ramp) * 1e6
+  let t90_us = (after_ramp + abs(after_ramp)) / 2
+  print t90_us
+  let index = index + 1
+end
+.endc
+.end
