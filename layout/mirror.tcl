@@ -1,0 +1,274 @@
+# Distribution mirror layout
+
+source [file join [file dirname [info script]] common.tcl]
+
+# Generator geometry
+# In a device of the kit's generator the contact rows of a finger lie l + 0.29 um apart and
+# its diffusion ends 0.145 um beyond the outer ones. Copies with shared poly contacts lie
+# w + 0.55 um apart, each poly contact strip centred w/2 + 0.275 um from its diffusion and
+# its poly reaching w/2 + 0.44 um.
+
+proc contact_pitch {l} {
+    return [expr {$l + 0.29}]
+}
+
+proc copy_pitch {w} {
+    return [expr {$w + 0.55}]
+}
+
+# Place a generator cell centred at x and y, turned by the given angle
+proc place_cell {cell name x y angle} {
+    box values [u $x] [u $y] [u $x] [u $y]
+    if {$angle == 0} {
+        getcell $cell child 0 0 parent [u $x] [u $y]
+    } else {
+        getcell $cell $angle child 0 0 parent [u $x] [u $y]
+    }
+    identify $name
+}
+
+proc make_nfet {w l nf m viagate} {
+    return [magic::gencell_makecell sky130::sky130_fd_pr__nfet_g5v0d10v5 \
+        w $w l $l nf $nf m $m poverlap 1 guard 0 topc 1 botc 1 viagate $viagate]
+}
+
+# Order of the groups
+
+# Put MD at the centre, outputs 1 and 8 beside it, and the others in pairs outwards
+proc group_order {outputs} {
+    set left {}
+    set right {}
+    set pairs [list [list 1 $outputs]]
+    for {set low 2} {$low < $outputs - $low + 1} {incr low} {
+        lappend pairs [list $low [expr {$outputs - $low + 1}]]
+    }
+    set index 0
+    foreach pair $pairs {
+        lassign $pair first second
+        if {$index % 2 == 0} {
+            set left [linsert $left 0 mo$first]
+            lappend right mo$second
+        } else {
+            set left [linsert $left 0 mo$second]
+            lappend right mo$first
+        }
+        incr index
+    }
+    return [concat $left md $right]
+}
+
+open_cell mirror
+
+# Check the sizing
+set outputs 8
+set sink_w [size mo w]
+set sink_l [size mo l]
+set units [size mo units]
+set stack [size mo stack]
+foreach key {w l units stack} {
+    if {[size md $key] != [size mo $key]} {
+        error "mirror: MD must have the size, units and stack of MO to share its array"
+    }
+    if {[size mdc $key] != [size moc $key]} {
+        error "mirror: MDC must have the size, units and stack of MOC to share its row"
+    }
+}
+set cascode_w [size moc w]
+set cascode_l [size moc l]
+set cascode_units [size moc units]
+if {[size moc stack] != 1} {
+    error "mirror: MOC is drawn as single devices, not a stack of [size moc stack]"
+}
+if {$cascode_units % 2 != 0} {
+    error "mirror: MOC needs an even count of units, drawn as two fingers a row"
+}
+set cascode_rows [expr {$cascode_units / 2}]
+set dummies [dict get $sizes layout mirror_dummies]
+if {$dummies < 1} {
+    error "mirror: the array needs at least one dummy at each end"
+}
+set pitch [copy_pitch $sink_w]
+set row_pitch [contact_pitch $sink_l]
+set cascode_pitch [contact_pitch $cascode_l]
+set group_width [expr {$units * $pitch}]
+set block_width [expr {2 * $cascode_pitch + 0.29}]
+if {$block_width + 0.35 > $group_width} {
+    error "mirror: a cascode of two fingers of L = $cascode_l um is wider than its group of sinks"
+}
+
+# Floorplan
+# The sinks form one array of columns, a unit each, turned so that the gates run up the
+# cell. Each device of a stack is one tier of the array, a generator device of its own, and
+# a p-tap row between the tiers keeps every mid node within the latch-up distance of a tap.
+set groups [group_order $outputs]
+set columns [expr {[llength $groups] * $units}]
+set reach [expr {$sink_w / 2.0 + 0.44}]
+set dummy_step [expr {2 * $reach + 0.21}]
+set x_nc 1.1
+set x_dummy_left [expr {1.6 + $reach + ($dummies - 1) * $pitch / 2.0}]
+set x0 [expr {$x_dummy_left + ($dummies - 1) * $pitch / 2.0 + $dummy_step}]
+set x_last [expr {$x0 + ($columns - 1) * $pitch}]
+set x_dummy_right [expr {$x_last + $dummy_step + ($dummies - 1) * $pitch / 2.0}]
+set cell_x1 [expr {$x_dummy_right + ($dummies - 1) * $pitch / 2.0 + $reach + 1.6}]
+set tap_step [expr {0.145 + 0.38 + 0.5 + 0.38 + 0.145}]
+set tier_lows {}
+set tier_highs {}
+set y 1.1
+for {set k 0} {$k < $stack} {incr k} {
+    lappend tier_lows $y
+    lappend tier_highs [expr {$y + $row_pitch}]
+    set y [expr {$y + $row_pitch + $tap_step}]
+}
+set y_bottom [lindex $tier_lows 0]
+set y_top [lindex $tier_highs end]
+
+# Place the sink array and its dummies, tier by tier
+puts "mirror: placing the sink array, groups [join $groups { }]"
+set tier_cell [make_nfet $sink_w $sink_l 1 $columns 50]
+set dummy_cell [make_nfet $sink_w $sink_l 1 $dummies 100]
+for {set k 0} {$k < $stack} {incr k} {
+    set y [expr {([lindex $tier_lows $k] + [lindex $tier_highs $k]) / 2.0}]
+    lappend finger_ys $y
+    place_cell $tier_cell xsinks$k [expr {($x0 + $x_last) / 2.0}] $y 90
+    place_cell $dummy_cell xdummy_left$k $x_dummy_left $y 90
+    place_cell $dummy_cell xdummy_right$k $x_dummy_right $y 90
+}
+
+# Draw a p-tap row between each pair of tiers, with its local interconnect joined to the ring
+for {set k 0} {$k < $stack - 1} {incr k} {
+    set y1 [expr {[lindex $tier_highs $k] + 0.145 + 0.38}]
+    set y2 [expr {$y1 + 0.5}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    paint_rect mvpsd 0 $y1 $cell_x1 $y2
+    paint_rect li 0 [expr {$yc - 0.165}] $cell_x1 [expr {$yc + 0.165}]
+    paint_rect mvpsc 0.9 [expr {$yc - 0.085}] [expr {$cell_x1 - 0.9}] [expr {$yc + 0.085}]
+}
+
+# Join the units of each group at the drain row, and each mid node over its tap row
+set index 0
+foreach group $groups {
+    set first [expr {$x0 + $index * $group_width - $sink_w / 2.0}]
+    set last [expr {$first + ($units - 1) * $pitch + $sink_w}]
+    paint_rect m1 $first [expr {$y_top - 0.115}] $last [expr {$y_top + 0.115}]
+    for {set k 0} {$k < $stack - 1} {incr k} {
+        set low [expr {[lindex $tier_highs $k] - 0.115}]
+        set high [expr {[lindex $tier_lows [expr {$k + 1}]] + 0.115}]
+        paint_rect m1 $first $low $last $high
+    }
+    set group_x($group) [expr {($first + $last) / 2.0}]
+    incr index
+}
+
+# Tie the sources to the bottom side of the ring with one sheet of metal1
+paint_rect m1 0.105 0.105 [expr {$cell_x1 - 0.105}] [expr {$y_bottom + 0.115}]
+
+# Join the gate contacts of every tier at both ends of the array
+set strip [expr {$sink_w / 2.0 + 0.275}]
+set finger_low [expr {[lindex $finger_ys 0] - 2.0}]
+set finger_high [expr {[lindex $finger_ys end] + 2.0}]
+foreach x [list [expr {$x0 - $strip}] [expr {$x_last + $strip}]] {
+    paint_rect m1 [expr {$x - 0.115}] $finger_low [expr {$x + 0.115}] $finger_high
+}
+
+# Place the cascode row above the array, in the order of the groups
+puts "mirror: placing the cascode row"
+set block_half [expr {$cascode_rows * [copy_pitch $cascode_w] / 2.0 + 0.165}]
+set y_block [expr {$y_top + 0.145 + 0.5 + $block_half}]
+set block_cell [make_nfet $cascode_w $cascode_l 2 $cascode_rows 100]
+foreach group $groups {
+    place_cell $block_cell x${group}c $group_x($group) $y_block 0
+}
+set cascode_dummy [make_nfet $cascode_w $cascode_l 1 $cascode_rows 100]
+place_cell $cascode_dummy xdummy_cascode_left $x_dummy_left $y_block 0
+place_cell $cascode_dummy xdummy_cascode_right $x_dummy_right $y_block 0
+
+# Rows of the cascode blocks and their gate contacts
+set row_ys {}
+set gate_ys {}
+set step [copy_pitch $cascode_w]
+for {set r 0} {$r < $cascode_rows} {incr r} {
+    lappend row_ys [expr {$y_block + ($r - ($cascode_rows - 1) / 2.0) * $step}]
+}
+for {set r 0} {$r <= $cascode_rows} {incr r} {
+    lappend gate_ys [expr {$y_block + ($r - $cascode_rows / 2.0) * $step}]
+}
+set block_top [expr {[lindex $gate_ys end] + 0.165}]
+
+# Join the gate contacts of the cascodes into nc bars, and the bars at the left end
+set bar_left [expr {$x0 - 0.73}]
+set bar_right [expr {$group_x([lindex $groups end]) + $cascode_l + 0.125}]
+foreach y $gate_ys {
+    paint_rect m1 $bar_left [expr {$y - 0.115}] $bar_right [expr {$y + 0.115}]
+}
+set x_nc_via [expr {$x0 - 0.6}]
+paint_rect m1 $bar_left [lindex $gate_ys 0] [expr {$x_nc_via + 0.13}] [lindex $gate_ys end]
+
+# Wire the cascodes
+# Each source column goes down on metal2 to the drain row of its group, and each drain
+# column goes up to the top of the cell, or for MDC down to a gate contact of MD as sum.
+foreach group $groups {
+    set xc $group_x($group)
+    foreach x [list [expr {$xc - $cascode_pitch}] [expr {$xc + $cascode_pitch}]] {
+        via1 $x $y_top
+        foreach y $row_ys {
+            via1 $x $y
+        }
+        paint_rect m2 [expr {$x - 0.16}] [expr {$y_top - 0.13}] [expr {$x + 0.16}] [expr {[lindex $row_ys end] + 0.13}]
+    }
+    foreach y $row_ys {
+        via1 $xc $y
+    }
+}
+
+# Take sum from the drain column of MDC down to the nearest gate contact of MD's top finger
+set xc $group_x(md)
+set y_sum [lindex $finger_ys end]
+set x_strip [expr {$xc - $pitch / 2.0}]
+via1 $x_strip $y_sum
+paint_rect m2 [expr {$x_strip - 0.16}] [expr {$y_sum - 0.13}] [expr {$xc + 0.16}] [expr {$y_sum + 0.13}]
+paint_rect m2 [expr {$xc - 0.16}] [expr {$y_sum - 0.13}] [expr {$xc + 0.16}] [expr {[lindex $row_ys end] + 0.13}]
+
+# Tie the dummies to vss with a sheet of metal1 over each dummy column
+set sheet [expr {max($reach - 0.05, $cascode_pitch / 2.0 + 0.175)}]
+foreach x [list $x_dummy_left $x_dummy_right] {
+    set half [expr {$sheet + ($dummies - 1) * $pitch / 2.0}]
+    paint_rect m1 [expr {$x - $half}] 0.105 [expr {$x + $half}] [expr {[lindex $gate_ys end] + 0.115}]
+}
+
+# Close the ring
+set cell_y1 [expr {$block_top + 0.45 + 0.5 + 0.5}]
+ring mvpsd mvpsc 0 0 $cell_x1 $cell_y1
+
+# Take nc over the left dummy and down to the bottom of the cell
+set y_nc [lindex $gate_ys 0]
+via1 $x_nc_via $y_nc
+paint_rect m2 [expr {$x_nc - 0.16}] [expr {$y_nc - 0.13}] [expr {$x_nc_via + 0.16}] [expr {$y_nc + 0.13}]
+paint_rect m2 [expr {$x_nc - 0.16}] 0 [expr {$x_nc + 0.16}] [expr {$y_nc + 0.13}]
+
+# Take sum from the left gate line down to the bottom of the cell
+set x_sum [expr {$x0 - $strip}]
+set y_sum_low [lindex $finger_ys 0]
+via1 $x_sum $y_sum_low
+paint_rect m2 [expr {$x_sum - 0.16}] 0 [expr {$x_sum + 0.16}] $y_sum_low
+
+# Take each output up to the top of the cell
+foreach group $groups {
+    if {$group eq "md"} {
+        continue
+    }
+    set xc $group_x($group)
+    paint_rect m2 [expr {$xc - 0.16}] [expr {[lindex $row_ys 0] - 0.13}] [expr {$xc + 0.16}] $cell_y1
+    set out_x([string range $group 2 end]) $xc
+}
+
+# Label ports
+port_label vss m1 0.25 [expr {$cell_y1 - 0.25}] 1
+port_label nc m2 $x_nc 0.25 2
+port_label sum m2 $x_sum 0.25 3
+for {set index 1} {$index <= $outputs} {incr index} {
+    port_label out$index m2 $out_x($index) [expr {$cell_y1 - 0.25}] [expr {$index + 3}]
+}
+
+puts "mirror: cell 0 0 to [format {%.3f %.3f} $cell_x1 $cell_y1] um, nc at x $x_nc and sum at x $x_sum on the bottom side"
+write_views mirror
+quit -noprompt
