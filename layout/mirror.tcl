@@ -104,12 +104,12 @@ set groups [group_order $outputs]
 set columns [expr {[llength $groups] * $units}]
 set reach [expr {$sink_w / 2.0 + 0.44}]
 set dummy_step [expr {2 * $reach + 0.21}]
-set x_nc 1.1
-set x_dummy_left [expr {1.6 + $reach + ($dummies - 1) * $pitch / 2.0}]
+set margin 0.8
+set x_dummy_left [expr {$margin + $reach + ($dummies - 1) * $pitch / 2.0}]
 set x0 [expr {$x_dummy_left + ($dummies - 1) * $pitch / 2.0 + $dummy_step}]
 set x_last [expr {$x0 + ($columns - 1) * $pitch}]
 set x_dummy_right [expr {$x_last + $dummy_step + ($dummies - 1) * $pitch / 2.0}]
-set cell_x1 [expr {$x_dummy_right + ($dummies - 1) * $pitch / 2.0 + $reach + 1.6}]
+set cell_x1 [expr {$x_dummy_right + ($dummies - 1) * $pitch / 2.0 + $reach + $margin}]
 set tap_step [expr {0.145 + 0.38 + 0.5 + 0.38 + 0.145}]
 set tier_lows {}
 set tier_highs {}
@@ -236,10 +236,11 @@ foreach x [list $x_dummy_left $x_dummy_right] {
 }
 
 # Close the ring
-set cell_y1 [expr {$block_top + 0.45 + 0.5 + 0.5}]
+set cell_y1 [expr {$block_top + 0.4 + 0.5}]
 ring mvpsd mvpsc 0 0 $cell_x1 $cell_y1
 
-# Take nc over the left dummy and down to the bottom of the cell
+# Take nc down to the bottom of the cell over the vss sheet of the left dummies
+set x_nc $x_dummy_left
 set y_nc [lindex $gate_ys 0]
 via1 $x_nc_via $y_nc
 paint_rect m2 [expr {$x_nc - 0.16}] [expr {$y_nc - 0.13}] [expr {$x_nc_via + 0.16}] [expr {$y_nc + 0.13}]
