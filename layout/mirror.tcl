@@ -32,6 +32,15 @@ proc make_nfet {w l nf m viagate} {
         w $w l $l nf $nf m $m poverlap 1 guard 0 topc 1 botc 1 viagate $viagate]
 }
 
+# Draw a p-tap row across the cell from y1 up, with its local interconnect joined to the ring
+proc tap_row {x2 y1} {
+    set y2 [expr {$y1 + 0.5}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    paint_rect mvpsd 0 $y1 $x2 $y2
+    paint_rect li 0 [expr {$yc - 0.165}] $x2 [expr {$yc + 0.165}]
+    paint_rect mvpsc 0.9 [expr {$yc - 0.085}] [expr {$x2 - 0.9}] [expr {$yc + 0.085}]
+}
+
 # Order of the groups
 
 # Put MD at the centre, outputs 1 and 8 beside it, and the others in pairs outwards
@@ -134,14 +143,9 @@ for {set k 0} {$k < $stack} {incr k} {
     place_cell $dummy_cell xdummy_right$k $x_dummy_right $y 90
 }
 
-# Draw a p-tap row between each pair of tiers, with its local interconnect joined to the ring
+# Draw a p-tap row between each pair of tiers
 for {set k 0} {$k < $stack - 1} {incr k} {
-    set y1 [expr {[lindex $tier_highs $k] + 0.145 + 0.38}]
-    set y2 [expr {$y1 + 0.5}]
-    set yc [expr {($y1 + $y2) / 2.0}]
-    paint_rect mvpsd 0 $y1 $cell_x1 $y2
-    paint_rect li 0 [expr {$yc - 0.165}] $cell_x1 [expr {$yc + 0.165}]
-    paint_rect mvpsc 0.9 [expr {$yc - 0.085}] [expr {$cell_x1 - 0.9}] [expr {$yc + 0.085}]
+    tap_row $cell_x1 [expr {[lindex $tier_highs $k] + 0.145 + 0.38}]
 }
 
 # Join the units of each group at the drain row, and each mid node over its tap row
@@ -171,9 +175,16 @@ foreach x [list [expr {$x0 - $strip}] [expr {$x_last + $strip}]] {
 }
 
 # Place the cascode row above the array, in the order of the groups
+# Put a p-tap row under it where it would hold the drain row of the sinks beyond the
+# latch-up distance from the ring.
 puts "mirror: placing the cascode row"
 set block_half [expr {$cascode_rows * [copy_pitch $cascode_w] / 2.0 + 0.165}]
-set y_block [expr {$y_top + 0.145 + 0.5 + $block_half}]
+set y_base [expr {$y_top + 0.145 + 0.5}]
+if {2 * $block_half + 0.9 > 14.0} {
+    tap_row $cell_x1 [expr {$y_top + 0.145 + 0.38}]
+    set y_base [expr {$y_base + 0.88}]
+}
+set y_block [expr {$y_base + $block_half}]
 set block_cell [make_nfet $cascode_w $cascode_l 2 $cascode_rows 100]
 foreach group $groups {
     place_cell $block_cell x${group}c $group_x($group) $y_block 0
@@ -220,10 +231,10 @@ foreach group $groups {
     }
 }
 
-# Take sum from the drain column of MDC down to the nearest gate contact of MD's top finger
+# Take sum from the drain column of MDC down to the nearest gate contact of MD's top tier
 set xc $group_x(md)
 set y_sum [lindex $finger_ys end]
-set x_strip [expr {$xc - $pitch / 2.0}]
+set x_strip [expr {$x0 + (floor(($xc - $x0) / $pitch + 0.01) + 0.5) * $pitch}]
 via1 $x_strip $y_sum
 paint_rect m2 [expr {$x_strip - 0.16}] [expr {$y_sum - 0.13}] [expr {$xc + 0.16}] [expr {$y_sum + 0.13}]
 paint_rect m2 [expr {$xc - 0.16}] [expr {$y_sum - 0.13}] [expr {$xc + 0.16}] [expr {[lindex $row_ys end] + 0.13}]
