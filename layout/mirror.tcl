@@ -132,7 +132,7 @@ set y_bottom [lindex $tier_lows 0]
 set y_top [lindex $tier_highs end]
 
 # Place the sink array and its dummies, tier by tier
-puts "mirror: placing the sink array, groups [join $groups { }]"
+puts "mirror: placing the sink array"
 set tier_cell [make_nfet $sink_w $sink_l 1 $columns 50]
 set dummy_cell [make_nfet $sink_w $sink_l 1 $dummies 100]
 for {set k 0} {$k < $stack} {incr k} {
@@ -148,19 +148,72 @@ for {set k 0} {$k < $stack - 1} {incr k} {
     tap_row $cell_x1 [expr {[lindex $tier_highs $k] + 0.145 + 0.38}]
 }
 
-# Join the units of each group at the drain row, and each mid node over its tap row
-set index 0
-foreach group $groups {
-    set first [expr {$x0 + $index * $group_width - $sink_w / 2.0}]
-    set last [expr {$first + ($units - 1) * $pitch + $sink_w}]
-    paint_rect m1 $first [expr {$y_top - 0.115}] $last [expr {$y_top + 0.115}]
-    for {set k 0} {$k < $stack - 1} {incr k} {
-        set low [expr {[lindex $tier_highs $k] - 0.115}]
-        set high [expr {[lindex $tier_lows [expr {$k + 1}]] + 0.115}]
-        paint_rect m1 $first $low $last $high
+# Order the groups of each tier
+# The top tier takes the order of the cascode row, and each tier below the reverse of the
+# one above, so that the two devices of each stack sit mirrored about the centre of the
+# array and every sink has its centroid there.
+set positions [llength $groups]
+for {set p 0} {$p < $positions} {incr p} {
+    set position_x($p) [expr {$x0 + $p * $group_width + ($units - 1) * $pitch / 2.0}]
+}
+for {set k [expr {$stack - 1}]} {$k >= 0} {incr k -1} {
+    if {($stack - 1 - $k) % 2 == 0} {
+        set tier_order($k) $groups
+    } else {
+        set tier_order($k) [lreverse $groups]
     }
-    set group_x($group) [expr {($first + $last) / 2.0}]
-    incr index
+    puts "mirror: tier [expr {$stack - $k}] of the stacks, groups [join $tier_order($k) { }]"
+}
+foreach group $groups {
+    set group_x($group) $position_x([lsearch $groups $group])
+}
+
+# Join the units of each group at their rows of contacts
+set half_group [expr {($units - 1) * $pitch / 2.0 + $sink_w / 2.0}]
+for {set k 0} {$k < $stack} {incr k} {
+    for {set p 0} {$p < $positions} {incr p} {
+        set x $position_x($p)
+        paint_rect m1 [expr {$x - $half_group}] [expr {[lindex $tier_highs $k] - 0.115}] \
+            [expr {$x + $half_group}] [expr {[lindex $tier_highs $k] + 0.115}]
+        if {$k > 0} {
+            paint_rect m1 [expr {$x - $half_group}] [expr {[lindex $tier_lows $k] - 0.115}] \
+                [expr {$x + $half_group}] [expr {[lindex $tier_lows $k] + 0.115}]
+        }
+    }
+}
+
+# Join each mid node across its tap row
+# A group in the same place in both tiers takes a sheet of metal1 over the tap row. The
+# others take metal2 down from the lower tier onto a metal3 track over its gates, and metal2
+# up from there to the upper tier, 0.4 um left and right of the group's centre.
+set offset 0.4
+for {set k 0} {$k < $stack - 1} {incr k} {
+    set low [lindex $tier_highs $k]
+    set high [lindex $tier_lows [expr {$k + 1}]]
+    set y_track [expr {$low - 1.0}]
+    foreach group $groups {
+        set p [lsearch $tier_order($k) $group]
+        set q [lsearch $tier_order([expr {$k + 1}]) $group]
+        if {$p == $q} {
+            set x $position_x($p)
+            paint_rect m1 [expr {$x - $half_group}] $low [expr {$x + $half_group}] $high
+            continue
+        }
+        if {$y_track < [lindex $finger_ys $k] - $row_pitch / 2.0 + 1.0} {
+            error "mirror: the tiers are too short for the tracks of the mid nodes"
+        }
+        set x_down [expr {$position_x($p) - $offset}]
+        set x_up [expr {$position_x($q) + $offset}]
+        via1 $x_down $low
+        via1 $x_up $high
+        via2 $x_down $y_track
+        via2 $x_up $y_track
+        paint_rect m2 [expr {$x_down - 0.16}] [expr {$y_track - 0.14}] [expr {$x_down + 0.16}] [expr {$low + 0.13}]
+        paint_rect m2 [expr {$x_up - 0.16}] [expr {$y_track - 0.14}] [expr {$x_up + 0.16}] [expr {$high + 0.13}]
+        paint_rect m3 [expr {min($x_down, $x_up) - 0.17}] [expr {$y_track - 0.15}] \
+            [expr {max($x_down, $x_up) + 0.17}] [expr {$y_track + 0.15}]
+        set y_track [expr {$y_track - 0.7}]
+    }
 }
 
 # Tie the sources to the bottom side of the ring with one sheet of metal1
