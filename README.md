@@ -6,13 +6,13 @@ pacebias sizes the bias circuits of wireless implant ASICs. It is proved on one 
 
 The reference sums two currents, so that its outputs stay flat over temperature. The PTAT loop is a cascoded beta multiplier whose current follows absolute temperature. The CTAT branch holds the emitter-base voltage of the kit's vertical PNP across a resistor, through an amplifier and a source follower, so its current falls with temperature. A summing stage copies a share of each into the diode of a distribution mirror, which drives eight cascoded sinks. Every device is a 5 V transistor, the kit's vertical PNP or a res_xhigh_po resistor, and no ideal element is part of the block.
 
-The core is sized, drawn and checked. `pacebias size` sizes it from the specification `design/bias_ref.toml` and trims RB and RC from one ngspice run of its schematic. Its design note, `doc/sizing.md`, gives the equations, the share of IP with both drifts at every corner, the trim, the stability and start-up of the CTAT loop, the checks and the prediction against ngspice. `pacebias schematics` writes the xschem schematics and benches from the sizing, and the Magic scripts draw the four cells of the core from it. `doc/cells.md` describes the cells, their schematics, netlists and layouts, and `doc/ptat_core.md` the PTAT core with its benches. The distribution mirror and the top cell `bias_ref` are not built yet.
+The core is sized, drawn and checked. `pacebias size` sizes it from the specification `design/bias_ref.toml` and trims RB and RC from one ngspice run of its schematic. Its design note, `doc/sizing.md`, gives the equations, the share of IP with both drifts at every corner, the trim, the stability and start-up of the CTAT loop, the checks and the prediction against ngspice. `pacebias schematics` writes the xschem schematics and benches from the sizing, and the Magic scripts draw the four cells of the core from it. `doc/cells.md` describes the cells, their schematics, netlists and layouts, and `doc/ptat_core.md` the PTAT core with its benches. The Magic script `layout/mirror.tcl` draws the distribution mirror. The top cell `bias_ref` is not built yet.
 
 | Part | State |
 |---|---|
 | gm/ID tables | built by `pacebias tables` for both 5 V devices at five processes and three temperatures; see `doc/tables.md` |
 | core sizing | `pacebias size`, checked at every locked corner, with both drifts within 13.85 % at every corner, a CTAT loop of at least 75 degrees of phase margin, trimmed to 200.00 nA at tt in ngspice on its schematic, and predicted within 0.31 % of ngspice on it; see `doc/sizing.md` |
-| cascode_bias, ptat_core, ctat_loop, summing_stage | schematics written by the tool, netlisted by xschem, drawn from the sizing, clean in DRC, LVS and extraction; see `doc/cells.md` |
+| cascode_bias, ptat_core, ctat_loop, summing_stage, mirror | schematics written by the tool, netlisted by xschem, drawn from the sizing, clean in DRC, LVS and extraction; see `doc/cells.md` |
 | ptat_core | measured by the benches core, core_ramp and core_release at every corner; see `doc/ptat_core.md` |
 | bias_ref | not built; its rows are open in `signoff/pending` |
 

@@ -1,6 +1,6 @@
 # Cells of the core
 
-The core of the bias reference is drawn as four cells, each with its own xschem schematic, xschem netlist and Magic layout, all written from the sizing file `build/sizing/bias_ref.json`. The cell `bias_core` places the first three and adds MD with one cascoded output copy, as a schematic for simulation. The distribution mirror and the top cell `bias_ref` come later.
+The core of the bias reference is drawn as four cells, and the distribution mirror as a fifth, each with its own xschem schematic, xschem netlist and Magic layout, all written from the sizing file `build/sizing/bias_ref.json`. The cell `bias_core` places the first three and adds MD with one cascoded output copy, as a schematic for simulation. The top cell `bias_ref` comes later.
 
 | Cell | Ports | Holds |
 |---|---|---|
@@ -8,6 +8,7 @@ The core of the bias reference is drawn as four cells, each with its own xschem 
 | ptat_core | vdd vss pg pc nc ng rb | the PTAT pair with RB, the PMOS mirror, the loop cascodes, the start-up, the dummies and the cell cascode_bias |
 | ctat_loop | vdd vss pg pc nc ng cp e rc | the emitter copy MPE, the PNP, the amplifier, the follower MNF with RC, and the dummies |
 | summing_stage | vdd vss pg pc cp sum | the follower's diode MPF, its copy MCO, the PTAT copy MPO, their cascodes and the dummies |
+| mirror | vss nc sum out1 to out8 | MD with its cascode MDC, the eight sinks MO1 to MO8 with their cascodes MOC1 to MOC8, and the dummies |
 | bias_core | vdd vss out | ptat_core, ctat_loop, summing_stage, MD and its output copy MO with their cascodes |
 
 The ports rb, e and rc bring the nets of RB, the emitter and RC to the level above, so that a bench reads them there.
@@ -113,6 +114,29 @@ The script was also run on copies of the sizing with 60 and 7 segments of RC, tw
 | pg, pc, cp, sum | metal3 | top of the net's spine line |
 
 Of the wiring capacitance in the extracted netlist of the commit that adds this layout, 119.0 fF is the n-well against the substrate, between vdd and vss, and cp couples to pg by 1.35 fF.
+
+### Distribution mirror
+
+`make build/gds/mirror.gds` runs `layout/mirror.tcl` in Magic, which draws the cell `mirror` from the sizing file with the kit's device generators. MD and the eight sinks form one array of columns, a 1 um unit each, turned so that the 20 um gates run up the cell. The units of one device stand side by side as a group, with MD in the middle, outputs 1 and 8 beside it and the other outputs in pairs outwards (today 5, 3, 7, 1, MD, 8, 2, 6, 4). Each device of a stack is one tier of the array, the upper device of each stack in the top tier and the lower one in the tier below, and the two tiers hold the groups in mirrored orders. The two devices of every stack therefore sit at equal distances on either side of the centre, so that each sink, and MD, has its centroid at the centre of the array. A p-tap row between the tiers keeps the mid nodes within the latch-up distance of a tap. Each mid node leaves the lower tier on metal2, crosses on a metal3 track over the gates of the lower tier and rises on metal2 to the upper tier, and MD's mid node, whose group holds the same place in both tiers, crosses the tap row on metal1.
+
+Each tier ends in the layout setting `mirror_dummies` of dummy columns at each side, and the cascode row a dummy of the cascodes' size at each end, all tied to vss at gate, source and drain by a sheet of metal1. The gate contacts of the sinks join into sum at both ends of the array, and MDC's drain drops onto a gate contact of MD. The cascodes stand in one row above the array, each above its group in the order of the top tier, as two rows of two fingers with shared sources on doN and a shared drain on outN. Their gate contacts join into three metal1 bars on nc. The source bars of the sinks join the bottom side of the ring. A p-tap ring on vss around the cell is its only substrate tie.
+
+| Port | Layer | Place |
+|---|---|---|
+| vss | metal1 | top left corner of the p-tap ring |
+| nc | metal2 | bottom side, over the left dummies, at x = 1.74 um |
+| sum | metal2 | bottom side, at the left end of the array, at x = 3.055 um |
+| out1 to out8 | metal2 | top side, each above its cascode |
+
+sum and nc leave at the bottom side, which faces the summing stage and the PTAT core, and the outputs at the top side. The script prints the cell's size and the places of nc and sum, and the output lines sit above their groups. Today the cell measures 47.96 um by 54.21 um, with out5, out3, out7, out1, out8, out2, out6 and out4 at x = 5.38, 10.03, 14.68, 19.33, 28.63, 33.28, 37.93 and 42.58 um.
+
+The layout draws more dummies than the schematic lists: one dummy column at each end of each tier and a dummy of two rows at each end of the cascode row, four like MO and four like MOC, where the schematic has two dmo and two dmc. Every dummy has all its terminals on vss, and LVS drops such devices on both sides, so the two match.
+
+The channels of the devices alone take 1,224 um2, and 1,320 um2 with the dummies, so most of the cell is the array itself. The script refuses a sizing that it cannot draw this way: MD and MO or MDC and MOC of unequal size, units or stack, a stack of cascodes, an odd count of cascode units, no dummies, a cascode wider than its group of sinks, or tiers too short for the tracks of the mid nodes. Where the cascode row would hold the drain row of the sinks beyond the latch-up distance from the ring, the script draws a p-tap row under the cascodes.
+
+The script was also run on copies of the sizing with a stack of one and of three, four units a sink, six cascode units, two dummies at each end, sinks 2 um wide, and sinks 8 um long, and each copy passed drc and lvs. One unit a sink and sinks 4 um long were refused.
+
+`signoff run signoff/bias_ref.toml --only drc,lvs,pex` on the layout of commit 3763541 passed drc, lvs and pex for the cell, with an area of 2637.6 um2 and a wiring capacitance of 213.7 fF, of which 88 fF lie between sum and vss.
 
 ## Sign-off of the cells
 
