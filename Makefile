@@ -84,10 +84,11 @@ build/netlist/%.spice: build/xschem/written
 	    -o ../netlist -N $*.spice $*.sch
 	@if grep -q "IS MISSING" $@; then grep "IS MISSING" $@; rm $@; exit 1; fi
 
-layout: $(CELLS:%=build/gds/%.gds)
+layout: $(CELLS:%=build/gds/%.gds) build/gds/bias_ref.gds
 
 # Draw each cell from the sizing, after the cells that it places
 build/gds/ptat_core.gds: build/gds/cascode_bias.gds
+build/gds/bias_ref.gds: build/gds/ptat_core.gds build/gds/ctat_loop.gds build/gds/summing_stage.gds build/gds/mirror.gds
 
 build/gds/%.gds: layout/%.tcl layout/common.tcl $(SIZING)
 	@mkdir -p build/log

@@ -67,6 +67,13 @@ proc via2 {x y {pad 0.17}} {
     paint_rect m3 [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
 }
 
+# Paint a via3 with its metal3 reaching 0.03 um further above and below, as via3.5 asks
+proc via3 {x y} {
+    paint_rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    paint_rect m3 [expr {$x - 0.16}] [expr {$y - 0.19}] [expr {$x + 0.16}] [expr {$y + 0.19}]
+    paint_rect m4 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+}
+
 # Guard rings
 
 proc ring_side {diff contact x1 y1 x2 y2 horizontal} {
@@ -362,6 +369,35 @@ proc serpentine {xs first last pad_bottom pad_top} {
         }
         paint_rect m1 [expr {$x_of($i) - 0.125}] $y1 [expr {$x_of([expr {$i + 1}]) + 0.125}] $y2
     }
+}
+
+# Placed cells
+
+# Find the ports and the bounding box of a cell saved in the views, in um
+# Magic only reports a label that it cannot find, so start from a box that no label has.
+proc cell_ports {cell ports} {
+    global mag_dir
+    if {![file exists $mag_dir/$cell.mag]} {
+        error "there is no $mag_dir/$cell.mag; draw $cell first"
+    }
+    load $mag_dir/$cell
+    set saved_units [units]
+    units microns
+    set found {}
+    foreach port $ports {
+        box values -1 -1 -1 -1
+        findlabel $port
+        set at [box values]
+        if {$at eq {-1 -1 -1 -1}} {
+            units {*}$saved_units
+            error "$cell has no label $port"
+        }
+        dict set found $port [centre $at]
+    }
+    select top cell
+    dict set found bbox [box values]
+    units {*}$saved_units
+    return $found
 }
 
 # Ports

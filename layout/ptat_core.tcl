@@ -52,35 +52,6 @@ proc channel {name y nets} {
     }
 }
 
-# Placed cells
-
-# Find the ports and the bounding box of a cell saved in the views, in um
-# Magic only reports a label that it cannot find, so start from a box that no label has.
-proc cell_ports {cell ports} {
-    global mag_dir
-    if {![file exists $mag_dir/$cell.mag]} {
-        error "there is no $mag_dir/$cell.mag; draw $cell first"
-    }
-    load $mag_dir/$cell
-    set saved_units [units]
-    units microns
-    set found {}
-    foreach port $ports {
-        box values -1 -1 -1 -1
-        findlabel $port
-        set at [box values]
-        if {$at eq {-1 -1 -1 -1}} {
-            units {*}$saved_units
-            error "$cell has no label $port"
-        }
-        dict set found $port [centre $at]
-    }
-    select top cell
-    dict set found bbox [box values]
-    units {*}$saved_units
-    return $found
-}
-
 open_cell ptat_core
 
 # Sizes of the matched rows
