@@ -165,7 +165,7 @@ proc route {net x y} {
             via3 $xt $ys
             lappend ::line_ys($net) $ys
             lappend ::stubs [list $net $x $ys $xt]
-            return
+            return $ys
         }
     }
     error "bias_ref: no free height for the stub of $net from $x $y"
@@ -266,7 +266,7 @@ foreach {instance ports} $pins {
     }
     foreach entry [lsort -real -index 1 $order] {
         set port [lindex $entry 0]
-        route $port {*}$pin($instance,$port)
+        set stub_y($instance,$port) [route $port {*}$pin($instance,$port)]
     }
 }
 
@@ -306,6 +306,33 @@ foreach name $channel_nets {
     set drawn($name) [list $low $high]
     incr index
 }
+
+# Lay a sheet of metal2 on vdd under the PMOS-side lines, tied to both vdd lines
+# Over open field the extraction couples these lines to the substrate, and so pg to vss,
+# which raises the supply transfer of IP (review finding R11).
+set sheet_low [expr {min([lindex $drawn(pc) 0], [lindex $drawn(cp) 0], [lindex $drawn(pg) 0])}]
+set sheet_high [expr {max([lindex $drawn(pc) 1], [lindex $drawn(cp) 1], [lindex $drawn(pg) 1])}]
+paint_rect m2 [expr {$line_x(vdd) - 0.185}] [expr {$sheet_low - 0.19}] [expr {$line_x(vdd_edge) + 0.185}] [expr {$sheet_high + 0.19}]
+foreach name {vdd vdd_edge} {
+    lassign $drawn($name) low high
+    set low [expr {max($low, $sheet_low)}]
+    set high [expr {min($high, $sheet_high)}]
+    for {set y $low} {$y < $high} {set y [expr {$y + 5.0}]} {
+        via2 $line_x($name) $y
+    }
+    via2 $line_x($name) $high
+}
+
+# Lay a sheet of metal3 on vdd under the pg and pc stubs of the PTAT core, where they cross
+# the open corner left of its spine, tied to its vdd stub above
+set vdd_y $stub_y(xptat,vdd)
+lassign $pin(xptat,nc) nc_x
+set corner_low [expr {min($stub_y(xptat,pg), $stub_y(xptat,pc)) - 1.0}]
+set corner_left [expr {$right_x + 0.6}]
+set corner_right [expr {$nc_x - 1.0}]
+paint_rect m3 $corner_left $corner_low $corner_right [expr {$vdd_y + 0.19}]
+via3 [expr {$corner_left + 0.5}] $vdd_y
+via3 [expr {$corner_right - 0.5}] $vdd_y
 
 # Label ports, and the nets of RB and RC for benches that probe them
 lassign $drawn(vdd) - vdd_top
