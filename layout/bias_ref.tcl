@@ -204,8 +204,10 @@ snap internal
 # summing stage sits under the CTAT loop, next to the mirror at the bottom of the right
 # column, and the two columns share their top.
 # Order the channel so that vss and vdd lie between the NMOS-side and the PMOS-side lines,
-# with vdd on both sides of pg (review finding R11).
-set channel_nets {ng sum nc vss vdd pc cp pg vdd_edge}
+# with vdd on both sides of pg (review finding R11). The PMOS-side lines lie towards the
+# left column, which has the most PMOS-side ports, so that few of their stubs cross the
+# NMOS-side lines, where open field between the lines couples them to the substrate.
+set channel_nets {vdd_edge pg cp pc vdd vss nc sum ng}
 set gap 1.0
 set left_width [expr {max([width_of xctat], [width_of xsum])}]
 set channel_x0 [expr {$left_width + 1.0}]
@@ -214,7 +216,7 @@ foreach name $channel_nets {
     set line_x($name) [expr {$channel_x0 + 0.7 * $index}]
     incr index
 }
-set right_x [expr {$line_x(vdd_edge) + 1.2}]
+set right_x [expr {$line_x(ng) + 1.2}]
 
 # Turn the mirror so that its nc port faces the channel, and keep the turn that is lowest
 set mirror_orientation ""
@@ -270,10 +272,10 @@ foreach {instance ports} $pins {
     }
 }
 
-# Tie the vdd line at the edge of the channel where vdd stubs from the right cross it
+# Tie the vdd line at the edge of the channel where vdd stubs cross it
 foreach stub $stubs {
-    lassign $stub net x y
-    if {$net eq "vdd" && $x > $line_x(vdd_edge)} {
+    lassign $stub net x y xt
+    if {$net eq "vdd" && min($x, $xt) < $line_x(vdd_edge) && max($x, $xt) > $line_x(vdd_edge)} {
         via3 $line_x(vdd_edge) $y
         lappend line_ys(vdd_edge) $y
     }
@@ -307,12 +309,13 @@ foreach name $channel_nets {
     incr index
 }
 
-# Lay a sheet of metal2 on vdd under the PMOS-side lines, tied to both vdd lines
+# Lay a sheet of metal2 on vdd under the PMOS-side lines, from the left column on, tied to
+# both vdd lines
 # Over open field the extraction couples these lines to the substrate, and so pg to vss,
 # which raises the supply transfer of IP (review finding R11).
 set sheet_low [expr {min([lindex $drawn(pc) 0], [lindex $drawn(cp) 0], [lindex $drawn(pg) 0])}]
 set sheet_high [expr {max([lindex $drawn(pc) 1], [lindex $drawn(cp) 1], [lindex $drawn(pg) 1])}]
-paint_rect m2 [expr {$line_x(vdd) - 0.185}] [expr {$sheet_low - 0.19}] [expr {$line_x(vdd_edge) + 0.185}] [expr {$sheet_high + 0.19}]
+paint_rect m2 [expr {$left_width + 0.35}] [expr {$sheet_low - 0.19}] [expr {$line_x(vdd) + 0.185}] [expr {$sheet_high + 0.19}]
 foreach name {vdd vdd_edge} {
     lassign $drawn($name) low high
     set low [expr {max($low, $sheet_low)}]
