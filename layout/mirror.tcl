@@ -32,6 +32,15 @@ proc make_nfet {w l nf m viagate} {
         w $w l $l nf $nf m $m poverlap 1 guard 0 topc 1 botc 1 viagate $viagate]
 }
 
+# Draw a p-tap row across the cell from y1 up, with its local interconnect joined to the ring
+proc tap_row {x2 y1} {
+    set y2 [expr {$y1 + 0.5}]
+    set yc [expr {($y1 + $y2) / 2.0}]
+    paint_rect mvpsd 0 $y1 $x2 $y2
+    paint_rect li 0 [expr {$yc - 0.165}] $x2 [expr {$yc + 0.165}]
+    paint_rect mvpsc 0.9 [expr {$yc - 0.085}] [expr {$x2 - 0.9}] [expr {$yc + 0.085}]
+}
+
 # Order of the groups
 
 # Put MD at the centre, outputs 1 and 8 beside it, and the others in pairs outwards
@@ -123,7 +132,7 @@ set y_bottom [lindex $tier_lows 0]
 set y_top [lindex $tier_highs end]
 
 # Place the sink array and its dummies, tier by tier
-puts "mirror: placing the sink array, groups [join $groups { }]"
+puts "mirror: placing the sink array"
 set tier_cell [make_nfet $sink_w $sink_l 1 $columns 50]
 set dummy_cell [make_nfet $sink_w $sink_l 1 $dummies 100]
 for {set k 0} {$k < $stack} {incr k} {
@@ -134,29 +143,77 @@ for {set k 0} {$k < $stack} {incr k} {
     place_cell $dummy_cell xdummy_right$k $x_dummy_right $y 90
 }
 
-# Draw a p-tap row between each pair of tiers, with its local interconnect joined to the ring
+# Draw a p-tap row between each pair of tiers
 for {set k 0} {$k < $stack - 1} {incr k} {
-    set y1 [expr {[lindex $tier_highs $k] + 0.145 + 0.38}]
-    set y2 [expr {$y1 + 0.5}]
-    set yc [expr {($y1 + $y2) / 2.0}]
-    paint_rect mvpsd 0 $y1 $cell_x1 $y2
-    paint_rect li 0 [expr {$yc - 0.165}] $cell_x1 [expr {$yc + 0.165}]
-    paint_rect mvpsc 0.9 [expr {$yc - 0.085}] [expr {$cell_x1 - 0.9}] [expr {$yc + 0.085}]
+    tap_row $cell_x1 [expr {[lindex $tier_highs $k] + 0.145 + 0.38}]
 }
 
-# Join the units of each group at the drain row, and each mid node over its tap row
-set index 0
-foreach group $groups {
-    set first [expr {$x0 + $index * $group_width - $sink_w / 2.0}]
-    set last [expr {$first + ($units - 1) * $pitch + $sink_w}]
-    paint_rect m1 $first [expr {$y_top - 0.115}] $last [expr {$y_top + 0.115}]
-    for {set k 0} {$k < $stack - 1} {incr k} {
-        set low [expr {[lindex $tier_highs $k] - 0.115}]
-        set high [expr {[lindex $tier_lows [expr {$k + 1}]] + 0.115}]
-        paint_rect m1 $first $low $last $high
+# Order the groups of each tier
+# The top tier takes the order of the cascode row, and each tier below the reverse of the
+# one above, so that the two devices of each stack sit mirrored about the centre of the
+# array and every sink has its centroid there.
+set positions [llength $groups]
+for {set p 0} {$p < $positions} {incr p} {
+    set position_x($p) [expr {$x0 + $p * $group_width + ($units - 1) * $pitch / 2.0}]
+}
+for {set k [expr {$stack - 1}]} {$k >= 0} {incr k -1} {
+    if {($stack - 1 - $k) % 2 == 0} {
+        set tier_order($k) $groups
+    } else {
+        set tier_order($k) [lreverse $groups]
     }
-    set group_x($group) [expr {($first + $last) / 2.0}]
-    incr index
+    puts "mirror: tier [expr {$stack - $k}] of the stacks, groups [join $tier_order($k) { }]"
+}
+foreach group $groups {
+    set group_x($group) $position_x([lsearch $groups $group])
+}
+
+# Join the units of each group at their rows of contacts
+set half_group [expr {($units - 1) * $pitch / 2.0 + $sink_w / 2.0}]
+for {set k 0} {$k < $stack} {incr k} {
+    for {set p 0} {$p < $positions} {incr p} {
+        set x $position_x($p)
+        paint_rect m1 [expr {$x - $half_group}] [expr {[lindex $tier_highs $k] - 0.115}] \
+            [expr {$x + $half_group}] [expr {[lindex $tier_highs $k] + 0.115}]
+        if {$k > 0} {
+            paint_rect m1 [expr {$x - $half_group}] [expr {[lindex $tier_lows $k] - 0.115}] \
+                [expr {$x + $half_group}] [expr {[lindex $tier_lows $k] + 0.115}]
+        }
+    }
+}
+
+# Join each mid node across its tap row
+# A group in the same place in both tiers takes a sheet of metal1 over the tap row. The
+# others take metal2 down from the lower tier onto a metal3 track over its gates, and metal2
+# up from there to the upper tier, 0.4 um left and right of the group's centre.
+set offset 0.4
+for {set k 0} {$k < $stack - 1} {incr k} {
+    set low [lindex $tier_highs $k]
+    set high [lindex $tier_lows [expr {$k + 1}]]
+    set y_track [expr {$low - 1.0}]
+    foreach group $groups {
+        set p [lsearch $tier_order($k) $group]
+        set q [lsearch $tier_order([expr {$k + 1}]) $group]
+        if {$p == $q} {
+            set x $position_x($p)
+            paint_rect m1 [expr {$x - $half_group}] $low [expr {$x + $half_group}] $high
+            continue
+        }
+        if {$y_track < [lindex $finger_ys $k] - $row_pitch / 2.0 + 1.0} {
+            error "mirror: the tiers are too short for the tracks of the mid nodes"
+        }
+        set x_down [expr {$position_x($p) - $offset}]
+        set x_up [expr {$position_x($q) + $offset}]
+        via1 $x_down $low
+        via1 $x_up $high
+        via2 $x_down $y_track
+        via2 $x_up $y_track
+        paint_rect m2 [expr {$x_down - 0.16}] [expr {$y_track - 0.14}] [expr {$x_down + 0.16}] [expr {$low + 0.13}]
+        paint_rect m2 [expr {$x_up - 0.16}] [expr {$y_track - 0.14}] [expr {$x_up + 0.16}] [expr {$high + 0.13}]
+        paint_rect m3 [expr {min($x_down, $x_up) - 0.17}] [expr {$y_track - 0.15}] \
+            [expr {max($x_down, $x_up) + 0.17}] [expr {$y_track + 0.15}]
+        set y_track [expr {$y_track - 0.7}]
+    }
 }
 
 # Tie the sources to the bottom side of the ring with one sheet of metal1
@@ -171,9 +228,16 @@ foreach x [list [expr {$x0 - $strip}] [expr {$x_last + $strip}]] {
 }
 
 # Place the cascode row above the array, in the order of the groups
+# Put a p-tap row under it where it would hold the drain row of the sinks beyond the
+# latch-up distance from the ring.
 puts "mirror: placing the cascode row"
 set block_half [expr {$cascode_rows * [copy_pitch $cascode_w] / 2.0 + 0.165}]
-set y_block [expr {$y_top + 0.145 + 0.5 + $block_half}]
+set y_base [expr {$y_top + 0.145 + 0.5}]
+if {2 * $block_half + 0.9 > 14.0} {
+    tap_row $cell_x1 [expr {$y_top + 0.145 + 0.38}]
+    set y_base [expr {$y_base + 0.88}]
+}
+set y_block [expr {$y_base + $block_half}]
 set block_cell [make_nfet $cascode_w $cascode_l 2 $cascode_rows 100]
 foreach group $groups {
     place_cell $block_cell x${group}c $group_x($group) $y_block 0
@@ -220,10 +284,10 @@ foreach group $groups {
     }
 }
 
-# Take sum from the drain column of MDC down to the nearest gate contact of MD's top finger
+# Take sum from the drain column of MDC down to the nearest gate contact of MD's top tier
 set xc $group_x(md)
 set y_sum [lindex $finger_ys end]
-set x_strip [expr {$xc - $pitch / 2.0}]
+set x_strip [expr {$x0 + (floor(($xc - $x0) / $pitch + 0.01) + 0.5) * $pitch}]
 via1 $x_strip $y_sum
 paint_rect m2 [expr {$x_strip - 0.16}] [expr {$y_sum - 0.13}] [expr {$xc + 0.16}] [expr {$y_sum + 0.13}]
 paint_rect m2 [expr {$xc - 0.16}] [expr {$y_sum - 0.13}] [expr {$xc + 0.16}] [expr {[lindex $row_ys end] + 0.13}]
