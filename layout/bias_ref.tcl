@@ -338,10 +338,21 @@ via3 [expr {$corner_left + 0.5}] $vdd_y
 via3 [expr {$corner_right - 0.5}] $vdd_y
 
 # Label ports, and the nets of RB and RC for benches that probe them
-lassign $drawn(vdd) - vdd_top
-port_label vdd m3 $line_x(vdd) $vdd_top 1
-lassign $drawn(vss) vss_bottom
-port_label vss m3 $line_x(vss) $vss_bottom 2
+# Put vdd on a corner of the sheet, and vss on its line in the widest gap between stubs,
+# both clear of vias
+port_label vdd m2 [expr {$left_width + 0.5}] [expr {$sheet_low - 0.04}] 1
+set ys [lsort -real $line_ys(vss)]
+set widest 0
+foreach low [lrange $ys 0 end-1] high [lrange $ys 1 end] {
+    if {$high - $low > $widest} {
+        set widest [expr {$high - $low}]
+        set vss_y [expr {($low + $high) / 2.0}]
+    }
+}
+if {$widest < 1.0} {
+    error "bias_ref: the vss line has no gap between stubs for its port label"
+}
+port_label vss m3 $line_x(vss) $vss_y 2
 set index 3
 foreach output $outputs {
     port_label $output m4 {*}$output_at($output) $index
