@@ -138,6 +138,28 @@ The script was also run on copies of the sizing with a stack of one and of three
 
 `signoff run signoff/bias_ref.toml --only drc,lvs,pex` on the layout of commit 3763541 passed drc, lvs and pex for the cell, with an area of 2637.6 um2 and a wiring capacitance of 213.7 fF, of which 88 fF lie between sum and vss.
 
+### Top cell
+
+`make build/gds/bias_ref.gds` runs `layout/bias_ref.tcl` in Magic after the four cells that it places, and writes `build/mag/bias_ref.mag` and `build/gds/bias_ref.gds`. `make layout` builds it last. The script reads each cell's bounding box and the places and layers of its port labels from `build/mag`, so that a cell that grows moves its neighbours and its wiring with it.
+
+The cells stand in two columns with one routing channel between them. The left column holds ctat_loop over summing_stage, both mirrored left to right, so that their ports face the channel. The right column holds ptat_core, with cascode_bias inside it, over the mirror. The script turns the mirror so that its nc and sum ports face the channel and the column is lowest, which today puts the outputs on the right side of the cell. Both columns share their top edge.
+
+Each net has one vertical metal3 line in the channel. From left to right the lines are vdd, pg, cp, pc, vdd, vss, nc, sum and ng, so that vdd and vss lie between the PMOS-side and the NMOS-side lines and vdd flanks pg on both sides (review finding R11). The PMOS-side lines sit next to the left column, which has most of the PMOS-side ports, so that few of their stubs cross the NMOS-side lines. A metal4 stub runs from each port to its line, at the port's height. Where that height is taken, the stub jogs up or down in steps of 0.7 um, and a stub keeps 1.4 um from any stub of the other side. The supply lines run at least as far as the lines beside them.
+
+Two sheets of vdd keep pg off the substrate, which the extraction would otherwise take as coupling from pg to vss. A metal2 sheet lies under the PMOS-side lines from the left column to the vdd line, and a metal3 sheet lies under the pg and pc stubs where they cross the open corner of ptat_core left of its spine. The top cell adds no tap, so the p-tap rings of the cells stay the only substrate ties.
+
+| Port | Layer | Place |
+|---|---|---|
+| vdd | metal2 | lower left corner of the vdd sheet in the channel |
+| vss | metal3 | the vss line of the channel |
+| out1 to out8 | metal4 | pads over the mirror's output ports |
+
+The nets rb and rc carry plain labels on metal4 pads over the tops of their spine lines in ptat_core and ctat_loop, so that a bench can probe them on the extracted netlist of the whole reference.
+
+`signoff run signoff/bias_ref.toml --only drc,lvs,pex` on the layout of commit fbe9b45 passed drc, lvs and pex for bias_ref. Its bounding box is 183.26 um by 91.50 um, 16,820 um2 against the 10,000 um2 of the stretch row area, and its wiring capacitance is 1147.8 fF. The cells alone take 13,199 um2. Most of the rest lies right of the mirror, because ptat_core is 97.06 um wide and the turned mirror 54.21 um, and in the channel, 7.8 um wide. For bias_ref alone drc took 7.9 s, lvs 3.1 s and pex 2.9 s, and `signoff extract signoff/bias_ref.toml bias_ref` took 3.5 s.
+
+Summing the coupling capacitors of the extracted netlists of that run gives 2.04 fF between pg and vss in bias_ref, against 1.44 fF in ptat_core, ctat_loop and summing_stage alone, so the top cell adds 0.60 fF. It adds 0.18 fF between nc and pg, 0.26 fF between ng and vdd and 1.95 fF between nc and vdd. All coupling between the PMOS-side nets pg, pc and cp and the NMOS-side nets ng, nc, sum and the outputs comes to 3.93 fF, against 2.88 fF in the cells alone, mostly where stubs cross lines of the other side.
+
 ## Sign-off of the cells
 
 The clean-clone CI run of commit 9a7c2b2 (`.ci/run`, which runs `make check` and `signoff run signoff/bias_ref.toml`) gave these results, with LVS against xschem's netlists:
