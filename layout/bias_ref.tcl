@@ -9,7 +9,7 @@ proc label_layers {cell} {
     set handle [open $::mag_dir/$cell.mag]
     set layers {}
     foreach line [split [read $handle] \n] {
-        if {[lindex $line 0] eq "rlabel"} {
+        if {[lindex $line 0] in {rlabel flabel}} {
             dict set layers [lindex $line end] [lindex $line 1]
         }
     }
