@@ -96,9 +96,16 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl $(SIZING)
 	    magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/log/$*.magic.log 2>&1
 	@grep -q "^$*: wrote" build/log/$*.magic.log || { tail -20 build/log/$*.magic.log; exit 1; }
 
-# Sign-off
+# Sign-off, with its time and the count of its simulation runs (review finding R8)
+# Every run of a deck or a bench command has a folder of its own with the command in run.log.cmd.
+SIGNOFF_RUNS = build/signoff/bias_ref
+
 signoff: views
-	signoff run signoff/bias_ref.toml
+	@start=$$(date +%s); status=0; signoff run signoff/bias_ref.toml || status=$$?; \
+	decks=$$(grep -rl --include=run.log.cmd 'ngspice' $(SIGNOFF_RUNS) | wc -l); \
+	commands=$$(grep -rL --include=run.log.cmd 'ngspice' $(SIGNOFF_RUNS) | wc -l); \
+	echo "signoff: took $$(( $$(date +%s) - start )) s for $$decks ngspice runs of decks and $$commands runs of bench commands"; \
+	exit $$status
 
 # Copy the locked specification; never run in CI
 lock:

@@ -21,7 +21,7 @@ FORM = re.compile(r"^(\w+)(?::(\w+))?$")
 OUTPUT = re.compile(r"^out\d+$")
 # Kinds of placeholder, each with whether it takes a name
 KINDS = {"dut": True, "mos": True, "load": False, "node": True, "predicted": True, "probe": True, "margins": False,
-         "loads": False, "outputs": False, "count": False, "running": False}
+         "loads": False, "outputs": False, "count": False, "running": False, "rail": True}
 
 # Nets of RB and RC that a bench reads to tell the running state from the zero state
 RESISTOR_NETS = ("rb", "rc")
@@ -143,12 +143,14 @@ class Filler:
     def running(self) -> str:
         # Compare voltages, as the current of a resistor in an extracted netlist cannot be probed. A
         # resistor corner moves both by the same factor, under 15 %.
-        lines = ["* Void the run unless RB and RC each hold half the voltage that the tool predicts at tt"]
+        lines = ["* Void the run unless RB and RC each hold half the voltage that the tool predicts at tt,",
+                 "* and within the rails"]
         for net in RESISTOR_NETS:
             least = float(self.node(net)) / 2
             lines += [f"let {net}_v = v(xdut.{net})", f"print {net}_v", f"if {net}_v lt {least:g}",
                       f'  echo "Error: {net.upper()} holds under {least:g} V, half its prediction, '
-                      'so the block rests at zero"', "end"]
+                      'so the block rests at zero"', "end", f"if {net}_v gt v(vdd)",
+                      f'  echo "Error: {net.upper()} lies above the rail, so the operating point is false"', "end"]
         return "\n".join(lines)
 
     def node(self, name: str) -> str:
@@ -156,6 +158,12 @@ class Filler:
         if name not in nodes:
             raise BenchError(f"{self.source} predicts no voltage of the node {name} at {CORNER}")
         return f"{nodes[name]:.2f}"
+
+    def rail(self, name: str) -> str:
+        # Give a PMOS-side node as its distance below the rail, which holds over the supply range
+        vdd = float(prediction(self.data, self.source).get("vdd", 0.0))
+        below = vdd - float(self.node(name))
+        return f"{{vdd-{below:.2f}}}"
 
     def predicted(self, name: str) -> str:
         values = prediction(self.data, self.source)

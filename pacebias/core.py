@@ -71,7 +71,7 @@ def base_devices() -> dict[str, Mos]:
         # Summing stage
         "mpo": (p, 2.0, 8.0, 2, 1), "mpoc": (p, 4.0, 1.0, 2, 1),
         "mco": (p, 2.0, 8.0, 2, 1), "mcoc": (p, 4.0, 1.0, 4, 1),
-        # MD and the one cascoded output copy
+        # MD and the one cascoded output copy, which pacebias/mirror.py sizes
         "md": (n, 2.0, 20.0, 2, 2), "mdc": (n, 4.0, 1.0, 4, 1),
         "mo": (n, 2.0, 20.0, 2, 2), "moc": (n, 4.0, 1.0, 4, 1),
     }

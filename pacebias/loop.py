@@ -11,7 +11,10 @@ BENCH = Path(__file__).resolve().parent.parent / "benches" / "ctat_loop.spice"
 DUT = "ctat_loop_dut"
 FIGURES = ("pm_deg", "ugf_khz", "gain_dc")
 PRINTED = "print v(xdut.e) v(xdut.rc)"
-MOS_LINE = re.compile(r"^(x\S*\s+\S+\s+)fg(\s+rc\s+\S+\s+\S*nfet_g5v0d10v5\b)", re.M | re.I)
+# The follower's gate is fg, or in a netlist flattened from cells, fg of the cell that holds it. An
+# extraction may write either of drain and source first, so rc is taken on either side.
+MOS_LINE = re.compile(r"^(x\S*\s+(\S+)\s+)((?:\S+_)?fg)(\s+(\S+)\s+\S+\s+\S*nfet_g5v0d10v5\b)", re.M | re.I)
+ELEMENT = re.compile(r"^[a-z]\S*\s+(.*)$", re.I)
 
 # The loop counts as closed when the top of RC sits this close to the emitter
 CLOSED_V = 0.01
@@ -31,14 +34,36 @@ def broken_copy(text: str, cell: str) -> tuple[str, list[str]]:
     if match is None:
         raise LoopError(f"the netlist holds no subcircuit {cell}")
     ports = predict.header_ports(match, cell)
-    text = text[:match.start()] + f".subckt {DUT} {' '.join(ports)} fg fgb" + text[match.end():]
+    gates = {found[3] for found in MOS_LINE.finditer(text) if "rc" in (found[2], found[5])}
+    if not gates:
+        raise LoopError(f"{cell} has no nfet_g5v0d10v5 with its gate on fg and its source on rc")
+    if len(gates) > 1:
+        raise LoopError(f"{cell} has followers with their gates on {', '.join(sorted(gates))}, not one net")
+    gate = gates.pop()
+    text = text[:match.start()] + f".subckt {DUT} {' '.join(ports)} {gate} fgb" + text[match.end():]
     text = re.sub(rf"^\.ends\s+{re.escape(cell)}\b", f".ends {DUT}", text, flags=re.M | re.I)
 
-    # Move the gate of every device of the follower from fg to fgb
-    text, count = MOS_LINE.subn(r"\1fgb\2", text)
-    if count == 0:
-        raise LoopError(f"{cell} has no nfet_g5v0d10v5 with its gate on fg and its source on rc")
+    # Move the gate of every device of the follower to fgb
+    def move(found: re.Match) -> str:
+        if "rc" not in (found[2], found[5]) or found[3] != gate:
+            return found[0]
+        return f"{found[1]}fgb{found[4]}"
+
+    text = MOS_LINE.sub(move, text)
     return text, ports
+
+
+def local_names(text: str) -> dict:
+    """Give each net of a netlist by its own name, as a net of a flattened cell ends in _NAME."""
+    nets = set()
+    for line in text.splitlines():
+        found = ELEMENT.match(line)
+        if found and not line.startswith("."):
+            nets.update(word for word in found[1].split() if "=" not in word)
+    names = {}
+    for net in sorted(nets):
+        names.setdefault(net.rsplit("_", 1)[-1] if "_" in net else net, []).append(net)
+    return {name: found[0] for name, found in names.items() if len(found) == 1} | {net: net for net in nets}
 
 
 def deck(header: str, cell_text: str, ports: list[str], vdd: float, nodes: dict) -> str:
@@ -46,13 +71,14 @@ def deck(header: str, cell_text: str, ports: list[str], vdd: float, nodes: dict)
     outputs = [port for port in ports if predict.PORT.match(port)]
     lines = [header, cell_text] + predict.supplies_and_loads(ports, vdd, f"fga fgb {DUT}")
 
-    # Anchor the operating point at the predicted node voltages
+    # Anchor the operating point at the predicted node voltages, on the nets that the netlist names
     lines.append("")
+    names = local_names(cell_text)
     for name, value in sorted(nodes.items()):
         if name == "fg":
             lines += [f".nodeset v(fga)={value:.4f}", f".nodeset v(fgb)={value:.4f}"]
-        elif name != "out":
-            lines.append(f".nodeset v(xdut.{name})={value:.4f}")
+        elif name != "out" and name in names:
+            lines.append(f".nodeset v(xdut.{names[name]})={value:.4f}")
     try:
         body = BENCH.read_text().split("\n", 1)[1]
     except OSError as error:

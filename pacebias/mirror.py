@@ -26,6 +26,15 @@ FINGER_WIDTHS = tuple(width for width in tables.SWEEP.widths if width >= 1.0)
 MAX_STACK = 4
 MAX_UNITS = 8
 
+# Cascode of MD and of every sink, in weak inversion, which keeps MD's drain clear of saturation at
+# 2.6 V. A longer or wider cascode would raise the output resistance at ss_cold_res_low and 2.6 V, where
+# a sink's drain sits near saturation. Sixteen units of 1 um gave 10.8 Gohm predicted against 8.1 Gohm,
+# and eight of 2 um 20.7 Gohm, but the mirror's array has no room for either above a group of sinks.
+CASCODE = Mos("moc", DEVICE, 4.0, 1.0, 4, 1)
+
+# Least predicted output resistance against the row rout, for the model's error of about 15 %
+ROUT_MARGIN = 1.25
+
 
 @dataclass(frozen=True)
 class Choice:
@@ -123,6 +132,14 @@ def check_startup(m: Models, solution: Solution, outputs: int, where: str) -> fl
         raise SizingError(f"MD charges the gate line of {1e12 * line:.2f} pF in {1e6 * time:.1f} us at "
                           f"{where}, over the budget of {1e6 * STARTUP_BUDGET_S:g} us")
     return time
+
+
+def output_resistance_shortfall(resistance_ohm: float, least_ohm: float, where: str) -> str | None:
+    """Name an output resistance under the row's least value with the margin of the model's error."""
+    if resistance_ohm >= ROUT_MARGIN * least_ohm:
+        return None
+    return (f"an output's resistance at {where} is {resistance_ohm / 1e9:.2f} Gohm, under {ROUT_MARGIN:g} "
+            f"times the least {least_ohm / 1e9:g} Gohm")
 
 
 def output_resistance(m: Models, solution: Solution) -> float:

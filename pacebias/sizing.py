@@ -34,7 +34,8 @@ def size(specification, folder="build/tables", log=print, run_folder=Path("build
     # Size MD and the sinks of the distribution mirror
     devices = core.base_devices()
     sink = _size_mirror(spec, folder, log)
-    devices.update(md=replace(sink.sink, name="md"), mo=sink.sink)
+    devices.update(md=replace(sink.sink, name="md"), mo=sink.sink,
+                   mdc=replace(mirror.CASCODE, name="mdc"), moc=mirror.CASCODE)
 
     # Place the share of IP, choose the cascode bias at that share, and place the share again
     design, curves, choice = _centre_share(devices, INITIAL_SHARE, drift_limit, spec, folder, log)
@@ -65,14 +66,21 @@ def size(specification, folder="build/tables", log=print, run_folder=Path("build
 
     # Check every corner at both ends of the supply
     predictions, headroom, startups, branches, icore, leaks = {}, {}, {}, {}, {}, {}
-    lines = {}
+    lines, shortfalls = {}, []
     for corner in spec.corners:
         for vdd in (spec.vdd_min, spec.vdd_max):
             m, solution = core.solve_design(design, core.conditions_at(corner, vdd=vdd), folder)
             core.check_headroom(m, solution, corner.name)
             found = core.check_startup(m, solution, corner.name)
             line = lines.setdefault(corner.name, {"startup_us": None, "rout_gohm": []})
-            line["rout_gohm"].append(_round(1e-9 * mirror.output_resistance(m, solution)))
+            # Report an output resistance short of the row, which the mirror's layout leaves open
+            resistance = mirror.output_resistance(m, solution)
+            shortfall = mirror.output_resistance_shortfall(
+                resistance, 1e9 * kit.limit("rout", "min", spec.limits), f"{corner.name} and {vdd:g} V")
+            if shortfall:
+                log(f"size: {shortfall}")
+                shortfalls.append(shortfall)
+            line["rout_gohm"].append(_round(1e-9 * resistance))
             if vdd == spec.vdd_min:
                 where = f"{corner.name} and {vdd:g} V"
                 line["startup_us"] = _round(1e6 * mirror.check_startup(m, solution, spec.outputs, where))
@@ -101,7 +109,7 @@ def size(specification, folder="build/tables", log=print, run_folder=Path("build
     data = _to_json(spec, design, choice, drifts, predictions, headroom, startups, branches, icore, leaks)
     data["mirror"] = {"gm_id": _round(sink.gm_id), "pair_error_pct": _round(100 * sink.pair_error),
                       "pair_budget_pct": 100 * mirror.PAIR_BUDGET, "startup_budget_us": 1e6 * mirror.STARTUP_BUDGET_S,
-                      "corners": lines}
+                      "corners": lines, "shortfalls": shortfalls}
     data["trim"] = trimmed.record
     return data
 

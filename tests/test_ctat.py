@@ -331,6 +331,32 @@ def test_loop_copy_finds_a_renumbered_follower(core_netlist):
     assert re.search(r"^X17 cp fgb rc vss ", broken, re.M)
 
 
+def test_loop_copy_finds_the_follower_of_a_flattened_cell(core_netlist):
+    # An extraction of the whole reference names the gate xctat_fg and may write the source first
+    text = core_netlist.read_text().replace("xmnf cp fg rc", "X17 rc xctat_fg cp")
+    text = re.sub(r"\bfg\b", "xctat_fg", text)
+    broken, _ = loop.broken_copy(text, "bias_core")
+    assert re.search(r"^X17 rc fgb cp vss ", broken, re.M)
+    assert re.search(r"^xmfc2 xctat_fg nc f2 vss ", broken, re.M)
+    assert f".subckt {loop.DUT} vdd vss out xctat_fg fgb" in broken
+
+
+def test_loop_copy_refuses_two_follower_gates(core_netlist):
+    text = core_netlist.read_text().replace("xmnf cp fg rc", "X17 cp xctat_fg rc", 1)
+    text = text.replace("xmnf1 cp fg rc", "X18 cp xsum_fg rc", 1) if "xmnf1 cp fg rc" in text else text + \
+        "\n.subckt spare a b\nX19 cp xsum_fg rc vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1\n.ends spare\n"
+    with pytest.raises(loop.LoopError, match="not one net"):
+        loop.broken_copy(text, "bias_core")
+
+
+def test_local_names_take_the_net_of_a_flattened_cell():
+    text = "X1 xptat_a1 pg vdd vdd model w=2 l=8\nX2 ng ng vss vss model w=4 l=4\nX3 xmirror_mo1_1 sum vss vss model\n"
+    names = loop.local_names(text)
+    assert names["a1"] == "xptat_a1"
+    assert names["ng"] == "ng"
+    assert "1" not in names or names["1"] == "xmirror_mo1_1"
+
+
 def test_loop_run_refuses_a_missing_figure():
     values = {"v(xdut.e)": 0.66, "v(xdut.rc)": 0.66, "i(vmout)": 2e-7}
     with pytest.raises(loop.LoopError, match="did not print gain_dc"):

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Temperature bench: drift of every output from -40 to 125 C against 27 C} 0 -560 0 0 0.8 0.8 {}
 T {Written by pacebias schematics from build/sizing/bias_ref.json. Change the template pacebias/templates/temp.spice rather than this file.} 0 -500 0 0 0.3 0.3 {}
-T {Supply, block and bench loads} -40 -10 0 0 0.4 0.4 {}
+T {Supply, block and bench loads The supplies hold a flat wave that a point of the sweep may turn into a ramp from zero.} -40 -10 0 0 0.4 0.4 {}
 T {For a simulation in xschem at tt only. signoff runs the plain deck, with the kit's models, the corner's parameters and the cell's netlist of its own.} 2000 -300 0 0 0.3 0.3 {}
 N 0 70 0 50 {lab=vdd}
 N 0 130 0 150 {lab=0}
@@ -70,10 +70,10 @@ N 2740 70 2740 50 {lab=rail}
 N 2700 100 2680 100 {lab=l8}
 N 2740 130 2740 150 {lab=l8}
 N 2740 100 2760 100 {lab=rail}
-C {vsource.sym} 0 100 0 0 {name=vvdd value="dc \{vdd\}"}
+C {vsource.sym} 0 100 0 0 {name=vvdd value="dc \{vdd\} pwl(0 \{vdd\} 1 \{vdd\})"}
 C {lab_pin.sym} 0 50 1 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 150 3 0 {name=l2 sig_type=std_logic lab=0}
-C {vsource.sym} 120 100 0 0 {name=vrail value="dc \{vdd\}"}
+C {vsource.sym} 120 100 0 0 {name=vrail value="dc \{vdd\} pwl(0 \{vdd\} 1 \{vdd\})"}
 C {lab_pin.sym} 120 50 1 0 {name=l3 sig_type=std_logic lab=rail}
 C {lab_pin.sym} 120 150 3 0 {name=l4 sig_type=std_logic lab=0}
 C {bias_ref.sym} 320 100 0 0 {name=xdut}
@@ -151,21 +151,34 @@ C {lab_pin.sym} 2740 50 1 0 {name=l59 sig_type=std_logic lab=rail}
 C {lab_pin.sym} 2680 100 0 0 {name=l60 sig_type=std_logic lab=l8}
 C {lab_pin.sym} 2740 150 3 0 {name=l61 sig_type=std_logic lab=l8}
 C {lab_pin.sym} 2760 100 2 0 {name=l62 sig_type=std_logic lab=rail}
-C {code_shown.sym} 0 500 0 0 {name=DECK only_toplevel=true value=".nodeset v(xdut.ng)=0.73 v(xdut.nc)=1.03 v(xdut.pg)=2.18 v(xdut.pc)=1.89
+C {code_shown.sym} 0 500 0 0 {name=DECK only_toplevel=true value=".nodeset v(xdut.ng)=0.73 v(xdut.nc)=1.03 v(xdut.pg)=\{vdd-1.02\} v(xdut.pc)=\{vdd-1.31\}
++ v(xdut.e)=0.68 v(xdut.rc)=0.68 v(xdut.cp)=\{vdd-1.11\} v(xdut.sum)=1.06
+* Step the sources, not gmin, where Newton's method alone does not converge
+* Under the compatibility mode hsa, gmin stepping took the extracted block at ss_cold and 2.6 V to a
+* false state with rc at 13 kV. Source stepping follows the supply up from zero, as the block does.
+.option gminsteps=0
 .control
 
 * Outputs at 27 C
+option temp=27
 op
-* Void the run unless RB and RC each hold half the voltage that the tool predicts at tt
+* Void the run unless RB and RC each hold half the voltage that the tool predicts at tt,
+* and within the rails
 let rb_v = v(xdut.rb)
 print rb_v
 if rb_v lt 0.04
   echo \\"Error: RB holds under 0.04 V, half its prediction, so the block rests at zero\\"
 end
+if rb_v gt v(vdd)
+  echo \\"Error: RB lies above the rail, so the operating point is false\\"
+end
 let rc_v = v(xdut.rc)
 print rc_v
 if rc_v lt 0.34
   echo \\"Error: RC holds under 0.34 V, half its prediction, so the block rests at zero\\"
+end
+if rc_v gt v(vdd)
+  echo \\"Error: RC lies above the rail, so the operating point is false\\"
 end
 set base = $curplot
 let room = vector(8)
@@ -175,32 +188,55 @@ foreach output 1 2 3 4 5 6 7 8
   let index = index + 1
 end
 
-* Sweep the temperature in 1 C steps from 27 C up and from 27 C down
-* Each point of a DC sweep starts from the one before, so the block stays in its running state. Single
-* operating points at each temperature started from the zero state at 5 C and 3.8 V.
+* Outputs every 15 C from -40 C, each against its value at 27 C
+* Keep the extremes in the plot of the point at 27 C, because each analysis opens a plot of its own.
 let lowest = vector(8) + 1e9
 let highest = vector(8) - 1e9
-foreach stop 125 -40
-  let direction = ($stop gt 27) * 2 - 1
-  set step = \\"$&direction\\"
-  dc temp 27 $stop $step
-  let outside = (vecmin(v(xdut.pg)) lt -0.1) + (vecmax(v(xdut.pg) - v(vdd)) gt 0.1) + (vecmin(v(xdut.ng)) lt -0.1)
-  if outside gt 0
-    echo \\"Error: a sweep from 27 C leaves the rails\\"
-  end
+let present = vector(8)
+let supply = v(vdd)
+set supply = \\"$&supply\\"
+foreach temperature -40 -25 -10 5 20 35 50 65 80 95 110 125
+  option temp=$temperature
 
-  * Take every 15 C from -40 C, each against its value at 27 C
-  let temperature = 27 + $step * vector(length(v(vdd)))
-  let on_grid = ((temperature + 40) % 15 lt 0.5) * (temperature ge -40) * (temperature le 125)
+  * Take the operating point, or where it misses the running state, power the block up from zero
+  * The operating point of the extracted block fell into a false state at ss_cold, 2.6 V and -40 C, and at
+  * ff_hot, 2.6 V and 50 C, with rc above the rail. A supply ramp of 10 us and 90 us to settle reach the
+  * running state as the block does in use.
+  op
+  let outside = (v(xdut.rb) lt 0.5 * \{$base\}.rb_v) + (v(xdut.rc) lt 0.5 * \{$base\}.rc_v) + (v(xdut.rc) gt v(vdd))
   let index = 0
   foreach output 1 2 3 4 5 6 7 8
-    let drift = (i(vm$output) / \{$base\}.room[index] - 1) * 100
+    let \{$base\}.present[index] = i(vm$output)
+    let index = index + 1
+  end
+  if outside gt 0
+    echo \\"Note: the operating point at $temperature C misses the running state, so the block powers up\\"
+    alter @vvdd[pwl] = [ 0 0 10u $supply 1 $supply ]
+    alter @vrail[pwl] = [ 0 0 10u $supply 1 $supply ]
+    tran 100n 100u
+    alter @vvdd[pwl] = [ 0 $supply 1 $supply ]
+    alter @vrail[pwl] = [ 0 $supply 1 $supply ]
+    let last = length(time) - 1
+    let outside = (v(xdut.rb)[last] lt 0.5 * \{$base\}.rb_v) + (v(xdut.rc)[last] lt 0.5 * \{$base\}.rc_v)
+    let outside = outside + (v(xdut.rc)[last] gt v(vdd)[last])
+    if outside gt 0
+      echo \\"Error: the block at $temperature C settles outside the running state\\"
+    end
+    let index = 0
+    foreach output 1 2 3 4 5 6 7 8
+      let \{$base\}.present[index] = i(vm$output)[last]
+      let index = index + 1
+    end
+  end
+
+  * Compare each output with its value at 27 C
+  let index = 0
+  foreach output 1 2 3 4 5 6 7 8
+    let drift = (\{$base\}.present[index] / \{$base\}.room[index] - 1) * 100
     let low = \{$base\}.lowest[index]
     let high = \{$base\}.highest[index]
-    let least = vecmin(drift * on_grid + 1e9 * (1 - on_grid))
-    let most = vecmax(drift * on_grid - 1e9 * (1 - on_grid))
-    let \{$base\}.lowest[index] = (least lt low) * least + (least ge low) * low
-    let \{$base\}.highest[index] = (most gt high) * most + (most le high) * high
+    let \{$base\}.lowest[index] = (drift lt low) * drift + (drift ge low) * low
+    let \{$base\}.highest[index] = (drift gt high) * drift + (drift le high) * high
     let index = index + 1
   end
 end

@@ -1,16 +1,24 @@
 * Temperature bench: drift of every output from -40 to 125 C against 27 C
 
 * Supply, block and bench loads
-vvdd vdd 0 dc {vdd}
-vrail rail 0 dc {vdd}
+* The supplies hold a flat wave that a point of the sweep may turn into a ramp from zero.
+vvdd vdd 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
+vrail rail 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 <<dut:bias_ref>>
 <<loads>>
 
-.nodeset v(xdut.ng)=<<node:ng>> v(xdut.nc)=<<node:nc>> v(xdut.pg)=<<node:pg>> v(xdut.pc)=<<node:pc>>
+.nodeset v(xdut.ng)=<<node:ng>> v(xdut.nc)=<<node:nc>> v(xdut.pg)=<<rail:pg>> v(xdut.pc)=<<rail:pc>>
++ v(xdut.e)=<<node:e>> v(xdut.rc)=<<node:rc>> v(xdut.cp)=<<rail:cp>> v(xdut.sum)=<<node:sum>>
+
+* Step the sources, not gmin, where Newton's method alone does not converge
+* Under the compatibility mode hsa, gmin stepping took the extracted block at ss_cold and 2.6 V to a
+* false state with rc at 13 kV. Source stepping follows the supply up from zero, as the block does.
+.option gminsteps=0
 
 .control
 
 * Outputs at 27 C
+option temp=27
 op
 <<running>>
 set base = $curplot
@@ -21,32 +29,55 @@ foreach output <<outputs>>
   let index = index + 1
 end
 
-* Sweep the temperature in 1 C steps from 27 C up and from 27 C down
-* Each point of a DC sweep starts from the one before, so the block stays in its running state. Single
-* operating points at each temperature started from the zero state at 5 C and 3.8 V.
+* Outputs every 15 C from -40 C, each against its value at 27 C
+* Keep the extremes in the plot of the point at 27 C, because each analysis opens a plot of its own.
 let lowest = vector(<<count>>) + 1e9
 let highest = vector(<<count>>) - 1e9
-foreach stop 125 -40
-  let direction = ($stop gt 27) * 2 - 1
-  set step = "$&direction"
-  dc temp 27 $stop $step
-  let outside = (vecmin(v(xdut.pg)) lt -0.1) + (vecmax(v(xdut.pg) - v(vdd)) gt 0.1) + (vecmin(v(xdut.ng)) lt -0.1)
-  if outside gt 0
-    echo "Error: a sweep from 27 C leaves the rails"
-  end
+let present = vector(<<count>>)
+let supply = v(vdd)
+set supply = "$&supply"
+foreach temperature -40 -25 -10 5 20 35 50 65 80 95 110 125
+  option temp=$temperature
 
-  * Take every 15 C from -40 C, each against its value at 27 C
-  let temperature = 27 + $step * vector(length(v(vdd)))
-  let on_grid = ((temperature + 40) % 15 lt 0.5) * (temperature ge -40) * (temperature le 125)
+  * Take the operating point, or where it misses the running state, power the block up from zero
+  * The operating point of the extracted block fell into a false state at ss_cold, 2.6 V and -40 C, and at
+  * ff_hot, 2.6 V and 50 C, with rc above the rail. A supply ramp of 10 us and 90 us to settle reach the
+  * running state as the block does in use.
+  op
+  let outside = (v(xdut.rb) lt 0.5 * {$base}.rb_v) + (v(xdut.rc) lt 0.5 * {$base}.rc_v) + (v(xdut.rc) gt v(vdd))
   let index = 0
   foreach output <<outputs>>
-    let drift = (i(vm$output) / {$base}.room[index] - 1) * 100
+    let {$base}.present[index] = i(vm$output)
+    let index = index + 1
+  end
+  if outside gt 0
+    echo "Note: the operating point at $temperature C misses the running state, so the block powers up"
+    alter @vvdd[pwl] = [ 0 0 10u $supply 1 $supply ]
+    alter @vrail[pwl] = [ 0 0 10u $supply 1 $supply ]
+    tran 100n 100u
+    alter @vvdd[pwl] = [ 0 $supply 1 $supply ]
+    alter @vrail[pwl] = [ 0 $supply 1 $supply ]
+    let last = length(time) - 1
+    let outside = (v(xdut.rb)[last] lt 0.5 * {$base}.rb_v) + (v(xdut.rc)[last] lt 0.5 * {$base}.rc_v)
+    let outside = outside + (v(xdut.rc)[last] gt v(vdd)[last])
+    if outside gt 0
+      echo "Error: the block at $temperature C settles outside the running state"
+    end
+    let index = 0
+    foreach output <<outputs>>
+      let {$base}.present[index] = i(vm$output)[last]
+      let index = index + 1
+    end
+  end
+
+  * Compare each output with its value at 27 C
+  let index = 0
+  foreach output <<outputs>>
+    let drift = ({$base}.present[index] / {$base}.room[index] - 1) * 100
     let low = {$base}.lowest[index]
     let high = {$base}.highest[index]
-    let least = vecmin(drift * on_grid + 1e9 * (1 - on_grid))
-    let most = vecmax(drift * on_grid - 1e9 * (1 - on_grid))
-    let {$base}.lowest[index] = (least lt low) * least + (least ge low) * low
-    let {$base}.highest[index] = (most gt high) * most + (most le high) * high
+    let {$base}.lowest[index] = (drift lt low) * drift + (drift ge low) * low
+    let {$base}.highest[index] = (drift gt high) * drift + (drift le high) * high
     let index = index + 1
   end
 end
