@@ -188,7 +188,7 @@ set wanted [dict create \
     ptat_core {vdd vss pg pc nc ng rb} \
     ctat_loop {vdd vss pg pc nc ng cp rc} \
     summing_stage {vdd vss pg pc cp sum} \
-    mirror [concat {vss nc sum} $outputs]]
+    mirror [concat {vss pc sum} $outputs]]
 foreach {instance cell} $cells {
     set found($instance) [cell_ports $cell [dict get $wanted $cell]]
     set layers($instance) [label_layers $cell]
@@ -218,11 +218,11 @@ foreach name $channel_nets {
 }
 set right_x [expr {$line_x(ng) + 1.2}]
 
-# Turn the mirror so that its nc port faces the channel, and keep the turn that is lowest
+# Turn the mirror so that its pc port faces the channel, and keep the turn that is lowest
 set mirror_orientation ""
 foreach orientation {N FN E FE} {
-    lassign [turn $orientation [dict get $found(xmirror) bbox] {*}[dict get $found(xmirror) nc]] nc_u
-    if {$nc_u < [width_of xmirror $orientation] / 2.0 && ($mirror_orientation eq "" ||
+    lassign [turn $orientation [dict get $found(xmirror) bbox] {*}[dict get $found(xmirror) pc]] pc_u
+    if {$pc_u < [width_of xmirror $orientation] / 2.0 && ($mirror_orientation eq "" ||
         [height_of xmirror $orientation] < [height_of xmirror $mirror_orientation])} {
         set mirror_orientation $orientation
     }
@@ -251,7 +251,7 @@ set pins {
     xctat {vdd vss pg pc nc ng cp}
     xptat {vdd vss pg pc nc ng}
     xsum {vdd vss pg pc cp sum}
-    xmirror {vss nc sum}
+    xmirror {vss pc sum}
 }
 foreach {instance ports} $pins {
     foreach port $ports {

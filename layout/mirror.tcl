@@ -258,14 +258,14 @@ for {set r 0} {$r <= $cascode_rows} {incr r} {
 }
 set block_top [expr {[lindex $gate_ys end] + 0.165}]
 
-# Join the gate contacts of the cascodes into nc bars, and the bars at the left end
+# Join the gate contacts of the cascodes into pc bars, and the bars at the right end
 set bar_left [expr {$x0 - 0.73}]
-set bar_right [expr {$group_x([lindex $groups end]) + $cascode_l + 0.125}]
+set bar_right [expr {max($group_x([lindex $groups end]) + $cascode_l + 0.125, $x_last + 0.73)}]
 foreach y $gate_ys {
     paint_rect m1 $bar_left [expr {$y - 0.115}] $bar_right [expr {$y + 0.115}]
 }
-set x_nc_via [expr {$x0 - 0.6}]
-paint_rect m1 $bar_left [lindex $gate_ys 0] [expr {$x_nc_via + 0.13}] [lindex $gate_ys end]
+set x_pc_via [expr {$x_last + 0.6}]
+paint_rect m1 [expr {$x_pc_via - 0.13}] [lindex $gate_ys 0] $bar_right [lindex $gate_ys end]
 
 # Wire the cascodes
 # Each source column goes down on metal2 to the drain row of its group, and each drain
@@ -303,12 +303,14 @@ foreach x [list $x_dummy_left $x_dummy_right] {
 set cell_y1 [expr {$block_top + 0.4 + 0.5}]
 ring mvpsd mvpsc 0 0 $cell_x1 $cell_y1
 
-# Take nc down to the bottom of the cell over the vss sheet of the left dummies
-set x_nc $x_dummy_left
-set y_nc [lindex $gate_ys 0]
-via1 $x_nc_via $y_nc
-paint_rect m2 [expr {$x_nc - 0.16}] [expr {$y_nc - 0.13}] [expr {$x_nc_via + 0.16}] [expr {$y_nc + 0.13}]
-paint_rect m2 [expr {$x_nc - 0.16}] 0 [expr {$x_nc + 0.16}] [expr {$y_nc + 0.13}]
+# Take pc down to the bottom of the cell over the vss sheet of the right dummies
+# pc leaves at the far end of the bottom side from sum, so that their stubs in the top cell
+# keep the distance of a PMOS-side net from an NMOS-side net (review finding R11).
+set x_pc $x_dummy_right
+set y_pc [lindex $gate_ys 0]
+via1 $x_pc_via $y_pc
+paint_rect m2 [expr {$x_pc_via - 0.16}] [expr {$y_pc - 0.13}] [expr {$x_pc + 0.16}] [expr {$y_pc + 0.13}]
+paint_rect m2 [expr {$x_pc - 0.16}] 0 [expr {$x_pc + 0.16}] [expr {$y_pc + 0.13}]
 
 # Take sum from the left gate line down to the bottom of the cell
 set x_sum [expr {$x0 - $strip}]
@@ -328,12 +330,12 @@ foreach group $groups {
 
 # Label ports
 port_label vss m1 0.25 [expr {$cell_y1 - 0.25}] 1
-port_label nc m2 $x_nc 0.25 2
+port_label pc m2 $x_pc 0.25 2
 port_label sum m2 $x_sum 0.25 3
 for {set index 1} {$index <= $outputs} {incr index} {
     port_label out$index m2 $out_x($index) [expr {$cell_y1 - 0.25}] [expr {$index + 3}]
 }
 
-puts "mirror: cell 0 0 to [format {%.3f %.3f} $cell_x1 $cell_y1] um, nc at x $x_nc and sum at x $x_sum on the bottom side"
+puts "mirror: cell 0 0 to [format {%.3f %.3f} $cell_x1 $cell_y1] um, pc at x $x_pc and sum at x $x_sum on the bottom side"
 write_views mirror
 quit -noprompt
