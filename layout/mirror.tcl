@@ -88,10 +88,6 @@ set cascode_units [size moc units]
 if {[size moc stack] != 1} {
     error "mirror: MOC is drawn as single devices, not a stack of [size moc stack]"
 }
-if {$cascode_units % 2 != 0} {
-    error "mirror: MOC needs an even count of units, drawn as two fingers a row"
-}
-set cascode_rows [expr {$cascode_units / 2}]
 set dummies [dict get $sizes layout mirror_dummies]
 if {$dummies < 1} {
     error "mirror: the array needs at least one dummy at each end"
@@ -99,10 +95,42 @@ if {$dummies < 1} {
 set pitch [copy_pitch $sink_w]
 set row_pitch [contact_pitch $sink_l]
 set cascode_pitch [contact_pitch $cascode_l]
+set cascode_step [copy_pitch $cascode_w]
 set group_width [expr {$units * $pitch}]
-set block_width [expr {2 * $cascode_pitch + 0.29}]
-if {$block_width + 0.35 > $group_width} {
-    error "mirror: a cascode of two fingers of L = $cascode_l um is wider than its group of sinks"
+set half_group [expr {($units - 1) * $pitch / 2.0 + $sink_w / 2.0}]
+
+# Choose the fingers of a cascode row
+# Each cascode stands over its group and drops its source straight onto the drain row of the
+# group, so a row takes two fingers round a shared drain where they and their source
+# columns fit the group, and one finger where only that fits.
+set cascode_fingers 0
+foreach fingers {2 1} {
+    if {$cascode_units % $fingers != 0} {
+        continue
+    }
+    set source_offset [expr {$fingers == 2 ? $cascode_pitch : $cascode_pitch / 2.0}]
+    if {$fingers * $cascode_pitch + 0.29 + 0.35 <= $group_width && $source_offset + 0.13 <= $half_group} {
+        set cascode_fingers $fingers
+        break
+    }
+}
+if {$cascode_fingers == 0} {
+    error "mirror: a cascode finger of L = $cascode_l um is wider than its group of sinks"
+}
+set cascode_rows [expr {$cascode_units / $cascode_fingers}]
+puts "mirror: cascodes of $cascode_rows rows of $cascode_fingers fingers"
+
+# Split the cascode rows into tiers
+# A p-tap row between tiers keeps every cascode within the latch-up distance of a tap.
+set latch_up 14.0
+set most_rows [expr {int(floor((2.0 * ($latch_up - 0.5) - 0.33) / $cascode_step))}]
+if {$most_rows < 1} {
+    error "mirror: a cascode of W = $cascode_w um is too wide for the latch-up distance"
+}
+set cascode_tier_count [expr {($cascode_rows + $most_rows - 1) / $most_rows}]
+set cascode_tiers {}
+for {set t 0} {$t < $cascode_tier_count} {incr t} {
+    lappend cascode_tiers [expr {$cascode_rows * ($t + 1) / $cascode_tier_count - $cascode_rows * $t / $cascode_tier_count}]
 }
 
 # Floorplan
@@ -116,9 +144,28 @@ set dummy_step [expr {2 * $reach + 0.21}]
 set margin 0.8
 set x_dummy_left [expr {$margin + $reach + ($dummies - 1) * $pitch / 2.0}]
 set x0 [expr {$x_dummy_left + ($dummies - 1) * $pitch / 2.0 + $dummy_step}]
+
+# Place the cascode dummies as near the end blocks as the rules allow
+# Each end block keeps 0.7 um of field to its dummy, for the spacing of their implants, and
+# the gate bars keep the spacing of metal1 to the dummy's sheet. The bars end at the pc
+# column on the right, beyond the source or drain column of the last block.
+set block_strip [expr {$cascode_fingers * $cascode_pitch / 2.0}]
+set block_diff [expr {$block_strip + 0.145}]
+set cascode_dummy_half [expr {$cascode_pitch / 2.0 + 0.145}]
+set gate_contact [expr {$cascode_l / 2.0 - 0.02}]
+set first_offset [expr {($units - 1) * $pitch / 2.0}]
+set bar_lead [expr {($cascode_fingers - 1) * $cascode_pitch / 2.0 + $gate_contact}]
+set dummy_lead [expr {max($bar_lead + 0.14, $block_strip + 0.27, $block_diff + 0.7) + $cascode_dummy_half}]
+set x0 [expr {max($x0, 0.95 + $cascode_dummy_half + $dummy_lead - $first_offset)}]
+set x_dummy_left [expr {$x0 - $dummy_step - ($dummies - 1) * $pitch / 2.0}]
+set x_cascode_left [expr {$x0 + $first_offset - $dummy_lead}]
 set x_last [expr {$x0 + ($columns - 1) * $pitch}]
 set x_dummy_right [expr {$x_last + $dummy_step + ($dummies - 1) * $pitch / 2.0}]
-set cell_x1 [expr {$x_dummy_right + ($dummies - 1) * $pitch / 2.0 + $reach + $margin}]
+set x_pc_via [expr {$x_last - $first_offset + $block_strip + 0.5}]
+set bar_right [expr {$x_pc_via + 0.13}]
+set x_cascode_right [expr {max($bar_right + 0.14, $x_last - $first_offset + $block_diff + 0.7) + $cascode_dummy_half}]
+set cell_x1 [expr {max($x_dummy_right + ($dummies - 1) * $pitch / 2.0 + $reach + $margin,
+    $x_cascode_right + $cascode_dummy_half + 0.95)}]
 set tap_step [expr {0.145 + 0.38 + 0.5 + 0.38 + 0.145}]
 set tier_lows {}
 set tier_highs {}
@@ -169,7 +216,6 @@ foreach group $groups {
 }
 
 # Join the units of each group at their rows of contacts
-set half_group [expr {($units - 1) * $pitch / 2.0 + $sink_w / 2.0}]
 for {set k 0} {$k < $stack} {incr k} {
     for {set p 0} {$p < $positions} {incr p} {
         set x $position_x($p)
@@ -227,76 +273,96 @@ foreach x [list [expr {$x0 - $strip}] [expr {$x_last + $strip}]] {
     paint_rect m1 [expr {$x - 0.115}] $finger_low [expr {$x + 0.115}] $finger_high
 }
 
-# Place the cascode row above the array, in the order of the groups
-# Put a p-tap row under it where it would hold the drain row of the sinks beyond the
-# latch-up distance from the ring.
-puts "mirror: placing the cascode row"
-set block_half [expr {$cascode_rows * [copy_pitch $cascode_w] / 2.0 + 0.165}]
-set y_base [expr {$y_top + 0.145 + 0.5}]
-if {2 * $block_half + 0.9 > 14.0} {
+# Place the cascode tiers above the array, each block above its group
+# Put a p-tap row under them where the lowest tier would hold the drain row of the sinks
+# beyond the latch-up distance from a tap, and one between each pair of tiers.
+puts "mirror: placing the cascode tiers of [join $cascode_tiers { and }] rows"
+set y_low [expr {$y_top + 0.145 + 0.5}]
+if {[lindex $cascode_tiers 0] * $cascode_step + 0.33 + 0.9 > $latch_up} {
     tap_row $cell_x1 [expr {$y_top + 0.145 + 0.38}]
-    set y_base [expr {$y_base + 0.88}]
+    set y_low [expr {$y_low + 0.88}]
 }
-set y_block [expr {$y_base + $block_half}]
-set block_cell [make_nfet $cascode_w $cascode_l 2 $cascode_rows 100]
-foreach group $groups {
-    place_cell $block_cell x${group}c $group_x($group) $y_block 0
-}
-set cascode_dummy [make_nfet $cascode_w $cascode_l 1 $cascode_rows 100]
-place_cell $cascode_dummy xdummy_cascode_left $x_dummy_left $y_block 0
-place_cell $cascode_dummy xdummy_cascode_right $x_dummy_right $y_block 0
-
-# Rows of the cascode blocks and their gate contacts
 set row_ys {}
 set gate_ys {}
-set step [copy_pitch $cascode_w]
-for {set r 0} {$r < $cascode_rows} {incr r} {
-    lappend row_ys [expr {$y_block + ($r - ($cascode_rows - 1) / 2.0) * $step}]
+set t 0
+foreach rows $cascode_tiers {
+    if {$t > 0} {
+        tap_row $cell_x1 [expr {$y_low + 0.5}]
+        set y_low [expr {$y_low + 1.5}]
+    }
+    set y_block [expr {$y_low + $rows * $cascode_step / 2.0 + 0.165}]
+    set block_cell [make_nfet $cascode_w $cascode_l $cascode_fingers $rows 100]
+    foreach group $groups {
+        place_cell $block_cell x${group}c$t $group_x($group) $y_block 0
+    }
+    set cascode_dummy [make_nfet $cascode_w $cascode_l 1 $rows 100]
+    place_cell $cascode_dummy xdummy_cascode_left$t $x_cascode_left $y_block 0
+    place_cell $cascode_dummy xdummy_cascode_right$t $x_cascode_right $y_block 0
+
+    # Record the rows and gate contacts of the tier
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend row_ys [expr {$y_block + ($r - ($rows - 1) / 2.0) * $cascode_step}]
+    }
+    for {set r 0} {$r <= $rows} {incr r} {
+        lappend gate_ys [expr {$y_block + ($r - $rows / 2.0) * $cascode_step}]
+    }
+    set y_low [expr {$y_low + $rows * $cascode_step + 0.33}]
+    incr t
 }
-for {set r 0} {$r <= $cascode_rows} {incr r} {
-    lappend gate_ys [expr {$y_block + ($r - $cascode_rows / 2.0) * $step}]
-}
-set block_top [expr {[lindex $gate_ys end] + 0.165}]
+set block_top $y_low
 
 # Join the gate contacts of the cascodes into pc bars, and the bars at the right end
-set bar_left [expr {$x0 - 0.73}]
-set bar_right [expr {max($group_x([lindex $groups end]) + $cascode_l + 0.125, $x_last + 0.73)}]
+set bar_left [expr {$group_x([lindex $groups 0]) - $bar_lead}]
 foreach y $gate_ys {
     paint_rect m1 $bar_left [expr {$y - 0.115}] $bar_right [expr {$y + 0.115}]
 }
-set x_pc_via [expr {$x_last + 0.6}]
 paint_rect m1 [expr {$x_pc_via - 0.13}] [lindex $gate_ys 0] $bar_right [lindex $gate_ys end]
 
 # Wire the cascodes
 # Each source column goes down on metal2 to the drain row of its group, and each drain
 # column goes up to the top of the cell, or for MDC down to a gate contact of MD as sum.
+if {$cascode_fingers == 2} {
+    set source_offsets [list [expr {-$cascode_pitch}] $cascode_pitch]
+    set drain_offset 0.0
+} else {
+    set source_offsets [list [expr {-$cascode_pitch / 2.0}]]
+    set drain_offset [expr {$cascode_pitch / 2.0}]
+}
 foreach group $groups {
     set xc $group_x($group)
-    foreach x [list [expr {$xc - $cascode_pitch}] [expr {$xc + $cascode_pitch}]] {
+    foreach offset $source_offsets {
+        set x [expr {$xc + $offset}]
         via1 $x $y_top
         foreach y $row_ys {
             via1 $x $y
         }
         paint_rect m2 [expr {$x - 0.16}] [expr {$y_top - 0.13}] [expr {$x + 0.16}] [expr {[lindex $row_ys end] + 0.13}]
     }
+    set drain_x($group) [expr {$xc + $drain_offset}]
     foreach y $row_ys {
-        via1 $xc $y
+        via1 $drain_x($group) $y
     }
 }
 
 # Take sum from the drain column of MDC down to the nearest gate contact of MD's top tier
-set xc $group_x(md)
+set xc $drain_x(md)
 set y_sum [lindex $finger_ys end]
 set x_strip [expr {$x0 + (floor(($xc - $x0) / $pitch + 0.01) + 0.5) * $pitch}]
 via1 $x_strip $y_sum
-paint_rect m2 [expr {$x_strip - 0.16}] [expr {$y_sum - 0.13}] [expr {$xc + 0.16}] [expr {$y_sum + 0.13}]
+paint_rect m2 [expr {min($x_strip, $xc) - 0.16}] [expr {$y_sum - 0.13}] [expr {max($x_strip, $xc) + 0.16}] [expr {$y_sum + 0.13}]
 paint_rect m2 [expr {$xc - 0.16}] [expr {$y_sum - 0.13}] [expr {$xc + 0.16}] [expr {[lindex $row_ys end] + 0.13}]
 
 # Tie the dummies to vss with a sheet of metal1 over each dummy column
-set sheet [expr {max($reach - 0.05, $cascode_pitch / 2.0 + 0.175)}]
-foreach x [list $x_dummy_left $x_dummy_right] {
-    set half [expr {$sheet + ($dummies - 1) * $pitch / 2.0}]
-    paint_rect m1 [expr {$x - $half}] 0.105 [expr {$x + $half}] [expr {[lindex $gate_ys end] + 0.115}]
+# The sheet of the sink dummies reaches up to the lowest gate contact of the cascodes, where
+# it meets the sheet of the cascode dummies.
+set sink_sheet [expr {$reach - 0.05 + ($dummies - 1) * $pitch / 2.0}]
+foreach x [list $x_dummy_left $x_dummy_right] x_cascode [list $x_cascode_left $x_cascode_right] {
+    paint_rect m1 [expr {$x - $sink_sheet}] 0.105 [expr {$x + $sink_sheet}] [lindex $gate_ys 0]
+    paint_rect m1 [expr {$x_cascode - $cascode_dummy_half}] [expr {[lindex $gate_ys 0] - 0.115}] \
+        [expr {$x_cascode + $cascode_dummy_half}] [expr {[lindex $gate_ys end] + 0.115}]
+    if {$x_cascode - $cascode_dummy_half > $x + $sink_sheet || $x_cascode + $cascode_dummy_half < $x - $sink_sheet} {
+        error "mirror: the dummies of the cascodes and of the sinks do not overlap to share a sheet"
+    }
 }
 
 # Close the ring
@@ -323,9 +389,9 @@ foreach group $groups {
     if {$group eq "md"} {
         continue
     }
-    set xc $group_x($group)
-    paint_rect m2 [expr {$xc - 0.16}] [expr {[lindex $row_ys 0] - 0.13}] [expr {$xc + 0.16}] $cell_y1
-    set out_x([string range $group 2 end]) $xc
+    set x $drain_x($group)
+    paint_rect m2 [expr {$x - 0.16}] [expr {[lindex $row_ys 0] - 0.13}] [expr {$x + 0.16}] $cell_y1
+    set out_x([string range $group 2 end]) $x
 }
 
 # Label ports
