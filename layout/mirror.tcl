@@ -99,46 +99,119 @@ set cascode_step [copy_pitch $cascode_w]
 set group_width [expr {$units * $pitch}]
 set half_group [expr {($units - 1) * $pitch / 2.0 + $sink_w / 2.0}]
 
-# Choose the fingers of a cascode row
-# Each cascode stands over its group and drops its source straight onto the drain row of the
-# group, so a row takes two fingers round a shared drain where they and their source
-# columns fit the group, and one finger where only that fits.
-set cascode_fingers 0
+set latch_up 14.0
+set most_rows [expr {int(floor((2.0 * ($latch_up - 0.5) - 0.33) / $cascode_step))}]
+if {$most_rows < 1} {
+    error "mirror: a cascode of W = $cascode_w um is too wide for the latch-up distance"
+}
+set groups [group_order $outputs]
+set columns [expr {[llength $groups] * $units}]
+set first_offset [expr {($units - 1) * $pitch / 2.0}]
+
+# Give the height of cascode tiers of the given rows, with the p-tap rows between them and the
+# one under them that the drain row of the sinks needs within the latch-up distance
+proc section_height {tiers step latch_up} {
+    set height [expr {1.5 * ([llength $tiers] - 1)}]
+    foreach rows $tiers {
+        set height [expr {$height + $rows * $step + 0.33}]
+    }
+    if {[lindex $tiers 0] * $step + 0.33 + 0.9 > $latch_up} {
+        set height [expr {$height + 0.88}]
+    }
+    return $height
+}
+
+# Arrange the cascodes over their groups
+# Each cascode stands above its group and drops its source straight onto the drain row of
+# the group, in rows of two fingers round a shared drain where they and their source columns
+# fit the group, or else in rows of one finger. The rows split into tiers with a p-tap row
+# between them, which keeps every cascode within the latch-up distance of a tap.
+set over_fingers 0
 foreach fingers {2 1} {
     if {$cascode_units % $fingers != 0} {
         continue
     }
     set source_offset [expr {$fingers == 2 ? $cascode_pitch : $cascode_pitch / 2.0}]
     if {$fingers * $cascode_pitch + 0.29 + 0.35 <= $group_width && $source_offset + 0.13 <= $half_group} {
-        set cascode_fingers $fingers
+        set over_fingers $fingers
         break
     }
 }
-if {$cascode_fingers == 0} {
-    error "mirror: a cascode finger of L = $cascode_l um is wider than its group of sinks"
+if {$over_fingers > 0} {
+    set over_rows [expr {$cascode_units / $over_fingers}]
+    set tier_count [expr {($over_rows + $most_rows - 1) / $most_rows}]
+    set over_tiers {}
+    for {set t 0} {$t < $tier_count} {incr t} {
+        lappend over_tiers [expr {$over_rows * ($t + 1) / $tier_count - $over_rows * $t / $tier_count}]
+    }
+    set over_height [section_height $over_tiers $cascode_step $latch_up]
 }
-set cascode_rows [expr {$cascode_units / $cascode_fingers}]
-puts "mirror: cascodes of $cascode_rows rows of $cascode_fingers fingers"
 
-# Split the cascode rows into tiers
-# A p-tap row between tiers keeps every cascode within the latch-up distance of a tap.
-set latch_up 14.0
-set most_rows [expr {int(floor((2.0 * ($latch_up - 0.5) - 0.33) / $cascode_step))}]
-if {$most_rows < 1} {
-    error "mirror: a cascode of W = $cascode_w um is too wide for the latch-up distance"
+# Arrange the cascodes in rows
+# Each cascode is one row of all its units as fingers, and the rows stand in columns above
+# the array, the groups nearest the centre at the bottom. Each source drops on metal3 onto
+# the drain row of its group, so the column must reach over every group that it holds.
+set row_fingers $cascode_units
+set row_width [expr {$row_fingers * $cascode_pitch + 0.29}]
+set column_pitch [expr {$row_width + 0.7}]
+set most_columns [expr {int(floor(($columns * $pitch + 0.7) / $column_pitch))}]
+set rows_height ""
+if {$most_columns >= 1} {
+    set column_rows [expr {([llength $groups] + $most_columns - 1) / $most_columns}]
+    set column_count [expr {([llength $groups] + $column_rows - 1) / $column_rows}]
+    set centre [expr {$first_offset + ([llength $groups] - 1) * $group_width / 2.0}]
+    set reaches 1
+    set positions {}
+    for {set c 0} {$c < $column_count} {incr c} {
+        set column_x($c) [expr {$centre + ($c - ($column_count - 1) / 2.0) * $column_pitch}]
+        set members {}
+        for {set p [expr {$c * $column_rows}]} {$p < min(($c + 1) * $column_rows, [llength $groups])} {incr p} {
+            lappend members $p
+        }
+        set distances {}
+        foreach p $members {
+            lappend distances [list $p [expr {abs($p - ([llength $groups] - 1) / 2.0)}]]
+        }
+        set members {}
+        foreach entry [lsort -real -index 1 $distances] {
+            lappend members [lindex $entry 0]
+        }
+        set column_members($c) $members
+        foreach p $members {
+            set x [expr {$first_offset + $p * $group_width}]
+            set low [expr {max($x - $half_group + 0.3, $column_x($c) - $row_fingers * $cascode_pitch / 2.0)}]
+            set high [expr {min($x + $half_group - 0.3, $column_x($c) + $row_fingers * $cascode_pitch / 2.0)}]
+            if {$low > $high} {
+                set reaches 0
+            }
+        }
+    }
+    if {$column_rows <= $most_rows && $reaches} {
+        set rows_height [section_height [list $column_rows] $cascode_step $latch_up]
+    }
 }
-set cascode_tier_count [expr {($cascode_rows + $most_rows - 1) / $most_rows}]
-set cascode_tiers {}
-for {set t 0} {$t < $cascode_tier_count} {incr t} {
-    lappend cascode_tiers [expr {$cascode_rows * ($t + 1) / $cascode_tier_count - $cascode_rows * $t / $cascode_tier_count}]
+
+# Keep the lower arrangement, and the one over the groups where both are as low
+if {$over_fingers > 0 && ($rows_height eq "" || $over_height <= $rows_height + 0.01)} {
+    set arrangement over
+    set block_fingers $over_fingers
+    set first_block $first_offset
+    set last_block [expr {-$first_offset}]
+    puts "mirror: cascodes over their groups, [expr {$cascode_units / $over_fingers}] rows of $over_fingers fingers each"
+} elseif {$rows_height ne ""} {
+    set arrangement rows
+    set block_fingers $row_fingers
+    set first_block $column_x(0)
+    set last_block [expr {$column_x([expr {$column_count - 1}]) - ($columns - 1) * $pitch}]
+    puts "mirror: cascodes in rows of $row_fingers fingers, $column_count columns of up to $column_rows rows"
+} else {
+    error "mirror: a cascode of $cascode_units units of L = $cascode_l um fits neither over its group of sinks nor in rows over the array"
 }
 
 # Floorplan
 # The sinks form one array of columns, a unit each, turned so that the gates run up the
 # cell. Each device of a stack is one tier of the array, a generator device of its own, and
 # a p-tap row between the tiers keeps every mid node within the latch-up distance of a tap.
-set groups [group_order $outputs]
-set columns [expr {[llength $groups] * $units}]
 set reach [expr {$sink_w / 2.0 + 0.44}]
 set dummy_step [expr {2 * $reach + 0.21}]
 set margin 0.8
@@ -149,21 +222,20 @@ set x0 [expr {$x_dummy_left + ($dummies - 1) * $pitch / 2.0 + $dummy_step}]
 # Each end block keeps 0.7 um of field to its dummy, for the spacing of their implants, and
 # the gate bars keep the spacing of metal1 to the dummy's sheet. The bars end at the pc
 # column on the right, beyond the source or drain column of the last block.
-set block_strip [expr {$cascode_fingers * $cascode_pitch / 2.0}]
+set block_strip [expr {$block_fingers * $cascode_pitch / 2.0}]
 set block_diff [expr {$block_strip + 0.145}]
 set cascode_dummy_half [expr {$cascode_pitch / 2.0 + 0.145}]
 set gate_contact [expr {$cascode_l / 2.0 - 0.02}]
-set first_offset [expr {($units - 1) * $pitch / 2.0}]
-set bar_lead [expr {($cascode_fingers - 1) * $cascode_pitch / 2.0 + $gate_contact}]
+set bar_lead [expr {($block_fingers - 1) * $cascode_pitch / 2.0 + $gate_contact}]
 set dummy_lead [expr {max($bar_lead + 0.14, $block_strip + 0.27, $block_diff + 0.7) + $cascode_dummy_half}]
-set x0 [expr {max($x0, 0.95 + $cascode_dummy_half + $dummy_lead - $first_offset)}]
+set x0 [expr {max($x0, 0.95 + $cascode_dummy_half + $dummy_lead - $first_block)}]
 set x_dummy_left [expr {$x0 - $dummy_step - ($dummies - 1) * $pitch / 2.0}]
-set x_cascode_left [expr {$x0 + $first_offset - $dummy_lead}]
+set x_cascode_left [expr {$x0 + $first_block - $dummy_lead}]
 set x_last [expr {$x0 + ($columns - 1) * $pitch}]
 set x_dummy_right [expr {$x_last + $dummy_step + ($dummies - 1) * $pitch / 2.0}]
-set x_pc_via [expr {$x_last - $first_offset + $block_strip + 0.5}]
+set x_pc_via [expr {$x_last + $last_block + $block_strip + 0.5}]
 set bar_right [expr {$x_pc_via + 0.13}]
-set x_cascode_right [expr {max($bar_right + 0.14, $x_last - $first_offset + $block_diff + 0.7) + $cascode_dummy_half}]
+set x_cascode_right [expr {max($bar_right + 0.14, $x_last + $last_block + $block_diff + 0.7) + $cascode_dummy_half}]
 set cell_x1 [expr {max($x_dummy_right + ($dummies - 1) * $pitch / 2.0 + $reach + $margin,
     $x_cascode_right + $cascode_dummy_half + 0.95)}]
 set tap_step [expr {0.145 + 0.38 + 0.5 + 0.38 + 0.145}]
@@ -273,7 +345,14 @@ foreach x [list [expr {$x0 - $strip}] [expr {$x_last + $strip}]] {
     paint_rect m1 [expr {$x - 0.115}] $finger_low [expr {$x + 0.115}] $finger_high
 }
 
-# Place the cascode tiers above the array, each block above its group
+# Give the tiers of the cascodes, a list of rows each
+if {$arrangement eq "over"} {
+    set cascode_tiers $over_tiers
+} else {
+    set cascode_tiers [list $column_rows]
+}
+
+# Place the cascode tiers above the array
 # Put a p-tap row under them where the lowest tier would hold the drain row of the sinks
 # beyond the latch-up distance from a tap, and one between each pair of tiers.
 puts "mirror: placing the cascode tiers of [join $cascode_tiers { and }] rows"
@@ -291,9 +370,26 @@ foreach rows $cascode_tiers {
         set y_low [expr {$y_low + 1.5}]
     }
     set y_block [expr {$y_low + $rows * $cascode_step / 2.0 + 0.165}]
-    set block_cell [make_nfet $cascode_w $cascode_l $cascode_fingers $rows 100]
-    foreach group $groups {
-        place_cell $block_cell x${group}c$t $group_x($group) $y_block 0
+    if {$arrangement eq "over"} {
+        set block_cell [make_nfet $cascode_w $cascode_l $block_fingers $rows 100]
+        foreach group $groups {
+            place_cell $block_cell x${group}c$t $group_x($group) $y_block 0
+        }
+    } else {
+        for {set c 0} {$c < $column_count} {incr c} {
+            set count [llength $column_members($c)]
+            set column_cell [make_nfet $cascode_w $cascode_l $block_fingers $count 100]
+            place_cell $column_cell xcascodes$c [expr {$x0 + $column_x($c)}] \
+                [expr {$y_low + $count * $cascode_step / 2.0 + 0.165}] 0
+            set r 0
+            foreach p $column_members($c) {
+                set group [lindex $groups $p]
+                set row_x($group) [expr {$x0 + $column_x($c)}]
+                set row_y($group) [expr {$y_low + 0.165 + ($r + 0.5) * $cascode_step}]
+                set row_column($group) $c
+                incr r
+            }
+        }
     }
     set cascode_dummy [make_nfet $cascode_w $cascode_l 1 $rows 100]
     place_cell $cascode_dummy xdummy_cascode_left$t $x_cascode_left $y_block 0
@@ -309,48 +405,153 @@ foreach rows $cascode_tiers {
     set y_low [expr {$y_low + $rows * $cascode_step + 0.33}]
     incr t
 }
-set block_top $y_low
+set cell_y1 [expr {$y_low + 0.4 + 0.5}]
 
 # Join the gate contacts of the cascodes into pc bars, and the bars at the right end
-set bar_left [expr {$group_x([lindex $groups 0]) - $bar_lead}]
+set bar_left [expr {$x0 + $first_block - $bar_lead}]
 foreach y $gate_ys {
     paint_rect m1 $bar_left [expr {$y - 0.115}] $bar_right [expr {$y + 0.115}]
 }
 paint_rect m1 [expr {$x_pc_via - 0.13}] [lindex $gate_ys 0] $bar_right [lindex $gate_ys end]
 
-# Wire the cascodes
+# Wire the cascodes over their groups
 # Each source column goes down on metal2 to the drain row of its group, and each drain
 # column goes up to the top of the cell, or for MDC down to a gate contact of MD as sum.
-if {$cascode_fingers == 2} {
-    set source_offsets [list [expr {-$cascode_pitch}] $cascode_pitch]
-    set drain_offset 0.0
-} else {
-    set source_offsets [list [expr {-$cascode_pitch / 2.0}]]
-    set drain_offset [expr {$cascode_pitch / 2.0}]
-}
-foreach group $groups {
-    set xc $group_x($group)
-    foreach offset $source_offsets {
-        set x [expr {$xc + $offset}]
-        via1 $x $y_top
-        foreach y $row_ys {
-            via1 $x $y
+set y_sum [lindex $finger_ys end]
+if {$arrangement eq "over"} {
+    if {$block_fingers == 2} {
+        set source_offsets [list [expr {-$cascode_pitch}] $cascode_pitch]
+        set drain_offset 0.0
+    } else {
+        set source_offsets [list [expr {-$cascode_pitch / 2.0}]]
+        set drain_offset [expr {$cascode_pitch / 2.0}]
+    }
+    foreach group $groups {
+        set xc $group_x($group)
+        foreach offset $source_offsets {
+            set x [expr {$xc + $offset}]
+            via1 $x $y_top
+            foreach y $row_ys {
+                via1 $x $y
+            }
+            paint_rect m2 [expr {$x - 0.16}] [expr {$y_top - 0.13}] [expr {$x + 0.16}] [expr {[lindex $row_ys end] + 0.13}]
         }
-        paint_rect m2 [expr {$x - 0.16}] [expr {$y_top - 0.13}] [expr {$x + 0.16}] [expr {[lindex $row_ys end] + 0.13}]
+        set drain_x($group) [expr {$xc + $drain_offset}]
+        foreach y $row_ys {
+            via1 $drain_x($group) $y
+        }
     }
-    set drain_x($group) [expr {$xc + $drain_offset}]
-    foreach y $row_ys {
-        via1 $drain_x($group) $y
+
+    # Take sum from the drain column of MDC down to the nearest gate contact of MD's top tier
+    set xc $drain_x(md)
+    set x_strip [expr {$x0 + (floor(($xc - $x0) / $pitch + 0.01) + 0.5) * $pitch}]
+    via1 $x_strip $y_sum
+    paint_rect m2 [expr {min($x_strip, $xc) - 0.16}] [expr {$y_sum - 0.13}] [expr {max($x_strip, $xc) + 0.16}] [expr {$y_sum + 0.13}]
+    paint_rect m2 [expr {$xc - 0.16}] [expr {$y_sum - 0.13}] [expr {$xc + 0.16}] [expr {[lindex $row_ys end] + 0.13}]
+
+    # Take each output up to the top of the cell
+    foreach group $groups {
+        if {$group eq "md"} {
+            continue
+        }
+        set x $drain_x($group)
+        paint_rect m2 [expr {$x - 0.16}] [expr {[lindex $row_ys 0] - 0.13}] [expr {$x + 0.16}] $cell_y1
+        set out_x([string range $group 2 end]) $x
     }
+    set out_layer m2
 }
 
-# Take sum from the drain column of MDC down to the nearest gate contact of MD's top tier
-set xc $drain_x(md)
-set y_sum [lindex $finger_ys end]
-set x_strip [expr {$x0 + (floor(($xc - $x0) / $pitch + 0.01) + 0.5) * $pitch}]
-via1 $x_strip $y_sum
-paint_rect m2 [expr {min($x_strip, $xc) - 0.16}] [expr {$y_sum - 0.13}] [expr {max($x_strip, $xc) + 0.16}] [expr {$y_sum + 0.13}]
-paint_rect m2 [expr {$xc - 0.16}] [expr {$y_sum - 0.13}] [expr {$xc + 0.16}] [expr {[lindex $row_ys end] + 0.13}]
+# Wire the cascodes in rows
+# Each row joins its source strips on a metal2 bar 1 um below its centre and its drain
+# strips on one 1 um above. Each net leaves its bar on a metal3 line of its own in the
+# column: the source down onto the drain row of the group, the drain up to the top of the
+# cell, or for MDC down onto a gate contact of the top tier of the array as sum.
+if {$arrangement eq "rows"} {
+    set half_row [expr {$row_fingers * $cascode_pitch / 2.0}]
+    foreach group $groups {
+        set c $row_column($group)
+        set xc $row_x($group)
+        set y_source [expr {$row_y($group) - 1.0}]
+        set y_drain [expr {$row_y($group) + 1.0}]
+        for {set j 0} {$j <= $row_fingers} {incr j} {
+            set x [expr {$xc - $half_row + $j * $cascode_pitch}]
+            if {$j % 2 == 0} {
+                via1 $x $y_source
+            } else {
+                via1 $x $y_drain
+            }
+        }
+        paint_rect m2 [expr {$xc - $half_row - 0.16}] [expr {$y_source - 0.13}] \
+            [expr {$xc + $half_row + 0.16}] [expr {$y_source + 0.13}]
+        set drain_first [expr {$xc - $half_row + $cascode_pitch}]
+        set drain_last [expr {$xc - $half_row + (2 * (($row_fingers - 1) / 2) + 1) * $cascode_pitch}]
+        paint_rect m2 [expr {$drain_first - 0.16}] [expr {$y_drain - 0.13}] \
+            [expr {$drain_last + 0.16}] [expr {$y_drain + 0.13}]
+        set drain_span($group) [list $drain_first $drain_last]
+
+        # Place the source line over the drain row of the group
+        set xg $group_x($group)
+        set x [expr {max($xg - $half_group + 0.3, $xc - $half_row)}]
+        set x [expr {min($x, $xg + $half_group - 0.3, $xc + $half_row)}]
+        set source_line($group) $x
+        lappend taken($c) $x
+        via1 $x $y_top
+        via2 $x $y_top
+        via2 $x $y_source
+        paint_rect m3 [expr {$x - 0.17}] [expr {$y_top - 0.17}] [expr {$x + 0.17}] [expr {$y_source + 0.17}]
+    }
+
+    # Place each drain line on the bar, clear of the other lines of its column
+    # MDC's line lands on a gate strip between two sink columns, where sum joins the sinks.
+    foreach group $groups {
+        set c $row_column($group)
+        lassign $drain_span($group) low high
+        if {$group eq "md"} {
+            set candidates {}
+            for {set n 0} {$n < $columns - 1} {incr n} {
+                set x [expr {$x0 + ($n + 0.5) * $pitch}]
+                if {$x >= $low && $x <= $high} {
+                    lappend candidates [list $x [expr {abs($x - $source_line($group))}]]
+                }
+            }
+        } else {
+            set candidates {}
+            for {set x $low} {$x <= $high + 0.001} {set x [expr {$x + 0.35}]} {
+                lappend candidates [list $x [expr {abs($x - $source_line($group) - 0.7)}]]
+            }
+        }
+        set found ""
+        foreach entry [lsort -real -index 1 $candidates] {
+            set x [lindex $entry 0]
+            set clear 1
+            foreach other $taken($c) {
+                if {abs($x - $other) < 0.7} {
+                    set clear 0
+                }
+            }
+            if {$clear} {
+                set found $x
+                break
+            }
+        }
+        if {$found eq ""} {
+            error "mirror: the drain line of [string toupper $group]C finds no free place in its column"
+        }
+        set x $found
+        lappend taken($c) $x
+        set y_drain [expr {$row_y($group) + 1.0}]
+        via2 $x $y_drain
+        if {$group eq "md"} {
+            via1 $x $y_sum
+            via2 $x $y_sum
+            paint_rect m3 [expr {$x - 0.17}] [expr {$y_sum - 0.17}] [expr {$x + 0.17}] [expr {$y_drain + 0.17}]
+        } else {
+            paint_rect m3 [expr {$x - 0.17}] [expr {$y_drain - 0.17}] [expr {$x + 0.17}] $cell_y1
+            set out_x([string range $group 2 end]) $x
+        }
+    }
+    set out_layer m3
+}
 
 # Tie the dummies to vss with a sheet of metal1 over each dummy column
 # The sheet of the sink dummies reaches up to the lowest gate contact of the cascodes, where
@@ -366,7 +567,6 @@ foreach x [list $x_dummy_left $x_dummy_right] x_cascode [list $x_cascode_left $x
 }
 
 # Close the ring
-set cell_y1 [expr {$block_top + 0.4 + 0.5}]
 ring mvpsd mvpsc 0 0 $cell_x1 $cell_y1
 
 # Take pc down to the bottom of the cell over the vss sheet of the right dummies
@@ -384,22 +584,12 @@ set y_sum_low [lindex $finger_ys 0]
 via1 $x_sum $y_sum_low
 paint_rect m2 [expr {$x_sum - 0.16}] 0 [expr {$x_sum + 0.16}] $y_sum_low
 
-# Take each output up to the top of the cell
-foreach group $groups {
-    if {$group eq "md"} {
-        continue
-    }
-    set x $drain_x($group)
-    paint_rect m2 [expr {$x - 0.16}] [expr {[lindex $row_ys 0] - 0.13}] [expr {$x + 0.16}] $cell_y1
-    set out_x([string range $group 2 end]) $x
-}
-
 # Label ports
 port_label vss m1 0.25 [expr {$cell_y1 - 0.25}] 1
 port_label pc m2 $x_pc 0.25 2
 port_label sum m2 $x_sum 0.25 3
 for {set index 1} {$index <= $outputs} {incr index} {
-    port_label out$index m2 $out_x($index) [expr {$cell_y1 - 0.25}] [expr {$index + 3}]
+    port_label out$index $out_layer $out_x($index) [expr {$cell_y1 - 0.25}] [expr {$index + 3}]
 }
 
 puts "mirror: cell 0 0 to [format {%.3f %.3f} $cell_x1 $cell_y1] um, pc at x $x_pc and sum at x $x_sum on the bottom side"
