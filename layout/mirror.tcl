@@ -99,11 +99,14 @@ set cascode_step [copy_pitch $cascode_w]
 set group_width [expr {$units * $pitch}]
 set half_group [expr {($units - 1) * $pitch / 2.0 + $sink_w / 2.0}]
 
+# Limit the rows of a cascode tier to the latch-up distance
 set latch_up 14.0
 set most_rows [expr {int(floor((2.0 * ($latch_up - 0.5) - 0.33) / $cascode_step))}]
 if {$most_rows < 1} {
     error "mirror: a cascode of W = $cascode_w um is too wide for the latch-up distance"
 }
+
+# Order the groups
 set groups [group_order $outputs]
 set columns [expr {[llength $groups] * $units}]
 set first_offset [expr {($units - 1) * $pitch / 2.0}]
@@ -160,10 +163,7 @@ if {$most_columns >= 1} {
     set column_rows [expr {([llength $groups] + $most_columns - 1) / $most_columns}]
     set column_count [expr {([llength $groups] + $column_rows - 1) / $column_rows}]
     set centre [expr {$first_offset + ([llength $groups] - 1) * $group_width / 2.0}]
-    set reaches 1
-    set positions {}
     for {set c 0} {$c < $column_count} {incr c} {
-        set column_x($c) [expr {$centre + ($c - ($column_count - 1) / 2.0) * $column_pitch}]
         set members {}
         for {set p [expr {$c * $column_rows}]} {$p < min(($c + 1) * $column_rows, [llength $groups])} {incr p} {
             lappend members $p
@@ -177,13 +177,35 @@ if {$most_columns >= 1} {
             lappend members [lindex $entry 0]
         }
         set column_members($c) $members
-        foreach p $members {
-            set x [expr {$first_offset + $p * $group_width}]
-            set low [expr {max($x - $half_group + 0.3, $column_x($c) - $row_fingers * $cascode_pitch / 2.0)}]
-            set high [expr {min($x + $half_group - 0.3, $column_x($c) + $row_fingers * $cascode_pitch / 2.0)}]
-            if {$low > $high} {
-                set reaches 0
+        set middle [expr {([lindex [lsort -integer $members] 0] + [lindex [lsort -integer $members] end]) / 2.0}]
+        set centred($c) [expr {$first_offset + $middle * $group_width}]
+    }
+
+    # Pack the columns about the centre of the array, or else centre each over its groups
+    set reaches 0
+    foreach placing {packed centred} {
+        set fits 1
+        for {set c 0} {$c < $column_count} {incr c} {
+            if {$placing eq "packed"} {
+                set column_x($c) [expr {$centre + ($c - ($column_count - 1) / 2.0) * $column_pitch}]
+            } else {
+                set column_x($c) $centred($c)
             }
+            if {$c > 0 && $column_x($c) - $column_x([expr {$c - 1}]) < $column_pitch - 0.001} {
+                set fits 0
+            }
+            foreach p $column_members($c) {
+                set x [expr {$first_offset + $p * $group_width}]
+                set low [expr {max($x - $half_group + 0.3, $column_x($c) - $row_fingers * $cascode_pitch / 2.0)}]
+                set high [expr {min($x + $half_group - 0.3, $column_x($c) + $row_fingers * $cascode_pitch / 2.0)}]
+                if {$low > $high} {
+                    set fits 0
+                }
+            }
+        }
+        if {$fits} {
+            set reaches 1
+            break
         }
     }
     if {$column_rows <= $most_rows && $reaches} {
@@ -502,7 +524,9 @@ if {$arrangement eq "rows"} {
     }
 
     # Place each drain line on the bar, clear of the other lines of its column
-    # MDC's line lands on a gate strip between two sink columns, where sum joins the sinks.
+    # Keep the lines 0.8 um apart, so that the metal4 pads that the top cell lays on the
+    # outputs keep their spacing. MDC's line lands on a gate strip between two sink columns,
+    # where sum joins the sinks.
     foreach group $groups {
         set c $row_column($group)
         lassign $drain_span($group) low high
@@ -516,8 +540,8 @@ if {$arrangement eq "rows"} {
             }
         } else {
             set candidates {}
-            for {set x $low} {$x <= $high + 0.001} {set x [expr {$x + 0.35}]} {
-                lappend candidates [list $x [expr {abs($x - $source_line($group) - 0.7)}]]
+            for {set x $low} {$x <= $high + 0.001} {set x [expr {$x + 0.4}]} {
+                lappend candidates [list $x [expr {abs($x - $source_line($group) - 0.8)}]]
             }
         }
         set found ""
@@ -525,7 +549,7 @@ if {$arrangement eq "rows"} {
             set x [lindex $entry 0]
             set clear 1
             foreach other $taken($c) {
-                if {abs($x - $other) < 0.7} {
+                if {abs($x - $other) < 0.8} {
                     set clear 0
                 }
             }
@@ -555,15 +579,15 @@ if {$arrangement eq "rows"} {
 
 # Tie the dummies to vss with a sheet of metal1 over each dummy column
 # The sheet of the sink dummies reaches up to the lowest gate contact of the cascodes, where
-# it meets the sheet of the cascode dummies.
+# a bar at the height of the lowest pc bar joins it to the sheet of the cascode dummies.
 set sink_sheet [expr {$reach - 0.05 + ($dummies - 1) * $pitch / 2.0}]
+set y_join [lindex $gate_ys 0]
 foreach x [list $x_dummy_left $x_dummy_right] x_cascode [list $x_cascode_left $x_cascode_right] {
-    paint_rect m1 [expr {$x - $sink_sheet}] 0.105 [expr {$x + $sink_sheet}] [lindex $gate_ys 0]
-    paint_rect m1 [expr {$x_cascode - $cascode_dummy_half}] [expr {[lindex $gate_ys 0] - 0.115}] \
+    paint_rect m1 [expr {$x - $sink_sheet}] 0.105 [expr {$x + $sink_sheet}] $y_join
+    paint_rect m1 [expr {$x_cascode - $cascode_dummy_half}] [expr {$y_join - 0.115}] \
         [expr {$x_cascode + $cascode_dummy_half}] [expr {[lindex $gate_ys end] + 0.115}]
-    if {$x_cascode - $cascode_dummy_half > $x + $sink_sheet || $x_cascode + $cascode_dummy_half < $x - $sink_sheet} {
-        error "mirror: the dummies of the cascodes and of the sinks do not overlap to share a sheet"
-    }
+    paint_rect m1 [expr {min($x - $sink_sheet, $x_cascode - $cascode_dummy_half)}] [expr {$y_join - 0.115}] \
+        [expr {max($x + $sink_sheet, $x_cascode + $cascode_dummy_half)}] [expr {$y_join + 0.115}]
 }
 
 # Close the ring
