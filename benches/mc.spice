@@ -1,9 +1,9 @@
 * Mismatch bench: pair error of outputs 1 and 8 in one mismatch sample
 * Written by pacebias schematics from build/sizing/bias_ref.json. Change the template pacebias/templates/mc.spice rather than this file.
 
-* Supply, block and bench loads
-vvdd vdd 0 dc {vdd}
-vrail rail 0 dc {vdd}
+* Supply ramp, block and bench loads
+vvdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+vrail rail 0 dc {vdd} pwl(0 0 10u {vdd})
 xdut vdd 0 out1 out2 out3 out4 out5 out6 out7 out8 bias_ref
 vm1 l1 out1 0 ac 0
 xload1 l1 l1 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1
@@ -22,41 +22,42 @@ xload7 l7 l7 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1
 vm8 l8 out8 0 ac 0
 xload8 l8 l8 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1
 
-.nodeset v(xdut.ng)=0.73 v(xdut.nc)=1.03 v(xdut.pg)={vdd-1.02} v(xdut.pc)={vdd-1.31}
-+ v(xdut.e)=0.68 v(xdut.rc)=0.68 v(xdut.cp)={vdd-1.11} v(xdut.sum)=1.06
-
-* Step the sources, not gmin, where Newton's method alone does not converge
-* Under the compatibility mode hsa, gmin stepping took the extracted block at ss_cold and 2.6 V to a
-* false state with rc at 13 kV. Source stepping follows the supply up from zero, as the block does.
-.option gminsteps=0
-
 .control
-op
+option method=gear
+
+* Power the block up and take the outputs at the end
+* An operating point of some samples of the extracted block fell into a false state with gmin
+* stepping, and with source stepping overflowed a resistor's model on the way. The power-up starts
+* from zero supply, as the block does in use, and 90 us after the ramp leave both outputs settled
+* alike, so their difference is the sample's own.
+tran 100n 100u
 * Void the run unless RB and RC each hold half the voltage that the tool predicts at tt,
 * and within the rails
-let rb_v = v(xdut.rb)
+let rb_v = v(xdut.rb)[length(time) - 1]
 print rb_v
 if rb_v lt 0.04
   echo "Error: RB holds under 0.04 V, half its prediction, so the block rests at zero"
 end
-if rb_v gt v(vdd)
+if rb_v gt v(vdd)[length(time) - 1]
   echo "Error: RB lies above the rail, so the operating point is false"
 end
-let rc_v = v(xdut.rc)
+let rc_v = v(xdut.rc)[length(time) - 1]
 print rc_v
 if rc_v lt 0.34
   echo "Error: RC holds under 0.34 V, half its prediction, so the block rests at zero"
 end
-if rc_v gt v(vdd)
+if rc_v gt v(vdd)[length(time) - 1]
   echo "Error: RC lies above the rail, so the operating point is false"
 end
 
 * Difference of outputs 1 and 8 against their mean
-let iout_na = i(vm1) * 1e9
+let first = i(vm1)[length(time) - 1]
+let eighth = i(vm8)[length(time) - 1]
+let iout_na = first * 1e9
 print iout_na
-let iout_na = i(vm8) * 1e9
+let iout_na = eighth * 1e9
 print iout_na
-let pair_error_pct = (i(vm1) - i(vm8)) / (i(vm1) + i(vm8)) * 200
+let pair_error_pct = (first - eighth) / (first + eighth) * 200
 print pair_error_pct
 .endc
 .end

@@ -21,7 +21,7 @@ FORM = re.compile(r"^(\w+)(?::(\w+))?$")
 OUTPUT = re.compile(r"^out\d+$")
 # Kinds of placeholder, each with whether it takes a name
 KINDS = {"dut": True, "mos": True, "load": False, "node": True, "predicted": True, "probe": True, "margins": False,
-         "loads": False, "outputs": False, "count": False, "running": False, "rail": True}
+         "loads": False, "outputs": False, "count": False, "running": False, "settled": False, "rail": True}
 
 # Nets of RB and RC that a bench reads to tell the running state from the zero state
 RESISTOR_NETS = ("rb", "rc")
@@ -140,16 +140,16 @@ class Filler:
     def count(self) -> str:
         return str(len(self.output_indices()))
 
-    def running(self) -> str:
+    def running(self, point: str = "") -> str:
         # Compare voltages, as the current of a resistor in an extracted netlist cannot be probed. A
         # resistor corner moves both by the same factor, under 15 %.
         lines = ["* Void the run unless RB and RC each hold half the voltage that the tool predicts at tt,",
                  "* and within the rails"]
         for net in RESISTOR_NETS:
             least = float(self.node(net)) / 2
-            lines += [f"let {net}_v = v(xdut.{net})", f"print {net}_v", f"if {net}_v lt {least:g}",
+            lines += [f"let {net}_v = v(xdut.{net}){point}", f"print {net}_v", f"if {net}_v lt {least:g}",
                       f'  echo "Error: {net.upper()} holds under {least:g} V, half its prediction, '
-                      'so the block rests at zero"', "end", f"if {net}_v gt v(vdd)",
+                      'so the block rests at zero"', "end", f"if {net}_v gt v(vdd){point}",
                       f'  echo "Error: {net.upper()} lies above the rail, so the operating point is false"', "end"]
         return "\n".join(lines)
 
@@ -158,6 +158,9 @@ class Filler:
         if name not in nodes:
             raise BenchError(f"{self.source} predicts no voltage of the node {name} at {CORNER}")
         return f"{nodes[name]:.2f}"
+
+    def settled(self) -> str:
+        return self.running("[length(time) - 1]")
 
     def rail(self, name: str) -> str:
         # Give a PMOS-side node as its distance below the rail, which holds over the supply range

@@ -72,8 +72,8 @@ def base_devices() -> dict[str, Mos]:
         "mpo": (p, 2.0, 8.0, 2, 1), "mpoc": (p, 4.0, 1.0, 2, 1),
         "mco": (p, 2.0, 8.0, 2, 1), "mcoc": (p, 4.0, 1.0, 4, 1),
         # MD and the one cascoded output copy, which pacebias/mirror.py sizes
-        "md": (n, 2.0, 20.0, 2, 2), "mdc": (n, 4.0, 1.0, 4, 1),
-        "mo": (n, 2.0, 20.0, 2, 2), "moc": (n, 4.0, 1.0, 4, 1),
+        "md": (n, 2.0, 20.0, 2, 2), "mdc": (n, 4.0, 2.0, 8, 1),
+        "mo": (n, 2.0, 20.0, 2, 2), "moc": (n, 4.0, 2.0, 8, 1),
     }
     return {name: Mos(name, device, w, l, units, stack) for name, (device, w, l, units, stack) in entries.items()}
 
@@ -91,7 +91,8 @@ RESISTOR_GRID = 0.005
 # Devices that must stay saturated: drain, gate, source and body nets. Every pfet has its body on
 # vdd apart from the amplifier's pair, which sits in an n-well of its own on the tail.
 # MD's cascode is left out. It holds MD's drain at a sink's drain at the bottom of the supply, and
-# near the top its gate on pc lies higher than MD's drain can follow, so it enters triode there.
+# near the top its gate on pc lies higher than MD's drain can follow, so it enters deep triode there,
+# where the tool takes MD's drain at MD's gate.
 SATURATED = {
     "mn1": ("d1", "ng", "vss", "vss"), "mn2": ("d2", "ng", "rb", "vss"),
     "mnc1": ("ng", "nc", "d1", "vss"), "mnc2": ("pg", "nc", "d2", "vss"),
@@ -414,8 +415,7 @@ def _output_nodes(m: Models, vdd: float, nodes: dict, passes: int) -> dict:
         nodes["sp"] = nodes["pc"] + m.mpoc.vgs(ip_copy, nodes["sp"] - nodes["sum"], vdd - nodes["sp"])
         nodes["sc"] = nodes["pc"] + m.mcoc.vgs(ic_copy, nodes["sc"] - nodes["sum"], vdd - nodes["sc"])
         nodes["sum"] = m.md.vgs(isum, nodes["dd"])
-        nodes["dd"] = min(nodes["pc"] - m.mdc.vgs(isum, nodes["sum"] - nodes["dd"], nodes["dd"]),
-                          nodes["sum"] - tables.SWEEP.vds[0])
+        nodes["dd"] = min(nodes["pc"] - m.mdc.vgs(isum, nodes["sum"] - nodes["dd"], nodes["dd"]), nodes["sum"])
         iout = m.mo.current(nodes["sum"], nodes["do"])
         nodes["out"] = vdd - m.load.vgs(iout, vdd - nodes["out"])
         nodes["do"] = nodes["pc"] - m.moc.vgs(iout, nodes["out"] - nodes["do"], nodes["do"])

@@ -26,11 +26,10 @@ FINGER_WIDTHS = tuple(width for width in tables.SWEEP.widths if width >= 1.0)
 MAX_STACK = 4
 MAX_UNITS = 8
 
-# Cascode of MD and of every sink, in weak inversion, which keeps MD's drain clear of saturation at
-# 2.6 V. A longer or wider cascode would raise the output resistance at ss_cold_res_low and 2.6 V, where
-# a sink's drain sits near saturation. Sixteen units of 1 um gave 10.8 Gohm predicted against 8.1 Gohm,
-# and eight of 2 um 20.7 Gohm, but the mirror's array has no room for either above a group of sinks.
-CASCODE = Mos("moc", DEVICE, 4.0, 1.0, 4, 1)
+# Cascode of MD and of every sink, in weak inversion at the W/L of 16 um by 1 um, which keeps MD's
+# drain clear of saturation at 2.6 V. The 2 um length doubles the cascode's gain: four units of 4 um by
+# 1 um gave 7.1 Gohm at ss_cold_res_low and 2.6 V on the schematic, and these 16.2 Gohm.
+CASCODE = Mos("moc", DEVICE, 4.0, 2.0, 8, 1)
 
 # Least predicted output resistance against the row rout, for the model's error of about 15 %
 ROUT_MARGIN = 1.25

@@ -301,3 +301,21 @@ def test_unknown_parameter_fails():
     text = "* Bench\n* Written for a test\nvvdd vdd 0 {nokit_supply}\n.end\n"
     with pytest.raises(benches.BenchError, match="uses the parameter nokit_supply"):
         benches.testbench("nokit", text, SOURCE, 3.2)
+
+
+def test_pmos_side_nodesets_follow_the_supply(sizing_data):
+    data, sizes = sizing_data
+    deck = benches.render("dc", data, sizes, SOURCE)
+    nodes = data["predictions"]["tt"]["nodes"]
+    vdd = data["predictions"]["tt"]["vdd"]
+    for net in ("pg", "pc", "cp"):
+        below = vdd - float(f"{nodes[net]:.2f}")
+        assert f"v(xdut.{net})={{vdd-{below:.2f}}}" in deck, net
+    assert f"v(xdut.ng)={nodes['ng']:.2f}" in deck
+
+
+def test_settled_check_reads_the_last_point_of_a_transient(sizing_data):
+    data, sizes = sizing_data
+    deck = benches.render("mc", data, sizes, SOURCE)
+    assert "let rb_v = v(xdut.rb)[length(time) - 1]" in deck
+    assert "if rc_v gt v(vdd)[length(time) - 1]" in deck

@@ -172,13 +172,21 @@ def test_temperature_points_stay_on_the_running_state_at_ss_cold(ptat_cell, tmp_
     assert -40 < figures["drift_cold_pct"] < 0 < figures["drift_hot_pct"] < 60
 
 
+@pytest.mark.xfail(reason="listed miss: with the sizing of the whole reference, ngspice's default gmin steps "
+                          "no longer settle the point at 27 C at ss_cold outside the rails, so the case does not arise",
+                   strict=False)
 def test_temperature_point_outside_the_rails_voids_the_run(ptat_cell, tmp_path):
-    # Step gmin as ngspice does by default, which settles the point at 27 C at ss_cold outside the rails
+    # Step gmin as ngspice does by default, which settled the point at 27 C at ss_cold outside the rails
     text = (BENCHES / "core.spice").read_text()
     assert "option gminsteps=100\n" in text
     bench = tmp_path / "core_default_gmin.spice"
     bench.write_text(text.replace("option gminsteps=100\n", ""))
     figures, log = run_bench(tmp_path, bench, ptat_cell, corner="ss_cold", vdd=2.6)
+    assert "Error: the operating point at 27 C leaves the rails" in log
+
+
+def test_temperature_point_of_a_stand_in_outside_the_rails_voids_the_run(tmp_path):
+    figures, log = run_bench(tmp_path, "core", CASES / "core_fake_outside_rails.spice", vdd=3.2)
     assert "Error: the operating point at 27 C leaves the rails" in log
 
 

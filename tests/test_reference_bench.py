@@ -13,7 +13,7 @@ OUTPUTS = 8
 # Settings of the stand-in: a running block of 200 nA outputs with no slope, drift or ripple
 RUNNING = dict(core_kohm=6000, rb_v=0.08, rc_v=0.65, pg_v=2.2, start_us=0, first_na=200, last_na=200,
                iout_na=200, slope_pct_per_v=0, knee_v=5, knee_pct_per_v=0, drift_per_c=0, ripple_pp_pct=0,
-               rout_gohm=100)
+               rout_gohm=100, false_from_c=1000, false_stays=0)
 FIGURES = {"dc": "iout_na", "line": "sens_pct_per_v", "temp": "drift_pct", "startup": "t90_us",
            "mc": "pair_error_pct", "rout": "rout_gohm", "ripple": "pp_pct"}
 
@@ -48,7 +48,7 @@ def test_startup_reads_the_crossing(tmp_path):
 def test_startup_of_a_stuck_block_reads_the_whole_transient(tmp_path):
     found, log = run_fake(tmp_path, "startup", start_us=1e6)
     assert not ERROR.search(log), log
-    assert found["t90_us"] == [pytest.approx(100.0, abs=0.05)] * OUTPUTS
+    assert found["t90_us"] == [pytest.approx(60.0, abs=0.05)] * OUTPUTS
 
 
 def test_startup_just_inside_the_row_reads_under_50_us(tmp_path):
@@ -106,9 +106,18 @@ def test_temp_prints_both_extremes_of_every_output(tmp_path, coefficient):
     assert found["drift_pct"] == expected * OUTPUTS
 
 
-def test_temp_voids_a_sweep_outside_the_rails(tmp_path):
-    _, log = run_fake(tmp_path, "temp", pg_v=3.5)
+def test_temp_powers_up_where_an_operating_point_is_false(tmp_path):
+    found, log = run_fake(tmp_path, "temp", drift_per_c=1e-3, false_from_c=100)
+    assert not ERROR.search(log), log
+    assert "misses the running state, so the block powers up" in log
+    hot, cold = 100 * 1e-3 * (125 - 27), 100 * 1e-3 * (-40 - 27)
+    assert found["drift_pct"] == [pytest.approx(cold, abs=0.01), pytest.approx(hot, abs=0.01)] * OUTPUTS
+
+
+def test_temp_voids_a_point_that_stays_false_after_the_power_up(tmp_path):
+    _, log = run_fake(tmp_path, "temp", false_from_c=100, false_stays=1)
     assert ERROR.search(log)
+    assert "settles outside the running state" in log
 
 
 # Bench mc

@@ -168,8 +168,8 @@ def test_bench_refuses_a_netlist_without_the_cell(tmp_path):
 
 
 # Headroom at the slow, cold corners with both resistor settings (R1)
-def _variant(design_spec, changes: dict, share: float):
-    devices = core.base_devices()
+def _variant(design_spec, changes: dict, share: float, sized_devices=None):
+    devices = dict(sized_devices) if sized_devices else core.base_devices()
     for name, (device, w, l, units) in changes.items():
         devices[name] = Mos(name, device, w, l, units, 1)
     return core.dimension(devices, share, design_spec)
@@ -193,7 +193,7 @@ def test_headroom_refused_at_ss_cold_res_low_for_a_sizing_that_fits_at_ss_cold(d
 
 def test_headroom_refused_at_ss_cold_for_a_sizing_that_fits_at_ss_cold_res_low(design_spec, sized):
     # A long cascode of the CTAT copy lowers the drain of MCO, and more so with high resistors
-    design = _variant(design_spec, {"mcoc": ("pfet_g5v0d10v5", 4.0, 8.0, 1)}, sized[1].share)
+    design = _variant(design_spec, {"mcoc": ("pfet_g5v0d10v5", 2.0, 2.0, 2)}, sized[1].share, sized[1].devices)
     _headroom(design, "ss_cold_res_low")
     with pytest.raises(core.SizingError, match=r"^MCO at ss_cold .* has no saturation margin"):
         _headroom(design, "ss_cold")

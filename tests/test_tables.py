@@ -215,8 +215,8 @@ def test_queries_at_the_limits_pass(tmp_path):
 
 def test_real_table_refuses_a_point_past_its_sweep():
     table = built("nfet_g5v0d10v5", "tt", 27)
-    with pytest.raises(tables.TableError, match="VSB = 1.201 V is above the table's limit of 1.2 V"):
-        table.point(4.0, 4.0, 0.8, 1.2, 1.201)
+    with pytest.raises(tables.TableError, match="VSB = 2.401 V is above the table's limit of 2.4 V"):
+        table.point(4.0, 4.0, 0.8, 1.2, 2.401)
     with pytest.raises(tables.TableError, match="VGS = 3.301 V is above"):
         table.point(4.0, 4.0, 3.301, 1.2, 0.0)
     with pytest.raises(tables.TableError, match="VDS = 0.049 V is below"):

@@ -7,7 +7,8 @@ import pytest
 
 from pacebias import core, sizing, spec, trim
 
-OFF_TARGET = 1.05
+# RB 5 % short, since a longer segment than today's would pass the kit's 20 um
+OFF_TARGET = 0.95
 
 
 @pytest.fixture(scope="module")
@@ -15,7 +16,7 @@ def specification(sized):
     return spec.read("design/bias_ref.toml")
 
 
-def _lengthened(design: core.Design, factor: float) -> core.Design:
+def _scaled(design: core.Design, factor: float) -> core.Design:
     resistors = dict(design.resistors)
     resistors["rb"] = replace(resistors["rb"], l=round(resistors["rb"].l * factor, 3))
     return core.Design(design.devices, resistors, design.share, design.bipolars)
@@ -33,9 +34,9 @@ def test_trim_of_the_sizing_leaves_its_resistors(sized, specification, tmp_path)
     assert found.record["expected_iout_na"] == pytest.approx(specification.iout_na, rel=trim.TRIM_LIMIT)
 
 
-def test_trim_brings_a_long_rb_back_in_a_second_run(sized, specification, tmp_path):
+def test_trim_brings_a_short_rb_back_in_a_second_run(sized, specification, tmp_path):
     data, design = sized
-    untrimmed = _lengthened(design, OFF_TARGET)
+    untrimmed = _scaled(design, OFF_TARGET)
     netlist = trim.draw(untrimmed, data["layout"], tmp_path / "untrimmed")
     found = trim.trim(untrimmed, netlist, specification, run_folder=tmp_path / "run")
     first = found.record["ngspice_na"]["iout"]
@@ -44,7 +45,7 @@ def test_trim_brings_a_long_rb_back_in_a_second_run(sized, specification, tmp_pa
     netlist = trim.draw(found.design, data["layout"], tmp_path / "trimmed")
     second = trim.simulate(netlist, found.design, specification.nominal, tmp_path / "second")
     output = 1e9 * second["iout"]
-    print(f"output {first:.2f} nA with RB {OFF_TARGET:g} times long, {output:.2f} nA after the trim, "
+    print(f"output {first:.2f} nA with RB {OFF_TARGET:g} times its length, {output:.2f} nA after the trim, "
           f"{found.record['expected_iout_na']:.2f} nA expected")
     assert abs(first / specification.iout_na - 1) > trim.TRIM_LIMIT
     assert output == pytest.approx(specification.iout_na, rel=trim.TRIM_LIMIT)

@@ -94,7 +94,7 @@ C {lab_pin.sym} 1070 110 1 0 {name=l27 sig_type=std_logic lab=md_1}
 C {lab_pin.sym} 1010 160 0 0 {name=l28 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1070 210 3 0 {name=l29 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1090 160 2 0 {name=l30 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1230 0 0 0 {name=mdc L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1230 0 0 0 {name=mdc L=2 W=4 nf=1 mult=8 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1250 -50 1 0 {name=l31 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1190 0 0 0 {name=l32 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1250 50 3 0 {name=l33 sig_type=std_logic lab=dd}
@@ -109,7 +109,7 @@ C {lab_pin.sym} 1430 110 1 0 {name=l39 sig_type=std_logic lab=mo_1}
 C {lab_pin.sym} 1370 160 0 0 {name=l40 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1430 210 3 0 {name=l41 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1450 160 2 0 {name=l42 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1590 0 0 0 {name=moc L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1590 0 0 0 {name=moc L=2 W=4 nf=1 mult=8 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1610 -50 1 0 {name=l43 sig_type=std_logic lab=out}
 C {lab_pin.sym} 1550 0 0 0 {name=l44 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1610 50 3 0 {name=l45 sig_type=std_logic lab=do}

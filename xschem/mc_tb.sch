@@ -6,7 +6,7 @@ S {}
 E {}
 T {Mismatch bench: pair error of outputs 1 and 8 in one mismatch sample} 0 -560 0 0 0.8 0.8 {}
 T {Written by pacebias schematics from build/sizing/bias_ref.json. Change the template pacebias/templates/mc.spice rather than this file.} 0 -500 0 0 0.3 0.3 {}
-T {Supply, block and bench loads} -40 -10 0 0 0.4 0.4 {}
+T {Supply ramp, block and bench loads} -40 -10 0 0 0.4 0.4 {}
 T {For a simulation in xschem at tt only. signoff runs the plain deck, with the kit's models, the corner's parameters and the cell's netlist of its own.} 2000 -300 0 0 0.3 0.3 {}
 N 0 70 0 50 {lab=vdd}
 N 0 130 0 150 {lab=0}
@@ -70,10 +70,10 @@ N 2740 70 2740 50 {lab=rail}
 N 2700 100 2680 100 {lab=l8}
 N 2740 130 2740 150 {lab=l8}
 N 2740 100 2760 100 {lab=rail}
-C {vsource.sym} 0 100 0 0 {name=vvdd value="dc \{vdd\}"}
+C {vsource.sym} 0 100 0 0 {name=vvdd value="dc \{vdd\} pwl(0 0 10u \{vdd\})"}
 C {lab_pin.sym} 0 50 1 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 150 3 0 {name=l2 sig_type=std_logic lab=0}
-C {vsource.sym} 120 100 0 0 {name=vrail value="dc \{vdd\}"}
+C {vsource.sym} 120 100 0 0 {name=vrail value="dc \{vdd\} pwl(0 0 10u \{vdd\})"}
 C {lab_pin.sym} 120 50 1 0 {name=l3 sig_type=std_logic lab=rail}
 C {lab_pin.sym} 120 150 3 0 {name=l4 sig_type=std_logic lab=0}
 C {bias_ref.sym} 320 100 0 0 {name=xdut}
@@ -151,39 +151,42 @@ C {lab_pin.sym} 2740 50 1 0 {name=l59 sig_type=std_logic lab=rail}
 C {lab_pin.sym} 2680 100 0 0 {name=l60 sig_type=std_logic lab=l8}
 C {lab_pin.sym} 2740 150 3 0 {name=l61 sig_type=std_logic lab=l8}
 C {lab_pin.sym} 2760 100 2 0 {name=l62 sig_type=std_logic lab=rail}
-C {code_shown.sym} 0 500 0 0 {name=DECK only_toplevel=true value=".nodeset v(xdut.ng)=0.73 v(xdut.nc)=1.03 v(xdut.pg)=\{vdd-1.02\} v(xdut.pc)=\{vdd-1.31\}
-+ v(xdut.e)=0.68 v(xdut.rc)=0.68 v(xdut.cp)=\{vdd-1.11\} v(xdut.sum)=1.06
-* Step the sources, not gmin, where Newton's method alone does not converge
-* Under the compatibility mode hsa, gmin stepping took the extracted block at ss_cold and 2.6 V to a
-* false state with rc at 13 kV. Source stepping follows the supply up from zero, as the block does.
-.option gminsteps=0
-.control
-op
+C {code_shown.sym} 0 500 0 0 {name=DECK only_toplevel=true value=".control
+option method=gear
+
+* Power the block up and take the outputs at the end
+* An operating point of some samples of the extracted block fell into a false state with gmin
+* stepping, and with source stepping overflowed a resistor's model on the way. The power-up starts
+* from zero supply, as the block does in use, and 90 us after the ramp leave both outputs settled
+* alike, so their difference is the sample's own.
+tran 100n 100u
 * Void the run unless RB and RC each hold half the voltage that the tool predicts at tt,
 * and within the rails
-let rb_v = v(xdut.rb)
+let rb_v = v(xdut.rb)[length(time) - 1]
 print rb_v
 if rb_v lt 0.04
   echo \\"Error: RB holds under 0.04 V, half its prediction, so the block rests at zero\\"
 end
-if rb_v gt v(vdd)
+if rb_v gt v(vdd)[length(time) - 1]
   echo \\"Error: RB lies above the rail, so the operating point is false\\"
 end
-let rc_v = v(xdut.rc)
+let rc_v = v(xdut.rc)[length(time) - 1]
 print rc_v
 if rc_v lt 0.34
   echo \\"Error: RC holds under 0.34 V, half its prediction, so the block rests at zero\\"
 end
-if rc_v gt v(vdd)
+if rc_v gt v(vdd)[length(time) - 1]
   echo \\"Error: RC lies above the rail, so the operating point is false\\"
 end
 
 * Difference of outputs 1 and 8 against their mean
-let iout_na = i(vm1) * 1e9
+let first = i(vm1)[length(time) - 1]
+let eighth = i(vm8)[length(time) - 1]
+let iout_na = first * 1e9
 print iout_na
-let iout_na = i(vm8) * 1e9
+let iout_na = eighth * 1e9
 print iout_na
-let pair_error_pct = (i(vm1) - i(vm8)) / (i(vm1) + i(vm8)) * 200
+let pair_error_pct = (first - eighth) / (first + eighth) * 200
 print pair_error_pct
 .endc"}
 C {sky130_fd_pr/corner.sym} 2000 -200 0 0 {name=CORNER only_toplevel=true corner=tt}

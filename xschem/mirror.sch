@@ -147,7 +147,7 @@ C {lab_pin.sym} 20 110 1 0 {name=l5 sig_type=std_logic lab=md_1}
 C {lab_pin.sym} -40 160 0 0 {name=l6 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 20 210 3 0 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 160 2 0 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 0 0 0 {name=mdc L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 0 0 0 {name=mdc L=2 W=4 nf=1 mult=8 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 200 -50 1 0 {name=l9 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 140 0 0 0 {name=l10 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 200 50 3 0 {name=l11 sig_type=std_logic lab=dd}
@@ -232,42 +232,42 @@ C {lab_pin.sym} 1280 730 1 0 {name=l73 sig_type=std_logic lab=mo8_1}
 C {lab_pin.sym} 1220 780 0 0 {name=l74 sig_type=std_logic lab=sum}
 C {lab_pin.sym} 1280 830 3 0 {name=l75 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1300 780 2 0 {name=l76 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1240 0 0 {name=moc1 L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 0 1240 0 0 {name=moc1 L=2 W=4 nf=1 mult=8 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 20 1190 1 0 {name=l77 sig_type=std_logic lab=out1}
 C {lab_pin.sym} -40 1240 0 0 {name=l78 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 20 1290 3 0 {name=l79 sig_type=std_logic lab=do1}
 C {lab_pin.sym} 40 1240 2 0 {name=l80 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 1240 0 0 {name=moc2 L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 1240 0 0 {name=moc2 L=2 W=4 nf=1 mult=8 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 200 1190 1 0 {name=l81 sig_type=std_logic lab=out2}
 C {lab_pin.sym} 140 1240 0 0 {name=l82 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 200 1290 3 0 {name=l83 sig_type=std_logic lab=do2}
 C {lab_pin.sym} 220 1240 2 0 {name=l84 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 1240 0 0 {name=moc3 L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 360 1240 0 0 {name=moc3 L=2 W=4 nf=1 mult=8 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 380 1190 1 0 {name=l85 sig_type=std_logic lab=out3}
 C {lab_pin.sym} 320 1240 0 0 {name=l86 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 380 1290 3 0 {name=l87 sig_type=std_logic lab=do3}
 C {lab_pin.sym} 400 1240 2 0 {name=l88 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 540 1240 0 0 {name=moc4 L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 540 1240 0 0 {name=moc4 L=2 W=4 nf=1 mult=8 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 560 1190 1 0 {name=l89 sig_type=std_logic lab=out4}
 C {lab_pin.sym} 500 1240 0 0 {name=l90 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 560 1290 3 0 {name=l91 sig_type=std_logic lab=do4}
 C {lab_pin.sym} 580 1240 2 0 {name=l92 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 1240 0 0 {name=moc5 L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 720 1240 0 0 {name=moc5 L=2 W=4 nf=1 mult=8 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 740 1190 1 0 {name=l93 sig_type=std_logic lab=out5}
 C {lab_pin.sym} 680 1240 0 0 {name=l94 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 740 1290 3 0 {name=l95 sig_type=std_logic lab=do5}
 C {lab_pin.sym} 760 1240 2 0 {name=l96 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1240 0 0 {name=moc6 L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 900 1240 0 0 {name=moc6 L=2 W=4 nf=1 mult=8 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 920 1190 1 0 {name=l97 sig_type=std_logic lab=out6}
 C {lab_pin.sym} 860 1240 0 0 {name=l98 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 920 1290 3 0 {name=l99 sig_type=std_logic lab=do6}
 C {lab_pin.sym} 940 1240 2 0 {name=l100 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 1240 0 0 {name=moc7 L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1080 1240 0 0 {name=moc7 L=2 W=4 nf=1 mult=8 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1100 1190 1 0 {name=l101 sig_type=std_logic lab=out7}
 C {lab_pin.sym} 1040 1240 0 0 {name=l102 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1100 1290 3 0 {name=l103 sig_type=std_logic lab=do7}
 C {lab_pin.sym} 1120 1240 2 0 {name=l104 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 1240 0 0 {name=moc8 L=1 W=4 nf=1 mult=4 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 1260 1240 0 0 {name=moc8 L=2 W=4 nf=1 mult=8 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 1280 1190 1 0 {name=l105 sig_type=std_logic lab=out8}
 C {lab_pin.sym} 1220 1240 0 0 {name=l106 sig_type=std_logic lab=pc}
 C {lab_pin.sym} 1280 1290 3 0 {name=l107 sig_type=std_logic lab=do8}
@@ -277,7 +277,7 @@ C {lab_pin.sym} 20 1650 1 0 {name=l109 sig_type=std_logic lab=vss}
 C {lab_pin.sym} -40 1700 0 0 {name=l110 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1750 3 0 {name=l111 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 40 1700 2 0 {name=l112 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 1700 0 0 {name=dmc L=1 W=4 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 180 1700 0 0 {name=dmc L=2 W=4 nf=1 mult=2 model=nfet_g5v0d10v5 spiceprefix=X}
 C {lab_pin.sym} 200 1650 1 0 {name=l113 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 140 1700 0 0 {name=l114 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 200 1750 3 0 {name=l115 sig_type=std_logic lab=vss}

@@ -178,15 +178,21 @@ if rc_v gt v(vdd)
   echo \\"Error: RC lies above the rail, so the operating point is false\\"
 end
 
-* Drive each output's meter in turn with 1 V at 10 Hz, in series with its load
+* Drive every output's meter with 1 V at 10 Hz, in series with its load
 * The current that flows is 1 V over the output resistance and the load's, and the load's, near
-* 1/gm of a diode at 200 nA, is under 1 Mohm, which the figure leaves in.
+* 1/gm of a diode at 200 nA, is under 1 Mohm, which the figure leaves in. An output's current from
+* the other meters, through the gate line, is under 0.2 % of its own.
+* Reset the circuit first. An AC analysis after the operating point above started from that solution,
+* and at ss_cold and 2.6 V fell through to ngspice's transient operating point, which gave 2.3 Gohm
+* against 42.8 Gohm from a fresh start.
+reset
 foreach output 1 2 3 4 5 6 7 8
   alter @vm\{$output\}[acmag] = 1
-  ac lin 1 10 10
+end
+ac lin 1 10 10
+foreach output 1 2 3 4 5 6 7 8
   let rout_gohm = 1 / abs(i(vm$output)) / 1e9
   print rout_gohm
-  alter @vm\{$output\}[acmag] = 0
 end
 .endc"}
 C {sky130_fd_pr/corner.sym} 2000 -200 0 0 {name=CORNER only_toplevel=true corner=tt}

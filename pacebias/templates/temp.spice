@@ -10,10 +10,9 @@ vrail rail 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 .nodeset v(xdut.ng)=<<node:ng>> v(xdut.nc)=<<node:nc>> v(xdut.pg)=<<rail:pg>> v(xdut.pc)=<<rail:pc>>
 + v(xdut.e)=<<node:e>> v(xdut.rc)=<<node:rc>> v(xdut.cp)=<<rail:cp>> v(xdut.sum)=<<node:sum>>
 
-* Step the sources, not gmin, where Newton's method alone does not converge
-* Under the compatibility mode hsa, gmin stepping took the extracted block at ss_cold and 2.6 V to a
-* false state with rc at 13 kV. Source stepping follows the supply up from zero, as the block does.
-.option gminsteps=0
+* Keep ngspice's gmin stepping, and power the block up where a point misses the running state
+* With source stepping alone, points at every corner fell through to ngspice's transient operating
+* point, which gave drifts of -46 % and +44 % at ff_hot_res_high.
 
 .control
 

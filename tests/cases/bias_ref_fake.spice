@@ -5,9 +5,16 @@
 * Core current, and the voltages of RB, RC and the gate lines that the benches read
 rcore vdd vss {core_kohm * 1k}
 vrb rb vss {rb_v}
-vrc rc vss {rc_v}
+* From false_from_c up, rc lies above the rail at an operating point, and in a transient too when
+* false_stays is 1
+brc rc vss v = {rc_v} * (1 + 20 * (temper >= false_from_c ? 1 : 0) * (time > 0 ? false_stays : 1))
 vpg pg vss {pg_v}
 vng ng vss 0.7
+vnc nc vss 1.0
+vpc pc vss 1.9
+ve e vss 0.65
+vcp cp vss 2.1
+vsum sum vss 1.0
 
 * Outputs switch on at start_us in a transient, and are on at the operating point
 von on vss dc 1 pwl(0 0 {start_us * 1u} 0 {start_us * 1u + 1n} 1)

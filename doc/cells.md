@@ -117,34 +117,32 @@ Of the wiring capacitance in the extracted netlist of the commit that adds this 
 
 ### Distribution mirror
 
-`make build/gds/mirror.gds` runs `layout/mirror.tcl` in Magic, which draws the cell `mirror` from the sizing file with the kit's device generators. MD and the eight sinks form one array of columns, a 1 um unit each, turned so that the 20 um gates run up the cell. The units of one device stand side by side as a group, with MD in the middle, outputs 1 and 8 beside it and the other outputs in pairs outwards (today 5, 3, 7, 1, MD, 8, 2, 6, 4). Each device of a stack is one tier of the array, the upper device of each stack in the top tier and the lower one in the tier below, and the two tiers hold the groups in mirrored orders. The two devices of every stack therefore sit at equal distances on either side of the centre, so that each sink, and MD, has its centroid at the centre of the array. A p-tap row between the tiers keeps the mid nodes within the latch-up distance of a tap. Each mid node leaves the lower tier on metal2, crosses on a metal3 track over the gates of the lower tier and rises on metal2 to the upper tier, and MD's mid node, whose group holds the same place in both tiers, crosses the tap row on metal1.
+`make build/gds/mirror.gds` runs `layout/mirror.tcl` in Magic, which draws the cell `mirror` from the sizing file with the kit's device generators. MD and the eight sinks form one array of columns, a 1 um unit each, turned so that the 20 um gates run up the cell. The units of one device stand side by side as a group, with MD in the middle, outputs 1 and 8 beside it and the other outputs in pairs outwards (today 5, 3, 7, 1, MD, 8, 2, 6, 4). Each device of a stack is one tier of the array, the upper device of each stack in the top tier and the lower one in the tier below, and the two tiers hold the groups in mirrored orders. The two devices of every stack therefore sit at equal distances on either side of the centre, so that each sink, and MD, has its centroid at the centre of the array. A p-tap row between the tiers keeps the mid nodes within the latch-up distance of a tap. Each mid node leaves the lower tier on metal2, crosses on a metal3 track over the gates of the lower tier and rises on metal2 to the upper tier.
 
-Each tier ends in the layout setting `mirror_dummies` of dummy columns at each side, and the cascode row a dummy of the cascodes' size at each end, all tied to vss at gate, source and drain by a sheet of metal1. The gate contacts of the sinks join into sum at both ends of the array, and MDC's drain drops onto a gate contact of MD. The cascodes stand in one row above the array, each above its group in the order of the top tier, as two rows of two fingers with shared sources on doN and a shared drain on outN. Their gate contacts join into three metal1 bars on nc. The source bars of the sinks join the bottom side of the ring. A p-tap ring on vss around the cell is its only substrate tie.
+The cascodes stand above the array. The script works out two arrangements and keeps the lower one. Where a cascode of one or two fingers a row fits over its group, each cascode sits above its own group. Otherwise each cascode is one row of all its units as fingers, and the rows stand in two columns over the array, the left one with MD's cascode at the bottom and the four groups left of MD above it, the right one with the four groups to the right. The sizing's cascodes of 8 units of 4 um by 2 um are drawn in rows. MD's cascode and every sink's cascode are identical rows, with their sources and drains joined on metal2 bars inside the row, and each net leaves on a metal3 line of its own. A cascode's source goes down onto the drain row of its group, its drain up to the top side as the output, and MD's cascode drain down onto a gate contact of MD as sum.
+
+Each tier ends in the layout setting `mirror_dummies` of dummy columns at each side, and the cascodes a dummy of their size at each end, all tied to vss at gate, source and drain. The gate contacts of the sinks join into sum at both ends of the array, and the gate contacts of the cascodes into bars on pc. A p-tap row lies under the cascodes, and a p-tap ring on vss around the cell is its only substrate tie.
 
 | Port | Layer | Place |
 |---|---|---|
 | vss | metal1 | top left corner of the p-tap ring |
-| nc | metal2 | bottom side, over the left dummies, at x = 1.74 um |
-| sum | metal2 | bottom side, at the left end of the array, at x = 3.055 um |
-| out1 to out8 | metal2 | top side, each above its cascode |
+| pc | metal2 | bottom side, over the right dummies |
+| sum | metal2 | bottom side, at the left end of the array |
+| out1 to out8 | metal3 | top side, each on its cascode's line |
 
-sum and nc leave at the bottom side, which faces the summing stage and the PTAT core, and the outputs at the top side. The script prints the cell's size and the places of nc and sum, and the output lines sit above their groups. Today the cell measures 47.96 um by 54.21 um, with out5, out3, out7, out1, out8, out2, out6 and out4 at x = 5.38, 10.03, 14.68, 19.33, 28.63, 33.28, 37.93 and 42.58 um.
+pc and sum leave at opposite ends of the bottom side, which faces the channel of the top cell, so that their stubs there keep the distance of a PMOS-side net from an NMOS-side net (review finding R11). The script prints the cell's size and the places of pc and sum.
 
-The layout draws more dummies than the schematic lists: one dummy column at each end of each tier and a dummy of two rows at each end of the cascode row, four like MO and four like MOC, where the schematic has two dmo and two dmc. Every dummy has all its terminals on vss, and LVS drops such devices on both sides, so the two match.
+The layout draws more dummies than the schematic lists, one dummy column at each end of each tier and a cascode dummy at each end of the cascodes, where the schematic has two dmo and two dmc. Every dummy has all its terminals on vss, and LVS drops such devices on both sides, so the two match.
 
-The channels of the devices alone take 1,224 um2, and 1,320 um2 with the dummies, so most of the cell is the array itself. The script refuses a sizing that it cannot draw this way: MD and MO or MDC and MOC of unequal size, units or stack, a stack of cascodes, an odd count of cascode units, no dummies, a cascode wider than its group of sinks, or tiers too short for the tracks of the mid nodes. Where the cascode row would hold the drain row of the sinks beyond the latch-up distance from the ring, the script draws a p-tap row under the cascodes.
-
-The script was also run on copies of the sizing with a stack of one and of three, four units a sink, six cascode units, two dummies at each end, sinks 2 um wide, and sinks 8 um long, and each copy passed drc and lvs. One unit a sink and sinks 4 um long were refused.
-
-`signoff run signoff/bias_ref.toml --only drc,lvs,pex` on the layout of commit 3763541 passed drc, lvs and pex for the cell, with an area of 2637.6 um2 and a wiring capacitance of 213.7 fF, of which 88 fF lie between sum and vss.
+The script refuses a sizing that it cannot draw and says why: MD and MO or MDC and MOC of unequal size, units or stack, a stack of cascodes, no dummies, a cascode that fits neither over its group nor in rows over the array, or tiers too short for the tracks of the mid nodes. It was run on copies of the sizing with cascodes of 4, 6 and 16 units of 1 um and 4, 7 and 16 units of 2 um, with two dummies at each end, with stacks of one and three sinks, four units a sink, sinks 2 um wide and sinks 8 um long, and each copy passed drc and lvs. Cascodes of 8 units of 4 um, one unit a sink and sinks 4 um long were refused.
 
 ### Top cell
 
 `make build/gds/bias_ref.gds` runs `layout/bias_ref.tcl` in Magic after the four cells that it places, and writes `build/mag/bias_ref.mag` and `build/gds/bias_ref.gds`. `make layout` builds it last. The script reads each cell's bounding box and the places and layers of its port labels from `build/mag`, so that a cell that grows moves its neighbours and its wiring with it.
 
-The cells stand in two columns with one routing channel between them. The left column holds ctat_loop over summing_stage, both mirrored left to right, so that their ports face the channel. The right column holds ptat_core, with cascode_bias inside it, over the mirror. The script turns the mirror so that its nc and sum ports face the channel and the column is lowest, which today puts the outputs on the right side of the cell. Both columns share their top edge.
+The cells stand in two columns with one routing channel between them. The left column holds ctat_loop over summing_stage, both mirrored left to right, so that their ports face the channel. The right column holds ptat_core, with cascode_bias inside it, over the mirror. The script turns the mirror so that its pc and sum ports face the channel and the column is lowest, which today puts the outputs on the right side of the cell. Both columns share their top edge.
 
-Each net has one vertical metal3 line in the channel. From left to right the lines are vdd, pg, cp, pc, vdd, vss, nc, sum and ng, so that vdd and vss lie between the PMOS-side and the NMOS-side lines and vdd flanks pg on both sides (review finding R11). The PMOS-side lines sit next to the left column, which has most of the PMOS-side ports, so that few of their stubs cross the NMOS-side lines. A metal4 stub runs from each port to its line, at the port's height. Where that height is taken, the stub jogs up or down in steps of 0.7 um, and a stub keeps 1.4 um from any stub of the other side. The supply lines run at least as far as the lines beside them.
+Each net has one vertical metal3 line in the channel. From left to right the lines are vdd, pg, cp, pc, vdd, vss, nc, sum and ng, so that vdd and vss lie between the PMOS-side and the NMOS-side lines and vdd flanks pg on both sides (review finding R11). The PMOS-side lines sit next to the left column, which has most of the PMOS-side ports, so that few of their stubs cross the NMOS-side lines. A metal4 stub runs from each port to its line, at the port's height, and the mirror's pc stub crosses the lines ng, sum, nc, vss and vdd on metal4 on its way to the pc line. Where that height is taken, the stub jogs up or down in steps of 0.7 um, and a stub keeps 1.4 um from any stub of the other side. The supply lines run at least as far as the lines beside them.
 
 Two sheets of vdd keep pg off the substrate, which the extraction would otherwise take as coupling from pg to vss. A metal2 sheet lies under the PMOS-side lines from the left column to the vdd line, and a metal3 sheet lies under the pg and pc stubs where they cross the open corner of ptat_core left of its spine. The top cell adds no tap, so the p-tap rings of the cells stay the only substrate ties.
 

@@ -1,6 +1,6 @@
-# Sizing of the core
+# Sizing of the bias reference
 
-`pacebias size` sizes the core of the bias reference from a specification. The core holds the PTAT loop with its cascode bias and start-up, the CTAT branch on the kit's vertical PNP, the summing stage, the diode MD of the distribution mirror and one cascoded copy of MD as its output. The tool measures the PNP in ngspice, solves the sizing equations on the gm/ID tables, chooses the share of IP, the stacks of the cascode bias, the emitter current and the length of the sense device, trims RB and RC from one ngspice run of the schematic, checks headroom, the CTAT branch, start-up, leakage and core current at every corner, and writes the sizing with its predicted operating points. This note gives the circuit, the equations, the chosen share with both drifts, the trim, the checks, the stability and start-up of the CTAT loop, and how the prediction compares with ngspice.
+`pacebias size` sizes the bias reference from a specification. The core holds the PTAT loop with its cascode bias and start-up, the CTAT branch on the kit's vertical PNP and the summing stage, and the distribution mirror holds MD and the eight cascoded sinks. The tool first sizes MD and the sinks from the mismatch and start-up budgets. It then measures the PNP in ngspice, solves the sizing equations on the gm/ID tables, chooses the share of IP, the stacks of the cascode bias, the emitter current and the length of the sense device, trims RB and RC from one ngspice run of the schematic, checks headroom, the CTAT branch, start-up, leakage and core current at every corner, and writes the sizing with its predicted operating points. This note gives the circuit, the equations, the chosen share with both drifts, the trim, the checks, the stability and start-up of the CTAT loop, and how the prediction compares with ngspice.
 
 The figures in this note come from `make size` at the commit that added the CTAT branch on the PNP, which runs `pacebias size design/bias_ref.toml` on the tables that `make tables` builds, unless a section names another run. The tests named in a section were run with `pytest -s` on that sizing.
 
@@ -84,7 +84,7 @@ on the PTAT loop's solved nodes. IE is MPE's current at the VSG of pg and its ow
 
 ### Summing stage and output
 
-MPO copies pg and MCO copies cp, each through its cascode on pc. Their drain voltages come from the cascodes, so the copy ratios carry the channel-length modulation of each copy. MD takes the sum, and MO copies MD at its own drain voltage into the bench load, a diode-connected pfet_g5v0d10v5 of 2 um by 1 um to the rail. The core current is the sum of every branch from vdd: the two PTAT branches, both bias branches, the emitter, the amplifier's tail and load, IC, the summed current in MD, and the static current of the start-up.
+MPO copies pg and MCO copies cp, each through its cascode on pc. Their drain voltages come from the cascodes, so the copy ratios carry the channel-length modulation of each copy. MD takes the sum, and MO, the size of every sink, copies MD at its own drain voltage into the bench load, a diode-connected pfet_g5v0d10v5 of 2 um by 1 um to the rail. The cascodes of MD and of the sinks take their gate from pc. A sink's drain therefore sits a cascode VGS below pc and rises with the rail. Near the top of the supply pc lies higher than MD's drain can follow, and MD's cascode enters triode, so the tool solves MD's drain as the lower of pc less the cascode's VGS and MD's gate, and leaves MD's cascode out of the headroom check. The core current is the sum of every branch from vdd: the two PTAT branches, both bias branches, the emitter, the amplifier's tail and load, IC, the summed current in MD, and the static current of the start-up.
 
 ### Stacks, resistors and tables
 
@@ -133,6 +133,33 @@ The run gives three errors: IP against the model, IC against the model, and the 
 | Output in ngspice | 200.346 nA | 200.00 nA expected |
 
 These figures come from the trim lines of `make size` at the commit that adds the trim. The test `test_trim_brings_a_long_rb_back_in_a_second_run` runs the trim on a sizing with RB 5 % long, whose output is 197.16 nA, and simulates the trimmed schematic as a second run: 200.06 nA, against 200.06 nA expected.
+
+## Distribution mirror
+
+MD and the eight sinks share one size, so that MD carries the full output current 1:1 with each sink (review finding R5). `pacebias/mirror.py` sizes it before the core, at the nominal output current:
+
+| Step | Rule |
+|---|---|
+| Length | the shortest stack of 20 um devices whose pair error, 3 gm/ID AVT / sqrt(W L) with AVT = 11.6 mV um for the pair difference, meets 3.5 % (3 sigma) |
+| Width | the finger width of the tables and the unit count that come nearest the width for gm/ID = 7 /V at tt and 27 C |
+| Start-up | the gate capacitance of MD and the eight sinks times VGS of MD over MD's current, under 20 us at ss and -40 C |
+
+A sink that misses a budget is passed over for the next width or the next stack, and the tool refuses a mirror when none is left, naming every candidate with the figure that it missed. The gm/ID and the gate capacitance come from the tables, a stack read as one device at the stack's current density. The cascodes of MD and of the sinks are 8 units of 4 um by 2 um, in weak inversion, so that MD keeps its saturation margin at 2.6 V.
+
+After the core is sized, the tool charges the gate line again at every corner and 2.6 V with the solved current in MD, and refuses a mirror over the start-up budget. It predicts each output's resistance at every corner and both supplies as ro(sink) (1 + (gm + gmb) ro(cascode)) + ro(cascode), with the sink's output conductance taken at its drain voltage and divided by the stack count. It names any corner where that prediction falls under 1.25 times the 10 Gohm of the row rout. The sizing file holds these figures under `mirror`.
+
+| Figure | Value |
+|---|---|
+| Sink and MD | 3 units of 1 um by 20 um, 2 in stack |
+| gm/ID at tt | 7.03 /V |
+| Pair error, 3 sigma | 2.23 % |
+| Gate line at ss and -40 C, 200 nA | 2.76 pF, charged in 15.7 us |
+| Gate line at ss_cold, solved current | 16.6 us |
+| Least predicted output resistance | 20.7 Gohm at ss_cold_res_low and 2.6 V |
+
+These figures come from `make size` at the commit that sizes the cascodes at 2 um. The tests in `tests/test_mirror.py` hold the pair error and the start-up time to their hand values, the gate capacitance per area of the chosen sink to 2.0 to 3.2 fF/um2, and each budget just under and just over the chosen sink.
+
+The first cascodes, 4 units of 4 um by 1 um with the gate on nc, held 2.5 V across a cascode at 3.8 V, and its impact ionisation current from drain to substrate held the output resistance at 5.5 Gohm on the schematic at tt. With the gate on pc the cascode holds about 1.1 V there, and the output resistance rose to 182 Gohm at 3.8 V. At ss_cold_res_low and 2.6 V, where the sinks carry 253 nA and their drains sit near saturation, the 1 um cascode still gave 7.1 Gohm on the schematic and 4.6 Gohm on the extracted block. Sixteen units of 1 um were predicted at 10.8 Gohm. The 2 um cascode doubles its own gain, and the mirror's layout draws it in rows above the array.
 
 ## Share of IP
 
