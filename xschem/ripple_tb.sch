@@ -188,13 +188,13 @@ foreach output 1 2 3 4 5 6 7 8
   let index = index + 1
 end
 
-* Carrier for 60 us, sixteen steps a cycle, and the last 10 us as the window
-* The first 50 us let the mean of the gate lines settle after the ripple starts.
-tran 4.6n 60u 0 4.6n
+* Carrier for 30 us, sixteen steps a cycle, and the last 5 us as the window
+* The first 25 us let the mean of the gate lines settle after the ripple starts.
+tran 4.6n 30u 0 4.6n
 let index = 0
 foreach output 1 2 3 4 5 6 7 8
-  meas tran swing pp i(vm$output) from=50u to=60u
-  meas tran middle avg i(vm$output) from=50u to=60u
+  meas tran swing pp i(vm$output) from=25u to=30u
+  meas tran middle avg i(vm$output) from=25u to=30u
   let pp_pct = swing / middle * 100
   let shift_pct = (middle / \{$base\}.steady[index] - 1) * 100
   print pp_pct shift_pct

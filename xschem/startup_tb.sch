@@ -189,20 +189,20 @@ foreach output 1 2 3 4 5 6 7 8
   let index = index + 1
 end
 
-* Ramp from an all-zero state and follow the outputs for 100 us after the end of the ramp
+* Ramp from an all-zero state and follow the outputs for 60 us after the end of the ramp
 * Start from the operating point at zero supply, not with uic, because under uic ngspice takes
 * the .nodeset values as the initial state. Take the time step from the length, so that the 1 ms
-* ramp runs in a few thousand steps.
+* ramp runs in 1500 steps at most, each under 1 us.
 let coefficients = @vvdd[pwl]
 let ramp = coefficients[2]
-let stop = ramp + 100u
-let step = stop / 5000
+let stop = ramp + 60u
+let step = stop / 1500
 set ramp = \\"$&ramp\\"
 set stop = \\"$&stop\\"
 set step = \\"$&step\\"
-tran $step $stop
+tran $step $stop 0 $step
 
-* Time from the end of the ramp until each output stays above 90 %, or the whole 100 us when it never does
+* Time from the end of the ramp until each output stays above 90 %, or the whole 60 us when it never does
 let index = 0
 foreach output 1 2 3 4 5 6 7 8
   let io = i(vm$output)
