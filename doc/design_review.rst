@@ -17,49 +17,49 @@ This table follows the findings R1 to R9 of the design review of the bias refere
      - With cascodes on its own devices, the CTAT loop needs VGS5 plus a body-affected VGS6 plus two PMOS saturation voltages, which does not fit in 2.6 V at ss and -40 C with low resistors.
      - serious
      - The CTAT branch's own devices are not cascoded apart from its amplifier, the copy of IC into MD is, and the tool checks headroom with each device's VSB at ss_cold and ss_cold_res_low. Since the branch holds VEB of the PNP across RC, the tool also refuses a branch with less than 0.2 V to spare at 2.6 V; it keeps 0.758 V at ss_cold_res_low. For the PTAT loop as the tool sizes it, the bench core_op on the schematic at both corners gives every saturated device at least 0.162 V of margin (MN2 at ss_cold), as the PTAT core design note records.
-     - test_headroom_refused_at_ss_cold_res_low_for_a_sizing_that_fits_at_ss_cold and test_headroom_refused_at_ss_cold_for_a_sizing_that_fits_at_ss_cold_res_low, which refuse MLC2 and MCO by name; test_branch_spare_just_past_the_limit; rows line and tempco at ss_cold_res_low (not run yet); the headroom tables in the PTAT core and sizing design notes.
+     - test_headroom_refused_at_ss_cold_res_low_for_a_sizing_that_fits_at_ss_cold and test_headroom_refused_at_ss_cold_for_a_sizing_that_fits_at_ss_cold_res_low, which refuse MLC2 and MCO by name; test_branch_spare_just_past_the_limit; rows line and tempco at ss_cold_res_low, met in make signoff at commit 48bfb25 with 0.46 %/V and -12.95 %; the headroom tables in the PTAT core and sizing design notes.
      - open
    * - R2
      - ngspice applies no temperature coefficient to res_xhigh_po, so a share of IP near one half looks flat while the same block drifts by about -17 % and +31 % in silicon.
      - serious
-     - The row tempco_rtc holds the drift with the documented coefficients, and the tool treats both drifts as constraints at every corner. The sizing found no common window for the first VGS/R loop (finding R15). With the CTAT branch on the kit's PNP, make size finds the window 0.248 to 0.285 and takes the share 0.266 with a worst drift of 13.85 %.
+     - The row tempco_rtc holds the drift with the documented coefficients, and the tool treats both drifts as constraints at every corner. The sizing found no common window for the first VGS/R loop (finding R15). With the CTAT branch on the kit's PNP and the sized mirror, make size at commit 48bfb25 finds the window 0.208 to 0.246 and takes the share 0.227 with a worst drift of 13.88 %. The row tempco on the extracted block is met with -12.95 % at worst.
      - test_documented_drift_of_one_resistor_at_125_c, which holds the tool's resistance at 125 C to R(25) * (1 + tc1 * 100 + tc2 * 100^2) and to ngspice; test_documented_drift_matches_ngspice_at_125_c; the share chooser's tests; rows tempco and tempco_rtc; the test of the temp_rtc command (not written yet).
      - open
    * - R3
      - A shorted output cascode moves line and mismatch by too little for either row to fail.
      - serious
-     - The row rout holds an output resistance of at least 10 Gohm, and the fault cascode_shorted aims at it.
-     - The fault cascode_shorted; the row rout.
+     - The row rout holds an output resistance of at least 10 Gohm, and the fault cascode_shorted aims at it. The cascodes of the mirror take their gate from pc, because on nc a cascode held 2.5 V at 3.8 V and its impact ionisation current held the output at 5.5 Gohm. They are 8 units of 4 um by 2 um, because 4 units of 1 um gave 4.6 Gohm on the extracted block at ss_cold_res_low and 2.6 V, where the sinks carry 253 nA with their drains near saturation.
+     - The row rout, met on the extracted bias_ref in make signoff at commit 48bfb25 with 16.2 Gohm at worst, at ss_cold_res_low and 2.6 V; the tool's prediction there, 20.7 Gohm; the fault cascode_shorted (not written yet).
      - open
    * - R4
      - With the PTAT injection removed, the CTAT loop still starts, so a DC point at the CTAT share alone can become the reference and a start-up measurement passes a stuck block.
      - serious
-     - The start-up bench anchors its DC point with nodesets, voids a run in which RB or RC carries less than half its predicted current, and prints the whole transient length when an output never settles. The RB and RC nets are labelled. The PTAT core now carries the label rb, and its bench core voids a run whose IP is under 30 nA at the operating point. The ramp benches start from the operating point at zero supply, because under uic ngspice takes the nodesets as the initial state; the bench core_ramp had started from the running state, which had made the PTAT loop seem to start without its injection device. The CTAT branch of the core has no zero state of its own, so the core without MNI stays at zero.
-     - The fault startup_removed, which aims at the row core_release of the PTAT core until the whole reference is built; the tests of the ramp and release benches on a loop that never starts and on a loop resting at zero; test_core_without_injection_stays_stuck, which now passes on a 1 us ramp; test_core_without_the_injector_stays_stuck for the core of the reference.
+     - The start-up bench anchors its DC point with nodesets from the tool's prediction, voids a run in which RB or RC holds less than half its predicted voltage at tt or lies above the rail, and prints the whole 60 us after the ramp as t90 when an output never stays above 90 %. The nets rb and rc are labelled in the top cell. The ramp benches start from the operating point at zero supply, because under uic ngspice takes the nodesets as the initial state. The CTAT branch of the core has no zero state of its own, so the core without MNI stays at zero.
+     - test_startup_of_a_stuck_block_reads_the_whole_transient and test_startup_reads_the_crossing on a stand-in of the block; test_startup_voids_a_resistor_under_half_its_prediction and its case just over half; the fault startup_removed, caught by the row core_release of the PTAT core until the issue of the planted faults moves it to the row startup; the row startup, met at every corner, ramp and supply with 10.18 us at worst (ff_hot_res_high, 1 us ramp, 2.6 V).
      - open
    * - R5
      - With MD at 100 nA and wide sinks, the gate line of the distribution mirror charges in 82 us, which fails the start-up row.
      - serious
-     - MD carries the full 200 nA 1:1 with the sinks, and the tool holds Cgg(line) * VGS(MD) / I(MD) under 20 us at ss_cold.
-     - Unit test of that budget; the row startup at ss_cold with the 1 us ramp.
-     - open
+     - MD carries the full 200 nA 1:1 with the sinks, and the tool holds Cgg(line) * VGS(MD) / I(MD) under 20 us at ss and -40 C while it sizes the sinks, and again at every corner with the solved current in MD. The sinks are 3 units of 1 um by 20 um in stacks of two, whose gate line of 2.76 pF MD charges in 15.7 us at 200 nA and in 16.6 us at ss_cold.
+     - test_startup_time_meets_hand_value, test_gate_line_meets_hand_value and the budget cases just under and just over the chosen sink in tests/test_mirror.py; the row startup at ss_cold with the 1 us ramp, 9.17 us at worst at 2.6 V.
+     - closed
    * - R6
      - ss_cold and ss_cold_res_low differ only in the resistors, so one prediction for both misses one of them.
      - serious
      - The predict command reads the corner's resistor setting from the limits file and fails on a corner that the file does not name.
-     - test_predict_bench_refuses_the_corner_nokit; test_prediction_takes_the_resistor_setting_by_name, which finds IC 1.37 times higher at ss_cold_res_low than at ss_cold; the row predict at both corners (not run yet).
+     - test_predict_bench_refuses_the_corner_nokit; test_prediction_takes_the_resistor_setting_by_name, which finds IC 1.37 times higher at ss_cold_res_low than at ss_cold; the row predict at both corners, met in make signoff at commit 48bfb25 with -1.52 % at worst, at ff_hot_res_high.
      - open
    * - R7
      - A prediction 5 % high passes its budget yet puts the output out of its window, and a prediction without VSB reads IP about 35 % high.
      - serious
      - The tables carry VSB from 0 to 1.2 V, the lookups interpolate in it, the tool trims RB and RC from one ngspice run at tt, and the budget is 2 % at tt. The trim in make size runs xschem's netlist of the schematic bias_core once at tt, where the untrimmed output is 200.346 nA, and trims RB from 11 x 18.445 um to 11 x 18.46 um and RC from 59 x 19.69 um to 59 x 19.73 um. The trimmed schematic gives 199.998 nA in ngspice.
-     - test_stored_point_matches_direct_operating_point, which compares a table point at VSB = 0.3 V with a direct operating point of each device and passes within 0.02 % in ID and gm; the trim lines of make size; test_trim_brings_a_long_rb_back_in_a_second_run, where a sizing with RB 5 % long gives 197.16 nA and its trimmed schematic 200.06 nA; test_prediction_matches_ngspice_on_the_netlist, within 0.31 % at every locked corner on the tool's netlist and on xschem's netlist of the schematic; rows iout and predict (not run yet).
+     - test_stored_point_matches_direct_operating_point, which compares a table point at VSB = 0.3 V with a direct operating point of each device and passes within 0.02 % in ID and gm; the trim lines of make size; test_trim_brings_a_short_rb_back_in_a_second_run, where today's sizing with RB 5 % short gives 202.72 nA and its trimmed schematic 199.95 nA; test_prediction_matches_ngspice_on_the_netlist, within 0.31 % at every locked corner on the tool's netlist and on xschem's netlist of the schematic; rows iout and predict, met in make signoff at commit 48bfb25 with 200.52 nA and -1.52 % at worst.
      - open
    * - R8
      - The CI time had no run count behind it.
      - serious
-     - The plan carries the run count, and .ci/run prints the time of every run.
-     - The time that .ci/run prints, held under 60 minutes for the whole reference.
+     - The plan carries the run count, and make signoff prints the time of sign-off with its count of ngspice runs of decks and of bench commands. The start-up runs follow 60 us after the ramp in 1500 steps at most, and the ripple runs 30 us, which halved the two largest parts of the run.
+     - make signoff at commit 48bfb25 on eight cores: 403 s, 170 ngspice runs of decks and 15 runs of bench commands; the clean-clone CI run on two cores in the closing note of the issue.
      - open
    * - R9
      - Sizing reads tables at -40 C and 125 C that CI did not build.

@@ -6,15 +6,15 @@ pacebias sizes the bias circuits of wireless implant ASICs. It is proved on one 
 
 The reference sums two currents, so that its outputs stay flat over temperature. The PTAT loop is a cascoded beta multiplier whose current follows absolute temperature. The CTAT branch holds the emitter-base voltage of the kit's vertical PNP across a resistor, through an amplifier and a source follower, so its current falls with temperature. A summing stage copies a share of each into the diode of a distribution mirror, which drives eight cascoded sinks. Every device is a 5 V transistor, the kit's vertical PNP or a res_xhigh_po resistor, and no ideal element is part of the block.
 
-The core is sized, drawn and checked. `pacebias size` sizes it from the specification `design/bias_ref.toml` and trims RB and RC from one ngspice run of its schematic. Its design note, `doc/sizing.md`, gives the equations, the share of IP with both drifts at every corner, the trim, the stability and start-up of the CTAT loop, the checks and the prediction against ngspice. `pacebias schematics` writes the xschem schematics and benches from the sizing, and the Magic scripts draw the four cells of the core from it. `doc/cells.md` describes the cells, their schematics, netlists and layouts, and `doc/ptat_core.md` the PTAT core with its benches. The Magic script `layout/mirror.tcl` draws the distribution mirror, and `layout/bias_ref.tcl` places the four cells in the top cell `bias_ref` and wires them.
+The whole reference is sized, drawn and measured on its extracted netlist. `pacebias size` sizes it from the specification `design/bias_ref.toml`, the distribution mirror first from its mismatch and start-up budgets, and trims RB and RC from one ngspice run of its schematic. Its design note, `doc/sizing.md`, gives the equations, the mirror, the share of IP with both drifts at every corner, the trim, the stability and start-up of the CTAT loop, the checks and the prediction against ngspice. `pacebias schematics` writes the xschem schematics and benches from the sizing, and the Magic scripts draw the cells from it. `layout/bias_ref.tcl` places them in the top cell `bias_ref` and wires it. `doc/cells.md` describes the cells, their schematics, netlists, layouts and benches, and `doc/ptat_core.md` the PTAT core with its own benches.
 
 | Part | State |
 |---|---|
 | gm/ID tables | built by `pacebias tables` for both 5 V devices at five processes and three temperatures; see `doc/tables.md` |
-| core sizing | `pacebias size`, checked at every locked corner, with both drifts within 13.85 % at every corner, a CTAT loop of at least 75 degrees of phase margin, trimmed to 200.00 nA at tt in ngspice on its schematic, and predicted within 0.31 % of ngspice on it; see `doc/sizing.md` |
-| cascode_bias, ptat_core, ctat_loop, summing_stage, mirror | schematics written by the tool, netlisted by xschem, drawn from the sizing, clean in DRC, LVS and extraction; see `doc/cells.md` |
+| sizing | `pacebias size`, checked at every locked corner, with both drifts within 13.88 % at every corner, trimmed to 200.00 nA at tt in ngspice on its schematic; see `doc/sizing.md` |
+| cascode_bias, ptat_core, ctat_loop, summing_stage, mirror, bias_ref | schematics written by the tool, netlisted by xschem, drawn from the sizing, clean in DRC, LVS and extraction; see `doc/cells.md` |
 | ptat_core | measured by the benches core, core_ramp and core_release at every corner; see `doc/ptat_core.md` |
-| bias_ref | drawn from the four cells, clean in DRC, LVS and extraction; see `doc/cells.md`. Its rows of the specification are open in `signoff/pending` |
+| bias_ref | every row of the specification measured on the extracted netlist at every locked corner, all met apart from tempco_rtc and icore_rtc, whose bench is not written yet, and the stretch rows ripple and area; see `doc/cells.md` |
 
 ## Setting up and running
 
@@ -54,7 +54,7 @@ The sizes file holds every device's width, length, parallel units and series sta
 | Path | Contents |
 |---|---|
 | `design/` | the specification of the reference |
-| `xschem/` | xschem schematics and symbols of the core's cells, and a testbench of each bench, written by `pacebias schematics`; `make check-views` compares them with fresh ones |
+| `xschem/` | xschem schematics and symbols of the cells and the top cell, and a testbench of each bench, written by `pacebias schematics`; `make check-views` compares them with fresh ones |
 | `layout/` | Magic Tcl scripts that draw each cell from the sizing, and `common.tcl`, the procedures that they share |
 | `benches/` | ngspice decks that signoff runs on the extracted netlists; `pacebias schematics` writes all but `ctat_loop.spice` from the templates in `pacebias/templates/` |
 | `signoff/` | the sign-off configuration, the locked specification and the open items |
@@ -71,4 +71,4 @@ The project needs the `signoff` command, which runs the kit's DRC, Netgen LVS, e
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item in `signoff/pending`, and each of those rows says why it is still open. While rows stay in `signoff/pending`, a run ends at best in SIGNOFF OPEN.
 
-The bench predict is the command `pacebias predict --bench`, which compares the sizing's prediction with ngspice on the extracted netlist at each corner, and the bench ctat_loop is `pacebias loop --bench`, which breaks the CTAT loop at the follower's gate in a copy of the extracted netlist and prints the phase margin for the project's row ctat_pm. Their rows stay open until the whole reference is drawn. To see what a bench prints while you work, use `signoff sim`, for example `signoff sim signoff/bias_ref.toml core` for the PTAT core at every corner on the extracted netlist. The benches core_ramp and core_release time the core's start-up after a supply ramp and after the release of its held zero state, and `core_op` with `--schematic` gives the headroom and the currents of the start-up.
+The benches dc, line, temp, startup, mc, rout and ripple are the decks of the whole reference, which `doc/cells.md` describes. The bench predict is the command `pacebias predict --bench`, which compares the sizing's prediction with ngspice on the extracted netlist at each corner, and the bench ctat_loop is `pacebias loop --bench`, which breaks the CTAT loop at the follower's gate in a copy of the extracted netlist and prints the phase margin for the project's row ctat_pm. `make signoff` ends with a line that gives the time of the run and its count of ngspice runs of decks and of bench commands. To see what a bench prints while you work, use `signoff sim`, for example `signoff sim signoff/bias_ref.toml core` for the PTAT core at every corner on the extracted netlist. The benches core_ramp and core_release time the core's start-up after a supply ramp and after the release of its held zero state, and `core_op` with `--schematic` gives the headroom and the currents of the start-up.

@@ -1,6 +1,6 @@
-# Cells of the core
+# Cells of the bias reference
 
-The core of the bias reference is drawn as four cells, and the distribution mirror as a fifth, each with its own xschem schematic, xschem netlist and Magic layout, all written from the sizing file `build/sizing/bias_ref.json`. The cell `bias_core` places the first three and adds MD with one cascoded output copy, as a schematic for simulation. The top cell `bias_ref` comes later.
+The core of the bias reference is drawn as four cells, the distribution mirror as a fifth, and the top cell `bias_ref` places them. Each has its own xschem schematic, xschem netlist and Magic layout, all written from the sizing file `build/sizing/bias_ref.json`. The cell `bias_core` places the first three and adds MD with one cascoded output copy, as a schematic that the trim and two benches simulate.
 
 | Cell | Ports | Holds |
 |---|---|---|
@@ -8,8 +8,9 @@ The core of the bias reference is drawn as four cells, and the distribution mirr
 | ptat_core | vdd vss pg pc nc ng rb | the PTAT pair with RB, the PMOS mirror, the loop cascodes, the start-up, the dummies and the cell cascode_bias |
 | ctat_loop | vdd vss pg pc nc ng cp e rc | the emitter copy MPE, the PNP, the amplifier, the follower MNF with RC, and the dummies |
 | summing_stage | vdd vss pg pc cp sum | the follower's diode MPF, its copy MCO, the PTAT copy MPO, their cascodes and the dummies |
-| mirror | vss nc sum out1 to out8 | MD with its cascode MDC, the eight sinks MO1 to MO8 with their cascodes MOC1 to MOC8, and the dummies |
+| mirror | vss pc sum out1 to out8 | MD with its cascode MDC, the eight sinks MO1 to MO8 with their cascodes MOC1 to MOC8, and the dummies |
 | bias_core | vdd vss out | ptat_core, ctat_loop, summing_stage, MD and its output copy MO with their cascodes |
+| bias_ref | vdd vss out1 to out8 | ptat_core, ctat_loop, summing_stage and mirror |
 
 The ports rb, e and rc bring the nets of RB, the emitter and RC to the level above, so that a bench reads them there.
 
@@ -39,6 +40,20 @@ The run needs the folder `~/.xschem`, which the Makefile creates, and fails when
 ## Benches
 
 `pacebias schematics` also writes the benches of the core. The benches core, core_op, core_ramp and core_release of ptat_core, and bias_core_ramp and bias_core_release of the whole core, are written twice from the templates in `pacebias/templates/`: as the plain ngspice decks in `benches/` that signoff runs, and as xschem testbenches `xschem/NAME_tb.sch` beside the schematics. The sizing gives the cell's instance, the sizes of the copies and replicas, the IP predicted at tt and the nodeset of ng, nc, pg and pc from the prediction at tt. A testbench draws the sources, the copies and the cell, and keeps the rest of the deck, with its control block, in a code block. It also holds the kit's corner and the parameters vdd and ramp_us, so that you can simulate it in xschem at tt. The tests in `tests/test_benches.py` netlist each testbench with xschem and compare its elements and control block with the plain deck. The deck `benches/ctat_loop.spice` is not a bench of its own but the part of the loop bench that `pacebias loop` completes, so it is committed as it is and not written from a template.
+
+The benches of the whole reference are written the same way, and signoff runs them on the extracted netlist of bias_ref. Each sinks every output from the bench load, a diode-connected pfet_g5v0d10v5 of 2 um by 1 um to the rail, through a meter, and feeds the block's vdd from a source of its own. Each prints its figures under the names of the specification for every output.
+
+| Bench | Prints | Method |
+|---|---|---|
+| dc | `iout_na` of every output, `icore_na` | operating point |
+| line | `sens_pct_per_v` of every output | supply ramp from 2.5 to 3.85 V in 13.5 ms, slopes of 50 mV steps from 2.6 to 3.8 V against the output at 3.2 V, the larger in size of the steepest rise and fall |
+| temp | `drift_pct` of every output, the least and the greatest | operating points at every 15 C from -40 to 125 C against 27 C |
+| startup | `t90_us` of every output | operating point as the target, then a supply ramp of `ramp_us` from zero, timed from the end of the ramp, 60 us when an output never stays above 90 % |
+| mc | `pair_error_pct` of outputs 1 and 8 | power-up of 10 us and 90 us to settle, in each mismatch sample |
+| rout | `rout_gohm` of every output | AC analysis at 10 Hz with 1 V on every meter |
+| ripple | `pp_pct` and `shift_pct` of every output | 200 mV peak to peak at 13.56 MHz on both rails for 30 us, the last 5 us as the window |
+
+Every deck sets a nodeset from the prediction at tt, with pg, pc and cp at their distance below the rail, and voids a run whose RB or RC holds less than half its predicted voltage at tt or lies above the rail (review finding R4). The design note `doc/sizing.md` gives the convergence settings of each deck under Operating points in ngspice. The tests in `tests/test_reference_bench.py` run every deck on a stand-in of the block whose outputs, slopes, drift, start, resistance and ripple are set by parameters, and check each measure against the value set, just inside and just past each row's limit where it has one, with unequal values in both orders where a measure keeps the larger, and on a garbled or missing cell.
 
 ## Layout
 
@@ -154,19 +169,41 @@ Two sheets of vdd keep pg off the substrate, which the extraction would otherwis
 
 The nets rb and rc carry plain labels on metal4 pads over the tops of their spine lines in ptat_core and ctat_loop, so that a bench can probe them on the extracted netlist of the whole reference.
 
-`signoff run signoff/bias_ref.toml --only drc,lvs,pex` on the layout of commit fbe9b45 passed drc, lvs and pex for bias_ref. Its bounding box is 183.26 um by 91.50 um, 16,820 um2 against the 10,000 um2 of the stretch row area, and its wiring capacitance is 1147.8 fF. The cells alone take 13,199 um2. Most of the rest lies right of the mirror, because ptat_core is 97.06 um wide and the turned mirror 54.21 um, and in the channel, 7.8 um wide. For bias_ref alone drc took 7.9 s, lvs 3.1 s and pex 2.9 s, and `signoff extract signoff/bias_ref.toml bias_ref` took 3.5 s.
+`signoff run signoff/bias_ref.toml --only drc,lvs,pex` on the layout of commit fbe9b45 passed drc, lvs and pex for bias_ref. Its bounding box is 183.26 um by 91.50 um, 16,820 um2 against the 10,000 um2 of the stretch row area, and its wiring capacitance is 1147.8 fF. The cells alone take 13,199 um2. Most of the rest lies right of the mirror, because ptat_core is 97.06 um wide and the turned mirror 54.21 um, and in the channel, 7.8 um wide. For bias_ref alone drc took 7.9 s, lvs 3.1 s and pex 2.9 s, and `signoff extract signoff/bias_ref.toml bias_ref` took 3.5 s. The figures of the layout as it stands now are under Sign-off below.
 
 Summing the coupling capacitors of the extracted netlists of that run gives 2.04 fF between pg and vss in bias_ref, against 1.44 fF in ptat_core, ctat_loop and summing_stage alone, so the top cell adds 0.60 fF. It adds 0.18 fF between nc and pg, 0.26 fF between ng and vdd and 1.95 fF between nc and vdd. All coupling between the PMOS-side nets pg, pc and cp and the NMOS-side nets ng, nc, sum and the outputs comes to 3.93 fF, against 2.88 fF in the cells alone, mostly where stubs cross lines of the other side.
 
-## Sign-off of the cells
+## Sign-off
 
-The clean-clone CI run of commit 9a7c2b2 (`.ci/run`, which runs `make check` and `signoff run signoff/bias_ref.toml`) gave these results, with LVS against xschem's netlists:
+`make signoff` at commit 48bfb25 on eight cores ran `signoff run signoff/bias_ref.toml` in 403 s with 170 ngspice runs of decks and 15 runs of bench commands, and ended in SIGNOFF OPEN. Every cell passed drc, lvs against xschem's netlist, and pex.
 
-| Cell | drc | lvs | pex | Area | Wiring capacitance |
-|---|---|---|---|---|---|
-| cascode_bias | pass | pass | pass | 320.9 um2 | 52.3 fF |
-| ptat_core | pass | pass | pass | 4153.3 um2 | 364.0 fF |
-| ctat_loop | pass | pass | pass | 5286.1 um2 | 292.1 fF |
-| summing_stage | pass | pass | pass | 1121.7 um2 | 176.5 fF |
+| Cell | Area | Wiring capacitance |
+|---|---|---|
+| cascode_bias | 262.2 um2 | 47.0 fF |
+| ptat_core, with cascode_bias | 4339.5 um2 | 361.5 fF |
+| ctat_loop | 5281.6 um2 | 367.6 fF |
+| summing_stage | 1121.7 um2 | 176.5 fF |
+| mirror | 3339.8 um2 | 286.3 fF |
+| bias_ref | 17183 um2 | 1297.4 fF |
 
-The area of ptat_core includes cascode_bias. The same run passed the rebuilt check, which compares the committed schematics, symbols, testbenches and bench decks with the ones that the build wrote.
+Every row of the specification was measured on the extracted netlist of bias_ref at every locked corner, apart from tempco_rtc and icore_rtc, whose bench temp_rtc is not written yet.
+
+| Row | Limit | Worst | Where |
+|---|---|---|---|
+| iout | 190 to 210 nA | 200.52 nA | tt, 3.8 V |
+| icore | at most 1000 nA | 713.5 nA | ff_hot, 3.8 V |
+| line | -3 to 3 %/V | 0.613 %/V | ff_hot_res_high |
+| tempco | -15 to 15 % | -12.95 % | ss_cold_res_low, 2.6 V |
+| startup | 0 to 50 us | 10.18 us | ff_hot_res_high, 1 us ramp, 2.6 V |
+| mismatch | -5 to 5 %, 3 sigma about the mean | -2.93 % and +2.81 % | tt, 40 samples |
+| predict | -10 to 10 % | -1.52 % | ff_hot_res_high |
+| rout | at least 10 Gohm | 16.2 Gohm | ss_cold_res_low, 2.6 V |
+| ctat_pm | at least 45 degrees | 58.9 degrees | ss_cold, 3.8 V |
+| iout_spread (stretch) | 140 to 260 nA | 253.6 nA | ss_cold_res_low, 3.8 V |
+| ripple (stretch) | at most 5 % | 141.8 %, missed | ss_cold, 3.8 V |
+| ripple_shift (stretch) | -2 to 2 % | -0.91 % | ss_cold, 3.8 V |
+| area (stretch) | at most 10000 um2 | 17183 um2, missed | bias_ref |
+
+The tool predicted a 3 sigma pair error of 2.23 % from the kit's AVT, against 2.87 % in the 40 samples, the mean of the two bounds above. The ripple that the bench reads is mostly the current of the capacitance on each output, moved by the carrier on the rail through the load, and the distribution mirror has no filter on its gate line yet (review finding R12).
+
+The faults check passed both planted faults, resistor_halved on the row iout and startup_removed on the row core_release of the PTAT core.

@@ -116,6 +116,8 @@ The sizing chose three devices for nc and two for pc, an emitter copy of one uni
 
 The emitter current moves the window by about 0.02 for each factor of two and leaves the drifts within 0.02 points, so the choice saves 27 nA of core current at tt more than it flattens the drift.
 
+With the distribution mirror sized and its cascodes on pc, `make size` at commit 48bfb25 chose two devices for nc and two for pc and an emitter copy of two units (IE = 2 IP), whose worst drift over the PNP's three saturation currents, 14.91 %, was the least of the three copies by under 0.02 points. The share is 0.227 in the window 0.208 to 0.246, with a worst drift of 13.88 %. The trim ran the schematic at 200.136 nA and set RB to 12 segments of 19.83 um and RC to 59 segments of 19.67 um, and at tt IP is 45.32 nA and IC 79.61 nA. The core current at 3.8 V comes closest to its bound at ff_hot with the documented coefficients, 889.8 nA against 1000 nA.
+
 The amplifier and the follower are sized for the loop's phase margin, from the study in Loop stability below. Their operating points are solved on the tables with each device's VSB, as for every other device.
 
 ### Trim
@@ -132,7 +134,7 @@ The run gives three errors: IP against the model, IC against the model, and the 
 | IC in ngspice | 75.661 nA | |
 | Output in ngspice | 200.346 nA | 200.00 nA expected |
 
-These figures come from the trim lines of `make size` at the commit that adds the trim. The test `test_trim_brings_a_long_rb_back_in_a_second_run` runs the trim on a sizing with RB 5 % long, whose output is 197.16 nA, and simulates the trimmed schematic as a second run: 200.06 nA, against 200.06 nA expected.
+These figures come from the trim lines of `make size` at the commit that adds the trim. The test `test_trim_brings_a_short_rb_back_in_a_second_run` runs the trim on today's sizing with RB 5 % short, whose output is 202.72 nA, and simulates the trimmed schematic as a second run: 199.95 nA, against 199.93 nA expected.
 
 ## Distribution mirror
 
@@ -302,8 +304,10 @@ After the trim the predicted output at tt is 199.65 nA, and ngspice gives 200.00
 
 The kit's res_xhigh_po holds a voltage coefficient that turns its resistance negative some hundreds of volts across a segment. When the first Newton solve of an operating point fails, the fallbacks of ngspice can settle there, with the nodes inside RB or RC at hundreds or thousands of volts and the output several microamperes. The study `doc/study/operating_points.py` (output in `doc/study/operating_points.out`) solves the core in separate runs at every 15 C from -40 to 125 C, at every locked corner and at 2.6 V and 3.8 V, under four convergence settings. On the VGS/R core 5 of the 130 points settled outside the rails with the default settings. On the core with the PNP, in the run at the commit that added it, 3 of 130 settle outside with the default settings (ff_hot at 2.6 V and -40 C, ff_hot_res_high at 3.8 V and -40 C and 5 C), and 2, 11 and 17 with the other settings. Every point has a setting that settles inside.
 
-The benches of the tool therefore check every node of an operating point against the rails, with 0.5 V to spare, and repeat the run with the next of four convergence settings when a node lies outside: the default, source stepping alone (`noopiter gminsteps=0`), 100 gmin steps, and 500 Newton iterations. A run in which ngspice reports an error also moves on to the next setting, and a run with no setting inside the rails fails. Each bench names the setting that it used. A line that ngspice skips with a warning, such as a resistor without a value, counts as an error. The loop bench and the start-up tests keep the same guard.
+The benches of the whole reference meet the same false states on the extracted block, for example rc at 13 kV at ss_cold and 2.6 V under the compatibility mode hsa that signoff runs. Each of their decks therefore sets the nodes ng, nc, e, rc and sum at their predicted voltages at tt and pg, pc and cp at their predicted distance below the rail, and voids a run whose RB or RC holds less than half its predicted voltage or lies above the rail. The decks dc, line, startup and rout step the sources where Newton's method alone fails, and rout resets the circuit before its AC analysis, which otherwise restarted from the solution of the operating point and fell through to ngspice's transient operating point. The bench temp keeps gmin stepping and powers the block up in a transient of 100 us at any temperature whose operating point misses the running state, and the bench mc takes every sample from such a power-up.
+
+The commands of the tool check every node of an operating point against the rails, with 0.5 V to spare, and repeat the run with the next of four convergence settings when a node lies outside: the default, source stepping alone (`noopiter gminsteps=0`), 100 gmin steps, and 500 Newton iterations. A run in which ngspice reports an error also moves on to the next setting, and a run with no setting inside the rails fails. Each bench names the setting that it used. A line that ngspice skips with a warning, such as a resistor without a value, counts as an error. The loop bench and the start-up tests keep the same guard.
 
 ## Open items
 
-The sizes of MD, MO and their cascodes are placeholders until the distribution mirror is sized. The rows tempco, tempco_rtc, icore, icore_rtc, predict and ctat_pm are judged once the whole reference is drawn. The schematics, netlists and layouts of the cells of the core are described in `doc/cells.md`.
+The rows tempco_rtc and icore_rtc wait for the bench temp_rtc, which applies the documented coefficients of res_xhigh_po to the extracted netlist. The schematics, netlists, layouts and sign-off of the cells are described in `doc/cells.md`.
