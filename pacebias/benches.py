@@ -141,8 +141,9 @@ class Filler:
         return str(len(self.output_indices()))
 
     def running(self, point: str = "") -> str:
-        # Compare voltages, as the current of a resistor in an extracted netlist cannot be probed. A
-        # resistor corner moves both by the same factor, under 15 %.
+        # Compare voltages, as the current of a resistor in an extracted netlist cannot be probed. The
+        # PTAT loop sets the voltage across RB and the PNP that across RC, and over the corners neither
+        # falls to half its value at tt.
         lines = ["* Void the run unless RB and RC each hold half the voltage that the tool predicts at tt,",
                  "* and within the rails"]
         for net in RESISTOR_NETS:

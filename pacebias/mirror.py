@@ -31,8 +31,9 @@ MAX_UNITS = 8
 # 1 um gave 7.1 Gohm at ss_cold_res_low and 2.6 V on the schematic, and these 16.2 Gohm.
 CASCODE = Mos("moc", DEVICE, 4.0, 2.0, 8, 1)
 
-# Least predicted output resistance against the row rout, for the model's error of about 15 %
-ROUT_MARGIN = 1.25
+# Least predicted output resistance against the row rout. The prediction read 20.7 Gohm where the
+# extracted block gave 16.2 Gohm, at ss_cold_res_low and 2.6 V.
+ROUT_MARGIN = 1.3
 
 
 @dataclass(frozen=True)

@@ -73,7 +73,7 @@ def size(specification, folder="build/tables", log=print, run_folder=Path("build
             core.check_headroom(m, solution, corner.name)
             found = core.check_startup(m, solution, corner.name)
             line = lines.setdefault(corner.name, {"startup_us": None, "rout_gohm": []})
-            # Report an output resistance short of the row, which the mirror's layout leaves open
+            # Name an output resistance short of the row rout
             resistance = mirror.output_resistance(m, solution)
             shortfall = mirror.output_resistance_shortfall(
                 resistance, 1e9 * kit.limit("rout", "min", spec.limits), f"{corner.name} and {vdd:g} V")

@@ -148,7 +148,7 @@ MD and the eight sinks share one size, so that MD carries the full output curren
 
 A sink that misses a budget is passed over for the next width or the next stack, and the tool refuses a mirror when none is left, naming every candidate with the figure that it missed. The gm/ID and the gate capacitance come from the tables, a stack read as one device at the stack's current density. The cascodes of MD and of the sinks are 8 units of 4 um by 2 um, in weak inversion, so that MD keeps its saturation margin at 2.6 V.
 
-After the core is sized, the tool charges the gate line again at every corner and 2.6 V with the solved current in MD, and refuses a mirror over the start-up budget. It predicts each output's resistance at every corner and both supplies as ro(sink) (1 + (gm + gmb) ro(cascode)) + ro(cascode), with the sink's output conductance taken at its drain voltage and divided by the stack count. It names any corner where that prediction falls under 1.25 times the 10 Gohm of the row rout. The sizing file holds these figures under `mirror`.
+After the core is sized, the tool charges the gate line again at every corner and 2.6 V with the solved current in MD, and refuses a mirror over the start-up budget. It predicts each output's resistance at every corner and both supplies as ro(sink) (1 + (gm + gmb) ro(cascode)) + ro(cascode), with the sink's output conductance taken at its drain voltage and divided by the stack count. It names any corner where that prediction falls under 1.3 times the 10 Gohm of the row rout, because it read 20.7 Gohm where the extracted block gave 16.2 Gohm. The sizing file holds these figures under `mirror`.
 
 | Figure | Value |
 |---|---|
