@@ -59,8 +59,8 @@ This table follows the findings R1 to R9 of the design review of the bias refere
      - The CI time had no run count behind it.
      - serious
      - The plan carries the run count, and make signoff prints the time of sign-off with its count of ngspice runs of decks and of bench commands. The start-up runs follow 60 us after the ramp in 1500 steps at most, and the ripple runs 30 us, which halved the two largest parts of the run.
-     - make signoff at commit 48bfb25 on eight cores: 403 s, 170 ngspice runs of decks and 15 runs of bench commands; the clean-clone CI run on two cores in the closing note of the issue.
-     - open
+     - make signoff at commit 48bfb25 on eight cores: 403 s, 170 ngspice runs of decks and 15 runs of bench commands. The clean-clone run of .ci/run at commit 43cbf4e held to two cores with taskset took 2288 s in all, of which the tests took 580 s and sign-off 1111 s for the same 170 and 15 runs, with the same figures.
+     - closed
    * - R9
      - Sizing reads tables at -40 C and 125 C that CI did not build.
      - minor

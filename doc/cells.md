@@ -175,7 +175,7 @@ Summing the coupling capacitors of the extracted netlists of that run gives 2.04
 
 ## Sign-off
 
-`make signoff` at commit 48bfb25 on eight cores ran `signoff run signoff/bias_ref.toml` in 403 s with 170 ngspice runs of decks and 15 runs of bench commands, and ended in SIGNOFF OPEN. Every cell passed drc, lvs against xschem's netlist, and pex.
+`make signoff` at commit 48bfb25 on eight cores ran `signoff run signoff/bias_ref.toml` in 403 s with 170 ngspice runs of decks and 15 runs of bench commands, and ended in SIGNOFF OPEN. The clean-clone run of `.ci/run` at commit 43cbf4e, held to two cores, took 2288 s in all and 1111 s of it for sign-off, and gave the same figures. Every cell passed drc, lvs against xschem's netlist, and pex.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
