@@ -22,12 +22,13 @@ xload7 l7 l7 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1
 vm8 l8 out8 0 ac 0
 xload8 l8 l8 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1
 
+* Start from the running state that the tool predicts (review finding R4)
 .nodeset v(xdut.ng)=0.73 v(xdut.nc)=1.03 v(xdut.pg)={vdd-1.02} v(xdut.pc)={vdd-1.31}
 + v(xdut.e)=0.68 v(xdut.rc)=0.68 v(xdut.cp)={vdd-1.11} v(xdut.sum)=1.06
 
 * Step the sources, not gmin, where Newton's method alone does not converge
-* Under the compatibility mode hsa, gmin stepping took the extracted block at ss_cold and 2.6 V to a
-* false state with rc at 13 kV. Source stepping follows the supply up from zero, as the block does.
+* Under the compatibility mode hsa, gmin stepping took the extracted block at ss_cold and 2.6 V to
+* a false state with rc at 13 kV. Source stepping follows the supply up from zero, as the block does.
 .option gminsteps=0
 
 .control

@@ -21,10 +21,16 @@ FORM = re.compile(r"^(\w+)(?::(\w+))?$")
 OUTPUT = re.compile(r"^out\d+$")
 # Kinds of placeholder, each with whether it takes a name
 KINDS = {"dut": True, "mos": True, "load": False, "node": True, "predicted": True, "probe": True, "margins": False,
-         "loads": False, "outputs": False, "count": False, "running": False, "settled": False, "rail": True}
+         "loads": False, "outputs": False, "count": False, "running": False, "settled": False, "nodeset": False,
+         "stepping": False}
 
 # Nets of RB and RC that a bench reads to tell the running state from the zero state
 RESISTOR_NETS = ("rb", "rc")
+
+# Nets that a bench of the whole reference sets at their predicted voltages, and of those the PMOS-side
+# nets that it sets at their predicted distance below the rail
+NODESET_NETS = ("ng", "nc", "pg", "pc", "e", "rc", "cp", "sum")
+RAIL_NETS = ("pg", "pc", "cp")
 
 # Corner of the predictions that a bench takes, and the parameters of a simulation in xschem
 CORNER = "tt"
@@ -162,6 +168,22 @@ class Filler:
 
     def settled(self) -> str:
         return self.running("[length(time) - 1]")
+
+    def nodeset(self) -> str:
+        # Set the CTAT branch as well as the PTAT core, and the PMOS-side nets below the rail. With the
+        # PTAT core's four nets at their values of tt and 3.2 V, the extracted block at ss_cold and 2.6 V
+        # settled with rc at 13 kV.
+        values = [f"v(xdut.{net})={self.rail(net) if net in RAIL_NETS else self.node(net)}" for net in NODESET_NETS]
+        return "\n".join(["* Start from the running state that the tool predicts (review finding R4)",
+                          ".nodeset " + " ".join(values[:4]), "+ " + " ".join(values[4:])])
+
+    def stepping(self) -> str:
+        return "\n".join([
+            "* Step the sources, not gmin, where Newton's method alone does not converge",
+            "* Under the compatibility mode hsa, gmin stepping took the extracted block at ss_cold and 2.6 V to",
+            "* a false state with rc at 13 kV. Source stepping follows the supply up from zero, as the block does.",
+            ".option gminsteps=0",
+        ])
 
     def rail(self, name: str) -> str:
         # Give a PMOS-side node as its distance below the rail, which holds over the supply range

@@ -71,9 +71,12 @@ def base_devices() -> dict[str, Mos]:
         # Summing stage
         "mpo": (p, 2.0, 8.0, 2, 1), "mpoc": (p, 4.0, 1.0, 2, 1),
         "mco": (p, 2.0, 8.0, 2, 1), "mcoc": (p, 4.0, 1.0, 4, 1),
-        # MD and the one cascoded output copy, which pacebias/mirror.py sizes
-        "md": (n, 2.0, 20.0, 2, 2), "mdc": (n, 4.0, 2.0, 8, 1),
-        "mo": (n, 2.0, 20.0, 2, 2), "moc": (n, 4.0, 2.0, 8, 1),
+        # MD and the sink of every output, which pacebias/mirror.py sizes
+        "md": (n, 2.0, 20.0, 2, 2), "mo": (n, 2.0, 20.0, 2, 2),
+        # Cascodes of MD and of every sink, in weak inversion at the W/L of 16 um by 1 um, which keeps
+        # MD's drain clear of saturation at 2.6 V. The 2 um length doubles the cascode's gain: four units
+        # of 4 um by 1 um gave 7.1 Gohm at ss_cold_res_low and 2.6 V on the schematic, and these 16.2 Gohm.
+        "mdc": (n, 4.0, 2.0, 8, 1), "moc": (n, 4.0, 2.0, 8, 1),
     }
     return {name: Mos(name, device, w, l, units, stack) for name, (device, w, l, units, stack) in entries.items()}
 

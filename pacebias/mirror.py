@@ -26,11 +26,6 @@ FINGER_WIDTHS = tuple(width for width in tables.SWEEP.widths if width >= 1.0)
 MAX_STACK = 4
 MAX_UNITS = 8
 
-# Cascode of MD and of every sink, in weak inversion at the W/L of 16 um by 1 um, which keeps MD's
-# drain clear of saturation at 2.6 V. The 2 um length doubles the cascode's gain: four units of 4 um by
-# 1 um gave 7.1 Gohm at ss_cold_res_low and 2.6 V on the schematic, and these 16.2 Gohm.
-CASCODE = Mos("moc", DEVICE, 4.0, 2.0, 8, 1)
-
 # Least predicted output resistance against the row rout. The prediction read 20.7 Gohm where the
 # extracted block gave 16.2 Gohm, at ss_cold_res_low and 2.6 V.
 ROUT_MARGIN = 1.3
@@ -77,18 +72,21 @@ def cgg_line(transistor: Transistor, current: float, outputs: int, vds=SIZING_VD
     return (outputs + 1) * mos.stack * mos.units * per_device, vgs
 
 
-def candidates(typical: tables.Table, current: float) -> list[tuple[float, Mos]]:
-    """Give every stack and finger width, with the units that come nearest the gm/ID target, by stack."""
+def candidates(typical: tables.Table, current: float) -> list[Mos]:
+    """Give every stack and finger width, with the units that come nearest the gm/ID target.
+
+    The shortest stack comes first, and within a stack the width nearest the target.
+    """
     found = []
     for stack in range(1, MAX_STACK + 1):
         for finger in FINGER_WIDTHS:
             density = typical.at_gm_id(GM_ID_TARGET, DEVICE_LENGTH, finger, SIZING_VDS, 0.0)["id"] / finger
             width = current * stack / density
             units = min(max(1, round(width / finger)), MAX_UNITS)
-            found.append((stack, abs(units * finger - width) / width, Mos("mo", DEVICE, finger, DEVICE_LENGTH,
-                                                                        units, stack)))
-    found.sort(key=lambda entry: (entry[0], entry[1]))
-    return [(stack, mos) for stack, _, mos in found]
+            found.append((stack, abs(units * finger - width) / width,
+                          Mos("mo", DEVICE, finger, DEVICE_LENGTH, units, stack)))
+    found.sort(key=lambda entry: entry[:2])
+    return [mos for _, _, mos in found]
 
 
 def size(current: float, outputs: int, typical: tables.Table, slow: tables.Table, log=print) -> Choice:
@@ -99,7 +97,7 @@ def size(current: float, outputs: int, typical: tables.Table, slow: tables.Table
     corner is passed over.
     """
     refused = []
-    for _, sink in candidates(typical, current):
+    for sink in candidates(typical, current):
         area = sink.w * sink.units, sink.l * sink.stack
         found = gm_id(Transistor(sink, typical.slice(sink.l, sink.w)), current)
         error = pair_error(found, *area)

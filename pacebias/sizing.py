@@ -34,8 +34,7 @@ def size(specification, folder="build/tables", log=print, run_folder=Path("build
     # Size MD and the sinks of the distribution mirror
     devices = core.base_devices()
     sink = _size_mirror(spec, folder, log)
-    devices.update(md=replace(sink.sink, name="md"), mo=sink.sink,
-                   mdc=replace(mirror.CASCODE, name="mdc"), moc=mirror.CASCODE)
+    devices.update(md=replace(sink.sink, name="md"), mo=sink.sink)
 
     # Place the share of IP, choose the cascode bias at that share, and place the share again
     design, curves, choice = _centre_share(devices, INITIAL_SHARE, drift_limit, spec, folder, log)

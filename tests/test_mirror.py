@@ -79,36 +79,28 @@ def test_sink_gm_id_is_near_the_target(chosen):
     assert abs(chosen.gm_id - mirror.GM_ID_TARGET) < 1.5
 
 
-def test_pair_budget_just_under_the_choice_passes_it_over(typical, cold, chosen, monkeypatch):
-    # Every longer stack loads the gate line past the start-up budget, so the tool may refuse
-    monkeypatch.setattr(mirror, "PAIR_BUDGET", 0.99 * chosen.pair_error)
+# Budgets by their constant, the chosen sink's figure and the refusal that names it. Every longer
+# stack loads the gate line past the start-up budget, so the tool may refuse.
+BUDGETS = [("PAIR_BUDGET", "pair_error", lambda value: f"pair error {100 * value:.2f} %"),
+           ("STARTUP_BUDGET_S", "startup_s", lambda value: "start-up budget")]
+
+
+@pytest.mark.parametrize("budget, figure, refusal", BUDGETS)
+def test_budget_just_under_the_choice_passes_it_over(typical, cold, chosen, monkeypatch, budget, figure, refusal):
+    limit = 0.99 * getattr(chosen, figure)
+    monkeypatch.setattr(mirror, budget, limit)
     try:
         other = mirror.size(CURRENT, OUTPUTS, typical, cold)
     except core.SizingError as error:
-        assert f"pair error {100 * chosen.pair_error:.2f} %" in str(error)
+        assert refusal(getattr(chosen, figure)) in str(error)
     else:
         assert other.sink != chosen.sink
-        assert other.pair_error <= 0.99 * chosen.pair_error
+        assert getattr(other, figure) <= limit
 
 
-def test_pair_budget_just_over_the_choice_keeps_it(typical, cold, chosen, monkeypatch):
-    monkeypatch.setattr(mirror, "PAIR_BUDGET", 1.01 * chosen.pair_error)
-    assert mirror.size(CURRENT, OUTPUTS, typical, cold).sink == chosen.sink
-
-
-def test_startup_budget_just_under_the_choice_passes_it_over(typical, cold, chosen, monkeypatch):
-    monkeypatch.setattr(mirror, "STARTUP_BUDGET_S", 0.99 * chosen.startup_s)
-    try:
-        other = mirror.size(CURRENT, OUTPUTS, typical, cold)
-    except core.SizingError as error:
-        assert "start-up budget" in str(error)
-    else:
-        assert other.sink != chosen.sink
-        assert other.startup_s <= 0.99 * chosen.startup_s
-
-
-def test_startup_budget_just_over_the_choice_keeps_it(typical, cold, chosen, monkeypatch):
-    monkeypatch.setattr(mirror, "STARTUP_BUDGET_S", 1.01 * chosen.startup_s)
+@pytest.mark.parametrize("budget, figure, refusal", BUDGETS)
+def test_budget_just_over_the_choice_keeps_it(typical, cold, chosen, monkeypatch, budget, figure, refusal):
+    monkeypatch.setattr(mirror, budget, 1.01 * getattr(chosen, figure))
     assert mirror.size(CURRENT, OUTPUTS, typical, cold).sink == chosen.sink
 
 
@@ -162,9 +154,9 @@ def test_output_resistance_meets_the_cascode_formula():
 
 def test_candidates_come_shortest_stack_first(typical):
     found = mirror.candidates(typical, CURRENT)
-    stacks = [stack for stack, _ in found]
+    stacks = [mos.stack for mos in found]
     assert stacks == sorted(stacks)
-    assert all(isinstance(mos, Mos) for _, mos in found)
+    assert all(isinstance(mos, Mos) for mos in found)
 
 
 def test_output_resistance_just_over_the_margin_is_no_shortfall():

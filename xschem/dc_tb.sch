@@ -151,14 +151,12 @@ C {lab_pin.sym} 2740 50 1 0 {name=l59 sig_type=std_logic lab=rail}
 C {lab_pin.sym} 2680 100 0 0 {name=l60 sig_type=std_logic lab=l8}
 C {lab_pin.sym} 2740 150 3 0 {name=l61 sig_type=std_logic lab=l8}
 C {lab_pin.sym} 2760 100 2 0 {name=l62 sig_type=std_logic lab=rail}
-C {code_shown.sym} 0 500 0 0 {name=DECK only_toplevel=true value="* The PTAT loop also rests at zero current, so the operating point starts from the running state.
-* Set the CTAT branch too, and the PMOS-side nets below the rail. With the PTAT core's four nets at
-* their values of tt and 3.2 V, the extracted block at ss_cold and 2.6 V settled with rc at 13 kV.
+C {code_shown.sym} 0 500 0 0 {name=DECK only_toplevel=true value="* Start from the running state that the tool predicts (review finding R4)
 .nodeset v(xdut.ng)=0.73 v(xdut.nc)=1.03 v(xdut.pg)=\{vdd-1.02\} v(xdut.pc)=\{vdd-1.31\}
 + v(xdut.e)=0.68 v(xdut.rc)=0.68 v(xdut.cp)=\{vdd-1.11\} v(xdut.sum)=1.06
 * Step the sources, not gmin, where Newton's method alone does not converge
-* Under the compatibility mode hsa, gmin stepping took the extracted block at ss_cold and 2.6 V to a
-* false state with rc at 13 kV. Source stepping follows the supply up from zero, as the block does.
+* Under the compatibility mode hsa, gmin stepping took the extracted block at ss_cold and 2.6 V to
+* a false state with rc at 13 kV. Source stepping follows the supply up from zero, as the block does.
 .option gminsteps=0
 .control
 op

@@ -6,14 +6,9 @@ vrail rail 0 dc {vdd} pwl(0 0 {ramp_us * 1u} {vdd})
 <<dut:bias_ref>>
 <<loads>>
 
-* Anchor the operating point at the running state that the tool predicts (review finding R4)
-.nodeset v(xdut.ng)=<<node:ng>> v(xdut.nc)=<<node:nc>> v(xdut.pg)=<<rail:pg>> v(xdut.pc)=<<rail:pc>>
-+ v(xdut.e)=<<node:e>> v(xdut.rc)=<<node:rc>> v(xdut.cp)=<<rail:cp>> v(xdut.sum)=<<node:sum>>
+<<nodeset>>
 
-* Step the sources, not gmin, where Newton's method alone does not converge
-* Under the compatibility mode hsa, gmin stepping took the extracted block at ss_cold and 2.6 V to a
-* false state with rc at 13 kV. Source stepping follows the supply up from zero, as the block does.
-.option gminsteps=0
+<<stepping>>
 
 .control
 option method=gear

@@ -7,8 +7,7 @@ vrail rail 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 <<dut:bias_ref>>
 <<loads>>
 
-.nodeset v(xdut.ng)=<<node:ng>> v(xdut.nc)=<<node:nc>> v(xdut.pg)=<<rail:pg>> v(xdut.pc)=<<rail:pc>>
-+ v(xdut.e)=<<node:e>> v(xdut.rc)=<<node:rc>> v(xdut.cp)=<<rail:cp>> v(xdut.sum)=<<node:sum>>
+<<nodeset>>
 
 * Keep ngspice's gmin stepping, and power the block up where a point misses the running state
 * With source stepping alone, points at every corner fell through to ngspice's transient operating
