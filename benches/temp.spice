@@ -34,7 +34,9 @@ xload8 l8 l8 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1
 .control
 
 * Outputs at 27 C
-option temp=27
+set temperature = 27
+* The kit's resistors as ngspice runs them
+option temp=$temperature
 op
 * Void the run unless RB and RC each hold half the voltage that the tool predicts at tt,
 * and within the rails
@@ -67,9 +69,11 @@ end
 let lowest = vector(8) + 1e9
 let highest = vector(8) - 1e9
 let present = vector(8)
+let core = 0
 let supply = v(vdd)
 set supply = "$&supply"
 foreach temperature -40 -25 -10 5 20 35 50 65 80 95 110 125
+  * The kit's resistors as ngspice runs them
   option temp=$temperature
 
   * Take the operating point, or where it misses the running state, power the block up from zero
@@ -83,6 +87,7 @@ foreach temperature -40 -25 -10 5 20 35 50 65 80 95 110 125
     let {$base}.present[index] = i(vm$output)
     let index = index + 1
   end
+  let {$base}.core = -i(vvdd)
   if outside gt 0
     echo "Note: the operating point at $temperature C misses the running state, so the block powers up"
     alter @vvdd[pwl] = [ 0 0 10u $supply 1 $supply ]
@@ -101,6 +106,7 @@ foreach temperature -40 -25 -10 5 20 35 50 65 80 95 110 125
       let {$base}.present[index] = i(vm$output)[last]
       let index = index + 1
     end
+    let {$base}.core = -i(vvdd)[last]
   end
 
   * Compare each output with its value at 27 C
@@ -115,8 +121,10 @@ foreach temperature -40 -25 -10 5 20 35 50 65 80 95 110 125
   end
 end
 
-* Both extremes of every output
+* Both extremes of every output, and the core current of the last point, 125 C
 setplot $base
+let icore_na = core * 1e9
+print icore_na
 let index = 0
 foreach output 1 2 3 4 5 6 7 8
   let drift_pct = lowest[index]

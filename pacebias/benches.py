@@ -15,6 +15,11 @@ TEMPLATES = resources.files("pacebias") / "templates"
 BENCHES = ("core", "core_op", "core_ramp", "core_release", "bias_core_ramp", "bias_core_release",
            "dc", "line", "temp", "startup", "mc", "rout", "ripple")
 
+# Decks written from the template of another bench, each with its own title, and with no testbench
+# because a command of the tool completes them
+VARIANTS = {"temp_rtc": ("temp", "Temperature bench with the documented coefficients of res_xhigh_po, "
+                                 "which pacebias drift completes")}
+
 # Placeholders of a template, <<kind>> or <<kind:name>>, which no SPICE or ngspice syntax uses
 PLACEHOLDER = re.compile(r"<<(.*?)>>")
 FORM = re.compile(r"^(\w+)(?::(\w+))?$")
@@ -22,7 +27,7 @@ OUTPUT = re.compile(r"^out\d+$")
 # Kinds of placeholder, each with whether it takes a name
 KINDS = {"dut": True, "mos": True, "load": False, "node": True, "predicted": True, "probe": True, "margins": False,
          "loads": False, "outputs": False, "count": False, "running": False, "settled": False, "nodeset": False,
-         "stepping": False}
+         "stepping": False, "documented": False}
 
 # Nets of RB and RC that a bench reads to tell the running state from the zero state
 RESISTOR_NETS = ("rb", "rc")
@@ -50,25 +55,29 @@ class BenchError(ValueError):
 def write(data: dict, sizes: Sizes, source: str, schematic_folder: Path, deck_folder: Path,
           templates=TEMPLATES) -> list[Path]:
     """Write the plain deck and the xschem testbench of every bench of the core."""
-    decks = {name: render(name, data, sizes, source, templates) for name in BENCHES}
+    decks = {name: render(name, data, sizes, source, templates) for name in BENCHES + tuple(VARIANTS)}
     vdd = float(prediction(data, source).get("vdd", 0.0))
     if not vdd > 0:
         raise BenchError(f"{source} predicts no supply at {CORNER}")
-    testbenches = {name: testbench(name, text, source, vdd) for name, text in decks.items()}
+    testbenches = {name: testbench(name, decks[name], source, vdd) for name in BENCHES}
     schematic_folder.mkdir(parents=True, exist_ok=True)
     deck_folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for name in BENCHES:
-        for path, text in ((deck_folder / f"{name}.spice", decks[name]),
-                           (schematic_folder / f"{name}_tb.sch", testbenches[name])):
-            path.write_text(text)
-            written.append(path)
+    for name, text in decks.items():
+        path = deck_folder / f"{name}.spice"
+        path.write_text(text)
+        written.append(path)
+    for name, text in testbenches.items():
+        path = schematic_folder / f"{name}_tb.sch"
+        path.write_text(text)
+        written.append(path)
     return written
 
 
 def render(name: str, data: dict, sizes: Sizes, source: str, templates=TEMPLATES) -> str:
     """Fill in the template of a bench from the sizing."""
-    template = templates / f"{name}.spice"
+    base, title = VARIANTS.get(name, (name, None))
+    template = templates / f"{base}.spice"
     try:
         text = template.read_text()
     except OSError as error:
@@ -76,6 +85,8 @@ def render(name: str, data: dict, sizes: Sizes, source: str, templates=TEMPLATES
     lines = text.splitlines()
     if not lines or not lines[0].startswith("* "):
         raise BenchError(f"{template}: the first line must be the title, a comment")
+    if title:
+        lines[0] = f"* {title}"
 
     # Find the cell under test
     cells = [match[1] for match in re.finditer(r"<<dut:(\w+)>>", text)]
@@ -88,12 +99,16 @@ def render(name: str, data: dict, sizes: Sizes, source: str, templates=TEMPLATES
     # Replace each placeholder, line by line
     filled = Filler(name, data, sizes, source, cell)
     out = [lines[0], f"* Written by pacebias schematics from {_display(source)}. Change the template "
-           f"pacebias/templates/{name}.spice rather than this file."]
+           f"pacebias/templates/{base}.spice rather than this file."]
     for number, line in enumerate(lines[1:], start=2):
         try:
-            out.append(PLACEHOLDER.sub(filled, line))
+            value = PLACEHOLDER.sub(filled, line)
         except BenchError as error:
             raise BenchError(f"{template}:{number}: {error}") from None
+
+        # Indent every line of a value as deep as its placeholder
+        indent = line[:len(line) - len(line.lstrip())]
+        out.append(value.replace("\n", "\n" + indent))
         if "<<" in out[-1] or ">>" in out[-1]:
             raise BenchError(f"{template}:{number}: an unclosed placeholder")
     return "\n".join(out) + "\n"
@@ -176,6 +191,15 @@ class Filler:
         values = [f"v(xdut.{net})={self.rail(net) if net in RAIL_NETS else self.node(net)}" for net in NODESET_NETS]
         return "\n".join(["* Start from the running state that the tool predicts (review finding R4)",
                           ".nodeset " + " ".join(values[:4]), "+ " + " ".join(values[4:])])
+
+    def documented(self) -> str:
+        if self.bench != "temp_rtc":
+            return "* The kit's resistors as ngspice runs them"
+        return "\n".join([
+            "* Set the documented coefficients of res_xhigh_po for this temperature, and load the block again",
+            "alterparam rtc_temp = $temperature",
+            "reset",
+        ])
 
     def stepping(self) -> str:
         return "\n".join([

@@ -6,7 +6,9 @@ import os
 import sys
 from pathlib import Path
 
-from pacebias import __version__, benches, core, kit, loop, netlist, predict, schematic, sizes, sizing, spec, tables
+from pacebias import (
+    __version__, benches, core, drift, kit, loop, netlist, predict, schematic, sizes, sizing, spec, tables,
+)
 
 
 class CommandError(Exception):
@@ -19,8 +21,8 @@ def main(argv=None) -> int:
     try:
         message = arguments.command(arguments)
     except (sizes.SizesError, netlist.NetlistError, tables.TableError, spec.SpecError, core.SizingError,
-            sizing.SizingFileError, kit.KitError, predict.PredictError, loop.LoopError, schematic.SchematicError,
-            benches.BenchError, CommandError) as error:
+            sizing.SizingFileError, kit.KitError, predict.PredictError, loop.LoopError, drift.DriftError,
+            schematic.SchematicError, benches.BenchError, CommandError) as error:
         print(f"pacebias: {error}", file=sys.stderr)
         return 2
     print(message)
@@ -83,6 +85,25 @@ def _parser() -> argparse.ArgumentParser:
     command.add_argument("--out", default="build/loop", help="run folder")
     command.add_argument("--tables", default="build/tables", help="folder of the tables")
     command.set_defaults(command=_loop)
+
+    # Add drift command
+    command = commands.add_parser(
+        "drift", help="run the temperature deck with the documented resistor coefficients",
+        description="Give every res_xhigh_po of a netlist the documented coefficients tc1 and tc2, which "
+        "ngspice drops from the kit's model, and print the drift of every output from -40 to 125 C against "
+        "27 C and the core current at 125 C. With --bench, run as the bench temp_rtc under signoff, on "
+        "$SIGNOFF_NETLIST at SIGNOFF_CORNER and SIGNOFF_VDD.",
+    )
+    command.add_argument("--corner", help="corner of the limits file, by name")
+    command.add_argument("--bench", action="store_true", help="run as the bench temp_rtc under signoff")
+    command.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
+    command.add_argument("--netlist", default="build/netlist/bias_ref.spice", help="netlist of the block")
+    command.add_argument("--cell", default="bias_ref", help="subcircuit that the netlist holds")
+    command.add_argument("--deck", default=str(drift.DECK), help="temperature deck to complete")
+    command.add_argument("--limits", help="file whose corners to read (default: the sizing's limits file)")
+    command.add_argument("--sizing", default="build/sizing/bias_ref.json", help="sizing file")
+    command.add_argument("--out", default="build/drift", help="run folder")
+    command.set_defaults(command=_drift)
 
     # Add schematics command
     command = commands.add_parser(
@@ -183,6 +204,21 @@ def _loop(arguments) -> str:
     found = loop.run(Path(arguments.netlist), arguments.cell, arguments.sizing, corner.name, vdd, folder,
                      arguments.tables)
     return loop.report(found, corner.name, vdd)
+
+
+def _drift(arguments) -> str:
+    if arguments.bench:
+        if arguments.corner or arguments.vdd is not None:
+            raise CommandError("--bench takes the corner and supply from SIGNOFF_*")
+        return drift.bench(arguments.sizing, arguments.cell, Path(arguments.deck), arguments.limits)
+    if not arguments.corner:
+        raise CommandError("give --corner, or --bench")
+    data, _ = sizing.read(arguments.sizing)
+    corner = kit.corner(arguments.corner, arguments.limits or data["spec"]["limits"])
+    vdd = corner.vdd if arguments.vdd is None else arguments.vdd
+    folder = Path(arguments.out) / f"{corner.name}_{vdd:g}"
+    found = drift.run(Path(arguments.netlist), arguments.cell, corner, vdd, folder, deck=Path(arguments.deck))
+    return drift.report(found, corner.name, vdd)
 
 
 def _netlist(arguments) -> str:

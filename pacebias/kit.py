@@ -138,6 +138,18 @@ def sheet_resistance(res: str | None, kit="sky130") -> float:
     return float(match[1]) + float(match[2])
 
 
+def length_offset(kit="sky130") -> float:
+    """Read how much shorter than drawn the body of res_xhigh_po is in the kit's model."""
+    path = kit_folder(kit) / "libs.tech/combined/continuous/models_resistors.spice"
+    text = path.read_text()
+    model = re.search(r"^\.subckt\s+sky130_fd_pr__res_xhigh_po\s", text, re.M)
+    effective = re.compile(r"leff\s*=\s*\{\s*l\s*-\s*([0-9.eE+-]+)\s*\}")
+    match = model and effective.search(text, model.end())
+    if not match:
+        raise KitError(f"{path}: no effective length of res_xhigh_po")
+    return float(match[1])
+
+
 def documented_factor(temp: float, rs: float) -> float:
     """Give R(temp) / R(25 C) of res_xhigh_po with the kit's documented coefficients."""
     tc1 = TC1_BASE + TC1_PER_RS * rs

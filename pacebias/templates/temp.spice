@@ -16,7 +16,9 @@ vrail rail 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 .control
 
 * Outputs at 27 C
-option temp=27
+set temperature = 27
+<<documented>>
+option temp=$temperature
 op
 <<running>>
 set base = $curplot
@@ -32,9 +34,11 @@ end
 let lowest = vector(<<count>>) + 1e9
 let highest = vector(<<count>>) - 1e9
 let present = vector(<<count>>)
+let core = 0
 let supply = v(vdd)
 set supply = "$&supply"
 foreach temperature -40 -25 -10 5 20 35 50 65 80 95 110 125
+  <<documented>>
   option temp=$temperature
 
   * Take the operating point, or where it misses the running state, power the block up from zero
@@ -48,6 +52,7 @@ foreach temperature -40 -25 -10 5 20 35 50 65 80 95 110 125
     let {$base}.present[index] = i(vm$output)
     let index = index + 1
   end
+  let {$base}.core = -i(vvdd)
   if outside gt 0
     echo "Note: the operating point at $temperature C misses the running state, so the block powers up"
     alter @vvdd[pwl] = [ 0 0 10u $supply 1 $supply ]
@@ -66,6 +71,7 @@ foreach temperature -40 -25 -10 5 20 35 50 65 80 95 110 125
       let {$base}.present[index] = i(vm$output)[last]
       let index = index + 1
     end
+    let {$base}.core = -i(vvdd)[last]
   end
 
   * Compare each output with its value at 27 C
@@ -80,8 +86,10 @@ foreach temperature -40 -25 -10 5 20 35 50 65 80 95 110 125
   end
 end
 
-* Both extremes of every output
+* Both extremes of every output, and the core current of the last point, 125 C
 setplot $base
+let icore_na = core * 1e9
+print icore_na
 let index = 0
 foreach output <<outputs>>
   let drift_pct = lowest[index]

@@ -38,6 +38,8 @@ The command line is `pacebias`. It builds and queries the gm/ID tables, sizes th
 | `pacebias predict --bench` | sizing, tables, the SIGNOFF_* variables | the bench predict: `error_pct` of each current against ngspice |
 | `pacebias loop --corner NAME --vdd V` | sizing, tables, the netlist of the core | phase margin, unity-gain frequency and DC gain of the CTAT loop |
 | `pacebias loop --bench` | sizing, tables, the SIGNOFF_* variables | the bench ctat_loop on the extracted reference |
+| `pacebias drift --corner NAME` | sizing, a netlist of the reference | the drift of every output from -40 to 125 C and the core current at 125 C, with the documented coefficients of res_xhigh_po |
+| `pacebias drift --bench` | sizing, the SIGNOFF_* variables | the bench temp_rtc on the extracted reference |
 | `pacebias schematics build/sizing/bias_ref.json` | sizing | xschem schematics, symbols and testbenches in `xschem/`, and the plain bench decks in `benches/` |
 | `pacebias netlist build/sizing/bias_ref.json --out FILE` | sizing | the core as one flat SPICE subcircuit `bias_core`, or with `--cell` one cell with the cells it places |
 | `pacebias netlist SIZES.toml --out FILE` | sizes file | SPICE subcircuit of a cell whose sizes a sizes file gives, such as `tests/cases/ptat_core.toml` |
@@ -56,7 +58,7 @@ The sizes file holds every device's width, length, parallel units and series sta
 | `design/` | the specification of the reference |
 | `xschem/` | xschem schematics and symbols of the cells and the top cell, and a testbench of each bench, written by `pacebias schematics`; `make check-views` compares them with fresh ones |
 | `layout/` | Magic Tcl scripts that draw each cell from the sizing, and `common.tcl`, the procedures that they share |
-| `benches/` | ngspice decks that signoff runs on the extracted netlists; `pacebias schematics` writes all but `ctat_loop.spice` from the templates in `pacebias/templates/` |
+| `benches/` | ngspice decks that signoff runs on the extracted netlists; `pacebias schematics` writes all but `ctat_loop.spice` from the templates in `pacebias/templates/`, and `temp_rtc.spice` from the template of temp |
 | `signoff/` | the sign-off configuration, the locked specification and the open items |
 | `doc/` | design notes, the guide to the tables with its figures, the table of review findings, and the sizing studies in `doc/study/` with their outputs |
 | `tests/` | pytest tests, with their own inputs in `tests/cases/` and planted faults in `tests/faults/` |
@@ -71,4 +73,4 @@ The project needs the `signoff` command, which runs the kit's DRC, Netgen LVS, e
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item in `signoff/pending`, and each of those rows says why it is still open. While rows stay in `signoff/pending`, a run ends at best in SIGNOFF OPEN.
 
-The benches dc, line, temp, startup, mc, rout and ripple are the decks of the whole reference, which `doc/cells.md` describes. The bench predict is the command `pacebias predict --bench`, which compares the sizing's prediction with ngspice on the extracted netlist at each corner, and the bench ctat_loop is `pacebias loop --bench`, which breaks the CTAT loop at the follower's gate in a copy of the extracted netlist and prints the phase margin for the project's row ctat_pm. `make signoff` ends with a line that gives the time of the run and its count of ngspice runs of decks and of bench commands. To see what a bench prints while you work, use `signoff sim`, for example `signoff sim signoff/bias_ref.toml core` for the PTAT core at every corner on the extracted netlist. The benches core_ramp and core_release time the core's start-up after a supply ramp and after the release of its held zero state, and `core_op` with `--schematic` gives the headroom and the currents of the start-up.
+The benches dc, line, temp, startup, mc, rout and ripple are the decks of the whole reference, which `doc/cells.md` describes. The bench predict is the command `pacebias predict --bench`, which compares the sizing's prediction with ngspice on the extracted netlist at each corner, and the bench ctat_loop is `pacebias loop --bench`, which breaks the CTAT loop at the follower's gate in a copy of the extracted netlist and prints the phase margin for the project's row ctat_pm. The bench temp_rtc is `pacebias drift --bench`, which gives every res_xhigh_po of the extracted netlist the temperature coefficients that the kit documents and ngspice drops, and runs the deck `benches/temp_rtc.spice` on it for the rows tempco_rtc and icore_rtc. `make signoff` ends with a line that gives the time of the run and its count of ngspice runs of decks and of bench commands. To see what a bench prints while you work, use `signoff sim`, for example `signoff sim signoff/bias_ref.toml core` for the PTAT core at every corner on the extracted netlist. The benches core_ramp and core_release time the core's start-up after a supply ramp and after the release of its held zero state, and `core_op` with `--schematic` gives the headroom and the currents of the start-up.

@@ -47,11 +47,14 @@ The benches of the whole reference are written the same way, and signoff runs th
 |---|---|---|
 | dc | `iout_na` of every output, `icore_na` | operating point |
 | line | `sens_pct_per_v` of every output | supply ramp from 2.5 to 3.85 V in 13.5 ms, slopes of 50 mV steps from 2.6 to 3.8 V against the output at 3.2 V, the larger in size of the steepest rise and fall |
-| temp | `drift_pct` of every output, the least and the greatest | operating points at every 15 C from -40 to 125 C against 27 C |
+| temp | `drift_pct` of every output, the least and the greatest, and `icore_na` at 125 C | operating points at every 15 C from -40 to 125 C against 27 C |
+| temp_rtc | the same, with the documented coefficients of res_xhigh_po | the deck of temp, completed by `pacebias drift --bench` |
 | startup | `t90_us` of every output | operating point as the target, then a supply ramp of `ramp_us` from zero, timed from the end of the ramp, 60 us when an output never stays above 90 % |
 | mc | `pair_error_pct` of outputs 1 and 8 | power-up of 10 us and 90 us to settle, in each mismatch sample |
 | rout | `rout_gohm` of every output | AC analysis at 10 Hz with 1 V on every meter |
 | ripple | `pp_pct` and `shift_pct` of every output | 200 mV peak to peak at 13.56 MHz on both rails for 30 us, the last 5 us as the window |
+
+ngspice drops the temperature coefficients of the body of res_xhigh_po, because the kit's model gives that resistance as an expression of the voltage across it, and keeps those of its two heads (review finding R2). The bench temp_rtc puts them back. `pacebias drift --bench` takes the extracted netlist, gives the body of every res_xhigh_po the length that scales its resistance by the documented factor at the corner's sheet resistance, as the design note of the sizing gives it under Stacks, resistors and tables, and runs the deck `benches/temp_rtc.spice` on it. That deck is written from the template of temp, and at every temperature it sets the parameter rtc_temp with `alterparam` and loads the block again with `reset`. Run it on any netlist of the block with, for example, `pacebias drift --corner ss_cold --netlist build/netlist/bias_ref.spice`.
 
 Every deck sets a nodeset from the prediction at tt, with pg, pc and cp at their distance below the rail, and voids a run whose RB or RC holds less than half its predicted voltage at tt or lies above the rail (review finding R4). The design note `doc/sizing.md` gives the convergence settings of each deck under Operating points in ngspice. The tests in `tests/test_reference_bench.py` run every deck on a stand-in of the block whose outputs, slopes, drift, start, resistance and ripple are set by parameters, and check each measure against the value set, just inside and just past each row's limit where it has one, with unequal values in both orders where a measure keeps the larger, and on a garbled or missing cell.
 
