@@ -8,7 +8,7 @@ PACEBIAS := $(PYTHON) -m pacebias
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := cascode_bias ptat_core ctat_loop summing_stage mirror
 
-.PHONY: all check test tables tables-all bench-tables figures size views schematics check-views netlist layout signoff lock clean
+.PHONY: all check test tables tables-all bench-tables figures size views schematics check-views netlist layout signoff crossings lock clean
 
 all: tables size views signoff
 
@@ -107,6 +107,10 @@ signoff: views
 	commands=$$(find $(SIGNOFF_RUNS) -name command.log.cmd | wc -l); \
 	echo "signoff: took $$(( $$(date +%s) - start )) s for $$decks ngspice runs of decks and $$commands runs of bench commands"; \
 	exit $$status
+
+# Corner crossings beyond the locked corners, run outside CI; see doc/crossings.md
+crossings: views
+	$(PYTHON) doc/study/crossings.py
 
 # Copy the locked specification; never run in CI
 lock:
