@@ -66,10 +66,13 @@ def test_a_crossing_named_like_a_locked_corner_of_other_settings_fails():
         crossings.crossings(corners)
 
 
-def test_the_configuration_adds_each_new_corner_once_and_keeps_the_include():
+def test_the_configuration_adds_each_new_corner_once_and_keeps_the_include(tmp_path):
     chosen = crossings.crossings(LOCKED["corner"])
-    text = crossings.config_text((ROOT / "signoff" / "bias_ref.toml").read_text(), chosen)
+    path = tmp_path / "bias_ref.toml"
+    text = crossings.config_text((ROOT / "signoff" / "bias_ref.toml").read_text(), chosen, path)
     written = tomllib.loads(text)
+    rtc = next(bench for bench in written["bench"] if bench["name"] == "temp_rtc")
+    assert rtc["command"].endswith(f"--limits {path}")
     added = [corner["name"] for corner in written["corner"]]
     assert written["include"] == "signoff/bias_ref.limits.toml"
     assert added == [crossing.name for crossing in chosen if not crossing.locked]

@@ -25,8 +25,10 @@ CROSSINGS = ([("cold", process, res) for process in ("ss", "sf", "fs") for res i
              + [("cold", "tt", None), ("hot", "tt", None)])
 DRIFTS = [(process, res) for process in ("sf", "fs") for res in ("low", "high")]
 
-# Rows that each bench holds at a crossing, and how many values of each figure a run prints
-ROWS = {"dc": ("iout_spread", "icore"), "temp": ("tempco",)}
+# Rows that each bench holds at a crossing, the log of each run, and how many values of each figure a run prints
+ROWS = {"dc": ("iout_spread", "icore"), "temp": ("tempco",), "temp_rtc": ("tempco_rtc",)}
+LOGS = {"dc": "run.log", "temp": "run.log", "temp_rtc": "command.log"}
+DECK_LOGS = {"temp": "run.log", "temp_rtc": "temp_rtc.log"}
 PRINTED = {"iout_na": OUTPUTS, "icore_na": 1, "drift_pct": 2 * OUTPUTS}
 
 NUMBER = r"[-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
@@ -68,8 +70,14 @@ def crossings(corners: list[dict]) -> list[Crossing]:
     return found
 
 
-def config_text(base: str, chosen: list[Crossing]) -> str:
+def config_text(base: str, chosen: list[Crossing], path: Path) -> str:
     """Add a corner for each crossing that no locked corner gives."""
+    # Let the bench temp_rtc read the resistor setting of a crossing from this configuration, because
+    # the locked limits file does not name the crossings
+    command = "pacebias drift --bench --cell bias_ref"
+    if base.count(command) != 1:
+        raise CrossingError(f"{CONFIG} runs the bench temp_rtc other than as '{command}'")
+    base = base.replace(command, f"{command} --limits {path}")
     blocks = [f"# Written by doc/study/crossings.py from {CONFIG}, with a corner for each crossing\n{base.rstrip()}\n"]
     for crossing in chosen:
         if crossing.locked:
@@ -165,7 +173,7 @@ def collect(bench: str, text: str, folder: Path, names: list[str], supplies, row
             if (name, supply) in failures:
                 continue
             where = f"{name} vdd={supply:g}"
-            log = folder / "spec" / bench / f"{name}_vdd_{supply:g}" / "run.log"
+            log = folder / "spec" / bench / f"{name}_vdd_{supply:g}" / LOGS[bench]
             for row_name in ROWS[bench]:
                 figure = rows[row_name]["figure"].split(".", 1)[1]
                 printed = count_printed(log, figure)
@@ -175,8 +183,9 @@ def collect(bench: str, text: str, folder: Path, names: list[str], supplies, row
                 if not found:
                     raise CrossingError(f"{folder}/spec/values.csv holds no {row_name} at {where}")
                 figures[(name, supply, row_name)] = (min(found), max(found))
-            if bench == "temp":
-                figures[(name, supply, "power-ups")] = log.read_text().count("so the block powers up")
+            if bench in DECK_LOGS:
+                deck_log = log.with_name(DECK_LOGS[bench])
+                figures[(name, supply, bench, "power-ups")] = deck_log.read_text().count("so the block powers up")
     return figures, failures
 
 
@@ -225,7 +234,7 @@ def main():
     names = [crossing.name for crossing in chosen]
     OUT.mkdir(parents=True, exist_ok=True)
     config = OUT / "bias_ref.toml"
-    config.write_text(config_text(CONFIG.read_text(), chosen))
+    config.write_text(config_text(CONFIG.read_text(), chosen, config))
     print(f"crossings: wrote {config} with {sum(not c.locked for c in chosen)} corners more", flush=True)
 
     # Run dc at each supply apart, so that signoff's verdict on icore is its own at 3.8 V
@@ -247,6 +256,14 @@ def main():
     times.append(f"temp: {took:.0f} s")
     lines += [f"temp: {line}" for line in verdicts(text)]
 
+    # Run temp_rtc at the same pairs, for the drift with the documented resistor coefficients
+    text, folder, took = simulate(config, "temp_rtc", drifting, SUPPLIES)
+    figures, failed = collect("temp_rtc", text, folder, drifting, SUPPLIES, rows)
+    results.update(figures)
+    failures.update({("temp_rtc",) + key: message for key, message in failed.items()})
+    times.append(f"temp_rtc: {took:.0f} s")
+    lines += [f"temp_rtc: {line}" for line in verdicts(text)]
+
     report = write_report(chosen, drifting, rows, results, failures, times, lines)
     REPORT.write_text(report)
     print(f"crossings: wrote {shown(REPORT)}")
@@ -258,7 +275,7 @@ def main():
 
 def write_report(chosen, drifting, rows, results, failures, times, lines) -> str:
     """Write the table of every crossing and the table of the drifts."""
-    spread, icore, tempco = rows["iout_spread"], rows["icore"], rows["tempco"]
+    spread, icore = rows["iout_spread"], rows["icore"]
     out = [f"# Written by doc/study/crossings.py at commit {revision()} with signoff sim on the extracted netlist "
            f"of bias_ref, {JOBS} jobs; near is within {100 * NEAR:g} % of a limit",
            f"# dc: iout_spread {spread['min']:g} to {spread['max']:g} nA at {', '.join(f'{v:g}' for v in SUPPLIES)} V, "
@@ -276,21 +293,23 @@ def write_report(chosen, drifting, rows, results, failures, times, lines) -> str
             judged = mark(current, current, icore) if held(icore, supply) else "-"
             out.append(f"{start} {least:>9.2f} {greatest:>11.2f} {mark(least, greatest, spread):<11} "
                        f"{current:>8.1f} {judged:<6}".rstrip())
-    out.append(f"# temp: tempco {tempco['min']:g} to {tempco['max']:g} % from -40 to 125 C against 27 C; the corner's "
-               f"temperature is not used")
-    out.append(f"{'corner':<18} {'process':<7} {'resistors':<9} {'vdd':>4} {'least %':>8} {'greatest %':>10} "
-               f"{'tempco':<6} {'power-ups':>9}")
-    for crossing in chosen:
-        if crossing.name not in drifting:
-            continue
-        for supply in SUPPLIES:
-            start = f"{crossing.name:<18} {crossing.process:<7} {crossing.resistors:<9} {supply:>4g}"
-            if ("temp", crossing.name, supply) in failures:
-                out.append(f"{start} run failed: {failures[('temp', crossing.name, supply)]}")
+    for bench, row_name in (("temp", "tempco"), ("temp_rtc", "tempco_rtc")):
+        row = rows[row_name]
+        out.append(f"# {bench}: {row_name} {row['min']:g} to {row['max']:g} % from -40 to 125 C against 27 C; the "
+                   f"corner's temperature is not used")
+        out.append(f"{'corner':<18} {'process':<7} {'resistors':<9} {'vdd':>4} {'least %':>8} {'greatest %':>10} "
+                   f"{row_name:<10} {'power-ups':>9}")
+        for crossing in chosen:
+            if crossing.name not in drifting:
                 continue
-            least, greatest = results[(crossing.name, supply, "tempco")]
-            ups = results[(crossing.name, supply, "power-ups")]
-            out.append(f"{start} {least:>8.2f} {greatest:>10.2f} {mark(least, greatest, tempco):<6} {ups:>9}")
+            for supply in SUPPLIES:
+                start = f"{crossing.name:<18} {crossing.process:<7} {crossing.resistors:<9} {supply:>4g}"
+                if (bench, crossing.name, supply) in failures:
+                    out.append(f"{start} run failed: {failures[(bench, crossing.name, supply)]}")
+                    continue
+                least, greatest = results[(crossing.name, supply, row_name)]
+                ups = results[(crossing.name, supply, bench, "power-ups")]
+                out.append(f"{start} {least:>8.2f} {greatest:>10.2f} {mark(least, greatest, row):<10} {ups:>9}")
     out.append("# signoff's own verdicts over all the corners of each run, which --corner and --at set for every row")
     out += lines
     out.append("# times: " + ", ".join(times))
