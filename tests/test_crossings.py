@@ -197,3 +197,20 @@ def test_a_missing_log_fails(tmp_path):
     (folder / "spec" / "dc" / "fs_cold_res_low_vdd_3.8" / "run.log").unlink()
     with pytest.raises(crossings.CrossingError, match="run.log is missing"):
         collect(folder)
+
+
+def test_a_row_that_signoff_leaves_out_after_a_failed_run_is_read_from_the_log(tmp_path):
+    # signoff writes no line of a row to values.csv when one of its runs failed
+    text = SIM.read_text().replace("rb_v=0.062089, rc_v=0.80252, icore_na=633.78, iout_na=254.85..254.85",
+                                   "the command exited with 2")
+    values = "\n".join(line for line in VALUES.read_text().splitlines() if not line.startswith("iout_spread,"))
+    figures, failures = collect(signoff_folder(tmp_path, values=values + "\n"), text)
+    assert list(failures) == [("fs_cold_res_low", 3.8)]
+    logged = crossings.printed_values(RUN_LOG, "iout_na")
+    assert figures[("ss_cold_res_low", 3.8, "iout_spread")] == (min(logged), max(logged))
+
+
+def test_a_row_left_out_of_values_without_a_failed_run_fails(tmp_path):
+    values = "\n".join(line for line in VALUES.read_text().splitlines() if not line.startswith("iout_spread,"))
+    with pytest.raises(crossings.CrossingError, match="no iout_spread at ss_cold_res_low"):
+        collect(signoff_folder(tmp_path, values=values + "\n"))

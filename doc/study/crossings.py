@@ -149,18 +149,18 @@ def read_values(path: Path) -> dict:
     return found
 
 
-def count_printed(log: Path, figure: str) -> int:
-    """Count the values of a figure in a run's log, and refuse one that is not a number."""
+def printed_values(log: Path, figure: str) -> list[float]:
+    """Read the values of a figure in a run's log, and refuse one that is not a number."""
     if not log.is_file():
         raise CrossingError(f"{log} is missing")
-    count = 0
+    found = []
     for line in log.read_text().splitlines():
         match = LOG_FIGURE.match(line)
         if match and match[1] == figure:
             if not re.fullmatch(NUMBER, match[2]):
                 raise CrossingError(f"{log}: {figure} = {match[2]} is not a number")
-            count += 1
-    return count
+            found.append(float(match[2]))
+    return found
 
 
 def collect(bench: str, text: str, folder: Path, names: list[str], supplies, rows: dict) -> tuple[dict, dict]:
@@ -176,10 +176,15 @@ def collect(bench: str, text: str, folder: Path, names: list[str], supplies, row
             log = folder / "spec" / bench / f"{name}_vdd_{supply:g}" / LOGS[bench]
             for row_name in ROWS[bench]:
                 figure = rows[row_name]["figure"].split(".", 1)[1]
-                printed = count_printed(log, figure)
-                if printed != PRINTED[figure]:
-                    raise CrossingError(f"{log}: {printed} values of {figure}, not {PRINTED[figure]}")
+                printed = printed_values(log, figure)
+                if len(printed) != PRINTED[figure]:
+                    raise CrossingError(f"{log}: {len(printed)} values of {figure}, not {PRINTED[figure]}")
                 found = values.get((row_name, where))
+
+                # Take the values from the log where signoff leaves the whole row out of values.csv,
+                # as it does when one run of the row failed
+                if not found and failures and not any(key[0] == row_name for key in values):
+                    found = printed
                 if not found:
                     raise CrossingError(f"{folder}/spec/values.csv holds no {row_name} at {where}")
                 figures[(name, supply, row_name)] = (min(found), max(found))
