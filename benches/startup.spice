@@ -22,6 +22,9 @@ xload7 l7 l7 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1
 vm8 l8 out8 0 ac 0
 xload8 l8 l8 rail rail sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 m=1
 
+* Pull on the gate line of the PTAT core, in the search for the target only
+ikick xdut.pg 0 dc 0 pwl(0 0 1 0)
+
 * Start from the running state that the tool predicts (review finding R4)
 .nodeset v(xdut.ng)=0.73 v(xdut.nc)=1.03 v(xdut.pg)={vdd-1.02} v(xdut.pc)={vdd-1.31}
 + v(xdut.e)=0.68 v(xdut.rc)=0.68 v(xdut.cp)={vdd-1.11} v(xdut.sum)=1.06
@@ -36,24 +39,6 @@ option method=gear
 
 * Operating point at the corner, the target of every output
 op
-* Void the run unless RB and RC each hold half the voltage that the tool predicts at tt,
-* and within the rails
-let rb_v = v(xdut.rb)
-print rb_v
-if rb_v lt 0.04
-  echo "Error: RB holds under 0.04 V, half its prediction, so the block rests at zero"
-end
-if rb_v gt v(vdd)
-  echo "Error: RB lies above the rail, so the operating point is false"
-end
-let rc_v = v(xdut.rc)
-print rc_v
-if rc_v lt 0.34
-  echo "Error: RC holds under 0.34 V, half its prediction, so the block rests at zero"
-end
-if rc_v gt v(vdd)
-  echo "Error: RC lies above the rail, so the operating point is false"
-end
 set base = $curplot
 let target = vector(8)
 let index = 0
@@ -61,16 +46,79 @@ foreach output 1 2 3 4 5 6 7 8
   let target[index] = i(vm$output)
   let index = index + 1
 end
+let coefficients = @vvdd[pwl]
+let ramp = coefficients[2]
+let supply = @vvdd[dc]
+set ramp = "$&ramp"
+set supply = "$&supply"
+
+* Where the operating point misses the running state, start the PTAT core with a pull on its gate line
+* A block whose zero state is a solution, such as one without its injector, can settle there even
+* from the nodeset, and where source stepping fails, ngspice's transient fallback leaves the supply
+* at its value at time zero. A pull of 1 uA for 10 us at a steady rail starts the block, and the last
+* point of 60 us is the running state that the ramp is timed against.
+let outside = (v(xdut.rb) lt 0.5 * 0.08) + (v(xdut.rc) lt 0.5 * 0.68) + (v(xdut.rc) gt v(vdd))
+if outside gt 0
+  echo "Note: the operating point misses the running state, so a pull on pg starts the block"
+  alter @vvdd[pwl] = [ 0 $supply 1 $supply ]
+  alter @vrail[pwl] = [ 0 $supply 1 $supply ]
+  alter @ikick[pwl] = [ 0 0 1u 0 2u 1u 11u 1u 12u 0 1 0 ]
+  tran 100n 60u
+  alter @ikick[pwl] = [ 0 0 1 0 ]
+  alter @vvdd[pwl] = [ 0 0 $ramp $supply ]
+  alter @vrail[pwl] = [ 0 0 $ramp $supply ]
+  * Void the run unless RB and RC each hold half the voltage that the tool predicts at tt,
+  * and within the rails
+  let rb_v = v(xdut.rb)[length(time) - 1]
+  print rb_v
+  if rb_v lt 0.04
+    echo "Error: RB holds under 0.04 V, half its prediction, so the block rests at zero"
+  end
+  if rb_v gt v(vdd)[length(time) - 1]
+    echo "Error: RB lies above the rail, so the operating point is false"
+  end
+  let rc_v = v(xdut.rc)[length(time) - 1]
+  print rc_v
+  if rc_v lt 0.34
+    echo "Error: RC holds under 0.34 V, half its prediction, so the block rests at zero"
+  end
+  if rc_v gt v(vdd)[length(time) - 1]
+    echo "Error: RC lies above the rail, so the operating point is false"
+  end
+  let last = length(time) - 1
+  let index = 0
+  foreach output 1 2 3 4 5 6 7 8
+    let {$base}.target[index] = i(vm$output)[last]
+    let index = index + 1
+  end
+else
+  * Void the run unless RB and RC each hold half the voltage that the tool predicts at tt,
+  * and within the rails
+  let rb_v = v(xdut.rb)
+  print rb_v
+  if rb_v lt 0.04
+    echo "Error: RB holds under 0.04 V, half its prediction, so the block rests at zero"
+  end
+  if rb_v gt v(vdd)
+    echo "Error: RB lies above the rail, so the operating point is false"
+  end
+  let rc_v = v(xdut.rc)
+  print rc_v
+  if rc_v lt 0.34
+    echo "Error: RC holds under 0.34 V, half its prediction, so the block rests at zero"
+  end
+  if rc_v gt v(vdd)
+    echo "Error: RC lies above the rail, so the operating point is false"
+  end
+end
+setplot $base
 
 * Ramp from an all-zero state and follow the outputs for 60 us after the end of the ramp
 * Start from the operating point at zero supply, not with uic, because under uic ngspice takes
 * the .nodeset values as the initial state. Take the time step from the length, so that the 1 ms
 * ramp runs in 1500 steps at most, each under 1 us.
-let coefficients = @vvdd[pwl]
-let ramp = coefficients[2]
 let stop = ramp + 60u
 let step = stop / 1500
-set ramp = "$&ramp"
 set stop = "$&stop"
 set step = "$&step"
 tran $step $stop 0 $step

@@ -186,7 +186,7 @@ set cells {xptat ptat_core xctat ctat_loop xsum summing_stage xmirror mirror}
 set outputs {out1 out2 out3 out4 out5 out6 out7 out8}
 set wanted [dict create \
     ptat_core {vdd vss pg pc nc ng rb} \
-    ctat_loop {vdd vss pg pc nc ng cp rc} \
+    ctat_loop {vdd vss pg pc nc ng cp e rc} \
     summing_stage {vdd vss pg pc cp sum} \
     mirror [concat {vss pc sum} $outputs]]
 foreach {instance cell} $cells {
@@ -241,6 +241,7 @@ place_cell xmirror mirror $right_x [expr {$ptat_y - $gap - [height_of xmirror $m
 # Pads of the nets that only carry labels, and of the outputs
 set rb_at [label_pad xptat rb]
 set rc_at [label_pad xctat rc]
+set e_at [label_pad xctat e]
 foreach output $outputs {
     set output_at($output) [label_pad xmirror $output]
 }
@@ -337,29 +338,41 @@ paint_rect m3 $corner_left $corner_low $corner_right [expr {$vdd_y + 0.19}]
 via3 [expr {$corner_left + 0.5}] $vdd_y
 via3 [expr {$corner_right - 0.5}] $vdd_y
 
-# Label ports, and the nets of RB and RC for benches that probe them
-# Put vdd on a corner of the sheet, and vss on its line in the widest gap between stubs,
-# both clear of vias
-port_label vdd m2 [expr {$left_width + 0.5}] [expr {$sheet_low - 0.04}] 1
-set ys [lsort -real $line_ys(vss)]
-set widest 0
-foreach low [lrange $ys 0 end-1] high [lrange $ys 1 end] {
-    if {$high - $low > $widest} {
-        set widest [expr {$high - $low}]
-        set vss_y [expr {($low + $high) / 2.0}]
+# Label a line of the channel in the widest gap between its stubs, clear of vias
+proc line_label {net index} {
+    set ys [lsort -real $::line_ys($net)]
+    set widest 0
+    foreach low [lrange $ys 0 end-1] high [lrange $ys 1 end] {
+        if {$high - $low > $widest} {
+            set widest [expr {$high - $low}]
+            set y [expr {($low + $high) / 2.0}]
+        }
     }
+    if {$widest < 1.0} {
+        error "bias_ref: the $net line has no gap between stubs for its label"
+    }
+    port_label $net m3 $::line_x($net) $y $index
 }
-if {$widest < 1.0} {
-    error "bias_ref: the vss line has no gap between stubs for its port label"
-}
-port_label vss m3 $line_x(vss) $vss_y 2
+
+# Label the ports
+# Put vdd on a corner of the sheet, clear of vias.
+port_label vdd m2 [expr {$left_width + 0.5}] [expr {$sheet_low - 0.04}] 1
+line_label vss 2
 set index 3
 foreach output $outputs {
     port_label $output m4 {*}$output_at($output) $index
     incr index
 }
+
+# Label the nets that the benches probe or set
+# Under a fault drawn in the layout alone, only labelled nets keep their names in the extracted
+# netlist, and a deck's nodeset on a net of no name stops ngspice.
 port_label rb m4 {*}$rb_at 0
 port_label rc m4 {*}$rc_at 0
+port_label e m4 {*}$e_at 0
+foreach net {pg cp pc nc sum ng} {
+    line_label $net 0
+}
 
 select top cell
 lassign [box values] x1 y1 x2 y2

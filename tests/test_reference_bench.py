@@ -13,7 +13,7 @@ OUTPUTS = 8
 # Settings of the stand-in: a running block of 200 nA outputs with no slope, drift or ripple
 RUNNING = dict(core_kohm=6000, rb_v=0.08, rc_v=0.65, pg_v=2.2, start_us=0, first_na=200, last_na=200,
                iout_na=200, slope_pct_per_v=0, knee_v=5, knee_pct_per_v=0, drift_per_c=0, ripple_pp_pct=0,
-               rout_gohm=100, false_from_c=1000, false_stays=0)
+               rout_gohm=100, false_from_c=1000, false_stays=0, rest_at_op=0)
 FIGURES = {"dc": "iout_na", "line": "sens_pct_per_v", "temp": "drift_pct", "startup": "t90_us",
            "mc": "pair_error_pct", "rout": "rout_gohm", "ripple": "pp_pct"}
 
@@ -61,9 +61,16 @@ def test_startup_just_past_the_row_reads_over_50_us(tmp_path):
     assert all(50.9 < value < 51.2 for value in found["t90_us"]), found
 
 
+def test_startup_of_a_block_that_rests_at_zero_is_timed_against_its_running_state(tmp_path):
+    found, log = run_fake(tmp_path, "startup", rest_at_op=1, start_us=21)
+    assert not ERROR.search(log), log
+    assert "Note: the operating point misses the running state" in log
+    assert found["t90_us"] == [pytest.approx(20.0, abs=0.05)] * OUTPUTS
+
+
 def void_line(net: str) -> float:
     """Read the least voltage of RB or RC that the start-up deck takes as running."""
-    found = re.search(rf"^if {net} lt (\S+)$", (BENCHES / "startup.spice").read_text(), re.M)
+    found = re.search(rf"^\s*if {net} lt (\S+)$", (BENCHES / "startup.spice").read_text(), re.M)
     assert found, f"the start-up deck has no void line for {net}"
     return float(found[1])
 

@@ -3,8 +3,9 @@
 .subckt bias_ref vdd vss out1 out2 out3 out4 out5 out6 out7 out8
 
 * Core current, and the voltages of RB, RC and the gate lines that the benches read
+* With rest_at_op at 1, RB rests at zero at an operating point and runs in a transient.
 rcore vdd vss {core_kohm * 1k}
-vrb rb vss {rb_v}
+brb rb vss v = {rb_v} * (time > 0 ? 1 : 1 - rest_at_op)
 * From false_from_c up, rc lies above the rail at an operating point, and in a transient too when
 * false_stays is 1
 brc rc vss v = {rc_v} * (1 + 20 * (temper >= false_from_c ? 1 : 0) * (time > 0 ? false_stays : 1))
