@@ -97,14 +97,15 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl $(SIZING)
 	@grep -q "^$*: wrote" build/log/$*.magic.log || { tail -20 build/log/$*.magic.log; exit 1; }
 
 # Sign-off, with its time and the count of its simulation runs (review finding R8)
-# Every run of a deck has a folder of its own with its command in run.log.cmd, and every run of a
-# bench command one with command.log.cmd.
+# Every run of a deck has a folder of its own under a spec folder with its command in run.log.cmd,
+# and every run of a bench command one with command.log.cmd. Each planted fault's own sign-off run
+# leaves a run.log.cmd of its own outside them, which is no ngspice run.
 SIGNOFF_RUNS = build/signoff/bias_ref
 
 signoff: views
 	@start=$$(date +%s); status=0; signoff run signoff/bias_ref.toml || status=$$?; \
-	decks=$$(find $(SIGNOFF_RUNS) -name run.log.cmd | wc -l); \
-	commands=$$(find $(SIGNOFF_RUNS) -name command.log.cmd | wc -l); \
+	decks=$$(find $(SIGNOFF_RUNS) -path '*/spec/*' -name run.log.cmd | wc -l); \
+	commands=$$(find $(SIGNOFF_RUNS) -path '*/spec/*' -name command.log.cmd | wc -l); \
 	echo "signoff: took $$(( $$(date +%s) - start )) s for $$decks ngspice runs of decks and $$commands runs of bench commands"; \
 	exit $$status
 

@@ -54,9 +54,11 @@ The benches of the whole reference are written the same way, and signoff runs th
 | rout | `rout_gohm` of every output | AC analysis at 10 Hz with 1 V on every meter |
 | ripple | `pp_pct` and `shift_pct` of every output | 200 mV peak to peak at 13.56 MHz on both rails for 30 us, the last 5 us as the window |
 
-ngspice drops the temperature coefficients of the body of res_xhigh_po, because the kit's model gives that resistance as an expression of the voltage across it, and keeps those of its two heads (review finding R2). The bench temp_rtc puts them back. `pacebias drift --bench` takes the extracted netlist, gives the body of every res_xhigh_po the length that scales its resistance by the documented factor at the corner's sheet resistance, as the design note of the sizing gives it under Stacks, resistors and tables, and runs the deck `benches/temp_rtc.spice` on it. That deck is written from the template of temp, and at every temperature it sets the parameter rtc_temp with `alterparam` and loads the block again with `reset`. Run it on any netlist of the block with, for example, `pacebias drift --corner ss_cold --netlist build/netlist/bias_ref.spice`.
-
 Every deck sets a nodeset from the prediction at tt, with pg, pc and cp at their distance below the rail, and voids a run whose RB or RC holds less than half its predicted voltage at tt or lies above the rail (review finding R4). The design note `doc/sizing.md` gives the convergence settings of each deck under Operating points in ngspice. The tests in `tests/test_reference_bench.py` run every deck on a stand-in of the block whose outputs, slopes, drift, start, resistance and ripple are set by parameters, and check each measure against the value set, just inside and just past each row's limit where it has one, with unequal values in both orders where a measure keeps the larger, and on a garbled or missing cell.
+
+The start-up deck takes its target from the operating point. Where that point misses the running state, as it can for a block whose zero state is a solution, it pulls 1 uA from pg for 10 us at a steady rail and takes the last point of a 60 us transient instead, and voids the run only when that point misses the running state too. Without the pull, the fault startup_removed voided 8 of its 40 runs at ss_cold and 2.6 V, where source stepping fails and ngspice's transient fallback leaves the supply at its value at time zero.
+
+ngspice drops the temperature coefficients of the body of res_xhigh_po, because the kit's model gives that resistance as an expression of the voltage across it, and keeps those of its two heads (review finding R2). The bench temp_rtc puts them back. `pacebias drift --bench` takes the extracted netlist, gives the body of every res_xhigh_po the length that scales its resistance by the documented factor at the corner's sheet resistance, as the design note of the sizing gives it under Stacks, resistors and tables, and runs the deck `benches/temp_rtc.spice` on it. That deck is written from the template of temp, and at every temperature it sets the parameter rtc_temp with `alterparam` and loads the block again with `reset`. Run it on any netlist of the block with, for example, `pacebias drift --corner ss_cold --netlist build/netlist/bias_ref.spice`.
 
 ## Layout
 
@@ -170,7 +172,7 @@ Two sheets of vdd keep pg off the substrate, which the extraction would otherwis
 | vss | metal3 | the vss line of the channel |
 | out1 to out8 | metal4 | pads over the mirror's output ports |
 
-The nets rb and rc carry plain labels on metal4 pads over the tops of their spine lines in ptat_core and ctat_loop, so that a bench can probe them on the extracted netlist of the whole reference.
+The nets rb, rc and e carry plain labels on metal4 pads over the tops of their spine lines in ptat_core and ctat_loop, and pg, cp, pc, nc, sum and ng carry plain labels on their lines in the channel, each in the widest gap between its stubs. A bench can then probe them or set their nodeset on the extracted netlist of the whole reference. Under a fault drawn in the layout alone, such as cascode_shorted, LVS no longer matches, only labelled nets keep their names, and a nodeset on a net without a name stops ngspice.
 
 `signoff run signoff/bias_ref.toml --only drc,lvs,pex` on the layout of commit fbe9b45 passed drc, lvs and pex for bias_ref. Its bounding box is 183.26 um by 91.50 um, 16,820 um2 against the 10,000 um2 of the stretch row area, and its wiring capacitance is 1147.8 fF. The cells alone take 13,199 um2. Most of the rest lies right of the mirror, because ptat_core is 97.06 um wide and the turned mirror 54.21 um, and in the channel, 7.8 um wide. For bias_ref alone drc took 7.9 s, lvs 3.1 s and pex 2.9 s, and `signoff extract signoff/bias_ref.toml bias_ref` took 3.5 s. The figures of the layout as it stands now are under Sign-off below.
 
