@@ -11,17 +11,20 @@ OUT = Path("build/junctions")
 REPORT = Path(__file__).resolve().with_suffix(".out")
 CORNER, VDD = "ss_cold", 3.8
 JUNCTION = re.compile(r" (ad|as|pd|ps)=\S+")
-OUTPUT = re.compile(r"^out\d+$")
+
+# Nets whose transistors lose their junctions in turn, the labelled nets of the top cell and the outputs
+NETS = {"rb": "rb", "rc": "rc", "e": "e", "pg": "pg", "cp": "cp", "pc": "pc", "nc": "nc", "sum": "sum", "ng": "ng",
+        "outputs": r"out\d+"}
 
 
-def without_junctions(text: str, only_outputs: bool) -> str:
-    """Drop the drain and source areas and perimeters of every transistor, or of those on an output."""
+def without_junctions(text: str, nets: str) -> str:
+    """Drop the drain and source areas and perimeters of every transistor with a terminal on the nets."""
+    pattern = re.compile(rf"^({nets})$")
     lines = []
     for line in text.splitlines():
         words = line.split()
         is_fet = line[:1] in "Xx" and len(words) > 5 and "fet" in words[5]
-        on_output = is_fet and any(OUTPUT.match(net) for net in words[1:5])
-        if is_fet and (on_output or not only_outputs):
+        if is_fet and any(pattern.match(net) for net in words[1:5]):
             line = JUNCTION.sub("", line)
         lines.append(line)
     return "\n".join(lines) + "\n"
@@ -34,7 +37,7 @@ def drift(name: str, netlist: Path) -> str:
                            "--netlist", str(netlist), "--out", str(OUT / name)], capture_output=True, text=True)
     if done.returncode != 0:
         sys.exit(f"junctions: {name} failed: {done.stderr.strip()}")
-    return f"{name:<34} {done.stdout.splitlines()[1]}"
+    return f"{name:<26} {done.stdout.splitlines()[1]}"
 
 
 def main():
@@ -43,12 +46,12 @@ def main():
             sys.exit(f"junctions: no {path}; run make signoff first")
     OUT.mkdir(parents=True, exist_ok=True)
     text = EXTRACTED.read_text()
-    stripped = {"extracted, no junctions": without_junctions(text, False),
-                "extracted, no junctions at outputs": without_junctions(text, True)}
+    stripped = {"no junctions": r"\S+"}
+    stripped.update({f"no junctions on {name}": nets for name, nets in NETS.items()})
     rows = [drift("extracted", EXTRACTED), drift("schematic", SCHEMATIC)]
-    for name, netlist_text in stripped.items():
-        path = OUT / (name.replace(", ", "_").replace(" ", "_") + ".spice")
-        path.write_text(netlist_text)
+    for name, nets in stripped.items():
+        path = OUT / (name.replace(" ", "_") + ".spice")
+        path.write_text(without_junctions(text, nets))
         rows.append(drift(name, path))
     commit = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], capture_output=True, text=True).stdout.strip()
     REPORT.write_text(f"# Written by doc/study/junctions.py at commit {commit}: pacebias drift at {CORNER} and "
