@@ -125,7 +125,7 @@ def run_lines(text: str, bench: str, names: list[str], supplies) -> dict:
             if body is None:
                 failures[(name, supply)] = "signoff printed no line for the run"
             elif not all(SIM_FIGURE.fullmatch(part) for part in body.split(", ")):
-                failures[(name, supply)] = body
+                failures[(name, supply)] = body.replace(f"{Path.cwd()}/", "")
     return failures
 
 
