@@ -14,7 +14,8 @@ The whole reference is sized, drawn and measured on its extracted netlist. `pace
 | sizing | `pacebias size`, checked at every locked corner, with both drifts within 13.88 % at every corner, trimmed to 200.00 nA at tt in ngspice on its schematic; see `doc/sizing.md` |
 | cascode_bias, ptat_core, ctat_loop, summing_stage, mirror, bias_ref | schematics written by the tool, netlisted by xschem, drawn from the sizing, clean in DRC, LVS and extraction; see `doc/cells.md` |
 | ptat_core | measured by the benches core, core_ramp and core_release at every corner; see `doc/ptat_core.md` |
-| bias_ref | every row of the specification measured on the extracted netlist at every locked corner, all met apart from tempco_rtc and icore_rtc, whose bench is not written yet, and the stretch rows ripple and area; see `doc/cells.md` |
+| bias_ref | every row of the specification measured on the extracted netlist at every locked corner and met, apart from the stretch rows ripple and area, and each of the three planted faults caught by the row that it aims at; see `doc/cells.md` |
+| crossings | the benches dc, temp and temp_rtc at the crossings of process, temperature and resistor corner outside CI, with the row tempco_rtc missed at sf with the high resistors; see `doc/crossings.md` |
 
 ## Setting up and running
 
@@ -47,7 +48,7 @@ The command line is `pacebias`. It builds and queries the gm/ID tables, sizes th
 
 To change a bench, edit its template in `pacebias/templates/` and run `make schematics`. The placeholders in `<<` and `>>` take the cell's instance, the sizes of the replicas and the predicted node voltages from the sizing. Each testbench `xschem/NAME_tb.sch` also holds the kit's corner and the parameters `vdd` and `ramp_us`, so that you can simulate it in xschem at tt, while signoff runs the plain deck `benches/NAME.spice`.
 
-`make tables` builds the eighteen tables that sizing reads, `make size` the sizing, `make schematics` writes the schematics and benches into `build/`, `make check-views` compares them with the committed ones, `make netlist` netlists the schematics with xschem, `make layout` draws the cells, `make tables-all` builds all thirty tables, `make bench-tables` times the build, and `make figures` draws the figures of `doc/tables.md`.
+`make tables` builds the eighteen tables that sizing reads, `make size` the sizing, `make schematics` writes the schematics and benches into `build/`, `make check-views` compares them with the committed ones, `make netlist` netlists the schematics with xschem, `make layout` draws the cells, `make tables-all` builds all thirty tables, `make bench-tables` times the build, `make figures` draws the figures of `doc/tables.md`, and `make crossings` runs the crossings of `doc/crossings.md`, outside `make check`.
 
 The sizes file holds every device's width, length, parallel units and series stack, and every resistor's width, segment length, segment count and dummies. The reader refuses a missing key, an unknown key, a garbled file and any value outside the project's device limits, such as a drawn length over 20 um, and names the file and the key. The specification file states the output current, the number of outputs, the supply and temperature ranges, the kit, the core-current budget at tt and the corners by name, and the sizing reads the rest from the limits file.
 
@@ -71,6 +72,6 @@ The project needs the `signoff` command, which runs the kit's DRC, Netgen LVS, e
 
     signoff run signoff/bias_ref.toml
 
-Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item in `signoff/pending`, and each of those rows says why it is still open. While rows stay in `signoff/pending`, a run ends at best in SIGNOFF OPEN.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item in `signoff/pending`, and each of those rows says why it is still open. The rows whose key starts with `pacebias:` are the project's own open items, which signoff does not judge, such as a figure missed at a crossing outside CI, and no release is cut while the list holds any row.
 
-The benches dc, line, temp, startup, mc, rout and ripple are the decks of the whole reference, which `doc/cells.md` describes. The bench predict is the command `pacebias predict --bench`, which compares the sizing's prediction with ngspice on the extracted netlist at each corner, and the bench ctat_loop is `pacebias loop --bench`, which breaks the CTAT loop at the follower's gate in a copy of the extracted netlist and prints the phase margin for the project's row ctat_pm. The bench temp_rtc is `pacebias drift --bench`, which gives every res_xhigh_po of the extracted netlist the temperature coefficients that the kit documents and ngspice drops, and runs the deck `benches/temp_rtc.spice` on it for the rows tempco_rtc and icore_rtc. `make signoff` ends with a line that gives the time of the run and its count of ngspice runs of decks and of bench commands. To see what a bench prints while you work, use `signoff sim`, for example `signoff sim signoff/bias_ref.toml core` for the PTAT core at every corner on the extracted netlist. The benches core_ramp and core_release time the core's start-up after a supply ramp and after the release of its held zero state, and `core_op` with `--schematic` gives the headroom and the currents of the start-up.
+The benches dc, line, temp, startup, mc, rout and ripple are the decks of the whole reference, which `doc/cells.md` describes. The bench predict is the command `pacebias predict --bench`, which compares the sizing's prediction with ngspice on the extracted netlist at each corner, and the bench ctat_loop is `pacebias loop --bench`, which breaks the CTAT loop at the follower's gate in a copy of the extracted netlist and prints the phase margin for the project's row ctat_pm. The bench temp_rtc is `pacebias drift --bench`, which gives every res_xhigh_po of the extracted netlist the temperature coefficients that the kit documents and ngspice drops, and runs the deck `benches/temp_rtc.spice` on it for the rows tempco_rtc and icore_rtc. The faults check of signoff plants each patch of `tests/faults/` in a copy of the project, rebuilds what it touches, and runs the row that it aims at. resistor_halved writes RB at half its length into the sizing and must fail iout, startup_removed takes the injector MNI out of the schematics and the layout and must fail startup, and cascode_shorted straps the cascode of output 4 in the mirror's layout alone and must fail rout. `make signoff` ends with a line that gives the time of the run and its count of ngspice runs of decks and of bench commands. To see what a bench prints while you work, use `signoff sim`, for example `signoff sim signoff/bias_ref.toml core` for the PTAT core at every corner on the extracted netlist. The benches core_ramp and core_release time the core's start-up after a supply ramp and after the release of its held zero state, and `core_op` with `--schematic` gives the headroom and the currents of the start-up.

@@ -180,7 +180,7 @@ Summing the coupling capacitors of the extracted netlists of that run gives 2.04
 
 ## Sign-off
 
-`make signoff` at commit 48bfb25 on eight cores ran `signoff run signoff/bias_ref.toml` in 403 s with 170 ngspice runs of decks and 15 runs of bench commands, and ended in SIGNOFF OPEN. The clean-clone run of `.ci/run` at commit 43cbf4e, held to two cores, took 2288 s in all and 1111 s of it for sign-off, and gave the same figures. Every cell passed drc, lvs against xschem's netlist, and pex.
+`make signoff` at commit 8ffeb4f on eight cores, which other jobs shared, ran `signoff run signoff/bias_ref.toml` in 924 s with 208 ngspice runs of decks and 25 runs of bench commands, and ended in SIGNOFF PASS. Of the deck runs, 52 belong to the planted faults, and the faults check took 527 s of the run. Every cell passed drc, lvs against xschem's netlist, and pex.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
@@ -191,7 +191,7 @@ Summing the coupling capacitors of the extracted netlists of that run gives 2.04
 | mirror | 3339.8 um2 | 286.3 fF |
 | bias_ref | 17183 um2 | 1297.4 fF |
 
-Every row of the specification was measured on the extracted netlist of bias_ref at every locked corner, apart from tempco_rtc and icore_rtc, whose bench temp_rtc is not written yet.
+Every row of the specification was measured on the extracted netlist of bias_ref at every locked corner. The rows that the run at commit 48bfb25 measured read the same to the printed digit.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -199,11 +199,13 @@ Every row of the specification was measured on the extracted netlist of bias_ref
 | icore | at most 1000 nA | 713.5 nA | ff_hot, 3.8 V |
 | line | -3 to 3 %/V | 0.613 %/V | ff_hot_res_high |
 | tempco | -15 to 15 % | -12.95 % | ss_cold_res_low, 2.6 V |
-| startup | 0 to 50 us | 10.18 us | ff_hot_res_high, 1 us ramp, 2.6 V |
+| startup | 0 to 50 us | 10.18 us, the greatest | ff_hot_res_high, 1 us ramp, 2.6 V |
 | mismatch | -5 to 5 %, 3 sigma about the mean | -2.93 % and +2.81 % | tt, 40 samples |
 | predict | -10 to 10 % | -1.52 % | ff_hot_res_high |
 | rout | at least 10 Gohm | 16.2 Gohm | ss_cold_res_low, 2.6 V |
 | ctat_pm | at least 45 degrees | 58.9 degrees | ss_cold, 3.8 V |
+| tempco_rtc | -15 to 15 % | +14.84 % | ss_cold, 3.8 V |
+| icore_rtc | at most 1000 nA | 896.3 nA | ff_hot, 3.8 V |
 | iout_spread (stretch) | 140 to 260 nA | 253.6 nA | ss_cold_res_low, 3.8 V |
 | ripple (stretch) | at most 5 % | 141.8 %, missed | ss_cold, 3.8 V |
 | ripple_shift (stretch) | -2 to 2 % | -0.91 % | ss_cold, 3.8 V |
@@ -211,4 +213,12 @@ Every row of the specification was measured on the extracted netlist of bias_ref
 
 The tool predicted a 3 sigma pair error of 2.23 % from the kit's AVT, against 2.87 % in the 40 samples, the mean of the two bounds above. The ripple that the bench reads is mostly the current of the capacitance on each output, moved by the carrier on the rail through the load, and the distribution mirror has no filter on its gate line yet (review finding R12).
 
-The faults check passed both planted faults, resistor_halved on the row iout and startup_removed on the row core_release of the PTAT core.
+The faults check caught each of the three planted faults with the row that it aims at.
+
+| Fault | Patch | Row | Faulted figure |
+|---|---|---|---|
+| resistor_halved | RB at half its trimmed length in the sizing | iout | 249.35 to 250.00 nA at tt, against 190 to 210 nA |
+| startup_removed | MNI out of the topology and of the layout of ptat_core | startup | 60 us at 36 of the 40 runs, against 50 us |
+| cascode_shorted | the drain of MOC4 strapped to its source in the mirror's layout | rout | out4 at 1.40 to 2.96 Gohm at all 10 runs, against 10 Gohm |
+
+Without its injector the block starts anyway on the 1 ms ramp at ff_hot and ff_hot_res_high, at both supplies, and stays at zero on every other ramp. At ss_cold and ss_cold_res_low at 2.6 V its operating point fell to zero, and the deck found the target by its pull on pg. The shorted cascode leaves the seven other outputs within 0.1 % of their clean resistance. Its figure is lowest at ss_cold_res_low and 2.6 V, as the clean block's is. The faulted copies ran 2, 40 and 10 ngspice runs. resistor_halved also sizes the block again, because its patch changes the sizing.

@@ -121,7 +121,7 @@ No point of these sweeps missed the running state, so none needed the bench's po
 
 ## What the crossings show
 
-The crossing of sf with the high resistors misses the row tempco_rtc, by 0.01 points at 2.6 V and 0.04 points at 3.8 V. sf makes the nfet fast and the pfet slow, and its outputs drift 0.2 points more at 125 C than those of ss_cold, the worst locked corner with +14.84 % at 3.8 V. The locked corners leave the row 0.16 points of margin, and the sizing predicts +13.68 % at ss_cold and 3.8 V on the schematic. The difference lies in the junctions of the extracted transistors, which the schematic's netlist and the tool's tables leave out. At 125 C their leakage adds to IC and IP. `doc/study/junctions.py` (output in `doc/study/junctions.out`) takes the drain and source areas out of the extracted netlist net by net and runs `pacebias drift` at ss_cold and 3.8 V. Without any junction the extracted block gives +13.68 %, as the schematic does. The follower MNF, whose 16 sources sit on rc, is worth 0.83 points, and the devices on rb 0.29 points. The miss stays open in `signoff/pending`, and the crossing is not a corner of the sign-off. Smaller source areas of MNF, or a sizing that counts the leakage of the follower's sources, would give the margin back.
+The crossing of sf with the high resistors misses the row tempco_rtc, by 0.01 points at 2.6 V and 0.04 points at 3.8 V. sf makes the nfet fast and the pfet slow, and its outputs drift 0.2 points more at 125 C than those of ss_cold, the worst locked corner with +14.84 % at 3.8 V. The locked corners leave the row 0.16 points of margin, and the sizing predicts +13.68 % at ss_cold and 3.8 V on the schematic. The difference lies in the junctions of the extracted transistors, which the schematic's netlist and the tool's tables leave out. At 125 C their leakage adds to IC and IP. `doc/study/junctions.py` (output in `doc/study/junctions.out`) takes the drain and source areas out of the extracted netlist net by net and runs `pacebias drift` at ss_cold and 3.8 V. Without any junction the extracted block gives +13.68 %, as the schematic does. The follower MNF, whose 16 sources sit on rc, is worth 0.83 points, and the devices on rb 0.29 points. The miss stays open in `signoff/pending` under pacebias:crossings, and the crossing is not a corner of the sign-off. Smaller source areas of MNF, or a sizing that counts the leakage of the follower's sources, would give the margin back.
 
 At fs_cold_res_low and 3.8 V the run of temp_rtc failed. At 20 C the first solution of the operating point overflowed in the voltage coefficient of a res_xhigh_po body, where ngspice printed "Error: -2.94825e+156, 2 out of range for ^" before its true gmin stepping found the point. The command takes any error that ngspice prints as a failed run, as signoff does for a deck, so that crossing has no figure. The deck printed +9.90 % at worst before the command refused it, in line with the other low-resistor crossings. Two other convergence settings were tried on the deck of this run outside the study. With 100 gmin steps, and with source stepping alone, one point settled in a false state whose outputs lay 47 % low, while RB and RC held more than half their predicted voltages, so that the deck's check took it as running. Neither setting therefore replaces the default.
 
