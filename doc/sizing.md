@@ -179,6 +179,20 @@ The common window runs from 0.248 to 0.285, and the share is 0.266. The worst dr
 
 Each drift is the lowest and highest over both supplies and every temperature, at the chosen share. The corners with the high resistors close the window from above, and every corner closes it from below near 0.247, where the kit's drift at 125 C reaches -15 %. The kit's drift at 125 C now spreads over the corners by 0.13 points at one share, against 1.4 points with the VGS/R loop, because VEB moves with process only through the emitter current.
 
+### On the extracted block
+
+The benches temp and temp_rtc measure both drifts on the extracted netlist of bias_ref, the second with the documented coefficients applied to every res_xhigh_po (the guide to the cells describes both). `make signoff` at commit 8ffeb4f gave, over both supplies:
+
+| Corner | Kit's resistor | Documented coefficients |
+|---|---|---|
+| tt | -12.74 % to +7.45 % | -9.27 % to +12.37 % |
+| ss_cold | -12.54 % to +7.31 % | -10.22 % to +14.84 % |
+| ff_hot | -12.93 % to +7.59 % | -8.30 % to +10.00 % |
+| ss_cold_res_low | -12.95 % to +7.56 % | -8.37 % to +10.00 % |
+| ff_hot_res_high | -12.53 % to +7.36 % | -10.13 % to +14.83 % |
+
+Both rows are met, tempco_rtc with 0.16 points to spare. At 125 C every drift lies about 1.1 points higher than on the schematic, whose documented drift at ss_cold and 3.8 V is +13.68 %. `doc/study/junctions.py` (output in `doc/study/junctions.out`) traces the difference to the junctions of the extracted transistors, whose drain and source areas the schematic's netlist and the tables leave out. At 125 C they leak, and the sources of the follower MNF on rc add 0.83 points and the devices on rb 0.29 points. The sizing does not count this leakage, so its window of the share lies slightly higher than that of the drawn block, and the crossing of sf with the high resistors misses tempco_rtc by 0.04 points (the guide to the crossings).
+
 ### The PNP's saturation current
 
 The kit's PNP model is the same at every process corner, so signoff does not see its process spread. VEB depends on IE/IS alone, so the tool stands an emitter current halved or doubled for a saturation current twice or half the model's. With both, the window moves by about 0.02 in share each way, and the worst drift over the three saturation currents at the chosen share is 14.88 %. This is the untrimmed risk in silicon that a trim of RC would remove, and the datasheet names it. The test `test_share_chooser_takes_the_least_worst_drift_over_the_saturation_currents` holds the chooser to that rule with the variant curves in both orders.
@@ -298,6 +312,8 @@ After the trim the predicted output at tt is 199.65 nA, and ngspice gives 200.00
 | The tool's drift with the kit's resistor, against ngspice on the netlist at tt and 2.6 V, at every 15 C | `test_kit_drift_matches_ngspice_at_tt` | within 0.1 points, -13.82 % against -13.80 % at 125 C |
 | The tool's drift with the documented coefficients at 125 C, against ngspice on the netlist with every segment of RB and RC rewritten to its documented length | `test_documented_drift_matches_ngspice_at_125_c` | +11.23 % against +11.29 % |
 | One resistor at 125 C against R(25) (1 + tc1 100 + tc2 100^2), and against ngspice applying tc1 and tc2 to a plain resistor | `test_documented_drift_of_one_resistor_at_125_c` | equal |
+| A segment of 19.67 um at ff_hot as the bench temp_rtc rewrites it, at 125 C in ngspice, against R(25) (1 + tc1 100 + tc2 100^2) | `test_rewritten_resistance_at_125_c_matches_the_hand_value` | 97907.8 ohm against 97901.6 ohm, the heads keeping their own coefficients |
+| The drift of the bench temp_rtc on a stand-in whose outputs follow one segment, at tt, against R(27) / R(T) - 1 | `test_drift_of_the_stand_in_matches_the_hand_value` | -15.07 % and +27.56 % against -15.09 % and +27.57 % |
 | DC loop gain of the CTAT loop at tt and 2.6 V against the hand value from the tables | `test_dc_loop_gain_at_tt_matches_the_hand_value` | 7819 against 8059 |
 
 ## Operating points in ngspice
@@ -310,4 +326,4 @@ The commands of the tool check every node of an operating point against the rail
 
 ## Open items
 
-The rows tempco_rtc and icore_rtc wait for the bench temp_rtc, which applies the documented coefficients of res_xhigh_po to the extracted netlist. The schematics, netlists, layouts and sign-off of the cells are described in `doc/cells.md`.
+The sizing does not count the leakage of the transistors' junctions at 125 C, which costs the drawn block about 1.1 points of drift and the crossing of sf with the high resistors the row tempco_rtc. The schematics, netlists, layouts and sign-off of the cells are described in `doc/cells.md`.
