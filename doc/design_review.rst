@@ -1,7 +1,7 @@
 Review findings
 ===============
 
-This table follows the findings R1 to R9 of the design review of the bias reference, R10 to R13 of the review of the PTAT core after it landed, the cases of the second review of the plan that held, R14, found while the gm/ID tables were built, R15 and R16, found while the core was sized, and R17 to R19 of the review of the CTAT change, through the project. A finding stays open until the issue that covers it has landed and the named test or run passes. Each row says what fails without the fix, how serious that is, what the plan does about it, and what shows that it works.
+This table follows the findings R1 to R9 of the design review of the bias reference, R10 to R13 of the review of the PTAT core after it landed, the cases of the second review of the plan that held, R14, found while the gm/ID tables were built, R15 and R16, found while the core was sized, R17 to R19 of the review of the CTAT change, and X1, found at the corner crossings, through the project. A finding stays open until the issue that covers it has landed and the named test or run passes. Each row says what fails without the fix, how serious that is, what the plan does about it, and what shows that it works.
 
 .. list-table::
    :header-rows: 1
@@ -22,21 +22,21 @@ This table follows the findings R1 to R9 of the design review of the bias refere
    * - R2
      - ngspice applies no temperature coefficient to res_xhigh_po, so a share of IP near one half looks flat while the same block drifts by about -17 % and +31 % in silicon.
      - serious
-     - The row tempco_rtc holds the drift with the documented coefficients, and the tool treats both drifts as constraints at every corner. The sizing found no common window for the first VGS/R loop (finding R15). With the CTAT branch on the kit's PNP and the sized mirror, make size at commit 48bfb25 finds the window 0.208 to 0.246 and takes the share 0.227 with a worst drift of 13.88 %. The row tempco on the extracted block is met with -12.95 % at worst.
-     - test_documented_drift_of_one_resistor_at_125_c, which holds the tool's resistance at 125 C to R(25) * (1 + tc1 * 100 + tc2 * 100^2) and to ngspice; test_documented_drift_matches_ngspice_at_125_c; the share chooser's tests; rows tempco and tempco_rtc; the test of the temp_rtc command (not written yet).
+     - The row tempco_rtc holds the drift with the documented coefficients, and the tool treats both drifts as constraints at every corner. The sizing found no common window for the first VGS/R loop (finding R15). With the CTAT branch on the kit's PNP and the sized mirror, make size at commit 48bfb25 finds the window 0.208 to 0.246 and takes the share 0.227 with a worst drift of 13.88 %. The bench temp_rtc, the command pacebias drift, gives every res_xhigh_po of the extracted block the documented coefficients at each temperature. Both rows are met at every locked corner, and the crossing of sf with the high resistors misses tempco_rtc (finding X1).
+     - test_documented_drift_of_one_resistor_at_125_c, which holds the tool's resistance at 125 C to R(25) * (1 + tc1 * 100 + tc2 * 100^2) and to ngspice; test_documented_drift_matches_ngspice_at_125_c; the share chooser's tests; test_rewritten_resistance_at_125_c_matches_the_hand_value, which holds a segment that the bench rewrites to the same hand value within 0.01 %; rows tempco and tempco_rtc, met in make signoff at commit 8ffeb4f with -12.95 % and +14.84 % at worst.
      - open
    * - R3
      - A shorted output cascode moves line and mismatch by too little for either row to fail.
      - serious
      - The row rout holds an output resistance of at least 10 Gohm, and the fault cascode_shorted aims at it. The cascodes of the mirror take their gate from pc, because on nc a cascode held 2.5 V at 3.8 V and its impact ionisation current held the output at 5.5 Gohm. They are 8 units of 4 um by 2 um, because 4 units of 1 um gave 4.6 Gohm on the extracted block at ss_cold_res_low and 2.6 V, where the sinks carry 253 nA with their drains near saturation.
-     - The row rout, met on the extracted bias_ref in make signoff at commit 48bfb25 with 16.2 Gohm at worst, at ss_cold_res_low and 2.6 V; the tool's prediction there, 20.7 Gohm; the fault cascode_shorted (not written yet).
-     - open
+     - The row rout, met on the extracted bias_ref in make signoff at commit 48bfb25 with 16.2 Gohm at worst, at ss_cold_res_low and 2.6 V; the tool's prediction there, 20.7 Gohm; the fault cascode_shorted, which straps MOC4 in the mirror's layout and is caught by the row rout with out4 at 1.40 to 2.96 Gohm in make signoff at commit 8ffeb4f. The top cell labels every net that a deck sets, because the first run of the fault stopped on the nodeset of nets that had lost their names.
+     - closed
    * - R4
      - With the PTAT injection removed, the CTAT loop still starts, so a DC point at the CTAT share alone can become the reference and a start-up measurement passes a stuck block.
      - serious
      - The start-up bench anchors its DC point with nodesets from the tool's prediction, voids a run in which RB or RC holds less than half its predicted voltage at tt or lies above the rail, and prints the whole 60 us after the ramp as t90 when an output never stays above 90 %. The nets rb and rc are labelled in the top cell. The ramp benches start from the operating point at zero supply, because under uic ngspice takes the nodesets as the initial state. The CTAT branch of the core has no zero state of its own, so the core without MNI stays at zero.
-     - test_startup_of_a_stuck_block_reads_the_whole_transient and test_startup_reads_the_crossing on a stand-in of the block; test_startup_voids_a_resistor_under_half_its_prediction and its case just over half; the fault startup_removed, caught by the row core_release of the PTAT core until the issue of the planted faults moves it to the row startup; the row startup, met at every corner, ramp and supply with 10.18 us at worst (ff_hot_res_high, 1 us ramp, 2.6 V).
-     - open
+     - test_startup_of_a_stuck_block_reads_the_whole_transient and test_startup_reads_the_crossing on a stand-in of the block; test_startup_voids_a_resistor_under_half_its_prediction and its case just over half; the fault startup_removed, caught by the row startup with 60 us at 36 of 40 runs in make signoff at commit 8ffeb4f; test_startup_of_a_block_that_rests_at_zero_is_timed_against_its_running_state, for the pull on pg that finds the target where the operating point falls to zero, as it did for the faulted block at ss_cold and 2.6 V; the row startup, met at every corner, ramp and supply with 10.18 us at worst (ff_hot_res_high, 1 us ramp, 2.6 V).
+     - closed
    * - R5
      - With MD at 100 nA and wide sinks, the gate line of the distribution mirror charges in 82 us, which fails the start-up row.
      - serious
@@ -71,8 +71,8 @@ This table follows the findings R1 to R9 of the design review of the bias refere
      - At ff, 125 C and 3.8 V the row icore passes on the resistor values of 27 C, while the documented coefficients lower every res_xhigh_po by about 20 % and raise the core current above 1 uA in silicon. A run of the PTAT core alone at ff_hot with RB shortened to its documented value at 125 C raised the core current from 472 nA to 595 nA, so the case holds for the plan.
      - serious
      - The bench temp_rtc also prints the core current from its rewritten netlist, the project's row icore_rtc holds it under 1000 nA at ff_hot and 3.8 V, and the tool's budget of the core current applies the same coefficients.
-     - The row icore_rtc in the project's configuration, pending until the bench temp_rtc exists.
-     - open
+     - The row icore_rtc in the project's configuration, met in make signoff at commit 8ffeb4f with 896.3 nA at ff_hot and 3.8 V, where the row icore reads 713.5 nA.
+     - closed
    * - R10
      - The start-up capacitor of the PTAT core couples su to vdd only while the rail rises. With pg held at vdd and ng at vss until 1 us at a steady rail and then released, IP stays near 2 pA for 100 us at every corner, with the injection device in place or taken out.
      - serious
@@ -101,8 +101,8 @@ This table follows the findings R1 to R9 of the design review of the bias refere
      - The kit labels its sf section slow N and fast P, but for the 5 V devices its parameters give a fast nfet and a slow pfet, and fs the reverse. A crossed corner chosen by its label tests the opposite crossing.
      - moderate
      - The tables keep the kit's section names, and the guide to the tables says what each section does. The crossings of the bias reference are chosen by the measured direction of each device, not by the label.
-     - test_kit_sf_section_gives_fast_nfet_and_slow_pfet, which finds VTH at sf 0.051 V below tt for the nfet and 0.081 V above for the pfet; the crossings run (not run yet).
-     - open
+     - test_kit_sf_section_gives_fast_nfet_and_slow_pfet, which finds VTH at sf 0.051 V below tt for the nfet and 0.081 V above for the pfet; make crossings at commit 331a3fe, which runs both sf and fs at each end of the temperature range with both resistor corners, so that the label does not choose the crossing.
+     - closed
    * - R15
      - The CTAT loop held VGS5 across RC, so IC rose faster than 1/R when the documented coefficients lowered RC, and VGS5 moved with process. At 125 C with the high resistor corner the documented output was about 1.34 times the kit's, which left less room than the 1.4 points by which the kit's drift differed between ss and ff. No share of IP kept both drifts within 15 % at ss_cold and ff_hot_res_high.
      - serious
@@ -112,15 +112,15 @@ This table follows the findings R1 to R9 of the design review of the bias refere
    * - R16
      - The kit's res_xhigh_po turns into a negative resistance some hundreds of volts across a segment, and ngspice's fallbacks after a failed first solve can settle there. In separate operating points of the core at every 15 C, every locked corner and both supply ends, 5 of 130 settled with nodes inside RB or RC at hundreds or thousands of volts and the output at several microamperes, with no error, and 3 of 130 with the CTAT branch on the PNP. A temperature sweep in one run showed the same at tt, 2.6 V and -25 C as an output 18 times too high.
      - serious
-     - The tool's benches refuse an operating point with any node outside the rails and repeat it with the next of four convergence settings, and fail when none settles inside. The loop bench and the start-up tests of the core keep the same guard. The decks of the whole reference, which signoff runs, need it too, for example by checking the currents of RB and RC against the prediction.
-     - test_operating_point_outside_the_rails_is_refused; the tests of the drift and the prediction against ngspice, which name the setting that each point used; doc/study/operating_points.py with its output; the benches of the whole reference (not built yet).
+     - The tool's benches refuse an operating point with any node outside the rails and repeat it with the next of four convergence settings, and fail when none settles inside. The loop bench and the start-up tests of the core keep the same guard. The decks of the whole reference, which signoff runs, void a run whose RB or RC holds less than half its predicted voltage or lies above the rail. That check is weaker than the rail guard. On the deck of temp_rtc at the crossing fs_cold_res_low and 3.8 V, a trial with 100 gmin steps settled at one temperature in a false state whose outputs lay 47 % low while RB and RC held over half their predicted voltages, and the check took it as running. The decks keep the default settings, under which no such point was seen.
+     - test_operating_point_outside_the_rails_is_refused; the tests of the drift and the prediction against ngspice, which name the setting that each point used; doc/study/operating_points.py with its output; the bench tests of the whole reference, which void a stand-in just under half its predicted voltage on RB or RC.
      - open
    * - R17
      - A core budget of 700 nA at tt with most of it derived from IP passes a design that draws 1034 to 1183 nA at ff_hot with the documented coefficients, because IP grows about 1.9 times from tt to ff_hot there.
      - serious
      - The tool holds the core current to 1000 nA at 3.8 V at every corner with both resistor models, keeps 700 nA at tt as a tighter design target, and prints the corner that binds. The emitter copy of IP/2 and the amplifier biased at IP/2 keep the IP-derived part small.
-     - make size: ff_hot with the documented coefficients binds at 806.6 nA, tt is 523.6 nA; test_sizing_holds_the_core_current_at_every_corner; test_binding_core_current_in_both_orders; rows icore and icore_rtc (not run yet).
-     - open
+     - make size: ff_hot with the documented coefficients binds at 806.6 nA, tt is 523.6 nA; test_sizing_holds_the_core_current_at_every_corner; test_binding_core_current_in_both_orders; rows icore and icore_rtc, met in make signoff at commit 8ffeb4f with 713.5 nA and 896.3 nA at ff_hot and 3.8 V.
+     - closed
    * - R18
      - The kit's PNP model is the same at every process corner, so signoff cannot see its saturation current spread. A saturation current twice or half the model's moves the share window by about 0.023 and, with an ideal amplifier, leaves no share within 15 %.
      - serious
@@ -133,3 +133,9 @@ This table follows the findings R1 to R9 of the design review of the bias refere
      - CI builds the eighteen tables of tt, ss and ff at -40, 27 and 125 C for both devices.
      - make tables in make check, and make size, which reads all eighteen.
      - closed
+   * - X1
+     - The crossing of sf with the high resistors drifts +15.04 % at 125 C and 3.8 V with the documented coefficients, past the 15 % of tempco_rtc, while ss_cold, the worst locked corner, reads +14.84 %. Every drift of the extracted block lies about 1.1 points higher at 125 C than on the schematic, because the junctions of the extracted transistors leak there, and the sizing does not count them. The sources of the follower MNF on rc are worth 0.83 points and the devices on rb 0.29 points.
+     - moderate
+     - None yet. The crossing stays open under pacebias:crossings and is no corner of the sign-off. Smaller source areas of MNF, or a sizing that counts the leakage of the follower's sources, would give the margin back.
+     - make crossings at commit 331a3fe, in the guide to the crossings; doc/study/junctions.py with its output, which takes the junctions out of the extracted netlist net by net.
+     - open
