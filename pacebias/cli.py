@@ -76,13 +76,7 @@ def _parser() -> argparse.ArgumentParser:
         "phase margin, the unity-gain frequency and the DC loop gain at a corner and supply. With --bench, "
         "run as the bench ctat_loop under signoff, on $SIGNOFF_NETLIST at SIGNOFF_CORNER and SIGNOFF_VDD.",
     )
-    command.add_argument("--corner", help="corner of the limits file, by name")
-    command.add_argument("--bench", action="store_true", help="run as the bench ctat_loop under signoff")
-    command.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
-    command.add_argument("--netlist", default="build/netlist/bias_core.spice", help="netlist of the core")
-    command.add_argument("--cell", default=sizing.CORE_CELL, help="subcircuit that the netlist holds")
-    command.add_argument("--sizing", default="build/sizing/bias_ref.json", help="sizing file")
-    command.add_argument("--out", default="build/loop", help="run folder")
+    _bench_arguments(command, "ctat_loop", "build/netlist/bias_core.spice", sizing.CORE_CELL, "build/loop")
     command.add_argument("--tables", default="build/tables", help="folder of the tables")
     command.set_defaults(command=_loop)
 
@@ -94,15 +88,9 @@ def _parser() -> argparse.ArgumentParser:
         "27 C and the core current at 125 C. With --bench, run as the bench temp_rtc under signoff, on "
         "$SIGNOFF_NETLIST at SIGNOFF_CORNER and SIGNOFF_VDD.",
     )
-    command.add_argument("--corner", help="corner of the limits file, by name")
-    command.add_argument("--bench", action="store_true", help="run as the bench temp_rtc under signoff")
-    command.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
-    command.add_argument("--netlist", default="build/netlist/bias_ref.spice", help="netlist of the block")
-    command.add_argument("--cell", default="bias_ref", help="subcircuit that the netlist holds")
+    _bench_arguments(command, "temp_rtc", "build/netlist/bias_ref.spice", "bias_ref", "build/drift")
     command.add_argument("--deck", default=str(drift.DECK), help="temperature deck to complete")
     command.add_argument("--limits", help="file whose corners to read (default: the sizing's limits file)")
-    command.add_argument("--sizing", default="build/sizing/bias_ref.json", help="sizing file")
-    command.add_argument("--out", default="build/drift", help="run folder")
     command.set_defaults(command=_drift)
 
     # Add schematics command
@@ -160,6 +148,17 @@ def _parser() -> argparse.ArgumentParser:
     command.set_defaults(command=_lookup)
 
     return parser
+
+
+def _bench_arguments(command, bench: str, netlist: str, cell: str, out: str):
+    """Add the options of a command that also runs as a bench under signoff."""
+    command.add_argument("--corner", help="corner of the limits file, by name")
+    command.add_argument("--bench", action="store_true", help=f"run as the bench {bench} under signoff")
+    command.add_argument("--vdd", type=float, help="supply in V (default: the corner's)")
+    command.add_argument("--netlist", default=netlist, help="netlist of the block")
+    command.add_argument("--cell", default=cell, help="subcircuit that the netlist holds")
+    command.add_argument("--sizing", default="build/sizing/bias_ref.json", help="sizing file")
+    command.add_argument("--out", default=out, help="run folder")
 
 
 def _sizes(arguments) -> str:

@@ -1,7 +1,6 @@
 """Documented resistor drift, and the bench temp_rtc"""
 
 import math
-import os
 import re
 import subprocess
 from pathlib import Path
@@ -163,30 +162,15 @@ def report(found: dict, corner: str, vdd: float) -> str:
     return "\n".join(lines)
 
 
-def _environment(name) -> str:
-    value = os.environ.get(name)
-    if not value:
-        raise DriftError(f"{name} is not set; the bench temp_rtc runs under signoff")
-    return value
-
-
 def bench(sizing_path, cell, deck=DECK, limits=None) -> str:
     """Run as the bench temp_rtc under signoff and print the drift of every output."""
-    corner_name = _environment("SIGNOFF_CORNER")
-    text = _environment("SIGNOFF_VDD")
-    try:
-        vdd = float(text)
-    except ValueError:
-        raise DriftError(f"SIGNOFF_VDD = {text} is not a number") from None
-    header, netlist = Path(_environment("SIGNOFF_HEADER")), Path(_environment("SIGNOFF_NETLIST"))
-    work = Path(_environment("SIGNOFF_DIR"))
+    vdd = predict.number("SIGNOFF_VDD", "temp_rtc")
+    header = Path(predict.environment("SIGNOFF_HEADER", "temp_rtc"))
+    netlist = Path(predict.environment("SIGNOFF_NETLIST", "temp_rtc"))
+    work = Path(predict.environment("SIGNOFF_DIR", "temp_rtc"))
     data, _ = sizing.read(sizing_path)
 
-    # Take the resistor setting by the corner's name from the limits file, or from a configuration
-    # that adds corners to it
-    corner = kit.corner(corner_name, limits or data["spec"]["limits"])
-    if corner.process != os.environ.get("SIGNOFF_PROCESS", corner.process):
-        raise DriftError(f"SIGNOFF_PROCESS {os.environ['SIGNOFF_PROCESS']} differs from {corner.name}'s "
-                         f"process {corner.process}")
+    # Take the resistor setting from the limits file, or from a configuration that adds corners to it
+    corner = predict.signoff_corner(limits or data["spec"]["limits"], "temp_rtc")
     found = run(netlist, cell, corner, vdd, work, header, deck)
     return report(found, corner.name, vdd)

@@ -43,15 +43,15 @@ def report(sizing_path, corner_name, vdd=None, temp=None, folder="build/tables")
     return "\n".join(lines)
 
 
-def _environment(name) -> str:
+def environment(name, bench="predict") -> str:
     value = os.environ.get(name)
     if not value:
-        raise PredictError(f"{name} is not set; the bench predict runs under signoff")
+        raise PredictError(f"{name} is not set; the bench {bench} runs under signoff")
     return value
 
 
-def _number(name) -> float:
-    text = _environment(name)
+def number(name, bench="predict") -> float:
+    text = environment(name, bench)
     try:
         value = float(text)
     except ValueError:
@@ -59,6 +59,15 @@ def _number(name) -> float:
     if not math.isfinite(value):
         raise PredictError(f"{name} = {text} is not a number")
     return value
+
+
+def signoff_corner(limits, bench="predict") -> kit.Corner:
+    """Take the corner of SIGNOFF_CORNER from a limits file, where its resistor setting lies (review finding R6)."""
+    corner = kit.corner(environment("SIGNOFF_CORNER", bench), limits)
+    if corner.process != os.environ.get("SIGNOFF_PROCESS", corner.process):
+        raise PredictError(f"SIGNOFF_PROCESS {os.environ['SIGNOFF_PROCESS']} differs from {corner.name}'s "
+                           f"process {corner.process}")
+    return corner
 
 
 def subckt_header(cell: str) -> re.Pattern:
@@ -211,17 +220,11 @@ def measured(values: dict, outputs: list[str]) -> dict:
 
 def bench(sizing_path, cell, folder="build/tables") -> str:
     """Run as the bench predict under signoff and print error_pct for each current."""
-    corner_name = _environment("SIGNOFF_CORNER")
-    vdd, temp = _number("SIGNOFF_VDD"), _number("SIGNOFF_TEMP")
-    header, netlist = Path(_environment("SIGNOFF_HEADER")), Path(_environment("SIGNOFF_NETLIST"))
-    work = Path(_environment("SIGNOFF_DIR"))
+    vdd, temp = number("SIGNOFF_VDD"), number("SIGNOFF_TEMP")
+    header, netlist = Path(environment("SIGNOFF_HEADER")), Path(environment("SIGNOFF_NETLIST"))
+    work = Path(environment("SIGNOFF_DIR"))
     data, design = sizing.read(sizing_path)
-
-    # Take the resistor setting from the limits file by the corner's name
-    corner = kit.corner(corner_name, data["spec"]["limits"])
-    if corner.process != os.environ.get("SIGNOFF_PROCESS", corner.process):
-        raise PredictError(f"SIGNOFF_PROCESS {os.environ['SIGNOFF_PROCESS']} differs from {corner.name}'s "
-                           f"process {corner.process}")
+    corner = signoff_corner(data["spec"]["limits"])
     predicted = sizing.predict(design, corner, vdd, temp, folder)
     cell_ports = ports(netlist, cell)
     body, prints = deck(header, netlist, cell, cell_ports, vdd, design)

@@ -159,7 +159,7 @@ def test_bench_refuses_the_corner_nokit(tmp_path):
 def test_bench_refuses_a_run_outside_signoff(tmp_path):
     env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     result = run_drift(tmp_path, "--bench", env=env)
-    assert result.returncode == 2 and "SIGNOFF_CORNER is not set" in result.stderr
+    assert result.returncode == 2 and "is not set; the bench temp_rtc runs under signoff" in result.stderr
 
 
 def test_deck_steps_the_documented_temperature_at_every_point():

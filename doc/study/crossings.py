@@ -252,22 +252,15 @@ def main():
         times.append(f"dc at {supply:g} V: {took:.0f} s")
         lines += [f"dc at {supply:g} V: {line}" for line in verdicts(text)]
 
-    # Run temp once at sf and fs with each resistor corner, because the bench sweeps the temperature itself
+    # Run temp and temp_rtc once at sf and fs with each resistor corner, because both sweep the temperature
     drifting = [c.name for c in chosen if (c.process, c.res) in DRIFTS and c.temp == TEMPS["cold"]]
-    text, folder, took = simulate(config, "temp", drifting, SUPPLIES)
-    figures, failed = collect("temp", text, folder, drifting, SUPPLIES, rows)
-    results.update(figures)
-    failures.update({("temp",) + key: message for key, message in failed.items()})
-    times.append(f"temp: {took:.0f} s")
-    lines += [f"temp: {line}" for line in verdicts(text)]
-
-    # Run temp_rtc at the same pairs, for the drift with the documented resistor coefficients
-    text, folder, took = simulate(config, "temp_rtc", drifting, SUPPLIES)
-    figures, failed = collect("temp_rtc", text, folder, drifting, SUPPLIES, rows)
-    results.update(figures)
-    failures.update({("temp_rtc",) + key: message for key, message in failed.items()})
-    times.append(f"temp_rtc: {took:.0f} s")
-    lines += [f"temp_rtc: {line}" for line in verdicts(text)]
+    for bench in ("temp", "temp_rtc"):
+        text, folder, took = simulate(config, bench, drifting, SUPPLIES)
+        figures, failed = collect(bench, text, folder, drifting, SUPPLIES, rows)
+        results.update(figures)
+        failures.update({(bench,) + key: message for key, message in failed.items()})
+        times.append(f"{bench}: {took:.0f} s")
+        lines += [f"{bench}: {line}" for line in verdicts(text)]
 
     report = write_report(chosen, drifting, rows, results, failures, times, lines)
     REPORT.write_text(report)
