@@ -2,7 +2,6 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 from pacebias import kit, predict, sizing
@@ -114,31 +113,17 @@ def run(netlist: Path, cell: str, corner: kit.Corner, vdd: float, folder: Path, 
     print(f"drift: {count} res_xhigh_po in {netlist.name} scaled by the documented coefficients at "
           f"{corner.name}, res {corner.resistors}")
 
-    # Write the models, the rewritten block and the deck
+    # Write the models and the rewritten block, and run the deck
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "documented.spice").write_text(rewritten)
     models = f".include {header}" if header else kit.header(corner, vdd=vdd).rstrip("\n")
     lines = [f"* temp_rtc at {corner.name}, {vdd:g} V", models, f".param vdd={vdd:g}",
              ".include documented.spice", body.split("\n", 1)[1]]
-    (folder / "temp_rtc.sp").write_text("\n".join(lines))
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
+    printed = predict.simulate(folder, "temp_rtc.sp", "\n".join(lines), RUN_LIMIT_S)
 
-    # Run ngspice and read the figures
-    try:
-        done = subprocess.run(["ngspice", "-b", "temp_rtc.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=RUN_LIMIT_S)
-    except FileNotFoundError:
-        raise DriftError("ngspice is not installed") from None
-    except subprocess.TimeoutExpired:
-        raise DriftError(f"ngspice ran past {RUN_LIMIT_S} s in {folder}") from None
-    log = done.stdout + done.stderr
-    (folder / "temp_rtc.log").write_text(log)
-    failed = predict.FAILED.search(log)
-    if done.returncode != 0 or failed:
-        reason = predict._line_of(log, failed) if failed else f"exit status {done.returncode}"
-        raise DriftError(f"ngspice failed in {folder} ({reason}); see temp_rtc.log")
+    # Read the figures
     found = {"drift_pct": [], "icore_na": []}
-    for name, value in FIGURE.findall(done.stdout):
+    for name, value in FIGURE.findall(printed):
         try:
             number = float(value)
         except ValueError:
@@ -149,7 +134,7 @@ def run(netlist: Path, cell: str, corner: kit.Corner, vdd: float, folder: Path, 
     if len(found["drift_pct"]) != 2 * len(outputs) or len(found["icore_na"]) != 1:
         raise DriftError(f"ngspice printed {len(found['drift_pct'])} drifts for {len(outputs)} outputs and "
                          f"{len(found['icore_na'])} core currents in {folder}, not two drifts an output and one")
-    found["powered_up"] = len(re.findall(r"^Note: the operating point at", done.stdout, re.M))
+    found["powered_up"] = len(re.findall(r"^Note: the operating point at", printed, re.M))
     return found
 
 

@@ -168,26 +168,32 @@ def within_rails(folder: Path, deck_name: str, deck_for, vdd: float, figures=())
                        f"({'; '.join(failures)})")
 
 
-def run(folder: Path, deck_name: str, text: str) -> tuple[dict, dict]:
-    """Run a deck in ngspice with one thread; give the printed values and, apart, the node voltages."""
+def simulate(folder: Path, deck_name: str, text: str, limit=RUN_LIMIT_S) -> str:
+    """Run a deck in ngspice with one thread in its folder, keep its log, and give what it printed."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / deck_name).write_text(text)
     (folder / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     try:
         done = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True,
-                              timeout=RUN_LIMIT_S)
+                              timeout=limit)
     except FileNotFoundError:
         raise PredictError("ngspice is not installed") from None
     except subprocess.TimeoutExpired:
-        raise PredictError(f"ngspice ran past {RUN_LIMIT_S} s in {folder}") from None
+        raise PredictError(f"ngspice ran past {limit} s in {folder}") from None
     log = done.stdout + done.stderr
     (folder / deck_name).with_suffix(".log").write_text(log)
     failed = FAILED.search(log)
     if done.returncode != 0 or failed:
         reason = _line_of(log, failed) if failed else f"exit status {done.returncode}"
         raise RunFailed(f"ngspice failed in {folder} ({reason}); see {deck_name.removesuffix('.sp')}.log")
+    return done.stdout
+
+
+def run(folder: Path, deck_name: str, text: str) -> tuple[dict, dict]:
+    """Run a deck in ngspice with one thread; give the printed values and, apart, the node voltages."""
+    printed = simulate(folder, deck_name, text)
     values, nodes = {}, {}
-    for name, text_value in VALUE.findall(done.stdout):
+    for name, text_value in VALUE.findall(printed):
         try:
             value = float(text_value)
         except ValueError:
