@@ -2,14 +2,13 @@
 
 import argparse
 import math
-import os
 import resource
 import shutil
 import sys
 import time
 from pathlib import Path
 
-from pacebias import tables
+from pacebias import cores, tables
 
 LOAD_RUNS = 3
 
@@ -60,7 +59,7 @@ def model_load(folder: Path, kit="sky130A", ngspice="ngspice") -> tuple[float, f
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="benchtables", description="Time the build of the gm/ID tables.")
-    parser.add_argument("--jobs", type=int, default=os.cpu_count(), help="workers (default: the cores)")
+    parser.add_argument("--jobs", type=int, default=cores(), help="workers (default: the cores)")
     parser.add_argument("--out", default="build/bench-tables", help="scratch folder and report")
     arguments = parser.parse_args(argv)
     out = Path(arguments.out)
@@ -95,7 +94,7 @@ def main(argv=None) -> int:
     rows = [
         "| Figure | Value |",
         "|---|---|",
-        f"| Cores used | {workers} of {os.cpu_count()} |",
+        f"| Cores used | {workers} of {cores()} |",
         f"| ngspice loading the tt models, median of {LOAD_RUNS} | {load:.2f} s |",
         f"| One table alone ({tables.table_name(device, process, temp)}) | {one:.1f} s |",
         f"| Bound for one table | {bound(load, 1, 1):.1f} s |",

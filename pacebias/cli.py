@@ -2,12 +2,11 @@
 
 import argparse
 import json
-import os
 import sys
 from pathlib import Path
 
 from pacebias import (
-    __version__, benches, core, drift, kit, loop, netlist, predict, schematic, sizes, sizing, spec, tables,
+    __version__, benches, core, cores, drift, kit, loop, netlist, predict, schematic, sizes, sizing, spec, tables,
 )
 
 
@@ -122,7 +121,7 @@ def _parser() -> argparse.ArgumentParser:
     command.add_argument("--process", action="append", choices=tables.PROCESSES, help="process (repeatable)")
     command.add_argument("--temp", action="append", type=float, help="temperature in C (repeatable)")
     command.add_argument("--all", action="store_true", help="build all thirty tables")
-    command.add_argument("--jobs", type=int, default=os.cpu_count(), help="workers (default: the cores)")
+    command.add_argument("--jobs", type=int, default=cores(), help="workers (default: the cores)")
     command.add_argument("--out", default="build/tables", help="folder of the tables")
     command.add_argument("--kit", default="sky130A", help="kit under PDK_ROOT")
     command.add_argument("--force", action="store_true", help="rebuild tables that are up to date")

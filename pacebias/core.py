@@ -1,11 +1,10 @@
 """Sizing equations of the core"""
 
 import math
-import os
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass, field
 
-from pacebias import kit, tables
+from pacebias import cores, kit, tables
 from pacebias.sizes import RES_L_MAX, RES_L_MIN, Bipolar, Mos, Resistor
 
 # Temperature that the drift is referred to
@@ -715,7 +714,7 @@ _POOL = None
 def _pool() -> ProcessPoolExecutor:
     global _POOL
     if _POOL is None:
-        _POOL = ProcessPoolExecutor(max_workers=os.cpu_count() or 1)
+        _POOL = ProcessPoolExecutor(max_workers=cores())
     return _POOL
 
 

@@ -16,6 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
+from pacebias import cores
 from pacebias.sizes import MOS_DEVICES as DEVICES
 
 # Processes and temperatures of the tables
@@ -364,7 +365,7 @@ def build_many(jobs, out, *, workers=None, sweep=SWEEP, kit="sky130A", force=Fal
     kit_library(kit)
     ngspice_version()
     jobs = list(dict.fromkeys((device, process, float(temp)) for device, process, temp in jobs))
-    workers = max(1, min(workers or os.cpu_count() or 1, len(jobs)))
+    workers = max(1, min(workers or cores(), len(jobs)))
     log(f"tables: {len(jobs)} tables on {workers} workers into {out}")
     start = time.monotonic()
     states, failures = {}, []

@@ -1,6 +1,5 @@
 """CTAT branch of the core"""
 
-import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -9,13 +8,13 @@ from pathlib import Path
 
 import pytest
 
-from pacebias import core, kit, loop, netlist, predict, sizing
+from pacebias import core, cores, kit, loop, netlist, predict, sizing
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ROOT / "build" / "sizing" / "bias_ref.json"
 BENCHES = ROOT / "benches"
 BOLTZMANN_OVER_Q = 8.617333e-5
-WORKERS = os.cpu_count() or 1
+WORKERS = cores()
 
 pytestmark = pytest.mark.usefixtures("in_root")
 
