@@ -397,7 +397,6 @@ def test_loop_bench_outside_signoff_is_refused(monkeypatch):
 
 # Start-up of the whole core
 
-RAMPS_US = (1, 10, 100, 1000)
 STARTUP_CORNERS = ("tt", "ss_cold", "ff_hot")
 STARTUP_LIMIT_US = 50.0
 WHOLE_US = 100.0
@@ -424,8 +423,9 @@ def _void_unless_running(values, predicted):
         assert values[f"v(xdut.{name})"] >= 0.5 * predicted["nodes"][name], f"{name} is not carrying its current"
 
 
-STARTUP_POINTS = [(corner, vdd, ramp) for corner in STARTUP_CORNERS for vdd in (2.6, 3.8)
-                  for ramp in RAMPS_US + (None,)]
+# Run the fastest ramp and the release, which start slowest, and leave the longer ramps to the row startup
+# of the extracted reference, whose 40 runs CI carries already
+STARTUP_POINTS = [(corner, vdd, ramp) for corner in STARTUP_CORNERS for vdd in (2.6, 3.8) for ramp in (1, None)]
 
 
 @pytest.fixture(scope="module")
@@ -444,7 +444,7 @@ def startup_runs(sized, core_netlist, tmp_path_factory):
         return dict(zip(STARTUP_POINTS, pool.map(run, STARTUP_POINTS)))
 
 
-def test_core_starts_after_every_ramp_and_release(startup_runs):
+def test_core_starts_after_the_fastest_ramp_and_release(startup_runs):
     late = []
     for (corner, vdd, ramp), (figures, values, predicted) in startup_runs.items():
         _void_unless_running(values, predicted)

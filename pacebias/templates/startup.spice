@@ -60,10 +60,11 @@ setplot $base
 
 * Ramp from an all-zero state and follow the outputs for 60 us after the end of the ramp
 * Start from the operating point at zero supply, not with uic, because under uic ngspice takes
-* the .nodeset values as the initial state. Take the time step from the length, so that the 1 ms
-* ramp runs in 1500 steps at most, each under 1 us.
+* the .nodeset values as the initial state. Take the longest time step from the length, 750 steps in
+* all, which times a 1 us ramp to 0.08 us and a 1 ms ramp to 1.4 us at a cost that CI can carry. Twice
+* as many steps moved the latest start, 10.2 us at ff_hot_res_high, by 0.14 us.
 let stop = ramp + 60u
-let step = stop / 1500
+let step = stop / 750
 set stop = "$&stop"
 set step = "$&step"
 tran $step $stop 0 $step
