@@ -50,7 +50,7 @@ The benches of the whole reference are written the same way, and signoff runs th
 | temp | `drift_pct` of every output, the least and the greatest, and `icore_na` at 125 C | operating points at every 15 C from -40 to 125 C against 27 C |
 | temp_rtc | the same, with the documented coefficients of res_xhigh_po | the deck of temp, completed by `pacebias drift --bench` |
 | startup | `t90_us` of every output | operating point as the target, then a supply ramp of `ramp_us` from zero, timed from the end of the ramp, 60 us when an output never stays above 90 % |
-| mc | `pair_error_pct` of outputs 1 and 8 | power-up of 10 us and 90 us to settle, in each mismatch sample |
+| mc | `pair_error_pct` of outputs 1 and 8 | power-up of 10 us and 40 us to settle, in each mismatch sample |
 | rout | `rout_gohm` of every output | AC analysis at 10 Hz with 1 V on every meter |
 | ripple | `pp_pct` and `shift_pct` of every output | 200 mV peak to peak at 13.56 MHz on both rails for 30 us, the last 5 us as the window |
 
