@@ -74,4 +74,4 @@ The project needs the `signoff` command, which runs the kit's DRC, Netgen LVS, e
 
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is an open item in `signoff/pending`, and each of those rows says why it is still open. The rows whose key starts with `pacebias:` are the project's own open items, which signoff does not judge, such as a figure missed at a crossing outside CI, and no release is cut while the list holds any row.
 
-The benches dc, line, temp, startup, mc, rout and ripple are the decks of the whole reference, which `doc/cells.md` describes. The bench predict is the command `pacebias predict --bench`, which compares the sizing's prediction with ngspice on the extracted netlist at each corner, and the bench ctat_loop is `pacebias loop --bench`, which breaks the CTAT loop at the follower's gate in a copy of the extracted netlist and prints the phase margin for the project's row ctat_pm. The bench temp_rtc is `pacebias drift --bench`, which gives every res_xhigh_po of the extracted netlist the temperature coefficients that the kit documents and ngspice drops, and runs the deck `benches/temp_rtc.spice` on it for the rows tempco_rtc and icore_rtc. The faults check of signoff plants each patch of `tests/faults/` in a copy of the project, rebuilds what it touches, and runs the row that it aims at. resistor_halved writes RB at half its length into the sizing and must fail iout, startup_removed takes the injector MNI out of the schematics and the layout and must fail startup, and cascode_shorted straps the cascode of output 4 in the mirror's layout alone and must fail rout. `make signoff` ends with a line that gives the time of the run and its count of ngspice runs of decks and of bench commands. To see what a bench prints while you work, use `signoff sim`, for example `signoff sim signoff/bias_ref.toml core` for the PTAT core at every corner on the extracted netlist. The benches core_ramp and core_release time the core's start-up after a supply ramp and after the release of its held zero state, and `core_op` with `--schematic` gives the headroom and the currents of the start-up.
+The benches dc, line, temp, startup, mc, rout and ripple are the decks of the whole reference, which `doc/cells.md` describes. The bench predict is the command `pacebias predict --bench`, which compares the sizing's prediction with ngspice on the extracted netlist at each corner, and the bench ctat_loop is `pacebias loop --bench`, which breaks the CTAT loop at the follower's gate in a copy of the extracted netlist and prints the phase margin for the project's row ctat_pm. The bench temp_rtc is `pacebias drift --bench`, which gives every res_xhigh_po of the extracted netlist the temperature coefficients that the kit documents and ngspice drops, and runs the deck `benches/temp_rtc.spice` on it for the rows tempco_rtc and icore_rtc. The faults check of signoff plants each patch of `tests/faults/` in a copy of the project, rebuilds what it touches, and runs the row that it aims at. resistor_halved draws RB at half its length in the schematics and the layout and must fail iout, startup_removed takes the injector MNI out of the schematics and the layout and must fail startup, and cascode_shorted straps the cascode of output 4 in the mirror's layout alone and must fail rout. `make signoff` ends with a line that gives the time of the run and its count of ngspice runs of decks and of bench commands. To see what a bench prints while you work, use `signoff sim`, for example `signoff sim signoff/bias_ref.toml core` for the PTAT core at every corner on the extracted netlist. The benches core_ramp and core_release time the core's start-up after a supply ramp and after the release of its held zero state, and `core_op` with `--schematic` gives the headroom and the currents of the start-up.

@@ -211,7 +211,7 @@ Every row of the specification was measured on the extracted netlist of bias_ref
 | ripple_shift (stretch) | -2 to 2 % | -0.91 % | ss_cold, 3.8 V |
 | area (stretch) | at most 10000 um2 | 17183 um2, missed | bias_ref |
 
-The tool predicted a 3 sigma pair error of 2.23 % from the kit's AVT, against 2.87 % in the 40 samples, the mean of the two bounds above. The ripple that the bench reads is mostly the current of the capacitance on each output, moved by the carrier on the rail through the load, and the distribution mirror has no filter on its gate line yet (review finding R12).
+The tool predicted a 3 sigma pair error of 2.23 % from the kit's AVT, against 2.87 % in the 40 samples, the mean of the two bounds above. The ripple that the bench reads is mostly the current of the capacitance on each output, moved by the carrier on the rail through the load, and the distribution mirror has no filter on its gate line yet (review finding R12). The bench's window ends 30 us into the carrier, where the mean output still moves. `doc/study/ripple_settling.py` (output in `doc/study/ripple_settling.out`) runs the same deck for 60 us at ss_cold and 3.8 V, and there the mean over the last 5 us lies 0.22 to 0.24 % above that over 25 to 30 us at every output. shift_pct would therefore read about -0.67 % in place of -0.90 % after 60 us, inside the row's 2 % either way, and the bench keeps 30 us for the time of CI.
 
 The faults check caught each of the three planted faults with the row that it aims at.
 

@@ -270,7 +270,7 @@ The PTAT loop has a sense device MNS on ng, an always-on leaker MPL with its gat
 
 The figures are at 2.6 V. The injector leaks with its gate at 50 mV. At 3.8 V its leakage is 0.091 nA at ff_hot and at ff_hot_res_high, which is 0.045 % of the output against the 1 % that the start-up may take.
 
-The CTAT branch has no start-up of its own. The test `test_core_starts_after_the_fastest_ramp_and_release` runs the tool's netlist with a supply ramp of 1 us from an all-zero state, and with the PTAT loop held at zero by switches on pg and ng until 1 us and released at a steady rail, at tt, ss_cold and ff_hot at 2.6 V and 3.8 V. These two start slowest, and the longer ramps run on the extracted reference in the row startup. Each run first solves the operating point from the predicted nodes and is voided unless RB and RC carry at least half their predicted voltage. With `pytest -s` on the sizing of this release, every output stays above 90 % of its operating point within 2.0 us of the end of the ramp or of the release, against 50 us. The slowest are the release at ss_cold and 2.6 V (1.96 us) and the 1 us ramp at the same point (1.64 us). The test `test_core_without_the_injector_stays_stuck` takes MNI out of the netlist, and the released core then stays under 90 % for the whole 100 us at tt at both supplies.
+The CTAT branch has no start-up of its own. The test `test_core_starts_after_the_fastest_ramp_and_release` runs the tool's netlist with a supply ramp of 1 us from an all-zero state, and with the PTAT loop held at zero by switches on pg and ng until 1 us and released at a steady rail, at tt, ss_cold and ff_hot at 2.6 V and 3.8 V. These two start slowest, and the longer ramps run on the extracted reference in the row startup. Each run first solves the operating point from the predicted nodes and is voided unless RB and RC carry at least half their predicted voltage. With `pytest -s` at commit 58181e9, every output stays above 90 % of its operating point within 2.0 us of the end of the ramp or of the release, against 50 us. The slowest are the release at ss_cold and 2.6 V (1.96 us) and the 1 us ramp at the same point (1.64 us). The test `test_core_without_the_injector_stays_stuck` takes MNI out of the netlist, and the released core then stays under 90 % for the whole 100 us at tt at both supplies.
 
 The ramp benches start the transient from the operating point at zero supply, not with `uic`. Under `uic` ngspice takes the `.nodeset` values as the initial state, so a ramp that anchors its operating point with nodesets starts from the running state. The PTAT core's bench core_ramp had that fault until this change, and it hid that the PTAT core without MNI stays stuck on a 1 us ramp.
 
