@@ -58,8 +58,8 @@ This table follows the findings R1 to R9 of the design review of the bias refere
    * - R8
      - The CI time had no run count behind it.
      - serious
-     - The plan carries the run count, and make signoff prints the time of sign-off with its count of ngspice runs of decks and of bench commands. The start-up runs follow 60 us after the ramp in 1500 steps at most, and the ripple runs 30 us, which halved the two largest parts of the run.
-     - make signoff at commit 48bfb25 on eight cores: 403 s, 170 ngspice runs of decks and 15 runs of bench commands. The clean-clone run of .ci/run at commit 43cbf4e held to two cores with taskset took 2288 s in all, of which the tests took 580 s and sign-off 1111 s for the same 170 and 15 runs, with the same figures.
+     - The plan carries the run count, and make signoff prints the time of sign-off with its count of ngspice runs of decks and of bench commands. The start-up runs follow 60 us after the ramp in 750 steps at most, the mismatch samples settle for 40 us after their power-up, and the ripple runs 30 us. The planted fault resistor_halved redraws the views without sizing the block again, and the workers of the tools and tests follow the cores that the run may use.
+     - The clean-clone run of .ci/run at commit 58181e9 held to two cores with taskset took 2216 s in all, of which the tests took 411 s and sign-off 1195 s for 208 ngspice runs of decks and 25 runs of bench commands, 52 of the deck runs for the three planted faults. A two-core run at commit 013f673, with the fault in the sizing, 1500 steps a start-up run and 100 us a mismatch sample, took 4584 s while other jobs loaded the machine's other cores.
      - closed
    * - R9
      - Sizing reads tables at -40 C and 125 C that CI did not build.

@@ -180,7 +180,7 @@ Summing the coupling capacitors of the extracted netlists of that run gives 2.04
 
 ## Sign-off
 
-`make signoff` at commit 8ffeb4f on eight cores, which other jobs shared, ran `signoff run signoff/bias_ref.toml` in 924 s with 208 ngspice runs of decks and 25 runs of bench commands, and ended in SIGNOFF PASS. Of the deck runs, 52 belong to the planted faults, and the faults check took 527 s of the run. Every cell passed drc, lvs against xschem's netlist, and pex.
+`.ci/run` on a clean clone at commit 58181e9, held to two cores with `taskset -c 0,1` and an empty home folder, took 2216 s in all. Its tests took 411 s, and `signoff run signoff/bias_ref.toml` took 1195 s for 208 ngspice runs of decks and 25 runs of bench commands, of which the spec check took 725 s and the faults check 468 s, and ended in SIGNOFF PASS. Of the deck runs, 52 belong to the planted faults. Every cell passed drc, lvs against xschem's netlist, and pex.
 
 | Cell | Area | Wiring capacitance |
 |---|---|---|
@@ -191,7 +191,7 @@ Summing the coupling capacitors of the extracted netlists of that run gives 2.04
 | mirror | 3339.8 um2 | 286.3 fF |
 | bias_ref | 17183 um2 | 1297.4 fF |
 
-Every row of the specification was measured on the extracted netlist of bias_ref at every locked corner. The rows that the run at commit 48bfb25 measured read the same to the printed digit.
+Every row of the specification was measured on the extracted netlist of bias_ref at every locked corner. The rows that the run at commit 48bfb25 measured read the same to the printed digit, apart from startup, whose deck now takes 750 steps in place of 1500.
 
 | Row | Limit | Worst | Where |
 |---|---|---|---|
@@ -199,7 +199,7 @@ Every row of the specification was measured on the extracted netlist of bias_ref
 | icore | at most 1000 nA | 713.5 nA | ff_hot, 3.8 V |
 | line | -3 to 3 %/V | 0.613 %/V | ff_hot_res_high |
 | tempco | -15 to 15 % | -12.95 % | ss_cold_res_low, 2.6 V |
-| startup | 0 to 50 us | 10.18 us, the greatest | ff_hot_res_high, 1 us ramp, 2.6 V |
+| startup | 0 to 50 us | 10.04 us, the greatest | ff_hot_res_high, 1 us ramp, 2.6 V |
 | mismatch | -5 to 5 %, 3 sigma about the mean | -2.93 % and +2.81 % | tt, 40 samples |
 | predict | -10 to 10 % | -1.52 % | ff_hot_res_high |
 | rout | at least 10 Gohm | 16.2 Gohm | ss_cold_res_low, 2.6 V |
@@ -217,8 +217,8 @@ The faults check caught each of the three planted faults with the row that it ai
 
 | Fault | Patch | Row | Faulted figure |
 |---|---|---|---|
-| resistor_halved | RB at half its trimmed length in the sizing | iout | 249.35 to 250.00 nA at tt, against 190 to 210 nA |
+| resistor_halved | RB drawn at half its trimmed length in the schematics and the layout | iout | 249.35 to 250.00 nA at tt, against 190 to 210 nA |
 | startup_removed | MNI out of the topology and of the layout of ptat_core | startup | 60 us at 36 of the 40 runs, against 50 us |
 | cascode_shorted | the drain of MOC4 strapped to its source in the mirror's layout | rout | out4 at 1.40 to 2.96 Gohm at all 10 runs, against 10 Gohm |
 
-Without its injector the block starts anyway on the 1 ms ramp at ff_hot and ff_hot_res_high, at both supplies, and stays at zero on every other ramp. At ss_cold and ss_cold_res_low at 2.6 V its operating point fell to zero, and the deck found the target by its pull on pg. The shorted cascode leaves the seven other outputs within 0.1 % of their clean resistance. Its figure is lowest at ss_cold_res_low and 2.6 V, as the clean block's is. The faulted copies ran 2, 40 and 10 ngspice runs. resistor_halved also sizes the block again, because its patch changes the sizing.
+Without its injector the block starts anyway on the 1 ms ramp at ff_hot and ff_hot_res_high, at both supplies, and stays at zero on every other ramp. At ss_cold and ss_cold_res_low at 2.6 V its operating point fell to zero, and the deck found the target by its pull on pg. The shorted cascode leaves the seven other outputs within 0.1 % of their clean resistance. Its figure is lowest at ss_cold_res_low and 2.6 V, as the clean block's is. The faulted copies ran 2, 40 and 10 ngspice runs. resistor_halved leaves the sizing as it is, so that its copy redraws the views without sizing the block again, which took 12 minutes in a two-core run on a loaded machine when the patch lay in the sizing.
