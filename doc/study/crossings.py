@@ -228,7 +228,7 @@ def shown(path: Path) -> str:
 
 
 def verdicts(text: str) -> list[str]:
-    return [line for line in text.splitlines() if line.startswith("row ")]
+    return [line.replace(f"{Path.cwd()}/", "") for line in text.splitlines() if line.startswith("row ")]
 
 
 def main():
