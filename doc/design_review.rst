@@ -101,7 +101,7 @@ This table follows the findings R1 to R9 of the design review of the bias refere
      - The kit labels its sf section slow N and fast P, but for the 5 V devices its parameters give a fast nfet and a slow pfet, and fs the reverse. A crossed corner chosen by its label tests the opposite crossing.
      - moderate
      - The tables keep the kit's section names, and the guide to the tables says what each section does. The crossings of the bias reference are chosen by the measured direction of each device, not by the label.
-     - test_kit_sf_section_gives_fast_nfet_and_slow_pfet, which finds VTH at sf 0.051 V below tt for the nfet and 0.081 V above for the pfet; make crossings at commit 331a3fe, which runs both sf and fs at each end of the temperature range with both resistor corners, so that the label does not choose the crossing.
+     - test_kit_sf_section_gives_fast_nfet_and_slow_pfet, which finds VTH at sf 0.051 V below tt for the nfet and 0.081 V above for the pfet; make crossings at commit 1376f86, which runs both sf and fs at each end of the temperature range with both resistor corners, so that the label does not choose the crossing.
      - closed
    * - R15
      - The CTAT loop held VGS5 across RC, so IC rose faster than 1/R when the documented coefficients lowered RC, and VGS5 moved with process. At 125 C with the high resistor corner the documented output was about 1.34 times the kit's, which left less room than the 1.4 points by which the kit's drift differed between ss and ff. No share of IP kept both drifts within 15 % at ss_cold and ff_hot_res_high.
@@ -137,5 +137,5 @@ This table follows the findings R1 to R9 of the design review of the bias refere
      - The crossing of sf with the high resistors drifts +15.04 % at 125 C and 3.8 V with the documented coefficients, past the 15 % of tempco_rtc, while ss_cold, the worst locked corner, reads +14.84 %. Every drift of the extracted block lies about 1.1 points higher at 125 C than on the schematic, because the junctions of the extracted transistors leak there, and the sizing does not count them. The sources of the follower MNF on rc are worth 0.83 points and the devices on rb 0.29 points.
      - moderate
      - None yet. The crossing stays open under pacebias:crossings and is no corner of the sign-off. Smaller source areas of MNF, or a sizing that counts the leakage of the follower's sources, would give the margin back.
-     - make crossings at commit 331a3fe, in the guide to the crossings; doc/study/junctions.py with its output, which takes the junctions out of the extracted netlist net by net.
+     - make crossings at commit 1376f86, in the guide to the crossings; doc/study/junctions.py with its output, which takes the junctions out of the extracted netlist net by net.
      - open

@@ -54,7 +54,7 @@ The configuration under `build/` includes the locked limits file and keeps the n
 
 ## Figures
 
-Every figure below comes from one run of `make crossings` at commit 331a3fe, with signoff 1.6c on the extracted netlist of bias_ref, held to six cores. The dc runs took 25 s at 2.6 V and 26 s at 3.8 V, the temp runs 59 s and the temp_rtc runs 73 s. The run ended with an error, because one run of temp_rtc failed, as the last section says. The dc and temp figures are those of the earlier run at commit decdffc to the hundredth.
+Every figure below comes from one run of `make crossings` at commit 1376f86, with signoff 1.6c on the extracted netlist of bias_ref, held to six cores. The dc runs took 20 s at 2.6 V and 20 s at 3.8 V, the temp runs 46 s and the temp_rtc runs 56 s. The run ended with an error, because one run of temp_rtc failed, as the last section says. The dc and temp figures are those of the earlier run at commit decdffc to the hundredth.
 
 ### Outputs and core current
 
