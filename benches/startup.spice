@@ -57,7 +57,7 @@ set supply = "$&supply"
 * from the nodeset, and where source stepping fails, ngspice's transient fallback leaves the supply
 * at its value at time zero. A pull of 1 uA for 10 us at a steady rail starts the block, and the last
 * point of 60 us is the running state that the ramp is timed against.
-let outside = (v(xdut.rb) lt 0.5 * 0.08) + (v(xdut.rc) lt 0.5 * 0.68) + (v(xdut.rc) gt v(vdd))
+let outside = (v(xdut.rb) lt 0.04) + (v(xdut.rb) gt v(vdd)) + (v(xdut.rc) lt 0.34) + (v(xdut.rc) gt v(vdd))
 if outside gt 0
   echo "Note: the operating point misses the running state, so a pull on pg starts the block"
   alter @vvdd[pwl] = [ 0 $supply 1 $supply ]

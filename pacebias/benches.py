@@ -27,7 +27,7 @@ OUTPUT = re.compile(r"^out\d+$")
 # Kinds of placeholder, each with whether it takes a name
 KINDS = {"dut": True, "mos": True, "load": False, "node": True, "predicted": True, "probe": True, "margins": False,
          "loads": False, "outputs": False, "count": False, "running": False, "settled": False, "nodeset": False,
-         "stepping": False, "documented": False}
+         "stepping": False, "documented": False, "missed": False}
 
 # Nets of RB and RC that a bench reads to tell the running state from the zero state
 RESISTOR_NETS = ("rb", "rc")
@@ -168,7 +168,7 @@ class Filler:
         lines = ["* Void the run unless RB and RC each hold half the voltage that the tool predicts at tt,",
                  "* and within the rails"]
         for net in RESISTOR_NETS:
-            least = float(self.node(net)) / 2
+            least = self.least(net)
             lines += [f"let {net}_v = v(xdut.{net}){point}", f"print {net}_v", f"if {net}_v lt {least:g}",
                       f'  echo "Error: {net.upper()} holds under {least:g} V, half its prediction, '
                       'so the block rests at zero"', "end", f"if {net}_v gt v(vdd){point}",
@@ -183,6 +183,14 @@ class Filler:
 
     def settled(self) -> str:
         return self.running("[length(time) - 1]")
+
+    def least(self, net: str) -> float:
+        return float(self.node(net)) / 2
+
+    def missed(self) -> str:
+        # Count the ways in which the operating point misses the running state, by the rule of running
+        terms = [f"(v(xdut.{net}) lt {self.least(net):g}) + (v(xdut.{net}) gt v(vdd))" for net in RESISTOR_NETS]
+        return " + ".join(terms)
 
     def nodeset(self) -> str:
         # Set the CTAT branch as well as the PTAT core, and the PMOS-side nets below the rail. With the

@@ -193,12 +193,7 @@ def _loop(arguments) -> str:
         if arguments.corner or arguments.vdd is not None:
             raise CommandError("--bench takes the corner and supply from SIGNOFF_*")
         return loop.bench(arguments.sizing, arguments.cell, arguments.tables)
-    if not arguments.corner:
-        raise CommandError("give --corner, or --bench")
-    data, _ = sizing.read(arguments.sizing)
-    corner = kit.corner(arguments.corner, data["spec"]["limits"])
-    vdd = corner.vdd if arguments.vdd is None else arguments.vdd
-    folder = Path(arguments.out) / f"{corner.name}_{vdd:g}"
+    corner, vdd, folder = _corner_run(arguments)
     found = loop.run(Path(arguments.netlist), arguments.cell, arguments.sizing, corner.name, vdd, folder,
                      arguments.tables)
     return loop.report(found, corner.name, vdd)
@@ -209,14 +204,19 @@ def _drift(arguments) -> str:
         if arguments.corner or arguments.vdd is not None:
             raise CommandError("--bench takes the corner and supply from SIGNOFF_*")
         return drift.bench(arguments.sizing, arguments.cell, Path(arguments.deck), arguments.limits)
+    corner, vdd, folder = _corner_run(arguments, arguments.limits)
+    found = drift.run(Path(arguments.netlist), arguments.cell, corner, vdd, folder, deck=Path(arguments.deck))
+    return drift.report(found, corner.name, vdd)
+
+
+def _corner_run(arguments, limits=None) -> tuple[kit.Corner, float, Path]:
+    """Give the corner, the supply and the run folder of a command run outside signoff."""
     if not arguments.corner:
         raise CommandError("give --corner, or --bench")
     data, _ = sizing.read(arguments.sizing)
-    corner = kit.corner(arguments.corner, arguments.limits or data["spec"]["limits"])
+    corner = kit.corner(arguments.corner, limits or data["spec"]["limits"])
     vdd = corner.vdd if arguments.vdd is None else arguments.vdd
-    folder = Path(arguments.out) / f"{corner.name}_{vdd:g}"
-    found = drift.run(Path(arguments.netlist), arguments.cell, corner, vdd, folder, deck=Path(arguments.deck))
-    return drift.report(found, corner.name, vdd)
+    return corner, vdd, Path(arguments.out) / f"{corner.name}_{vdd:g}"
 
 
 def _netlist(arguments) -> str:

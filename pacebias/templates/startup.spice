@@ -36,7 +36,7 @@ set supply = "$&supply"
 * from the nodeset, and where source stepping fails, ngspice's transient fallback leaves the supply
 * at its value at time zero. A pull of 1 uA for 10 us at a steady rail starts the block, and the last
 * point of 60 us is the running state that the ramp is timed against.
-let outside = (v(xdut.rb) lt 0.5 * <<node:rb>>) + (v(xdut.rc) lt 0.5 * <<node:rc>>) + (v(xdut.rc) gt v(vdd))
+let outside = <<missed>>
 if outside gt 0
   echo "Note: the operating point misses the running state, so a pull on pg starts the block"
   alter @vvdd[pwl] = [ 0 $supply 1 $supply ]
